@@ -1,0 +1,614 @@
+#include "draw.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace sumplace {
+
+const char* paintName(Paint paint) {
+  switch (paint) {
+    case Paint::NDiff: return "ndiff";
+    case Paint::PDiff: return "pdiff";
+    case Paint::NDiffC: return "ndiffc";
+    case Paint::PDiffC: return "pdiffc";
+    case Paint::NMos: return "nmos";
+    case Paint::PMosHvt: return "pmoshvt";
+    case Paint::PMos: return "pmos";
+    case Paint::Poly: return "poly";
+    case Paint::PolyCont: return "polycont";
+    case Paint::Li: return "locali";
+    case Paint::Mcon: return "viali";
+    case Paint::Met1: return "metal1";
+    case Paint::NWell: return "nwell";
+    case Paint::PWell: return "pwell";
+  }
+  return "?";
+}
+
+namespace {
+
+constexpr int kMaxSites = 96;
+
+// v[j] - v[i] >= d, named by the rule that asks for it.
+struct Difference {
+  int i = 0, j = 0;
+  Coord d = 0;
+  std::string rule;
+};
+
+struct Variables {
+  int columns = 0;
+  int regions = 0;
+  int zero() const { return columns + regions; }
+  int width() const { return columns + regions + 1; }
+  int count() const { return columns + regions + 2; }
+  int edge(int region) const { return columns + region; }
+};
+
+struct DeviceModel {
+  Variables vars;
+  std::vector<Difference> constraints;
+  std::vector<std::string> edgeKind;   // per region: "", "end" or "start"
+};
+
+// Device rules between columns: gates, contacts, diffusion ends and breaks.
+DeviceModel deviceConstraints(const ColumnPlan& plan, const Placement& placement, const Template& tmpl, const RuleTable& rules,
+                              const std::map<int, std::vector<int>>& contactsAt) {
+  DeviceModel model;
+  model.vars.columns = static_cast<int>(plan.columns.size());
+  model.vars.regions = static_cast<int>(plan.regions.size());
+  model.edgeKind.assign(plan.regions.size(), "");
+  auto& out = model.constraints;
+  const Variables& v = model.vars;
+  const Coord halfGate = rules["poly_width"] / 2;
+  const Coord halfLicon = rules["licon_size"] / 2;
+
+  for (int c = 0; c + 1 < v.columns; ++c) out.push_back({c, c + 1, 0, "order"});
+  int previousGate = -1;
+  for (int c = 0; c < v.columns; ++c) {
+    if (plan.columns[c].kind != ColumnKind::Gate) continue;
+    if (previousGate >= 0) out.push_back({previousGate, c, tmpl.gatePitch, "poly.2"});
+    previousGate = c;
+    out.push_back({v.zero(), c, tmpl.edgePoly + halfGate, "poly edge"});
+    out.push_back({c, v.width(), tmpl.edgePoly + halfGate, "poly edge"});
+  }
+
+  for (int r = 0; r < v.regions; ++r) {
+    const Region& region = plan.regions[r];
+    auto found = contactsAt.find(r);
+    std::vector<int> contacts = found == contactsAt.end() ? std::vector<int>() : found->second;
+    for (int c : contacts) {
+      if (region.leftGate >= 0) out.push_back({region.leftGate, c, tmpl.contactToGate, "licon.11"});
+      if (region.rightGate >= 0) out.push_back({c, region.rightGate, tmpl.contactToGate, "licon.11"});
+    }
+    if (region.leftGate >= 0 && region.rightGate >= 0 && region.heightMin != region.heightMax) {
+      // the wider finger's diffusion steps down before the narrower gate
+      out.push_back({region.leftGate, region.rightGate, 2 * halfGate + rules["diff_width"] + rules["poly_space_diff"], "poly.4"});
+    }
+    if (region.rightGate < 0 && region.leftGate >= 0) {
+      model.edgeKind[r] = "end";
+      out.push_back({region.leftGate, v.edge(r), halfGate + rules["diff_extend_gate"], "poly.7"});
+      for (int c : contacts) out.push_back({c, v.edge(r), halfLicon + rules["diff_enclose_licon_one"], "licon.5c"});
+      out.push_back({v.edge(r), v.width(), tmpl.edgeDiff, "diff edge"});
+    }
+    if (region.leftGate < 0 && region.rightGate >= 0) {
+      model.edgeKind[r] = "start";
+      out.push_back({v.edge(r), region.rightGate, halfGate + rules["diff_extend_gate"], "poly.7"});
+      for (int c : contacts) out.push_back({v.edge(r), c, halfLicon + rules["diff_enclose_licon_one"], "licon.5c"});
+      out.push_back({v.zero(), v.edge(r), tmpl.edgeDiff, "diff edge"});
+    }
+  }
+  // breaks: an end region and the next start region of the same row
+  for (int row = 0; row < 2; ++row) {
+    int lastEnd = -1;
+    std::vector<int> ordered;
+    for (int r = 0; r < v.regions; ++r)
+      if (plan.regions[r].row == row) ordered.push_back(r);
+    std::sort(ordered.begin(), ordered.end(), [&](int a, int b) { return plan.regions[a].first < plan.regions[b].first; });
+    for (int r : ordered) {
+      if (model.edgeKind[r] == "start" && lastEnd >= 0) out.push_back({v.edge(lastEnd), v.edge(r), rules["diff_space"], "difftap.3"});
+      if (model.edgeKind[r] == "end") lastEnd = r;
+    }
+  }
+  (void)placement;
+  return model;
+}
+
+// Least solution of the difference constraints, with the zero variable at 0.
+std::vector<Coord> leastSolution(const std::vector<Difference>& constraints, const Variables& vars) {
+  std::vector<Coord> value(vars.count(), 0);
+  for (int round = 0; round <= vars.count() + 1; ++round) {
+    bool changed = false;
+    for (const auto& c : constraints)
+      if (value[c.j] < value[c.i] + c.d) {
+        value[c.j] = value[c.i] + c.d;
+        changed = true;
+      }
+    if (!changed) return value;
+    if (value[vars.zero()] != 0) break;
+  }
+  throw Error("the device constraints of the cell contradict each other");
+}
+
+struct Interval {
+  Coord y0, y1;
+};
+
+}  // namespace
+
+CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
+                        const DrawOptions& options) {
+  CellLayout layout;
+  layout.name = schematic.name;
+  layout.ports = schematic.ports;
+  layout.pins = spec.pins;
+  const Template tmpl = Template::compute(rules);
+
+  // place
+  Placement placement = placeCell(schematic, spec, tmpl, settings, &layout.solves);
+  std::set<std::string> terminalNets;
+  for (const auto& [pin, use] : spec.pins) terminalNets.insert(pin);
+  for (const auto& f : placement.fingers) terminalNets.insert(f.gate);
+  ColumnPlan plan = buildColumns(placement, terminalNets);
+  if (std::getenv("SUMPLACE_DEBUG")) {
+    for (size_t r = 0; r < plan.regions.size(); ++r) {
+      const Region& g = plan.regions[r];
+      std::cerr << "region " << r << " row " << g.row << " " << g.node << " cols " << g.first << ".." << g.last << " gates " << g.leftGate << ","
+                << g.rightGate << " h " << g.heightMin << "/" << g.heightMax << (g.contacted ? " contacted" : "") << "\n";
+    }
+    for (int row = 1; row >= 0; --row) {
+      std::cerr << (row ? "P " : "N ");
+      for (size_t s = 0; s < placement.slots.size(); ++s) {
+        if (placement.slots[s].finger[row] < 0) std::cerr << " -";
+        else std::cerr << " " << placement.left(s, row) << "|" << placement.fingers[placement.slots[s].finger[row]].gate << "|" << placement.right(s, row);
+      }
+      std::cerr << "\n";
+    }
+  }
+  const int columns = static_cast<int>(plan.columns.size());
+
+  // route on the columns at their widest contact spacing
+  std::map<int, std::vector<int>> everyContact;
+  for (size_t r = 0; r < plan.regions.size(); ++r)
+    if (plan.regions[r].contacted) everyContact[static_cast<int>(r)] = plan.regions[r].contactColumns;
+  DeviceModel loose = deviceConstraints(plan, placement, tmpl, rules, everyContact);
+  std::vector<Coord> xmin = leastSolution(loose.constraints, loose.vars);
+  xmin.resize(columns);
+  RoutingGrid grid = makeGrid(tmpl);
+  Router router(plan, placement, tmpl, rules, grid, xmin, spec.pins);
+  RouteResult route = router.run(schematic.name, options.routeIterations);
+  layout.routeIterations = route.iterations;
+  layout.softConflicts = route.softConflicts;
+  layout.npcBottom = tmpl.npcBottom;
+  layout.npcTop = tmpl.npcTop;
+  layout.templateNotes = tmpl.describe(rules);
+
+  // shapes of every net, with same-net gaps filled
+  std::vector<ColumnShape> shapes;
+  std::map<int, std::vector<int>> contactsAt;
+  std::map<std::pair<int, int>, int> regionOfContact;   // (column, row) -> region
+  for (size_t r = 0; r < plan.regions.size(); ++r)
+    for (int c : plan.regions[r].contactColumns) regionOfContact[{c, plan.regions[r].row}] = static_cast<int>(r);
+  const Coord halfLicon = rules["licon_size"] / 2;
+  const Coord halfMcon = rules["mcon_size"] / 2;
+  std::vector<ContactLanding> landings;
+
+  for (const auto& net : route.nets) {
+    std::map<int, std::vector<Interval>> li;           // column -> intervals
+    std::map<int, std::vector<int>> liRuns;            // level -> columns with LH to the next
+    std::map<int, std::vector<int>> met1Runs;
+    std::map<int, std::vector<int>> polyRuns;
+    for (int r : net.resources) {
+      int c = router.columnOf(r), k = router.levelOf(r);
+      Coord y = grid.level[k];
+      switch (router.kindOf(r)) {
+        case ResourceKind::L: li[c].push_back({y - tmpl.liHalf, y + tmpl.liHalf}); break;
+        case ResourceKind::C: {
+          li[c].push_back({y - tmpl.contactLiHalfY, y + tmpl.contactLiHalfY});
+          shapes.push_back({Layer::Licon, c, c, -halfLicon, halfLicon, y - halfLicon, y + halfLicon, net.name});
+          int row = y < tmpl.padCentre ? 0 : 1;
+          int region = regionOfContact.at({c, row});
+          contactsAt[region].push_back(c);
+          ContactLanding landing;
+          landing.net = net.name;
+          landing.where = row == 0 ? "N diffusion" : "P diffusion";
+          landing.column = c;
+          landing.y = y;
+          landings.push_back(landing);
+          break;
+        }
+        case ResourceKind::P: {
+          Coord py = tmpl.padCentre;
+          li[c].push_back({py - tmpl.contactLiHalfY, py + tmpl.contactLiHalfY});
+          shapes.push_back({Layer::Licon, c, c, -halfLicon, halfLicon, py - halfLicon, py + halfLicon, net.name});
+          shapes.push_back({Layer::Poly, c, c, -tmpl.padHalfX, tmpl.padHalfX, py - tmpl.padHalfY, py + tmpl.padHalfY, net.name});
+          ContactLanding landing;
+          landing.net = net.name;
+          landing.where = "poly";
+          landing.column = c;
+          landing.y = py;
+          landings.push_back(landing);
+          break;
+        }
+        case ResourceKind::LH: liRuns[k].push_back(c); break;
+        case ResourceKind::MH: met1Runs[k].push_back(c); break;
+        case ResourceKind::PB: polyRuns[k].push_back(c); break;
+        case ResourceKind::V:
+          shapes.push_back({Layer::Mcon, c, c, -halfMcon, halfMcon, y - halfMcon, y + halfMcon, net.name});
+          shapes.push_back({Layer::Met1, c, c, -tmpl.landingHalfX, tmpl.landingHalfX, y - tmpl.landingHalfY, y + tmpl.landingHalfY, net.name});
+          li[c].push_back({y - tmpl.liHalf, y + tmpl.liHalf});
+          break;
+        case ResourceKind::G: break;
+      }
+    }
+    // li in each column: merge, and fill gaps narrower than the spacing
+    const Coord liSpace = rules["li_space"];
+    for (auto& [c, list] : li) {
+      std::sort(list.begin(), list.end(), [](const Interval& a, const Interval& b) { return a.y0 < b.y0; });
+      std::vector<Interval> merged;
+      for (const auto& in : list) {
+        if (!merged.empty() && in.y0 < merged.back().y1 + liSpace) merged.back().y1 = std::max(merged.back().y1, in.y1);
+        else merged.push_back(in);
+      }
+      list = merged;
+      for (const auto& in : list) shapes.push_back({Layer::Li, c, c, -tmpl.liHalf, tmpl.liHalf, in.y0, in.y1, net.name});
+    }
+    // li between neighbouring columns where both hold the net at the same height
+    for (auto& [c, list] : li) {
+      auto next = li.find(c + 1);
+      if (next == li.end()) continue;
+      for (const auto& a : list)
+        for (const auto& b : next->second) {
+          Coord y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+          if (y1 > y0) shapes.push_back({Layer::Li, c, c + 1, 0, 0, y0, y1, net.name});
+        }
+    }
+    auto runs = [&](std::map<int, std::vector<int>>& byLevel, Layer layer, Coord half) {
+      for (auto& [k, cols] : byLevel) {
+        std::sort(cols.begin(), cols.end());
+        size_t i = 0;
+        while (i < cols.size()) {
+          size_t j = i;
+          while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
+          Coord y = layer == Layer::Poly ? tmpl.padCentre : grid.level[k];
+          shapes.push_back({layer, cols[i], cols[j] + 1, 0, 0, y - half, y + half, net.name});
+          i = j + 1;
+        }
+      }
+    };
+    runs(liRuns, Layer::Li, tmpl.liHalf);
+    runs(met1Runs, Layer::Met1, tmpl.met1LineHalf);
+    runs(polyRuns, Layer::Poly, tmpl.padHalfY);
+    // met1 lines of the net on nearby levels merge into one piece
+    std::vector<std::pair<int, std::pair<int, int>>> lines;   // level, (first, last column)
+    for (auto& [k, cols] : met1Runs) {
+      size_t i = 0;
+      while (i < cols.size()) {
+        size_t j = i;
+        while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
+        lines.push_back({k, {cols[i], cols[j] + 1}});
+        i = j + 1;
+      }
+    }
+    for (size_t a = 0; a < lines.size(); ++a)
+      for (size_t b = 0; b < lines.size(); ++b) {
+        if (lines[b].first <= lines[a].first) continue;
+        Coord ya = grid.level[lines[a].first], yb = grid.level[lines[b].first];
+        if (yb - ya - 2 * tmpl.met1LineHalf >= rules["m1_space"]) continue;
+        int c0 = std::max(lines[a].second.first, lines[b].second.first);
+        int c1 = std::min(lines[a].second.second, lines[b].second.second);
+        if (c0 < c1) shapes.push_back({Layer::Met1, c0, c1, 0, 0, ya - tmpl.met1LineHalf, yb + tmpl.met1LineHalf, net.name});
+      }
+  }
+  for (const auto& [id, gate] : router.fixedOwners()) {
+    for (auto s : router.shapesOf(id, gate)) shapes.push_back(s);
+  }
+
+  // draw: SMT over the x of every column
+  DeviceModel model = deviceConstraints(plan, placement, tmpl, rules, contactsAt);
+  const Variables& vars = model.vars;
+  std::vector<Difference> all = model.constraints;
+  auto spacingOf = [&](Layer layer) -> std::pair<Coord, std::string> {
+    switch (layer) {
+      case Layer::Li: return {rules["li_space"], "li.3"};
+      case Layer::Met1: return {rules["m1_space"], "m1.2"};
+      case Layer::Poly: return {rules["poly_space"], "poly.2"};
+      case Layer::Licon: return {rules["licon_space"], "licon.2"};
+      case Layer::Mcon: return {rules["mcon_space"], "ct.2"};
+      case Layer::Diff: return {rules["diff_space"], "difftap.3"};
+    }
+    return {0, ""};
+  };
+  auto edgeOf = [&](Layer layer) -> Coord {
+    switch (layer) {
+      case Layer::Li: return tmpl.edgeLi;
+      case Layer::Met1: return tmpl.edgeMet1;
+      case Layer::Poly: return tmpl.edgePoly;
+      case Layer::Licon: return (rules["licon_space"] + 1) / 2;
+      case Layer::Mcon: return (rules["mcon_space"] + 1) / 2;
+      case Layer::Diff: return tmpl.edgeDiff;
+    }
+    return 0;
+  };
+  auto covered = [&](const ColumnShape& a, const ColumnShape& b) {
+    // a same-net gap that a third shape of the net fills is no notch
+    Rect p = a.at(xmin), q = b.at(xmin);
+    Coord gx0 = std::min(p.x1, q.x1), gx1 = std::max(p.x0, q.x0);
+    Coord gy0 = std::max(p.y0, q.y0), gy1 = std::min(p.y1, q.y1);
+    if (gy1 <= gy0) return false;
+    for (const auto& s : shapes) {
+      if (s.layer != a.layer || s.net != a.net) continue;
+      Rect r = s.at(xmin);
+      if (r.x0 <= gx0 && r.x1 >= gx1 && r.y0 <= gy0 && r.y1 >= gy1) return true;
+    }
+    return false;
+  };
+  for (size_t a = 0; a < shapes.size(); ++a) {
+    const ColumnShape& sa = shapes[a];
+    Coord edge = edgeOf(sa.layer);
+    all.push_back({vars.zero(), sa.colLeft, edge - sa.offLeft, std::string(layerName(sa.layer)) + " edge"});
+    all.push_back({sa.colRight, vars.width(), edge + sa.offRight, std::string(layerName(sa.layer)) + " edge"});
+    for (size_t b = 0; b < shapes.size(); ++b) {
+      if (a == b) continue;
+      const ColumnShape& sb = shapes[b];
+      if (sa.layer != sb.layer || sa.colRight >= sb.colLeft || sb.colLeft - sa.colRight > 4) continue;
+      auto [space, rule] = spacingOf(sa.layer);
+      Coord gapY = std::max(sa.y0, sb.y0) - std::min(sa.y1, sb.y1);
+      if (gapY >= space) continue;
+      if (sa.net == sb.net && sa.layer != Layer::Licon && sa.layer != Layer::Mcon) {
+        Rect p = sa.at(xmin), q = sb.at(xmin);
+        if (p.x1 >= q.x0 && gapY <= 0) continue;   // touching pieces of one net
+        if (covered(sa, sb)) continue;
+      }
+      all.push_back({sa.colRight, sb.colLeft, space + sa.offRight - sb.offLeft, rule});
+    }
+  }
+
+  std::ostringstream smt;
+  auto var = [&](int index) -> std::string {
+    if (index < vars.columns) return "x" + std::to_string(index);
+    if (index < vars.zero()) return "e" + std::to_string(index - vars.columns);
+    if (index == vars.zero()) return "0";
+    return "width";
+  };
+  for (int c = 0; c < vars.columns; ++c) smt << "(declare-const x" << c << " Int)\n";
+  for (int r = 0; r < vars.regions; ++r) smt << "(declare-const e" << r << " Int)\n";
+  smt << "(declare-const width Int)\n(declare-const sites Int)\n";
+  smt << "(assert (= width (* " << tmpl.site << " sites)))\n";
+  smt << "(assert (<= sites " << kMaxSites << "))\n";
+  std::set<std::string> seen;
+  for (const auto& c : all) {
+    std::string line = "(assert (>= (- " + var(c.j) + " " + var(c.i) + ") " + smtInt(c.d) + "))";
+    if (!seen.insert(line).second) continue;
+    smt << line << " ; " << c.rule << "\n";
+  }
+  std::vector<std::string> pack;
+  for (int c = 0; c < vars.columns; ++c) pack.push_back("x" + std::to_string(c));
+  for (int r = 0; r < vars.regions; ++r) {
+    if (model.edgeKind[r] == "end") pack.push_back("e" + std::to_string(r));
+    if (model.edgeKind[r] == "start") pack.push_back("(- e" + std::to_string(r) + ")");
+  }
+  smt << "(minimize sites)\n(minimize " << smtSum(pack) << ")\n";
+  SolveResult solved = solveModel(smt.str(), schematic.name, "draw", settings);
+  layout.solves.push_back({"draw", solved.rlimitUsed, solved.seconds});
+  std::vector<Coord> value(vars.count(), 0);
+  for (int c = 0; c < vars.columns; ++c) value[c] = solved.values.at("x" + std::to_string(c));
+  for (int r = 0; r < vars.regions; ++r) {
+    auto found = solved.values.find("e" + std::to_string(r));
+    if (found != solved.values.end()) value[vars.edge(r)] = found->second;
+    else if (!model.edgeKind[r].empty()) throw Error(schematic.name + ": draw stage: the end of region " + std::to_string(r) + " has no value");
+  }
+  layout.sites = static_cast<int>(solved.values.at("sites"));
+  layout.width = solved.values.at("width");
+  layout.x.assign(value.begin(), value.begin() + vars.columns);
+  const auto& x = layout.x;
+  const Coord W = layout.width;
+
+  // final rectangles
+  auto paint = [&](Paint p, Rect r, const std::string& net) {
+    if (r.x1 > r.x0 && r.y1 > r.y0) layout.paints.push_back({p, r, net});
+  };
+  for (const auto& s : shapes) {
+    Rect r = s.at(x);
+    switch (s.layer) {
+      case Layer::Li: paint(Paint::Li, r, s.net); break;
+      case Layer::Met1: paint(Paint::Met1, r, s.net); break;
+      case Layer::Mcon: paint(Paint::Mcon, r, s.net); break;
+      case Layer::Poly: break;   // drawn below, around the gates
+      case Layer::Licon: break;  // drawn with the contacts
+      case Layer::Diff: break;
+    }
+  }
+
+  // contact: a second cut wherever one fits without moving anything
+  std::vector<Rect> liOther;
+  auto conflictsWith = [&](const Rect& grown, Paint type, const std::string& net, Coord space, const Rect& own) {
+    for (const auto& p : layout.paints) {
+      if (p.paint != type) continue;
+      const Rect& q = p.rect;
+      bool overlapsOwn = q.x0 < own.x1 && own.x0 < q.x1 && q.y0 < own.y1 && own.y0 < q.y1;
+      if (p.net == net && overlapsOwn) continue;
+      Coord gx = std::max<Coord>(0, std::max(grown.x0, q.x0) - std::min(grown.x1, q.x1));
+      Coord gy = std::max<Coord>(0, std::max(grown.y0, q.y0) - std::min(grown.y1, q.y1));
+      bool overlap = std::max(grown.x0, q.x0) < std::min(grown.x1, q.x1) && std::max(grown.y0, q.y0) < std::min(grown.y1, q.y1);
+      if (p.net == net && overlap) continue;
+      if (std::max(gx, gy) < space) return true;
+    }
+    return false;
+  };
+  (void)liOther;
+  const Coord cutPitch = rules["licon_size"] + rules["licon_space"];
+  std::vector<Rect> cuts;   // every licon, to keep licon spacing
+  for (auto& landing : landings) {
+    Coord cx = x[landing.column];
+    cuts.push_back({cx - halfLicon, landing.y - halfLicon, cx + halfLicon, landing.y + halfLicon});
+  }
+  for (auto& landing : landings) {
+    landing.x = x[landing.column];
+    if (landing.where == "poly") {
+      landing.reason = "a poly landing has no room for a second cut between the gates beside it";
+      continue;
+    }
+    int row = landing.where == "N diffusion" ? 0 : 1;
+    const Region& region = plan.regions[regionOfContact.at({landing.column, row})];
+    Coord w = region.heightMin;
+    Coord lo, hi;
+    bool ground = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Ground;
+    bool power = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Power;
+    if (row == 0) {
+      lo = tmpl.nDiffBottom + rules["diff_enclose_licon"] + halfLicon;
+      hi = std::min(tmpl.nDiffBottom + w - rules["diff_enclose_licon"] - halfLicon, tmpl.nLiconTopMax - halfLicon);
+      if (!ground) lo = std::max(lo, tmpl.railLiHalf + rules["li_space"] + tmpl.contactLiHalfY);
+    } else {
+      lo = std::max(tmpl.pDiffTop - w + rules["diff_enclose_licon"] + halfLicon, tmpl.pLiconBottomMin + halfLicon);
+      hi = tmpl.pDiffTop - rules["diff_enclose_licon"] - halfLicon;
+      if (!power) hi = std::min(hi, tmpl.height - tmpl.railLiHalf - rules["li_space"] - tmpl.contactLiHalfY);
+    }
+    Rect own = {landing.x - tmpl.liHalf, landing.y - tmpl.contactLiHalfY, landing.x + tmpl.liHalf, landing.y + tmpl.contactLiHalfY};
+    auto tryCut = [&](Coord nx, Coord ny) -> bool {
+      Rect cut = {nx - halfLicon, ny - halfLicon, nx + halfLicon, ny + halfLicon};
+      for (const auto& other : cuts) {
+        if (other.x0 == cut.x0 && other.y0 == cut.y0) return false;
+        Coord gx = std::max<Coord>(0, std::max(cut.x0, other.x0) - std::min(cut.x1, other.x1));
+        Coord gy = std::max<Coord>(0, std::max(cut.y0, other.y0) - std::min(cut.y1, other.y1));
+        if (std::max(gx, gy) < rules["licon_space"]) return false;
+      }
+      Rect li = {std::min(own.x0, nx - tmpl.liHalf), std::min(own.y0, ny - tmpl.contactLiHalfY), std::max(own.x1, nx + tmpl.liHalf),
+                 std::max(own.y1, ny + tmpl.contactLiHalfY)};
+      if (conflictsWith(li, Paint::Li, landing.net, rules["li_space"], own)) return false;
+      if (li.x0 < tmpl.edgeLi || li.x1 > W - tmpl.edgeLi) return false;
+      layout.paints.push_back({Paint::Li, li, landing.net});
+      cuts.push_back(cut);
+      landing.cuts = 2;
+      contactsAt[regionOfContact.at({landing.column, row})].push_back(landing.column);
+      return true;
+    };
+    std::string why;
+    bool placed = false;
+    for (Coord dy : {cutPitch, -cutPitch}) {
+      Coord ny = landing.y + dy;
+      if (ny < lo || ny > hi) continue;
+      if (tryCut(landing.x, ny)) {
+        placed = true;
+        landing.y = std::min(landing.y, ny);
+        break;
+      }
+    }
+    if (placed) continue;
+    if (hi - lo < cutPitch) why = "diffusion of " + formatUm(w, 2) + " um is too short for a stacked pair";
+    else why = "a stacked pair would crowd the li beside it";
+    // side by side: both cuts keep their distance to the gates
+    Coord leftBound = region.leftGate >= 0 ? x[region.leftGate] + tmpl.contactToGate : -1;
+    Coord rightBound = region.rightGate >= 0 ? x[region.rightGate] - tmpl.contactToGate : W;
+    bool side = false;
+    for (Coord dx : {cutPitch, -cutPitch}) {
+      Coord nx = landing.x + dx;
+      if ((leftBound >= 0 && nx < leftBound) || nx > rightBound) continue;
+      if (region.leftGate < 0 || region.rightGate < 0) {
+        // a strip end would have to grow
+        continue;
+      }
+      side = tryCut(nx, landing.y);
+      if (side) break;
+    }
+    if (side) continue;
+    why += "; side by side there is " + formatUm((region.rightGate >= 0 && region.leftGate >= 0) ? x[region.rightGate] - x[region.leftGate] : 0, 3) +
+           " um between its gates";
+    if (region.leftGate < 0 || region.rightGate < 0) why += " (a strip end)";
+    landing.reason = why;
+  }
+  (void)conflictsWith;
+
+  // licons: diffusion contacts and poly contacts
+  for (const auto& cut : cuts) {
+    bool poly = cut.y0 > tmpl.nDiffTopMax && cut.y1 < tmpl.pDiffBottomMin;
+    bool nrow = cut.y1 <= tmpl.nDiffTopMax;
+    Paint p = poly ? Paint::PolyCont : (nrow ? Paint::NDiffC : Paint::PDiffC);
+    paint(p, cut, "");
+  }
+  // second cuts widen the diffusion ends they sit in; already inside by construction
+
+  // devices: diffusion, gates and poly
+  const Coord halfGate = rules["poly_width"] / 2;
+  for (size_t r = 0; r < plan.regions.size(); ++r) {
+    const Region& region = plan.regions[r];
+    Coord x0 = region.leftGate >= 0 ? x[region.leftGate] + halfGate : value[vars.edge(static_cast<int>(r))];
+    Coord x1 = region.rightGate >= 0 ? x[region.rightGate] - halfGate : value[vars.edge(static_cast<int>(r))];
+    Paint p = region.row == 0 ? Paint::NDiff : Paint::PDiff;
+    auto band = [&](Coord h) -> std::pair<Coord, Coord> {
+      return region.row == 0 ? std::make_pair(tmpl.nDiffBottom, tmpl.nDiffBottom + h) : std::make_pair(tmpl.pDiffTop - h, tmpl.pDiffTop);
+    };
+    if (region.heightMin == region.heightMax || region.leftGate < 0 || region.rightGate < 0) {
+      auto [y0, y1] = band(region.heightMax);
+      paint(p, {x0, y0, x1, y1}, region.node);
+    } else {
+      // the wide side keeps its height up to poly.4 short of the narrow gate
+      const Slot& ls = placement.slots[plan.columns[region.leftGate].slot];
+      Coord leftWidth = placement.fingers[ls.finger[region.row]].width;
+      bool leftWide = leftWidth == region.heightMax;
+      auto [ny0, ny1] = band(region.heightMin);
+      auto [wy0, wy1] = band(region.heightMax);
+      paint(p, {x0, ny0, x1, ny1}, region.node);
+      if (leftWide) paint(p, {x0, wy0, x1 - rules["poly_space_diff"], wy1}, region.node);
+      else paint(p, {x0 + rules["poly_space_diff"], wy0, x1, wy1}, region.node);
+    }
+  }
+  for (int c = 0; c < columns; ++c) {
+    const Column& column = plan.columns[c];
+    if (column.kind != ColumnKind::Gate) continue;
+    const Slot& slot = placement.slots[column.slot];
+    Coord ext = rules["poly_extend_gate"];
+    bool n = slot.finger[0] >= 0, p = slot.finger[1] >= 0;
+    Coord bottom = n ? tmpl.nDiffBottom - ext : tmpl.padCentre - tmpl.padHalfY;
+    Coord top = p ? tmpl.pDiffTop + ext : tmpl.padCentre + tmpl.padHalfY;
+    std::vector<std::pair<Coord, Coord>> gates;
+    if (n) {
+      Coord w = placement.fingers[slot.finger[0]].width;
+      gates.push_back({tmpl.nDiffBottom, tmpl.nDiffBottom + w});
+      const Device& d = schematic.devices[placement.fingers[slot.finger[0]].device];
+      paint(Paint::NMos, {x[c] - halfGate, tmpl.nDiffBottom, x[c] + halfGate, tmpl.nDiffBottom + w}, d.gate);
+    }
+    if (p) {
+      Coord w = placement.fingers[slot.finger[1]].width;
+      gates.push_back({tmpl.pDiffTop - w, tmpl.pDiffTop});
+      const Device& d = schematic.devices[placement.fingers[slot.finger[1]].device];
+      Paint kind = d.model == "sky130_fd_pr__pfet_01v8" ? Paint::PMos : Paint::PMosHvt;
+      paint(kind, {x[c] - halfGate, tmpl.pDiffTop - w, x[c] + halfGate, tmpl.pDiffTop}, d.gate);
+    }
+    Coord y = bottom;
+    for (const auto& g : gates) {
+      paint(Paint::Poly, {x[c] - halfGate, y, x[c] + halfGate, g.first}, column.gate);
+      y = g.second;
+    }
+    paint(Paint::Poly, {x[c] - halfGate, y, x[c] + halfGate, top}, column.gate);
+  }
+  for (const auto& s : shapes) {
+    if (s.layer != Layer::Poly) continue;
+    bool gateLine = s.colLeft == s.colRight && s.offLeft == -halfGate && s.offRight == halfGate;
+    if (gateLine) continue;
+    paint(Paint::Poly, s.at(x), s.net);
+  }
+
+  // rails, wells and taps of the rails
+  paint(Paint::Li, {0, -tmpl.railLiHalf, W, tmpl.railLiHalf}, "VGND");
+  paint(Paint::Li, {0, tmpl.height - tmpl.railLiHalf, W, tmpl.height + tmpl.railLiHalf}, "VPWR");
+  paint(Paint::Met1, {0, -tmpl.railMet1Half, W, tmpl.railMet1Half}, "VGND");
+  paint(Paint::Met1, {0, tmpl.height - tmpl.railMet1Half, W, tmpl.height + tmpl.railMet1Half}, "VPWR");
+  for (Coord cx = tmpl.liTrackOffset; cx < W; cx += tmpl.liTrackPitch) {
+    paint(Paint::Mcon, {cx - halfMcon, -halfMcon, cx + halfMcon, halfMcon}, "VGND");
+    paint(Paint::Mcon, {cx - halfMcon, tmpl.height - halfMcon, cx + halfMcon, tmpl.height + halfMcon}, "VPWR");
+  }
+  paint(Paint::NWell, {-tmpl.nwellOverhang, tmpl.nwellBottom, W + tmpl.nwellOverhang, tmpl.nwellTop}, "VPB");
+  paint(Paint::PWell, {0, 0, W, tmpl.nsdmTop}, "VNB");
+
+  layout.landings = landings;
+  return layout;
+}
+
+}  // namespace sumplace

@@ -1,0 +1,195 @@
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "deck.h"
+#include "draw.h"
+#include "netlist.h"
+#include "reports.h"
+#include "rules.h"
+#include "smt.h"
+#include "template.h"
+#include "writers.h"
+
+using namespace sumplace;
+
+namespace {
+
+const char* kUsage =
+    "usage: sumplace COMMAND [options]\n"
+    "  build CELLDIR...        draw each cell at the table's values and at the kit minima\n"
+    "  check-sizing CELLDIR... recompute n for every device and hold its width to the sizing rule\n"
+    "  template                print the fold limits, channel and edge distances\n"
+    "  deck OUT                write the KLayout deck of the table's values\n"
+    "  reports FIGURES...      write reports/margins.md and reports/contacts.md from the build's figures\n"
+    "  merge-lef OUT LEF...    write one LEF of all cells\n"
+    "options:\n"
+    "  --rules FILE            rule table (rules/sky130.toml)\n"
+    "  --solver-config FILE    rlimit and backstop (generator/solver.toml)\n"
+    "  --out DIR               build folder (build)\n"
+    "  --solver api|shim       how SMT models are solved\n"
+    "  --rlimit N              override the resource limit\n"
+    "  --keep-smt              leave every model's SMT-LIB2 text in OUT/smt\n"
+    "  --kit-lef FILE          the kit's LEF, for the reports\n"
+    "  --only-table            skip the solve at the kit minima\n";
+
+struct Options {
+  std::string command;
+  std::vector<std::string> args;
+  std::string rules = "rules/sky130.toml";
+  std::string solverConfig = "generator/solver.toml";
+  std::string out = "build";
+  std::string solver;
+  std::string kitLef;
+  uint64_t rlimit = 0;
+  bool keepSmt = false;
+  bool onlyTable = false;
+};
+
+Options parse(int argc, char** argv) {
+  Options o;
+  if (argc < 2) throw Error(kUsage);
+  o.command = argv[1];
+  for (int i = 2; i < argc; ++i) {
+    std::string a = argv[i];
+    auto value = [&]() -> std::string {
+      if (i + 1 >= argc) throw Error(a + " needs a value");
+      return argv[++i];
+    };
+    if (a == "--rules") o.rules = value();
+    else if (a == "--solver-config") o.solverConfig = value();
+    else if (a == "--out") o.out = value();
+    else if (a == "--solver") o.solver = value();
+    else if (a == "--kit-lef") o.kitLef = value();
+    else if (a == "--rlimit") o.rlimit = std::stoull(value());
+    else if (a == "--keep-smt") o.keepSmt = true;
+    else if (a == "--only-table") o.onlyTable = true;
+    else if (!a.empty() && a[0] == '-') throw Error("unknown option " + a + "\n" + kUsage);
+    else o.args.push_back(a);
+  }
+  return o;
+}
+
+std::string cellName(const std::string& dir) { return std::filesystem::path(dir).filename().string(); }
+
+SolverSettings settingsFor(const Options& o) {
+  SolverSettings settings = loadSolverSettings(o.solverConfig);
+  if (o.solver == "shim") settings.path = SolverPath::Shim;
+  else if (o.solver == "api") settings.path = SolverPath::Api;
+  else if (!o.solver.empty()) throw Error("--solver takes api or shim");
+  if (o.rlimit) settings.rlimit = o.rlimit;
+  settings.workDir = o.out + "/smt";
+  settings.keepText = o.keepSmt;
+  return settings;
+}
+
+int build(const Options& o) {
+  RuleTable rules = RuleTable::load(o.rules);
+  SolverSettings settings = settingsFor(o);
+  for (const auto& dir : o.args) {
+    std::string cell = cellName(dir);
+    std::string schematicPath = dir + "/" + cell + ".spice";
+    std::string specPath = dir + "/cell.toml";
+    Schematic schematic = readSchematic(schematicPath);
+    CellSpec spec = readCellSpec(specPath);
+    if (schematic.name != cell || spec.name != cell) throw Error(dir + ": the schematic, cell.toml and folder must share the cell name");
+    for (const auto& port : schematic.ports)
+      if (!spec.pins.count(port)) throw Error(specPath + ": port " + port + " of the schematic has no use");
+    for (const auto& f : checkSizing(schematic, spec, rules.sizing()))
+      if (!f.ok) throw Error(f.where + ": " + f.device + " breaks the sizing rule (run sumplace check-sizing)");
+
+    Provenance source{schematicPath, specPath};
+    CellLayout layout = generateCell(schematic, spec, rules, settings, DrawOptions{});
+    CellFigures figures;
+    figures.cell = cell;
+    figures.source = schematicPath;
+    figures.table = figuresOf(layout);
+    for (const auto& l : layout.landings)
+      if (l.cuts < 2) figures.singles.push_back(l);
+    for (const auto& s : layout.solves)
+      std::cout << cell << " table " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
+    std::cout << cell << " table: " << layout.sites << " sites, route in " << layout.routeIterations << " rounds\n";
+    if (!o.onlyTable) {
+      CellLayout minima = generateCell(schematic, spec, rules.atKitMinimum(), settings, DrawOptions{});
+      figures.minima = figuresOf(minima);
+      for (const auto& s : minima.solves)
+        std::cout << cell << " minima " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
+      std::cout << cell << " minima: " << minima.sites << " sites\n";
+    } else {
+      figures.minima = figures.table;
+    }
+    writeFile(o.out + "/mag/" + cell + ".mag", writeMag(layout, source));
+    writeFile(o.out + "/cdl/" + cell + ".cdl", writeCdl(schematic, spec, source));
+    writeFile(o.out + "/lef/" + cell + ".lef", writeLef(layout, source));
+    writeFile(o.out + "/verilog/" + cell + ".v", writeVerilog(schematic, spec, source));
+    writeFile(o.out + "/figures/" + cell + ".txt", writeFigures(figures));
+  }
+  return 0;
+}
+
+int checkSizingCommand(const Options& o) {
+  RuleTable rules = RuleTable::load(o.rules);
+  int failures = 0;
+  for (const auto& dir : o.args) {
+    std::string cell = cellName(dir);
+    Schematic schematic = readSchematic(dir + "/" + cell + ".spice");
+    CellSpec spec = readCellSpec(dir + "/cell.toml");
+    for (const auto& f : checkSizing(schematic, spec, rules.sizing())) {
+      std::cout << cell << " " << f.device << " n=" << f.depth << " w=" << formatUm(f.drawn) << " rule=" << formatUm(f.expected)
+                << (f.ok ? " ok" : " FAIL") << std::endl;
+      if (!f.ok) {
+        std::cerr << f.where << ": " << f.device << " is " << formatUm(f.drawn) << " um wide, the rule gives " << formatUm(f.expected) << " um for n="
+                  << f.depth << "\n";
+        ++failures;
+      }
+    }
+  }
+  return failures ? 1 : 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    Options o = parse(argc, argv);
+    if (o.command == "build") return build(o);
+    if (o.command == "check-sizing") return checkSizingCommand(o);
+    if (o.command == "template") {
+      RuleTable rules = RuleTable::load(o.rules);
+      for (const auto& table : {rules, rules.atKitMinimum()})
+        for (const auto& line : Template::compute(table).describe(table)) std::cout << line << "\n";
+      return 0;
+    }
+    if (o.command == "deck") {
+      if (o.args.size() != 1) throw Error(kUsage);
+      writeFile(o.args[0], writeMarginDeck(RuleTable::load(o.rules), o.rules));
+      return 0;
+    }
+    if (o.command == "reports") {
+      std::vector<CellFigures> cells;
+      for (const auto& path : o.args) cells.push_back(readFigures(readFile(path), path));
+      if (cells.empty()) throw Error("reports needs the figures of at least one cell");
+      if (o.kitLef.empty()) throw Error("reports needs --kit-lef");
+      KitReference kit = readKitCell(o.kitLef, "sky130_fd_sc_hd__fa_1");
+      writeFile(o.out + "/reports/margins.md", marginsReport(cells, kit));
+      writeFile(o.out + "/reports/contacts.md", contactsReport(cells));
+      return 0;
+    }
+    if (o.command == "merge-lef") {
+      if (o.args.size() < 2) throw Error(kUsage);
+      std::vector<std::string> lefs, sources;
+      for (size_t i = 1; i < o.args.size(); ++i) {
+        lefs.push_back(readFile(o.args[i]));
+        sources.push_back(o.args[i]);
+      }
+      writeFile(o.args[0], mergeLef(lefs, sources));
+      return 0;
+    }
+    throw Error(kUsage);
+  } catch (const std::exception& e) {
+    std::cerr << "sumplace: " << e.what() << "\n";
+    return 1;
+  }
+}

@@ -1,0 +1,206 @@
+#include "netlist.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <sstream>
+
+#include "toml.h"
+
+namespace sumplace {
+
+bool knownModel(const std::string& model, Row* row) {
+  static const std::map<std::string, Row> models = {
+      {"sky130_fd_pr__nfet_01v8", Row::N},
+      {"sky130_fd_pr__pfet_01v8_hvt", Row::P},
+      {"sky130_fd_pr__pfet_01v8", Row::P},
+  };
+  auto found = models.find(model);
+  if (found == models.end()) return false;
+  if (row) *row = found->second;
+  return true;
+}
+
+Schematic readSchematic(const std::string& path) { return parseSchematic(readFile(path), path); }
+
+Schematic parseSchematic(const std::string& text, const std::string& file) {
+  Schematic schematic;
+  schematic.file = file;
+  std::istringstream stream(text);
+  std::string raw;
+  int number = 0;
+  bool inside = false, ended = false;
+  int subcktLine = 0;
+
+  // Continuation lines start with '+'; they are joined before parsing.
+  std::vector<std::pair<int, std::string>> lines;
+  while (std::getline(stream, raw)) {
+    ++number;
+    std::string line = trim(raw);
+    if (line.empty() || line[0] == '*') continue;
+    if (line[0] == '+') {
+      if (lines.empty()) throw Error(file + ":" + std::to_string(number) + ": a continuation line has nothing to continue");
+      lines.back().second += " " + line.substr(1);
+      continue;
+    }
+    lines.emplace_back(number, line);
+  }
+
+  for (const auto& [at, line] : lines) {
+    std::string where = file + ":" + std::to_string(at);
+    auto words = splitWords(line);
+    std::string head = lower(words[0]);
+    if (head == ".subckt") {
+      if (inside || ended) throw Error(where + ": only one subcircuit is expected");
+      if (words.size() < 2) throw Error(where + ": .subckt needs a name");
+      schematic.name = words[1];
+      schematic.ports.assign(words.begin() + 2, words.end());
+      inside = true;
+      subcktLine = at;
+      continue;
+    }
+    if (head == ".ends") {
+      if (!inside) throw Error(where + ": .ends without .subckt");
+      inside = false;
+      ended = true;
+      continue;
+    }
+    if (!inside) throw Error(where + ": a line outside the subcircuit");
+    if (head[0] != 'x' && head[0] != 'm') throw Error(where + ": only MOS devices (X or M lines) are expected");
+    if (words.size() < 6) throw Error(where + ": a device needs drain, gate, source, bulk and model");
+    Device device;
+    device.name = words[0];
+    device.line = at;
+    device.drain = words[1];
+    device.gate = words[2];
+    device.source = words[3];
+    device.bulk = words[4];
+    device.model = words[5];
+    if (!knownModel(device.model, &device.row)) throw Error(where + ": unknown device model '" + device.model + "'");
+    for (size_t i = 6; i < words.size(); ++i) {
+      std::string word = lower(words[i]);
+      size_t equals = word.find('=');
+      if (equals == std::string::npos) throw Error(where + ": '" + words[i] + "' is not a parameter");
+      std::string key = word.substr(0, equals), value = word.substr(equals + 1);
+      char* stop = nullptr;
+      double um = std::strtod(value.c_str(), &stop);
+      if (value.empty() || *stop != '\0' || um <= 0) throw Error(where + ": '" + words[i] + "' is not a size in um");
+      if (std::fabs(um / kStepUm - std::round(um / kStepUm)) > 1e-6) throw Error(where + ": '" + words[i] + "' is off the 0.005 um grid");
+      if (key == "w") device.width = toCoord(um);
+      else if (key == "l") device.length = toCoord(um);
+      else throw Error(where + ": unknown parameter '" + key + "'");
+    }
+    if (device.width == 0 || device.length == 0) throw Error(where + ": w and l are both needed");
+    for (const auto& other : schematic.devices)
+      if (other.name == device.name) throw Error(where + ": device " + device.name + " appears twice");
+    schematic.devices.push_back(device);
+  }
+  if (inside) throw Error(file + ":" + std::to_string(subcktLine) + ": .subckt " + schematic.name + " has no .ends");
+  if (!ended) throw Error(file + ": no subcircuit found");
+  return schematic;
+}
+
+CellSpec readCellSpec(const std::string& path) { return parseCellSpec(readFile(path), path); }
+
+CellSpec parseCellSpec(const std::string& text, const std::string& file) {
+  TomlDocument doc = TomlDocument::parse(text, file);
+  CellSpec spec;
+  spec.file = file;
+  for (const auto& table : doc.tables()) {
+    if (table.empty()) {
+      if (!doc.table("").empty()) throw Error(doc.where(doc.table("").begin()->second.line) + ": keys must sit in a table");
+      continue;
+    }
+    if (table != "cell" && table != "pins" && table != "function")
+      throw Error(doc.where(doc.tableLine(table)) + ": unknown table [" + table + "]");
+  }
+  tomlOnlyKeys(doc, "cell", {"name", "drive", "description", "verilog"});
+  spec.name = tomlString(doc, "cell", "name");
+  spec.description = tomlString(doc, "cell", "description");
+  spec.drive = static_cast<int>(tomlNumber(doc, "cell", "drive"));
+  if (doc.table("cell").count("verilog")) spec.verilogBody = tomlString(doc, "cell", "verilog");
+  for (const auto& [pin, value] : doc.table("pins")) {
+    if (value.kind != TomlValue::Kind::String) throw Error(doc.where(value.line) + ": a pin's use is a string");
+    if (value.text == "input") spec.pins[pin] = PinUse::Input;
+    else if (value.text == "output") spec.pins[pin] = PinUse::Output;
+    else if (value.text == "power") spec.pins[pin] = PinUse::Power;
+    else if (value.text == "ground") spec.pins[pin] = PinUse::Ground;
+    else throw Error(doc.where(value.line) + ": pin use '" + value.text + "' is not input, output, power or ground");
+  }
+  if (doc.hasTable("function")) {
+    for (const auto& [pin, value] : doc.table("function")) {
+      if (value.kind != TomlValue::Kind::String) throw Error(doc.where(value.line) + ": a function is a string");
+      if (!spec.pins.count(pin) || spec.pins.at(pin) != PinUse::Output)
+        throw Error(doc.where(value.line) + ": '" + pin + "' is not an output pin");
+      spec.functions[pin] = value.text;
+    }
+  }
+  return spec;
+}
+
+std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec) {
+  // Terminal nodes end a path: supplies and inputs drive it; gate nets and outputs are charged by it.
+  std::set<std::string> terminal;
+  for (const auto& [pin, use] : spec.pins) terminal.insert(pin);
+  for (const auto& device : schematic.devices) terminal.insert(device.gate);
+
+  std::map<std::string, std::vector<size_t>> byNode;
+  for (size_t i = 0; i < schematic.devices.size(); ++i) {
+    byNode[schematic.devices[i].drain].push_back(i);
+    byNode[schematic.devices[i].source].push_back(i);
+  }
+  std::vector<bool> used(schematic.devices.size(), false);
+
+  // Longest run of devices from `node` through inner nodes to a terminal node.
+  std::function<int(const std::string&)> reach = [&](const std::string& node) -> int {
+    if (terminal.count(node)) return 0;
+    int best = -1;
+    for (size_t j : byNode[node]) {
+      if (used[j]) continue;
+      const Device& next = schematic.devices[j];
+      const std::string& far = next.drain == node ? next.source : next.drain;
+      used[j] = true;
+      int depth = reach(far);
+      used[j] = false;
+      if (depth >= 0) best = std::max(best, depth + 1);
+    }
+    return best;
+  };
+
+  std::map<std::string, int> depth;
+  for (size_t i = 0; i < schematic.devices.size(); ++i) {
+    const Device& device = schematic.devices[i];
+    used[i] = true;
+    int up = reach(device.drain);
+    int down = reach(device.source);
+    used[i] = false;
+    if (up < 0 || down < 0)
+      throw Error(schematic.file + ":" + std::to_string(device.line) + ": " + device.name + " lies on no path between terminal nodes");
+    depth[device.name] = 1 + up + down;
+  }
+  return depth;
+}
+
+Coord ruleWidth(const SizingRule& sizing, Row row, int depth) {
+  Coord unit = row == Row::N ? sizing.nmosUnit : sizing.pmosUnit;
+  return std::max(sizing.minWidth, unit * depth);
+}
+
+std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing) {
+  std::vector<SizingFinding> findings;
+  auto depth = seriesDepth(schematic, spec);
+  for (const auto& device : schematic.devices) {
+    SizingFinding finding;
+    finding.device = device.name;
+    finding.depth = depth.at(device.name);
+    finding.drawn = device.width;
+    finding.expected = ruleWidth(sizing, device.row, finding.depth);
+    finding.where = schematic.file + ":" + std::to_string(device.line);
+    finding.ok = device.width == finding.expected && device.length == sizing.length;
+    findings.push_back(finding);
+  }
+  return findings;
+}
+
+}  // namespace sumplace

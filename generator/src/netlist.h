@@ -1,0 +1,65 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common.h"
+#include "rules.h"
+
+namespace sumplace {
+
+enum class Row { N, P };
+
+struct Device {
+  std::string name;
+  std::string model;
+  Row row = Row::N;
+  std::string drain, gate, source, bulk;
+  Coord width = 0;
+  Coord length = 0;
+  int line = 0;
+};
+
+struct Schematic {
+  std::string file;
+  std::string name;
+  std::vector<std::string> ports;
+  std::vector<Device> devices;
+};
+
+// Kit device models that the generator draws.
+bool knownModel(const std::string& model, Row* row);
+
+Schematic readSchematic(const std::string& path);
+Schematic parseSchematic(const std::string& text, const std::string& file);
+
+enum class PinUse { Input, Output, Power, Ground };
+
+struct CellSpec {
+  std::string file;
+  std::string name;
+  int drive = 1;
+  std::string description;
+  std::map<std::string, PinUse> pins;
+  std::map<std::string, std::string> functions;  // output -> Verilog expression
+  std::string verilogBody;                       // optional behavioural text in place of functions
+};
+
+CellSpec readCellSpec(const std::string& path);
+CellSpec parseCellSpec(const std::string& text, const std::string& file);
+
+// Series depth n of every device, as the sizing rule defines it.
+std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec);
+Coord ruleWidth(const SizingRule& sizing, Row row, int depth);
+
+struct SizingFinding {
+  std::string device;
+  int depth = 0;
+  Coord drawn = 0;
+  Coord expected = 0;
+  bool ok = true;
+  std::string where;
+};
+std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing);
+
+}  // namespace sumplace

@@ -1,0 +1,379 @@
+#include "place.h"
+
+#include <algorithm>
+#include <functional>
+#include <numeric>
+#include <sstream>
+
+namespace sumplace {
+
+std::string Placement::left(int slot, int row) const {
+  const Slot& s = slots[slot];
+  if (s.finger[row] < 0) return "";
+  const Finger& f = fingers[s.finger[row]];
+  return s.flip[row] ? f.b : f.a;
+}
+
+std::string Placement::right(int slot, int row) const {
+  const Slot& s = slots[slot];
+  if (s.finger[row] < 0) return "";
+  const Finger& f = fingers[s.finger[row]];
+  return s.flip[row] ? f.a : f.b;
+}
+
+std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl) {
+  std::vector<Finger> fingers;
+  for (size_t i = 0; i < schematic.devices.size(); ++i) {
+    const Device& device = schematic.devices[i];
+    Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
+    int count = static_cast<int>((device.width + limit - 1) / limit);
+    while (device.width % count != 0 && count < 16) ++count;
+    if (device.width % count != 0 || device.width / count > limit)
+      throw Error(schematic.file + ":" + std::to_string(device.line) + ": " + device.name + " cannot be folded into equal fingers on the grid");
+    for (int k = 0; k < count; ++k) {
+      Finger finger;
+      finger.device = static_cast<int>(i);
+      finger.row = device.row;
+      finger.gate = device.gate;
+      finger.a = device.source;
+      finger.b = device.drain;
+      finger.width = device.width / count;
+      finger.index = k;
+      finger.count = count;
+      fingers.push_back(finger);
+    }
+  }
+  return fingers;
+}
+
+namespace {
+
+struct Stage {
+  std::vector<int> fingers;        // global finger indices
+  std::vector<Slot> slots;         // solved order, in global finger indices
+  std::set<std::string> nets;      // non-supply nets it touches, for the order's spans
+};
+
+std::string name(const std::string& prefix, int a, int b = -1) {
+  std::string text = prefix + std::to_string(a);
+  if (b >= 0) text += "_" + std::to_string(b);
+  return text;
+}
+
+// Right node of finger i (flip fi) equals left node of finger j (flip fj).
+bool joins(const Finger& i, bool fi, const Finger& j, bool fj) {
+  const std::string& right = fi ? i.a : i.b;
+  const std::string& left = fj ? j.b : j.a;
+  return right == left;
+}
+
+std::string flipIs(const std::string& var, bool value) { return value ? var : "(not " + var + ")"; }
+
+// Conditions on the flips of i and j under which they share a region.
+std::string joinCondition(const Finger& fi, const std::string& flipI, const Finger& fj, const std::string& flipJ) {
+  std::vector<std::string> cases;
+  for (bool a : {false, true})
+    for (bool b : {false, true})
+      if (joins(fi, a, fj, b)) cases.push_back("(and " + flipIs(flipI, a) + " " + flipIs(flipJ, b) + ")");
+  if (cases.empty()) return "";
+  if (cases.size() == 1) return cases[0];
+  std::string text = "(or";
+  for (const auto& c : cases) text += " " + c;
+  return text + ")";
+}
+
+void solveStage(Stage& stage, const std::vector<Finger>& all, const std::string& cell, int index, const SolverSettings& settings,
+                std::vector<SolveRecord>* records) {
+  const int count = static_cast<int>(stage.fingers.size());
+  int perRow[2] = {0, 0};
+  for (int f : stage.fingers) perRow[rowIndex(all[f].row)]++;
+  const int slots = std::max(perRow[0], perRow[1]) + 2;
+  auto finger = [&](int i) -> const Finger& { return all[stage.fingers[i]]; };
+
+  std::ostringstream smt;
+  for (int i = 0; i < count; ++i) {
+    smt << "(declare-const " << name("fl", i) << " Bool)\n";
+    for (int s = 0; s < slots; ++s) smt << "(declare-const " << name("x", i, s) << " Bool)\n";
+  }
+  // each finger in one slot, each slot at most one finger per row
+  for (int i = 0; i < count; ++i) {
+    smt << "(assert ((_ pbeq 1";
+    for (int s = 0; s < slots; ++s) smt << " 1";
+    smt << ")";
+    for (int s = 0; s < slots; ++s) smt << " " << name("x", i, s);
+    smt << "))\n";
+  }
+  auto occupied = [&](int row, int s) {
+    std::string text = "(or false";
+    for (int i = 0; i < count; ++i)
+      if (rowIndex(finger(i).row) == row) text += " " + name("x", i, s);
+    return text + ")";
+  };
+  for (int row = 0; row < 2; ++row)
+    for (int s = 0; s < slots; ++s) {
+      std::vector<int> in;
+      for (int i = 0; i < count; ++i)
+        if (rowIndex(finger(i).row) == row) in.push_back(i);
+      if (in.size() < 2) continue;
+      smt << "(assert ((_ at-most 1)";
+      for (int i : in) smt << " " << name("x", i, s);
+      smt << "))\n";
+    }
+  // a shared column carries one gate net
+  for (int i = 0; i < count; ++i)
+    for (int j = 0; j < count; ++j)
+      if (finger(i).row == Row::N && finger(j).row == Row::P && finger(i).gate != finger(j).gate)
+        for (int s = 0; s < slots; ++s) smt << "(assert (not (and " << name("x", i, s) << " " << name("x", j, s) << ")))\n";
+  // the fingers of one device sit side by side and share their middle region
+  for (int i = 0; i + 1 < count; ++i)
+    if (finger(i).device == finger(i + 1).device) {
+      for (int s = 0; s + 1 < slots; ++s) smt << "(assert (= " << name("x", i, s) << " " << name("x", i + 1, s + 1) << "))\n";
+      smt << "(assert (not " << name("x", i, slots - 1) << "))\n";
+      smt << "(assert (not (= " << name("fl", i) << " " << name("fl", i + 1) << ")))\n";
+    }
+  // sharing between neighbours, and across one empty slot
+  for (int row = 0; row < 2; ++row)
+    for (int step = 1; step <= 2; ++step)
+      for (int s = 0; s + step < slots; ++s) {
+        std::string terms;
+        for (int i = 0; i < count; ++i)
+          for (int j = 0; j < count; ++j) {
+            if (i == j || rowIndex(finger(i).row) != row || rowIndex(finger(j).row) != row) continue;
+            std::string condition = joinCondition(finger(i), name("fl", i), finger(j), name("fl", j));
+            if (condition.empty()) continue;
+            terms += " (and " + name("x", i, s) + " " + name("x", j, s + step) + " " + condition + ")";
+          }
+        std::string var = name(step == 1 ? "sh" : "th", row, s);
+        smt << "(declare-const " << var << " Bool)\n";
+        std::string body = terms.empty() ? "false" : "(or" + terms + ")";
+        if (step == 2) body = "(and (not " + occupied(row, s + 1) + ") " + body + ")";
+        smt << "(assert (= " << var << " " << body << "))\n";
+      }
+  // used slots form a prefix
+  std::vector<std::string> used(slots), strips, pairs;
+  for (int s = 0; s < slots; ++s) used[s] = "(or " + occupied(0, s) + " " + occupied(1, s) + ")";
+  for (int s = 0; s + 1 < slots; ++s) smt << "(assert (=> " << used[s + 1] << " " << used[s] << "))\n";
+  for (int row = 0; row < 2; ++row)
+    for (int s = 0; s < slots; ++s) {
+      std::string start = occupied(row, s);
+      if (s >= 1) start = "(and " + start + " (not " + name("sh", row, s - 1) + "))";
+      if (s >= 2) start = "(and " + start + " (not " + name("th", row, s - 2) + "))";
+      strips.push_back("(ite " + start + " 1 0)");
+    }
+  std::set<std::string> gates;
+  for (int i = 0; i < count; ++i) gates.insert(finger(i).gate);
+  for (int s = 0; s + 1 < slots; ++s)
+    for (const auto& gate : gates) {
+      std::string here = "(or false", next = "(or false";
+      for (int i = 0; i < count; ++i)
+        if (finger(i).gate == gate) {
+          here += " " + name("x", i, s);
+          next += " " + name("x", i, s + 1);
+        }
+      pairs.push_back("(ite (and " + here + ") " + next + ")) 1 0)");
+    }
+  std::vector<std::string> usedTerms;
+  for (const auto& u : used) usedTerms.push_back("(ite " + u + " 1 0)");
+  smt << "(minimize (- (+ (* 10 " << smtSum(usedTerms) << ") (* 4 " << smtSum(strips) << ")) (* 3 " << smtSum(pairs) << ")))\n";
+
+  SolveResult result = solveModel(smt.str(), cell, "place" + std::to_string(index), settings);
+  if (records) records->push_back({"place" + std::to_string(index), result.rlimitUsed, result.seconds});
+
+  stage.slots.assign(slots, Slot());
+  int last = -1;
+  for (int i = 0; i < count; ++i)
+    for (int s = 0; s < slots; ++s)
+      if (result.values[name("x", i, s)]) {
+        int row = rowIndex(finger(i).row);
+        stage.slots[s].finger[row] = stage.fingers[i];
+        stage.slots[s].flip[row] = result.values[name("fl", i)] != 0;
+        last = std::max(last, s);
+      }
+  stage.slots.resize(last + 1);
+}
+
+// End node of a stage's row at one side, after an optional flip of the whole stage.
+std::string stageEnd(const Stage& stage, const std::vector<Finger>& all, int row, bool flipped, bool rightSide) {
+  bool takeLast = rightSide != flipped;
+  const Slot& slot = takeLast ? stage.slots.back() : stage.slots.front();
+  if (slot.finger[row] < 0) return "";
+  const Finger& f = all[slot.finger[row]];
+  bool fingerFlip = slot.flip[row] != flipped;
+  std::string leftNode = fingerFlip ? f.b : f.a;
+  std::string rightNode = fingerFlip ? f.a : f.b;
+  return rightSide ? rightNode : leftNode;
+}
+
+std::string stageEndGate(const Stage& stage, const std::vector<Finger>& all, bool flipped, bool rightSide) {
+  bool takeLast = rightSide != flipped;
+  const Slot& slot = takeLast ? stage.slots.back() : stage.slots.front();
+  for (int row = 0; row < 2; ++row)
+    if (slot.finger[row] >= 0) return all[slot.finger[row]].gate;
+  return "";
+}
+
+}  // namespace
+
+Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Template& tmpl, const SolverSettings& settings,
+                    std::vector<SolveRecord>* records) {
+  Placement placement;
+  placement.fingers = foldDevices(schematic, tmpl);
+  const auto& fingers = placement.fingers;
+
+  // Split nodes end a branch: supplies, pins and nets that drive gates.
+  std::set<std::string> split, supplies;
+  for (const auto& [pin, use] : spec.pins) {
+    split.insert(pin);
+    if (use == PinUse::Power || use == PinUse::Ground) supplies.insert(pin);
+  }
+  for (const auto& device : schematic.devices) split.insert(device.gate);
+
+  // Branches: devices of one row joined through inner nodes.
+  const int deviceCount = static_cast<int>(schematic.devices.size());
+  std::vector<int> parent(deviceCount);
+  std::iota(parent.begin(), parent.end(), 0);
+  std::function<int(int)> root = [&](int i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+  for (int i = 0; i < deviceCount; ++i)
+    for (int j = i + 1; j < deviceCount; ++j) {
+      const Device& a = schematic.devices[i];
+      const Device& b = schematic.devices[j];
+      if (a.row != b.row) continue;
+      for (const auto& node : {a.drain, a.source})
+        if (!split.count(node) && (node == b.drain || node == b.source)) parent[root(i)] = root(j);
+    }
+  std::map<int, std::vector<int>> branches;
+  for (int i = 0; i < deviceCount; ++i) branches[root(i)].push_back(i);
+
+  // Pair an N branch with a P branch of the same gates and outputs.
+  auto key = [&](const std::vector<int>& devices) {
+    std::vector<std::string> gateList;
+    std::set<std::string> outputs;
+    for (int d : devices) {
+      const Device& device = schematic.devices[d];
+      gateList.push_back(device.gate);
+      for (const auto& node : {device.drain, device.source})
+        if (split.count(node) && !supplies.count(node)) outputs.insert(node);
+    }
+    std::sort(gateList.begin(), gateList.end());
+    std::string text;
+    for (const auto& g : gateList) text += g + ",";
+    text += "|";
+    for (const auto& o : outputs) text += o + ",";
+    return text;
+  };
+  std::vector<std::vector<int>> nBranches, pBranches;
+  for (const auto& [r, devices] : branches) (schematic.devices[r].row == Row::N ? nBranches : pBranches).push_back(devices);
+  // Inner nodes of folded devices lie in two regions and need a join. Where both
+  // rows would need two joins over the same columns, the rows keep apart.
+  auto foldedInner = [&](const std::vector<int>& devices) {
+    std::set<std::string> inner;
+    for (int d : devices) {
+      const Device& device = schematic.devices[d];
+      Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
+      if (device.width <= limit) continue;
+      for (const auto& node : {device.drain, device.source})
+        if (!split.count(node)) inner.insert(node);
+    }
+    return static_cast<int>(inner.size());
+  };
+  std::vector<std::vector<int>> stageDevices;
+  std::vector<bool> pTaken(pBranches.size(), false);
+  for (const auto& n : nBranches) {
+    std::vector<int> devices = n;
+    for (size_t p = 0; p < pBranches.size(); ++p)
+      if (!pTaken[p] && key(pBranches[p]) == key(n) && foldedInner(n) + foldedInner(pBranches[p]) <= 2) {
+        pTaken[p] = true;
+        devices.insert(devices.end(), pBranches[p].begin(), pBranches[p].end());
+        break;
+      }
+    stageDevices.push_back(devices);
+  }
+  for (size_t p = 0; p < pBranches.size(); ++p)
+    if (!pTaken[p]) stageDevices.push_back(pBranches[p]);
+
+  std::vector<Stage> stages;
+  for (const auto& devices : stageDevices) {
+    Stage stage;
+    std::set<int> members(devices.begin(), devices.end());
+    for (int f = 0; f < static_cast<int>(fingers.size()); ++f)
+      if (members.count(fingers[f].device)) {
+        stage.fingers.push_back(f);
+        for (const auto& node : {fingers[f].a, fingers[f].b, fingers[f].gate})
+          if (!supplies.count(node)) stage.nets.insert(node);
+      }
+    stages.push_back(stage);
+  }
+  for (size_t i = 0; i < stages.size(); ++i) solveStage(stages[i], fingers, schematic.name, static_cast<int>(i), settings, records);
+
+  // Order and flip of the stages: an exact search over every order by dynamic
+  // programming on the set of stages placed so far (the boundary costs add up).
+  const int count = static_cast<int>(stages.size());
+  if (count > 16) throw Error(schematic.name + ": place stage: " + std::to_string(count) + " stages are more than the order search takes");
+  auto boundary = [&](int t, bool ft, int u, bool fu) {
+    int cost = 0;
+    for (int row = 0; row < 2; ++row) {
+      std::string left = stageEnd(stages[t], fingers, row, ft, true);
+      std::string right = stageEnd(stages[u], fingers, row, fu, false);
+      if (left.empty() || right.empty()) cost += 3;
+      else if (left != right) cost += 6;
+    }
+    if (stageEndGate(stages[t], fingers, ft, true) == stageEndGate(stages[u], fingers, fu, false)) cost -= 3;
+    cost *= 4;
+    // stages that share a net are better side by side
+    for (const auto& net : stages[t].nets)
+      if (stages[u].nets.count(net)) cost -= 1;
+    return cost;
+  };
+  const int states = 1 << count;
+  const int kNone = 1 << 30;
+  // best[set][last*2+flip]
+  std::vector<std::vector<int>> best(states, std::vector<int>(2 * count, kNone));
+  std::vector<std::vector<int>> from(states, std::vector<int>(2 * count, -1));
+  for (int t = 0; t < count; ++t)
+    for (int f = 0; f < 2; ++f) best[1 << t][2 * t + f] = 0;
+  for (int set = 1; set < states; ++set)
+    for (int end = 0; end < 2 * count; ++end) {
+      if (best[set][end] == kNone) continue;
+      int t = end / 2;
+      bool ft = end % 2;
+      for (int u = 0; u < count; ++u) {
+        if (set & (1 << u)) continue;
+        for (int fu = 0; fu < 2; ++fu) {
+          int next = set | (1 << u);
+          int value = best[set][end] + boundary(t, ft, u, fu);
+          int& slot = best[next][2 * u + fu];
+          if (value < slot) {
+            slot = value;
+            from[next][2 * u + fu] = end;
+          }
+        }
+      }
+    }
+  int full = states - 1, end = 0;
+  for (int e = 1; e < 2 * count; ++e)
+    if (best[full][e] < best[full][end]) end = e;
+  std::vector<int> order;
+  std::vector<bool> flips(count, false);
+  for (int set = full; end >= 0;) {
+    order.push_back(end / 2);
+    flips[end / 2] = end % 2;
+    int previous = from[set][end];
+    set &= ~(1 << (end / 2));
+    end = previous;
+  }
+  std::reverse(order.begin(), order.end());
+
+  for (int q = 0; q < count; ++q) {
+    const Stage& stage = stages[order[q]];
+    bool flipped = flips[order[q]];
+    for (int k = 0; k < static_cast<int>(stage.slots.size()); ++k) {
+      Slot slot = stage.slots[flipped ? stage.slots.size() - 1 - k : k];
+      if (flipped)
+        for (int row = 0; row < 2; ++row) slot.flip[row] = !slot.flip[row];
+      placement.slots.push_back(slot);
+    }
+  }
+  return placement;
+}
+
+}  // namespace sumplace

@@ -1,0 +1,25 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "layout.h"
+#include "netlist.h"
+#include "smt.h"
+#include "template.h"
+
+namespace sumplace {
+
+struct SolveRecord {
+  std::string stage;
+  uint64_t rlimitUsed = 0;
+  double seconds = 0;
+};
+
+// Splits every device wider than its row allows into equal fingers.
+std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl);
+
+// SMT: order and flip of the fingers, shared diffusion and shared poly columns.
+Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Template& tmpl, const SolverSettings& settings,
+                    std::vector<SolveRecord>* records);
+
+}  // namespace sumplace

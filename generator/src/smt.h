@@ -1,0 +1,42 @@
+#pragma once
+#include <cstdint>
+#include <map>
+#include <string>
+
+#include "common.h"
+
+namespace sumplace {
+
+// How an SMT-LIB2 model is solved: through the z3 API, or by the Python shim
+// with the same pinned z3. Both read the same text.
+enum class SolverPath { Api, Shim };
+
+struct SolverSettings {
+  SolverPath path = SolverPath::Api;
+  uint64_t rlimit = 0;          // resource limit per solve, counted by z3
+  double backstopSeconds = 0;   // wall clock that only ever ends a solve as a failure
+  std::string workDir = "build/smt";
+  bool keepText = false;        // leave each model's text in workDir
+};
+
+struct SolveResult {
+  std::map<std::string, int64_t> values;  // Int constants; Bool ones as 0 or 1
+  uint64_t rlimitUsed = 0;
+  double seconds = 0;
+};
+
+// Runs one model; an unsat, unknown or exhausted solve throws an Error that
+// names the cell and the stage.
+SolveResult solveModel(const std::string& text, const std::string& cell, const std::string& stage, const SolverSettings& settings);
+
+bool apiAvailable();
+std::string pinnedZ3Version();
+
+// Reads rlimit and the backstop from generator/solver.toml.
+SolverSettings loadSolverSettings(const std::string& path);
+
+// Small helpers for SMT-LIB2 text.
+std::string smtInt(int64_t value);
+std::string smtSum(const std::vector<std::string>& terms);
+
+}  // namespace sumplace

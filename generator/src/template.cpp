@@ -1,0 +1,80 @@
+#include "template.h"
+
+#include <algorithm>
+
+namespace sumplace {
+namespace {
+
+Coord half(Coord value) { return (value + 1) / 2; }
+Coord ceilDiv(Coord value, Coord by) { return (value + by - 1) / by; }
+
+}  // namespace
+
+Template Template::compute(const RuleTable& rules) {
+  Template t;
+  Coord licon = rules["licon_size"];
+
+  // Every shape keeps half of its layer's spacing from the cell edge, so a
+  // mirrored copy of the same cell can abut.
+  t.edgeDiff = half(rules["diff_space"]);
+  t.edgePoly = half(rules["poly_space"]);
+  t.edgeLi = half(rules["li_space"]);
+  t.edgeMet1 = half(rules["m1_space"]);
+
+  t.nDiffBottom = t.edgePoly + rules["poly_extend_gate"];
+  t.pDiffTop = t.height - t.nDiffBottom;
+
+  // The poly contact row sits as high as the psdm band allows.
+  t.padLiconTop = t.psdmBottom - rules["psdm_space_poly_licon"];
+  t.padLiconBottom = t.padLiconTop - licon;
+  t.padCentre = (t.padLiconTop + t.padLiconBottom) / 2;
+  t.padHalfX = licon / 2 + rules["poly_enclose_licon"];
+  t.padHalfY = licon / 2 + rules["poly_enclose_licon_one"];
+  t.npcBottom = std::min(t.kitNpcBottom, t.padLiconBottom - rules["npc_enclose_poly_licon"]);
+  t.npcTop = std::max(t.kitNpcTop, t.padLiconTop + rules["npc_enclose_poly_licon"]);
+
+  t.nDiffTopMax = std::min({t.nsdmTop - rules["nsdm_enclose_diff"], t.padLiconBottom - rules["poly_licon_space_diff"],
+                            t.nwellBottom - rules["nwell_space_ndiff"]});
+  t.pDiffBottomMin = std::max({t.nwellBottom + rules["nwell_enclose_pdiff"], t.psdmBottom + rules["psdm_enclose_diff"],
+                               t.padLiconTop + rules["poly_licon_space_diff"]});
+  t.nFingerMax = t.nDiffTopMax - t.nDiffBottom;
+  t.pFingerMax = t.pDiffTop - t.pDiffBottomMin;
+  t.nLiconTopMax = t.npcBottom - rules["diff_licon_space_npc"];
+  t.pLiconBottomMin = t.npcTop + rules["diff_licon_space_npc"];
+
+  t.gatePitch = rules["poly_width"] + rules["poly_space"];
+  t.contactToGate = licon / 2 + rules["licon_space_gate"] + rules["poly_width"] / 2;
+  t.contactedPitch = 2 * t.contactToGate;
+
+  t.liHalf = licon / 2 + rules["li_enclose_licon"];
+  t.liHalf = std::max(t.liHalf, half(rules["li_width"]));
+  t.contactLiHalfY = licon / 2 + rules["li_enclose_licon_one"];
+  Coord mcon = rules["mcon_size"];
+  t.landingHalfX = mcon / 2 + rules["m1_enclose_mcon_one"];
+  t.landingHalfY = mcon / 2 + rules["m1_enclose_mcon"];
+  t.met1LineHalf = half(rules["m1_width"]);
+
+  // Four li levels hold two wires at li spacing, three levels hold two met1 lines.
+  t.levelPitch = std::max(ceilDiv(2 * t.liHalf + rules["li_space"], 4), ceilDiv(2 * t.met1LineHalf + rules["m1_space"], 3));
+
+  t.liLowest = t.railLiHalf + rules["li_space"] + t.liHalf;
+  t.liHighest = t.height - t.liLowest;
+  t.met1Lowest = t.railMet1Half + rules["m1_space"] + t.landingHalfY;
+  t.met1Highest = t.height - t.met1Lowest;
+  return t;
+}
+
+std::vector<std::string> Template::describe(const RuleTable& rules) const {
+  auto um = [](Coord c) { return formatUm(c); };
+  std::vector<std::string> lines;
+  lines.push_back(std::string("rules drawn at ") + (rules.mode() == RuleMode::Table ? "the table's values" : "the kit minima"));
+  lines.push_back("NMOS finger at most " + um(nFingerMax) + " um (diffusion " + um(nDiffBottom) + " to " + um(nDiffTopMax) + " um)");
+  lines.push_back("PMOS finger at most " + um(pFingerMax) + " um (diffusion " + um(pDiffBottomMin) + " to " + um(pDiffTop) + " um)");
+  lines.push_back("poly contact row " + um(padLiconBottom) + " to " + um(padLiconTop) + " um, NPC band " + um(npcBottom) + " to " + um(npcTop) + " um");
+  lines.push_back("gate pitch " + um(gatePitch) + " um, with a contact between " + um(contactedPitch) + " um");
+  lines.push_back("edge distances: diffusion " + um(edgeDiff) + ", poly " + um(edgePoly) + ", li " + um(edgeLi) + ", met1 " + um(edgeMet1) + " um");
+  lines.push_back("routing levels every " + um(levelPitch) + " um");
+  return lines;
+}
+
+}  // namespace sumplace

@@ -1,0 +1,48 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common.h"
+
+namespace sumplace {
+
+// The subset of TOML that the project's own files use: tables, keys with
+// string, number, boolean or one-line array values, and comments.
+struct TomlValue {
+  enum class Kind { String, Number, Boolean, Array };
+  Kind kind = Kind::String;
+  std::string text;    // string value, or the number as written
+  double number = 0;
+  bool boolean = false;
+  std::vector<TomlValue> items;
+  int line = 0;
+};
+
+class TomlDocument {
+ public:
+  static TomlDocument parse(const std::string& text, const std::string& file);
+  static TomlDocument load(const std::string& file);
+
+  const std::string& file() const { return file_; }
+  // Tables in the order they appear; the root table is "".
+  const std::vector<std::string>& tables() const { return order_; }
+  bool hasTable(const std::string& table) const { return tables_.count(table) > 0; }
+  const std::map<std::string, TomlValue>& table(const std::string& table) const;
+  int tableLine(const std::string& table) const;
+  std::string where(int line) const { return file_ + ":" + std::to_string(line); }
+
+ private:
+  std::string file_;
+  std::vector<std::string> order_;
+  std::map<std::string, std::map<std::string, TomlValue>> tables_;
+  std::map<std::string, int> tableLines_;
+};
+
+// Typed access that fails with file and line.
+std::string tomlString(const TomlDocument& doc, const std::string& table, const std::string& key);
+double tomlNumber(const TomlDocument& doc, const std::string& table, const std::string& key);
+// Rejects any key of the table that is not in `known`.
+void tomlOnlyKeys(const TomlDocument& doc, const std::string& table, const std::vector<std::string>& known);
+
+}  // namespace sumplace

@@ -1,0 +1,21 @@
+#pragma once
+#include <string>
+
+#include "draw.h"
+#include "netlist.h"
+
+namespace sumplace {
+
+struct Provenance {
+  std::string schematic;   // source paths, relative to the project
+  std::string spec;
+};
+
+std::string writeMag(const CellLayout& layout, const Provenance& source);
+std::string writeCdl(const Schematic& schematic, const CellSpec& spec, const Provenance& source);
+std::string writeLef(const CellLayout& layout, const Provenance& source, bool wrap = true);
+std::string writeVerilog(const Schematic& schematic, const CellSpec& spec, const Provenance& source);
+// One LEF file holding every cell's macro.
+std::string mergeLef(const std::vector<std::string>& cellLefs, const std::vector<std::string>& sources);
+
+}  // namespace sumplace
