@@ -1,11 +1,19 @@
 #include "deck.h"
 
+#include <cstdio>
 #include <sstream>
 
 namespace sumplace {
 namespace {
 
-std::string um(const RuleTable& rules, const std::string& key) { return formatUm(rules[key], 3); }
+std::string um(const RuleTable& rules, const std::string& key) {
+  if (rules.rule(key).kind == RuleKind::Area) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.4f", rules.area(key));
+    return buffer;
+  }
+  return formatUm(rules[key], 3);
+}
 
 }  // namespace
 
@@ -13,11 +21,16 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   std::ostringstream deck;
   auto check = [&](const std::string& key, const std::string& expression) {
     const Rule& rule = rules.rule(key);
-    deck << "(" << expression << ").output(\"" << rule.name << "\", \"" << rule.name << " " << key << " " << um(rules, key) << " um\")\n";
+    const char* unit = rule.kind == RuleKind::Area ? " um2" : " um";
+    deck << "(" << expression << ").output(\"" << rule.name << " " << key << "\", \"" << rule.name << ": " << key << " " << um(rules, key) << unit << "\")\n";
   };
   deck << "source($input)\nreport(\"sumplace margins\", $report)\ndeep\n\n";
   deck << "diff = input(65, 20)\npoly = input(66, 20)\nlicon = input(66, 44)\nli = input(67, 20)\nmcon = input(67, 44)\n"
           "met1 = input(68, 20)\nnwell = input(64, 20)\nnsdm = input(93, 44)\npsdm = input(94, 20)\nnpc = input(95, 20)\n\n";
+  // The rails and their mcons are the kit's template and keep the kit's numbers;
+  // the table's li enclosure of mcon holds for every other mcon.
+  deck << "rail_band = polygon_layer\nrail_band.insert(box(-1000.0, -0.085, 1000.0, 0.085))\n"
+          "rail_band.insert(box(-1000.0, 2.635, 1000.0, 2.805))\ncell_mcon = mcon.not_inside(rail_band)\n";
   deck << "gate = diff & poly\nndiff = diff & nsdm\npdiff = diff & psdm\nfield_poly = poly - diff\n"
           "diff_licon = licon & diff\npoly_licon = licon - diff\n\n";
   deck << "# widths and sizes keep the kit values\n";
@@ -27,8 +40,8 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("li_width", "li.width(" + um(rules, "li_width") + ")");
   check("mcon_size", "mcon.width(" + um(rules, "mcon_size") + ") + mcon.drc(width > " + um(rules, "mcon_size") + ")");
   check("m1_width", "met1.width(" + um(rules, "m1_width") + ")");
-  check("li_area", "li.with_area(nil, " + std::to_string(rules.area("li_area")) + ")");
-  check("m1_area", "met1.with_area(nil, " + std::to_string(rules.area("m1_area")) + ")");
+  check("li_area", "li.with_area(nil, " + um(rules, "li_area") + ")");
+  check("m1_area", "met1.with_area(nil, " + um(rules, "m1_area") + ")");
   deck << "\n# spacings at the table's values\n";
   check("diff_space", "diff.space(" + um(rules, "diff_space") + ")");
   check("poly_space", "poly.space(" + um(rules, "poly_space") + ")");
@@ -36,7 +49,8 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("li_space", "li.space(" + um(rules, "li_space") + ")");
   check("mcon_space", "mcon.space(" + um(rules, "mcon_space") + ")");
   check("m1_space", "met1.space(" + um(rules, "m1_space") + ")");
-  check("poly_space_diff", "field_poly.separation(diff, " + um(rules, "poly_space_diff") + ")");
+  // poly that leaves a gate touches its diffusion; only real gaps count
+  check("poly_space_diff", "field_poly.separation(diff, " + um(rules, "poly_space_diff") + ").with_distance(0.001, nil)");
   check("licon_space_gate", "diff_licon.separation(gate, " + um(rules, "licon_space_gate") + ")");
   check("poly_licon_space_diff", "poly_licon.separation(diff, " + um(rules, "poly_licon_space_diff") + ")");
   check("psdm_space_poly_licon", "poly_licon.separation(psdm, " + um(rules, "psdm_space_poly_licon") + ")");
@@ -47,15 +61,22 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("poly_enclose_licon", "poly.enclosing(poly_licon, " + um(rules, "poly_enclose_licon") + ")");
   check("npc_enclose_poly_licon", "npc.enclosing(poly_licon, " + um(rules, "npc_enclose_poly_licon") + ")");
   check("li_enclose_licon", "li.enclosing(licon, " + um(rules, "li_enclose_licon") + ")");
-  check("li_enclose_mcon", "li.enclosing(mcon, " + um(rules, "li_enclose_mcon") + ")");
+  check("li_enclose_mcon", "li.enclosing(cell_mcon, " + um(rules, "li_enclose_mcon") + ")");
   check("m1_enclose_mcon", "met1.enclosing(mcon, " + um(rules, "m1_enclose_mcon") + ")");
   check("nwell_enclose_pdiff", "nwell.enclosing(pdiff, " + um(rules, "nwell_enclose_pdiff") + ")");
   check("nsdm_enclose_diff", "nsdm.enclosing(ndiff, " + um(rules, "nsdm_enclose_diff") + ")");
   check("psdm_enclose_diff", "psdm.enclosing(pdiff, " + um(rules, "psdm_enclose_diff") + ")");
-  check("diff_extend_gate", "diff.edges.not_interacting(poly).enclosing(gate.edges.interacting(diff.edges.not_interacting(poly)), " +
-                                um(rules, "diff_extend_gate") + ", projection)");
-  check("poly_extend_gate", "poly.edges.not_interacting(diff).enclosing(gate.edges.interacting(poly.edges.not_interacting(diff)), " +
-                                um(rules, "poly_extend_gate") + ", projection)");
+  check("diff_extend_gate", "diff.edges.enclosing(gate.edges & poly.edges, " + um(rules, "diff_extend_gate") + ", projection)");
+  check("poly_extend_gate", "poly.edges.enclosing(gate.edges & diff.edges, " + um(rules, "poly_extend_gate") + ", projection)");
+  deck << "\n# one-direction enclosures: a cut fails where a horizontal and a vertical side both fall short\n";
+  auto oneDirection = [&](const std::string& key, const std::string& outer, const std::string& cut) {
+    std::string weak = outer + ".enclosing(" + cut + ", " + um(rules, key) + ", projection).second_edges";
+    check(key, cut + ".interacting(" + weak + ".with_angle(0)).interacting(" + weak + ".with_angle(90))");
+  };
+  oneDirection("diff_enclose_licon_one", "diff", "diff_licon");
+  oneDirection("poly_enclose_licon_one", "poly", "poly_licon");
+  oneDirection("li_enclose_licon_one", "li", "licon");
+  oneDirection("m1_enclose_mcon_one", "met1", "mcon");
   // KLayout's macro format wraps the script in XML.
   std::string script = deck.str(), escaped;
   for (char c : script) {

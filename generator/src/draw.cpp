@@ -409,6 +409,18 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   layout.x.assign(value.begin(), value.begin() + vars.columns);
   const auto& x = layout.x;
   const Coord W = layout.width;
+  if (std::getenv("SUMPLACE_DEBUG")) {
+    std::vector<Coord> device = leastSolution(model.constraints, vars);
+    std::cerr << "device-only width " << device[vars.width()] << ", loose " << leastSolution(loose.constraints, loose.vars)[loose.vars.width()]
+              << ", drawn " << W << "\n";
+    // binding constraints along the chain of columns
+    for (const auto& c : all)
+      if (c.j < vars.columns && c.i < vars.columns && c.j == c.i + 1 && value[c.j] - value[c.i] == c.d && c.d > 0)
+        std::cerr << "bind " << c.i << "-" << c.j << " " << c.d << " " << c.rule << "\n";
+    for (const auto& c : all)
+      if (c.j < vars.columns && c.i < vars.columns && c.j > c.i + 1 && value[c.j] - value[c.i] == c.d && c.d > 0)
+        std::cerr << "bindfar " << c.i << "-" << c.j << " " << c.d << " " << c.rule << "\n";
+  }
 
   // final rectangles
   auto paint = [&](Paint p, Rect r, const std::string& net) {
@@ -464,11 +476,11 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     if (row == 0) {
       lo = tmpl.nDiffBottom + rules["diff_enclose_licon"] + halfLicon;
       hi = std::min(tmpl.nDiffBottom + w - rules["diff_enclose_licon"] - halfLicon, tmpl.nLiconTopMax - halfLicon);
-      if (!ground) lo = std::max(lo, tmpl.railLiHalf + rules["li_space"] + tmpl.contactLiHalfY);
+      if (!ground) lo = std::max(lo, tmpl.railLiReach + rules["li_space"] + tmpl.contactLiHalfY);
     } else {
       lo = std::max(tmpl.pDiffTop - w + rules["diff_enclose_licon"] + halfLicon, tmpl.pLiconBottomMin + halfLicon);
       hi = tmpl.pDiffTop - rules["diff_enclose_licon"] - halfLicon;
-      if (!power) hi = std::min(hi, tmpl.height - tmpl.railLiHalf - rules["li_space"] - tmpl.contactLiHalfY);
+      if (!power) hi = std::min(hi, tmpl.height - tmpl.railLiReach - rules["li_space"] - tmpl.contactLiHalfY);
     }
     Rect own = {landing.x - tmpl.liHalf, landing.y - tmpl.contactLiHalfY, landing.x + tmpl.liHalf, landing.y + tmpl.contactLiHalfY};
     auto tryCut = [&](Coord nx, Coord ny) -> bool {
@@ -595,15 +607,17 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     paint(Paint::Poly, s.at(x), s.net);
   }
 
-  // rails, wells and taps of the rails
-  paint(Paint::Li, {0, -tmpl.railLiHalf, W, tmpl.railLiHalf}, "VGND");
-  paint(Paint::Li, {0, tmpl.height - tmpl.railLiHalf, W, tmpl.height + tmpl.railLiHalf}, "VPWR");
-  paint(Paint::Met1, {0, -tmpl.railMet1Half, W, tmpl.railMet1Half}, "VGND");
-  paint(Paint::Met1, {0, tmpl.height - tmpl.railMet1Half, W, tmpl.height + tmpl.railMet1Half}, "VPWR");
+  // rails, their mcons and the wells
+  // The rails and their mcons are the kit's, so that every abutment with the
+  // kit's cells, across the rail too, meets the same shapes.
   for (Coord cx = tmpl.liTrackOffset; cx < W; cx += tmpl.liTrackPitch) {
     paint(Paint::Mcon, {cx - halfMcon, -halfMcon, cx + halfMcon, halfMcon}, "VGND");
     paint(Paint::Mcon, {cx - halfMcon, tmpl.height - halfMcon, cx + halfMcon, tmpl.height + halfMcon}, "VPWR");
   }
+  paint(Paint::Li, {0, -tmpl.railLiHalf, W, tmpl.railLiHalf}, "VGND");
+  paint(Paint::Li, {0, tmpl.height - tmpl.railLiHalf, W, tmpl.height + tmpl.railLiHalf}, "VPWR");
+  paint(Paint::Met1, {0, -tmpl.railMet1Half, W, tmpl.railMet1Half}, "VGND");
+  paint(Paint::Met1, {0, tmpl.height - tmpl.railMet1Half, W, tmpl.height + tmpl.railMet1Half}, "VPWR");
   paint(Paint::NWell, {-tmpl.nwellOverhang, tmpl.nwellBottom, W + tmpl.nwellOverhang, tmpl.nwellTop}, "VPB");
   paint(Paint::PWell, {0, 0, W, tmpl.nsdmTop}, "VNB");
 

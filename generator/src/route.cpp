@@ -471,11 +471,11 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     if (region.row == 0) {
       lo = tmpl_.nDiffBottom + enclose + licon;
       hi = std::min(tmpl_.nDiffBottom + w - enclose - licon, tmpl_.nLiconTopMax - licon);
-      if (!ground) lo = std::max(lo, tmpl_.railLiHalf + rules_["li_space"] + tmpl_.contactLiHalfY);
+      if (!ground) lo = std::max(lo, tmpl_.railLiReach + rules_["li_space"] + tmpl_.contactLiHalfY);
     } else {
       lo = std::max(tmpl_.pDiffTop - w + enclose + licon, tmpl_.pLiconBottomMin + licon);
       hi = tmpl_.pDiffTop - enclose - licon;
-      if (!power) hi = std::min(hi, tmpl_.height - tmpl_.railLiHalf - rules_["li_space"] - tmpl_.contactLiHalfY);
+      if (!power) hi = std::min(hi, tmpl_.height - tmpl_.railLiReach - rules_["li_space"] - tmpl_.contactLiHalfY);
     }
     for (int c : region.contactColumns)
       for (int k = 0; k < levels_; ++k)
@@ -517,6 +517,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     return terminals_[a].size() > terminals_[b].size();
   });
 
+  if (std::getenv("SUMPLACE_SOFT")) softWeight_ = std::atof(std::getenv("SUMPLACE_SOFT"));
   users_.assign(resources_.size(), {});
   history_.assign(resources_.size(), 0);
   present_ = 0.3;

@@ -57,7 +57,8 @@ Template Template::compute(const RuleTable& rules) {
   // Four li levels hold two wires at li spacing, three levels hold two met1 lines.
   t.levelPitch = std::max(ceilDiv(2 * t.liHalf + rules["li_space"], 4), ceilDiv(2 * t.met1LineHalf + rules["m1_space"], 3));
 
-  t.liLowest = t.railLiHalf + rules["li_space"] + t.liHalf;
+  t.railLiReach = t.railLiHalf;
+  t.liLowest = t.railLiReach + rules["li_space"] + t.liHalf;
   t.liHighest = t.height - t.liLowest;
   t.met1Lowest = t.railMet1Half + rules["m1_space"] + t.landingHalfY;
   t.met1Highest = t.height - t.met1Lowest;

@@ -1,0 +1,87 @@
+# sumplace: `make` builds the generator and the library into build/,
+# `make test` runs the unit tests and then the sign-off.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+JOBS ?= $(shell nproc)
+CELLS := $(notdir $(wildcard cells/*))
+GENERATOR := $(BUILD)/cmake/sumplace
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+APT_PACKAGES := cmake g++ libgtest-dev
+Z3_PIN := $(shell sed -n 's/^z3-solver==//p' requirements.txt)
+
+VIEWS := $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag)
+
+.PHONY: all deps generator cells views reports deck lef test unit signoff check-margins update-views fault-cell clean
+.DELETE_ON_ERROR:
+
+all: deps generator cells lef reports deck
+
+# Installs what a fresh machine lacks: the apt packages and the pinned z3-solver.
+deps:
+	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  sudo=""; [ "$$(id -u)" = 0 ] || sudo=sudo; \
+	  $$sudo apt-get update -qq && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@$(PYTHON) -c "import z3, sys; sys.exit(z3.get_full_version() != '$(Z3_PIN)')" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+generator: deps
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+cells: $(VIEWS)
+
+.SECONDEXPANSION:
+$(BUILD)/mag/%.mag: cells/$$*/$$*.spice cells/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
+	$(GENERATOR) build cells/$* --out $(BUILD)
+
+$(GENERATOR): $(wildcard generator/src/*) CMakeLists.txt
+	$(MAKE) generator
+
+lef: $(BUILD)/lef/sumplace.lef
+$(BUILD)/lef/sumplace.lef: $(VIEWS)
+	$(GENERATOR) merge-lef $@ $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef)
+
+reports: $(BUILD)/reports/margins.md
+$(BUILD)/reports/margins.md: $(VIEWS)
+	$(GENERATOR) reports --kit-lef $(KIT_LEF) --out $(BUILD) $(foreach c,$(CELLS),$(BUILD)/figures/$(c).txt)
+
+deck: $(BUILD)/margins.lydrc
+$(BUILD)/margins.lydrc: rules/sky130.toml $(GENERATOR)
+	$(GENERATOR) deck $@
+
+# Committed views are copies of the built ones; sign-off holds them equal.
+update-views: all
+	for v in mag cdl lef verilog; do mkdir -p $$v && cp $(BUILD)/$$v/*.* $$v/; done
+	mkdir -p reports && cp $(BUILD)/reports/*.md reports/
+
+# The margin deck on every cell, on the GDS that Magic writes from its .mag.
+check-margins: cells deck
+	@mkdir -p $(BUILD)/gds $(BUILD)/margins
+	@status=0; for c in $(CELLS); do \
+	  printf 'gds read-only true\nload %s\ngds write %s\nquit -noprompt\n' $(BUILD)/mag/$$c.mag $(BUILD)/gds/$$c.gds | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) >$(BUILD)/margins/$$c.magic.txt 2>&1 || { echo "$$c: magic failed"; status=1; continue; }; \
+	  $(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(BUILD)/gds/$$c.gds $(BUILD)/margins/$$c.lyrdb || status=1; \
+	done; exit $$status
+
+unit: generator
+	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
+
+signoff: all
+	signoff run signoff/sumplace.toml
+
+test: all unit signoff
+
+# Remakes one cell's layout, for a planted fault: CELL=name.
+fault-cell:
+	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/fault -j $(JOBS) --target sumplace
+	$(BUILD)/fault/sumplace build cells/$(CELL) --out $(BUILD) --only-table
+
+clean:
+	rm -rf $(BUILD)
