@@ -79,6 +79,7 @@ test: all unit signoff
 
 # Remakes one cell's layout, for a planted fault: CELL=name.
 fault-cell:
+	rm -rf $(BUILD)/fault
 	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/fault -j $(JOBS) --target sumplace
 	$(BUILD)/fault/sumplace build cells/$(CELL) --out $(BUILD) --only-table
