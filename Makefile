@@ -72,10 +72,13 @@ check-margins: cells deck
 unit: generator
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS)
 
+# Only a last line of SIGNOFF PASS is signed off; OPEN lists what signoff/pending holds.
 signoff: all
 	signoff run signoff/sumplace.toml
 
-test: all unit signoff
+test: all
+	@start=$$SECONDS; $(MAKE) --no-print-directory unit || exit 1; echo "unit tests took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory signoff || exit 1; echo "signoff took $$((SECONDS - start)) s"
 
 # Remakes one cell's layout, for a planted fault: CELL=name.
 fault-cell:

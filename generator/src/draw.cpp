@@ -1,5 +1,7 @@
 #include "draw.h"
 
+#include "contact.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -426,128 +428,24 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   auto paint = [&](Paint p, Rect r, const std::string& net) {
     if (r.x1 > r.x0 && r.y1 > r.y0) layout.paints.push_back({p, r, net});
   };
+  const Coord halfGate = rules["poly_width"] / 2;
   for (const auto& s : shapes) {
     Rect r = s.at(x);
     switch (s.layer) {
       case Layer::Li: paint(Paint::Li, r, s.net); break;
       case Layer::Met1: paint(Paint::Met1, r, s.net); break;
       case Layer::Mcon: paint(Paint::Mcon, r, s.net); break;
-      case Layer::Poly: break;   // drawn below, around the gates
+      case Layer::Poly: {
+        bool gateLine = s.colLeft == s.colRight && s.offLeft == -halfGate && s.offRight == halfGate;
+        if (!gateLine) paint(Paint::Poly, r, s.net);
+        break;
+      }
       case Layer::Licon: break;  // drawn with the contacts
       case Layer::Diff: break;
     }
   }
 
-  // contact: a second cut wherever one fits without moving anything
-  std::vector<Rect> liOther;
-  auto conflictsWith = [&](const Rect& grown, Paint type, const std::string& net, Coord space, const Rect& own) {
-    for (const auto& p : layout.paints) {
-      if (p.paint != type) continue;
-      const Rect& q = p.rect;
-      bool overlapsOwn = q.x0 < own.x1 && own.x0 < q.x1 && q.y0 < own.y1 && own.y0 < q.y1;
-      if (p.net == net && overlapsOwn) continue;
-      Coord gx = std::max<Coord>(0, std::max(grown.x0, q.x0) - std::min(grown.x1, q.x1));
-      Coord gy = std::max<Coord>(0, std::max(grown.y0, q.y0) - std::min(grown.y1, q.y1));
-      bool overlap = std::max(grown.x0, q.x0) < std::min(grown.x1, q.x1) && std::max(grown.y0, q.y0) < std::min(grown.y1, q.y1);
-      if (p.net == net && overlap) continue;
-      if (std::max(gx, gy) < space) return true;
-    }
-    return false;
-  };
-  (void)liOther;
-  const Coord cutPitch = rules["licon_size"] + rules["licon_space"];
-  std::vector<Rect> cuts;   // every licon, to keep licon spacing
-  for (auto& landing : landings) {
-    Coord cx = x[landing.column];
-    cuts.push_back({cx - halfLicon, landing.y - halfLicon, cx + halfLicon, landing.y + halfLicon});
-  }
-  for (auto& landing : landings) {
-    landing.x = x[landing.column];
-    if (landing.where == "poly") {
-      landing.reason = "a poly landing has no room for a second cut between the gates beside it";
-      continue;
-    }
-    int row = landing.where == "N diffusion" ? 0 : 1;
-    const Region& region = plan.regions[regionOfContact.at({landing.column, row})];
-    Coord w = region.heightMin;
-    Coord lo, hi;
-    bool ground = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Ground;
-    bool power = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Power;
-    if (row == 0) {
-      lo = tmpl.nDiffBottom + rules["diff_enclose_licon"] + halfLicon;
-      hi = std::min(tmpl.nDiffBottom + w - rules["diff_enclose_licon"] - halfLicon, tmpl.nLiconTopMax - halfLicon);
-      if (!ground) lo = std::max(lo, tmpl.railLiReach + rules["li_space"] + tmpl.contactLiHalfY);
-    } else {
-      lo = std::max(tmpl.pDiffTop - w + rules["diff_enclose_licon"] + halfLicon, tmpl.pLiconBottomMin + halfLicon);
-      hi = tmpl.pDiffTop - rules["diff_enclose_licon"] - halfLicon;
-      if (!power) hi = std::min(hi, tmpl.height - tmpl.railLiReach - rules["li_space"] - tmpl.contactLiHalfY);
-    }
-    Rect own = {landing.x - tmpl.liHalf, landing.y - tmpl.contactLiHalfY, landing.x + tmpl.liHalf, landing.y + tmpl.contactLiHalfY};
-    auto tryCut = [&](Coord nx, Coord ny) -> bool {
-      Rect cut = {nx - halfLicon, ny - halfLicon, nx + halfLicon, ny + halfLicon};
-      for (const auto& other : cuts) {
-        if (other.x0 == cut.x0 && other.y0 == cut.y0) return false;
-        Coord gx = std::max<Coord>(0, std::max(cut.x0, other.x0) - std::min(cut.x1, other.x1));
-        Coord gy = std::max<Coord>(0, std::max(cut.y0, other.y0) - std::min(cut.y1, other.y1));
-        if (std::max(gx, gy) < rules["licon_space"]) return false;
-      }
-      Rect li = {std::min(own.x0, nx - tmpl.liHalf), std::min(own.y0, ny - tmpl.contactLiHalfY), std::max(own.x1, nx + tmpl.liHalf),
-                 std::max(own.y1, ny + tmpl.contactLiHalfY)};
-      if (conflictsWith(li, Paint::Li, landing.net, rules["li_space"], own)) return false;
-      if (li.x0 < tmpl.edgeLi || li.x1 > W - tmpl.edgeLi) return false;
-      layout.paints.push_back({Paint::Li, li, landing.net});
-      cuts.push_back(cut);
-      landing.cuts = 2;
-      contactsAt[regionOfContact.at({landing.column, row})].push_back(landing.column);
-      return true;
-    };
-    std::string why;
-    bool placed = false;
-    for (Coord dy : {cutPitch, -cutPitch}) {
-      Coord ny = landing.y + dy;
-      if (ny < lo || ny > hi) continue;
-      if (tryCut(landing.x, ny)) {
-        placed = true;
-        landing.y = std::min(landing.y, ny);
-        break;
-      }
-    }
-    if (placed) continue;
-    if (hi - lo < cutPitch) why = "diffusion of " + formatUm(w, 2) + " um is too short for a stacked pair";
-    else why = "a stacked pair would crowd the li beside it";
-    // side by side: both cuts keep their distance to the gates
-    Coord leftBound = region.leftGate >= 0 ? x[region.leftGate] + tmpl.contactToGate : -1;
-    Coord rightBound = region.rightGate >= 0 ? x[region.rightGate] - tmpl.contactToGate : W;
-    bool side = false;
-    for (Coord dx : {cutPitch, -cutPitch}) {
-      Coord nx = landing.x + dx;
-      if ((leftBound >= 0 && nx < leftBound) || nx > rightBound) continue;
-      if (region.leftGate < 0 || region.rightGate < 0) {
-        // a strip end would have to grow
-        continue;
-      }
-      side = tryCut(nx, landing.y);
-      if (side) break;
-    }
-    if (side) continue;
-    why += "; side by side there is " + formatUm((region.rightGate >= 0 && region.leftGate >= 0) ? x[region.rightGate] - x[region.leftGate] : 0, 3) +
-           " um between its gates";
-    if (region.leftGate < 0 || region.rightGate < 0) why += " (a strip end)";
-    landing.reason = why;
-  }
-  (void)conflictsWith;
-
-  // licons: diffusion contacts and poly contacts
-  for (const auto& cut : cuts) {
-    bool poly = cut.y0 > tmpl.nDiffTopMax && cut.y1 < tmpl.pDiffBottomMin;
-    bool nrow = cut.y1 <= tmpl.nDiffTopMax;
-    Paint p = poly ? Paint::PolyCont : (nrow ? Paint::NDiffC : Paint::PDiffC);
-    paint(p, cut, "");
-  }
-  // second cuts widen the diffusion ends they sit in; already inside by construction
-
-  // devices: diffusion, gates and poly
-  const Coord halfGate = rules["poly_width"] / 2;
+  // devices: diffusion, gates and the gate lines around them
   for (size_t r = 0; r < plan.regions.size(); ++r) {
     const Region& region = plan.regions[r];
     Coord x0 = region.leftGate >= 0 ? x[region.leftGate] + halfGate : value[vars.edge(static_cast<int>(r))];
@@ -583,15 +481,14 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     if (n) {
       Coord w = placement.fingers[slot.finger[0]].width;
       gates.push_back({tmpl.nDiffBottom, tmpl.nDiffBottom + w});
-      const Device& d = schematic.devices[placement.fingers[slot.finger[0]].device];
-      paint(Paint::NMos, {x[c] - halfGate, tmpl.nDiffBottom, x[c] + halfGate, tmpl.nDiffBottom + w}, d.gate);
+      paint(Paint::NMos, {x[c] - halfGate, tmpl.nDiffBottom, x[c] + halfGate, tmpl.nDiffBottom + w}, column.gate);
     }
     if (p) {
       Coord w = placement.fingers[slot.finger[1]].width;
       gates.push_back({tmpl.pDiffTop - w, tmpl.pDiffTop});
       const Device& d = schematic.devices[placement.fingers[slot.finger[1]].device];
       Paint kind = d.model == "sky130_fd_pr__pfet_01v8" ? Paint::PMos : Paint::PMosHvt;
-      paint(kind, {x[c] - halfGate, tmpl.pDiffTop - w, x[c] + halfGate, tmpl.pDiffTop}, d.gate);
+      paint(kind, {x[c] - halfGate, tmpl.pDiffTop - w, x[c] + halfGate, tmpl.pDiffTop}, column.gate);
     }
     Coord y = bottom;
     for (const auto& g : gates) {
@@ -600,14 +497,110 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     }
     paint(Paint::Poly, {x[c] - halfGate, y, x[c] + halfGate, top}, column.gate);
   }
-  for (const auto& s : shapes) {
-    if (s.layer != Layer::Poly) continue;
-    bool gateLine = s.colLeft == s.colRight && s.offLeft == -halfGate && s.offRight == halfGate;
-    if (gateLine) continue;
-    paint(Paint::Poly, s.at(x), s.net);
+
+  // contact: a second cut wherever a pair fits without moving anything else
+  const Coord cutPitch = rules["licon_size"] + rules["licon_space"];
+  std::vector<Rect> cuts;
+  for (auto& landing : landings) {
+    landing.x = x[landing.column];
+    cuts.push_back({landing.x - halfLicon, landing.y - halfLicon, landing.x + halfLicon, landing.y + halfLicon});
+  }
+  auto gap = [](const Rect& a, const Rect& b) {
+    Coord gx = std::max<Coord>(0, std::max(a.x0, b.x0) - std::min(a.x1, b.x1));
+    Coord gy = std::max<Coord>(0, std::max(a.y0, b.y0) - std::min(a.y1, b.y1));
+    return std::max(gx, gy);
+  };
+  auto overlaps = [](const Rect& a, const Rect& b) {
+    return std::max(a.x0, b.x0) < std::min(a.x1, b.x1) && std::max(a.y0, b.y0) < std::min(a.y1, b.y1);
+  };
+  // li or poly grown for a pair clears every shape that it does not already overlap
+  auto grownClear = [&](const Rect& grown, const Rect& own, Paint type, const std::string& net, Coord space) {
+    for (const auto& p : layout.paints) {
+      if (p.paint != type) continue;
+      if (p.net == net && (overlaps(p.rect, own) || overlaps(p.rect, grown))) continue;
+      if (gap(grown, p.rect) < space) return false;
+    }
+    return true;
+  };
+  for (size_t i = 0; i < landings.size(); ++i) {
+    auto& landing = landings[i];
+    CutSpace space;
+    space.x = landing.x;
+    space.y = landing.y;
+    space.pitch = cutPitch;
+    bool poly = landing.where == "poly";
+    Rect ownLi = {landing.x - tmpl.liHalf, landing.y - tmpl.contactLiHalfY, landing.x + tmpl.liHalf, landing.y + tmpl.contactLiHalfY};
+    Rect ownPoly = {landing.x - tmpl.padHalfX, landing.y - tmpl.padHalfY, landing.x + tmpl.padHalfX, landing.y + tmpl.padHalfY};
+    if (poly) {
+      space.what = "poly pad";
+      space.yLow = space.yHigh = landing.y;
+      space.xLow = landing.x - cutPitch;
+      space.xHigh = landing.x + cutPitch;
+    } else {
+      int row = landing.where == "N diffusion" ? 0 : 1;
+      int regionIndex = regionOfContact.at({landing.column, row});
+      const Region& region = plan.regions[regionIndex];
+      space.what = "diffusion";
+      Coord w = region.heightMin;
+      bool ground = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Ground;
+      bool power = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Power;
+      if (row == 0) {
+        space.yLow = tmpl.nDiffBottom + rules["diff_enclose_licon"] + halfLicon;
+        space.yHigh = std::min(tmpl.nDiffBottom + w - rules["diff_enclose_licon"] - halfLicon, tmpl.nLiconTopMax - halfLicon);
+        if (!ground) space.yLow = std::max(space.yLow, tmpl.railLiReach + rules["li_space"] + tmpl.contactLiHalfY);
+      } else {
+        space.yLow = std::max(tmpl.pDiffTop - w + rules["diff_enclose_licon"] + halfLicon, tmpl.pLiconBottomMin + halfLicon);
+        space.yHigh = tmpl.pDiffTop - rules["diff_enclose_licon"] - halfLicon;
+        if (!power) space.yHigh = std::min(space.yHigh, tmpl.height - tmpl.railLiReach - rules["li_space"] - tmpl.contactLiHalfY);
+      }
+      // along the row: the gates on both sides, or the diffusion's own end
+      Coord end = value[vars.edge(regionIndex)];
+      Coord inset = halfLicon + rules["diff_enclose_licon_one"];
+      space.xLow = region.leftGate >= 0 ? x[region.leftGate] + tmpl.contactToGate : end + inset;
+      space.xHigh = region.rightGate >= 0 ? x[region.rightGate] - tmpl.contactToGate : end - inset;
+    }
+    auto clear = [&](Coord x1, Coord y1, Coord x2, Coord y2) {
+      Rect c1 = {x1 - halfLicon, y1 - halfLicon, x1 + halfLicon, y1 + halfLicon};
+      Rect c2 = {x2 - halfLicon, y2 - halfLicon, x2 + halfLicon, y2 + halfLicon};
+      for (size_t j = 0; j < cuts.size(); ++j) {
+        if (j == i) continue;
+        if (gap(c1, cuts[j]) < rules["licon_space"] || gap(c2, cuts[j]) < rules["licon_space"]) return false;
+      }
+      bool stacked = x1 == x2;
+      Coord alongX = stacked ? tmpl.liHalf : tmpl.contactLiHalfY, alongY = stacked ? tmpl.contactLiHalfY : tmpl.liHalf;
+      Rect li = {std::min(x1, x2) - alongX, std::min(y1, y2) - alongY, std::max(x1, x2) + alongX, std::max(y1, y2) + alongY};
+      if (li.x0 < tmpl.edgeLi || li.x1 > W - tmpl.edgeLi) return false;
+      if (!grownClear(li, ownLi, Paint::Li, landing.net, rules["li_space"])) return false;
+      if (poly) {
+        Rect pad = {std::min(x1, x2) - tmpl.padHalfX, ownPoly.y0, std::max(x1, x2) + tmpl.padHalfX, ownPoly.y1};
+        if (pad.x0 < tmpl.edgePoly || pad.x1 > W - tmpl.edgePoly) return false;
+        if (!grownClear(pad, ownPoly, Paint::Poly, landing.net, rules["poly_space"])) return false;
+      }
+      return true;
+    };
+    CutPlan cutPlan = planSecondCut(space, clear);
+    if (!cutPlan.two) {
+      landing.reason = cutPlan.reason;
+      continue;
+    }
+    landing.cuts = 2;
+    Rect c1 = {cutPlan.x1 - halfLicon, cutPlan.y1 - halfLicon, cutPlan.x1 + halfLicon, cutPlan.y1 + halfLicon};
+    Rect c2 = {cutPlan.x2 - halfLicon, cutPlan.y2 - halfLicon, cutPlan.x2 + halfLicon, cutPlan.y2 + halfLicon};
+    cuts[i] = c1;
+    cuts.push_back(c2);
+    bool stacked = cutPlan.x1 == cutPlan.x2;
+    Coord alongX = stacked ? tmpl.liHalf : tmpl.contactLiHalfY, alongY = stacked ? tmpl.contactLiHalfY : tmpl.liHalf;
+    paint(Paint::Li, {std::min(cutPlan.x1, cutPlan.x2) - alongX, std::min(cutPlan.y1, cutPlan.y2) - alongY, std::max(cutPlan.x1, cutPlan.x2) + alongX,
+                      std::max(cutPlan.y1, cutPlan.y2) + alongY},
+          landing.net);
+    if (poly) paint(Paint::Poly, {std::min(cutPlan.x1, cutPlan.x2) - tmpl.padHalfX, ownPoly.y0, std::max(cutPlan.x1, cutPlan.x2) + tmpl.padHalfX, ownPoly.y1}, landing.net);
+  }
+  for (const auto& cut : cuts) {
+    bool padRow = cut.y0 > tmpl.nDiffTopMax && cut.y1 < tmpl.pDiffBottomMin;
+    bool nRow = cut.y1 <= tmpl.nDiffTopMax;
+    paint(padRow ? Paint::PolyCont : (nRow ? Paint::NDiffC : Paint::PDiffC), cut, "");
   }
 
-  // rails, their mcons and the wells
   // The rails and their mcons are the kit's, so that every abutment with the
   // kit's cells, across the rail too, meets the same shapes.
   for (Coord cx = tmpl.liTrackOffset; cx < W; cx += tmpl.liTrackPitch) {

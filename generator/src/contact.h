@@ -1,0 +1,30 @@
+#pragma once
+#include <functional>
+#include <string>
+
+#include "common.h"
+
+namespace sumplace {
+
+// Where the cuts of one landing may sit: the routed cut, the range its centre
+// may take in each direction, and the pitch of two cuts.
+struct CutSpace {
+  Coord x = 0, y = 0;
+  Coord yLow = 0, yHigh = 0;
+  Coord xLow = 0, xHigh = 0;
+  Coord pitch = 0;
+  std::string what;   // "diffusion" or "poly", for the reason
+};
+
+struct CutPlan {
+  bool two = false;
+  Coord x1 = 0, y1 = 0, x2 = 0, y2 = 0;   // both cuts when two
+  std::string reason;                      // why one, when one
+};
+
+// Tries a stacked pair, then a pair side by side, each placed so that the
+// routed cut's position stays covered. `clear(x1, y1, x2, y2)` says whether the
+// pair and the li that covers it leave every other shape at its spacing.
+CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coord, Coord, Coord)>& clear);
+
+}  // namespace sumplace
