@@ -214,6 +214,44 @@ std::string stageEndGate(const Stage& stage, const std::vector<Finger>& all, boo
 
 }  // namespace
 
+std::vector<std::pair<int, bool>> bestOrder(int count, const std::function<int(int, bool, int, bool)>& boundary) {
+  if (count <= 0) return {};
+  const int states = 1 << count;
+  const int kNone = 1 << 30;
+  // best[set][last * 2 + flip]: the least cost of an order of `set` that ends there
+  std::vector<std::vector<int>> best(states, std::vector<int>(2 * count, kNone));
+  std::vector<std::vector<int>> from(states, std::vector<int>(2 * count, -1));
+  for (int t = 0; t < count; ++t)
+    for (int f = 0; f < 2; ++f) best[1 << t][2 * t + f] = 0;
+  for (int set = 1; set < states; ++set)
+    for (int end = 0; end < 2 * count; ++end) {
+      if (best[set][end] == kNone) continue;
+      for (int u = 0; u < count; ++u) {
+        if (set & (1 << u)) continue;
+        for (int fu = 0; fu < 2; ++fu) {
+          int next = set | (1 << u);
+          int value = best[set][end] + boundary(end / 2, end % 2, u, fu);
+          if (value < best[next][2 * u + fu]) {
+            best[next][2 * u + fu] = value;
+            from[next][2 * u + fu] = end;
+          }
+        }
+      }
+    }
+  int full = states - 1, end = 0;
+  for (int e = 1; e < 2 * count; ++e)
+    if (best[full][e] < best[full][end]) end = e;
+  std::vector<std::pair<int, bool>> order;
+  for (int set = full; end >= 0;) {
+    order.push_back({end / 2, end % 2 != 0});
+    int previous = from[set][end];
+    set &= ~(1 << (end / 2));
+    end = previous;
+  }
+  std::reverse(order.begin(), order.end());
+  return order;
+}
+
 Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Template& tmpl, const SolverSettings& settings,
                     std::vector<SolveRecord>* records) {
   Placement placement;
@@ -324,44 +362,12 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
       if (stages[u].nets.count(net)) cost -= 1;
     return cost;
   };
-  const int states = 1 << count;
-  const int kNone = 1 << 30;
-  // best[set][last*2+flip]
-  std::vector<std::vector<int>> best(states, std::vector<int>(2 * count, kNone));
-  std::vector<std::vector<int>> from(states, std::vector<int>(2 * count, -1));
-  for (int t = 0; t < count; ++t)
-    for (int f = 0; f < 2; ++f) best[1 << t][2 * t + f] = 0;
-  for (int set = 1; set < states; ++set)
-    for (int end = 0; end < 2 * count; ++end) {
-      if (best[set][end] == kNone) continue;
-      int t = end / 2;
-      bool ft = end % 2;
-      for (int u = 0; u < count; ++u) {
-        if (set & (1 << u)) continue;
-        for (int fu = 0; fu < 2; ++fu) {
-          int next = set | (1 << u);
-          int value = best[set][end] + boundary(t, ft, u, fu);
-          int& slot = best[next][2 * u + fu];
-          if (value < slot) {
-            slot = value;
-            from[next][2 * u + fu] = end;
-          }
-        }
-      }
-    }
-  int full = states - 1, end = 0;
-  for (int e = 1; e < 2 * count; ++e)
-    if (best[full][e] < best[full][end]) end = e;
   std::vector<int> order;
   std::vector<bool> flips(count, false);
-  for (int set = full; end >= 0;) {
-    order.push_back(end / 2);
-    flips[end / 2] = end % 2;
-    int previous = from[set][end];
-    set &= ~(1 << (end / 2));
-    end = previous;
+  for (const auto& [stage, flip] : bestOrder(count, boundary)) {
+    order.push_back(stage);
+    flips[stage] = flip;
   }
-  std::reverse(order.begin(), order.end());
 
   for (int q = 0; q < count; ++q) {
     const Stage& stage = stages[order[q]];

@@ -1,4 +1,5 @@
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -17,6 +18,10 @@ struct SolveRecord {
 
 // Splits every device wider than its row allows into equal fingers.
 std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl);
+
+// The order and flips of `count` stages with the least sum of boundary costs,
+// boundary(left, leftFlipped, right, rightFlipped); ties go to the first found.
+std::vector<std::pair<int, bool>> bestOrder(int count, const std::function<int(int, bool, int, bool)>& boundary);
 
 // SMT: order and flip of the fingers, shared diffusion and shared poly columns.
 Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Template& tmpl, const SolverSettings& settings,

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -386,22 +387,22 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
           int c2 = at.column + dc;
           if (c2 < 0 || c2 >= columns_) continue;
           if (!liAllowed(net, at.level) || at.level < grid_.liLow || at.level > grid_.liHigh) continue;
-          relax(nodeId(0, c2, at.level), {resourceId(ResourceKind::LH, std::min(at.column, c2), at.level), resourceId(ResourceKind::L, c2, at.level)}, 5);
+          relax(nodeId(0, c2, at.level), {resourceId(ResourceKind::LH, std::min(at.column, c2), at.level), resourceId(ResourceKind::L, c2, at.level)}, costLiH_);
         }
         for (int dk : {-1, 1}) {
           int k2 = at.level + dk;
-          if (liAllowed(net, k2)) relax(nodeId(0, at.column, k2), {resourceId(ResourceKind::L, at.column, k2)}, 1);
+          if (liAllowed(net, k2)) relax(nodeId(0, at.column, k2), {resourceId(ResourceKind::L, at.column, k2)}, costLiV_);
         }
         if (at.level >= grid_.met1Low && at.level <= grid_.met1High)
-          relax(nodeId(1, at.column, at.level), {resourceId(ResourceKind::V, at.column, at.level)}, 4);
+          relax(nodeId(1, at.column, at.level), {resourceId(ResourceKind::V, at.column, at.level)}, costVia_);
         if (at.level == grid_.padLevel) relax(nodeId(2, at.column, grid_.padLevel), {resourceId(ResourceKind::P, at.column, grid_.padLevel)}, 6);
       } else if (at.layer == 1) {
         for (int dc : {-1, 1}) {
           int c2 = at.column + dc;
           if (c2 < 0 || c2 >= columns_) continue;
-          relax(nodeId(1, c2, at.level), {resourceId(ResourceKind::MH, std::min(at.column, c2), at.level)}, 2);
+          relax(nodeId(1, c2, at.level), {resourceId(ResourceKind::MH, std::min(at.column, c2), at.level)}, costMetH_);
         }
-        relax(nodeId(0, at.column, at.level), {resourceId(ResourceKind::V, at.column, at.level), resourceId(ResourceKind::L, at.column, at.level)}, 4);
+        relax(nodeId(0, at.column, at.level), {resourceId(ResourceKind::V, at.column, at.level), resourceId(ResourceKind::L, at.column, at.level)}, costVia_);
       } else {
         for (int dc : {-1, 1}) {
           int c2 = at.column + dc;
@@ -518,6 +519,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
   });
 
   if (std::getenv("SUMPLACE_SOFT")) softWeight_ = std::atof(std::getenv("SUMPLACE_SOFT"));
+  if (std::getenv("SUMPLACE_COSTS")) std::sscanf(std::getenv("SUMPLACE_COSTS"), "%lf,%lf,%lf,%lf", &costLiH_, &costLiV_, &costVia_, &costMetH_);
   users_.assign(resources_.size(), {});
   history_.assign(resources_.size(), 0);
   present_ = 0.3;

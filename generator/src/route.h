@@ -115,7 +115,8 @@ class Router {
   std::vector<std::vector<int>> users_;   // per resource: nets using it
   std::vector<double> history_;
   double present_ = 0.3;
-  double softWeight_ = 1;
+  double softWeight_ = 3;
+  double costLiH_ = 5, costLiV_ = 1, costVia_ = 4, costMetH_ = 2;
 };
 
 }  // namespace sumplace

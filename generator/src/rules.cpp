@@ -99,8 +99,9 @@ RuleTable RuleTable::parse(const std::string& text, const std::string& file) {
     table.index_[key] = table.ordered_.size();
     table.ordered_.push_back(rule);
   }
+  const int lastLine = static_cast<int>(std::count(text.begin(), text.end(), '\n'));
   for (const auto& key : known)
-    if (!table.index_.count(key)) throw Error(file + ": rule '" + key + "' is missing");
+    if (!table.index_.count(key)) throw Error(doc.where(lastLine) + ": rule '" + key + "' is missing");
 
   tomlOnlyKeys(doc, "sizing", {"length", "nmos_unit", "pmos_unit", "min_width"});
   auto sizing = [&](const std::string& key) {

@@ -16,8 +16,9 @@ std::string generatedBy(const Provenance& source) {
 
 std::string um(Coord c) { return formatUm(c, 3); }
 
-// The label of a signal pin sits on its largest li piece.
-Rect labelRect(const CellLayout& layout, const std::string& net) {
+}  // namespace
+
+Rect pinLabelRect(const CellLayout& layout, const std::string& net) {
   Rect best{0, 0, 0, 0};
   Coord bestArea = -1;
   for (const auto& p : layout.paints) {
@@ -32,6 +33,8 @@ Rect labelRect(const CellLayout& layout, const std::string& net) {
   Coord cx = (best.x0 + best.x1) / 2, cy = (best.y0 + best.y1) / 2;
   return {cx - 17, cy - 17, cx + 17, cy + 17};
 }
+
+namespace {
 
 std::string useText(PinUse use) {
   switch (use) {
@@ -83,7 +86,7 @@ std::string writeMag(const CellLayout& layout, const Provenance& source) {
       r = use == PinUse::Power ? Rect{29, 527, 63, 561} : Rect{29, -17, 63, 17};
       extra = " abutment";
     } else {
-      r = labelRect(layout, port);
+      r = pinLabelRect(layout, port);
     }
     out << "flabel " << layer << " s " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1 << " 0 FreeSans 340 0 0 0 " << port << "\n";
     out << "port " << (i + 1) << " nsew " << useText(use) << extra << "\n";

@@ -15,6 +15,9 @@ std::string writeMag(const CellLayout& layout, const Provenance& source);
 std::string writeCdl(const Schematic& schematic, const CellSpec& spec, const Provenance& source);
 std::string writeLef(const CellLayout& layout, const Provenance& source, bool wrap = true);
 std::string writeVerilog(const Schematic& schematic, const CellSpec& spec, const Provenance& source);
+// Where the label of a signal pin goes: on the largest li piece of its net.
+Rect pinLabelRect(const CellLayout& layout, const std::string& net);
+
 // One LEF file holding every cell's macro.
 std::string mergeLef(const std::vector<std::string>& cellLefs, const std::vector<std::string>& sources);
 

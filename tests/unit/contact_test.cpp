@@ -1,0 +1,67 @@
+#include <gtest/gtest.h>
+
+#include "contact.h"
+
+namespace sumplace {
+namespace {
+
+const Coord kPitch = toCoord(0.35);
+auto alwaysClear = [](Coord, Coord, Coord, Coord) { return true; };
+
+CutSpace space(Coord yRoom, Coord xRoom) {
+  CutSpace s;
+  s.x = 500;
+  s.y = 200;
+  s.yLow = s.y;
+  s.yHigh = s.y + yRoom;
+  s.xLow = s.x;
+  s.xHigh = s.x + xRoom;
+  s.pitch = kPitch;
+  s.what = "diffusion";
+  return s;
+}
+
+TEST(SecondCut, RoomForTwoStackedGetsTwo) {
+  CutPlan plan = planSecondCut(space(kPitch, 0), alwaysClear);
+  EXPECT_TRUE(plan.two);
+  EXPECT_EQ(plan.x1, plan.x2);
+  EXPECT_EQ(plan.y2 - plan.y1, kPitch);
+}
+
+TEST(SecondCut, OneStepShortStackedGetsOneWithAReason) {
+  CutPlan plan = planSecondCut(space(kPitch - 1, 0), alwaysClear);
+  EXPECT_FALSE(plan.two);
+  EXPECT_NE(plan.reason.find("offers 0.345 um"), std::string::npos) << plan.reason;
+  EXPECT_NE(plan.reason.find("needs 0.350"), std::string::npos) << plan.reason;
+}
+
+TEST(SecondCut, RoomForTwoSideBySideGetsTwo) {
+  CutPlan plan = planSecondCut(space(0, kPitch), alwaysClear);
+  EXPECT_TRUE(plan.two);
+  EXPECT_EQ(plan.y1, plan.y2);
+  EXPECT_EQ(plan.x2 - plan.x1, kPitch);
+}
+
+TEST(SecondCut, OneStepShortSideBySideGetsOneWithAReason) {
+  CutPlan plan = planSecondCut(space(0, kPitch - 1), alwaysClear);
+  EXPECT_FALSE(plan.two);
+  EXPECT_NE(plan.reason.find("along it 0.345 um"), std::string::npos) << plan.reason;
+}
+
+TEST(SecondCut, ThePairKeepsTheRoutedCutCovered) {
+  CutSpace s = space(3 * kPitch, 0);
+  s.y = s.yLow + 2 * kPitch;
+  CutPlan plan = planSecondCut(s, alwaysClear);
+  ASSERT_TRUE(plan.two);
+  EXPECT_LE(plan.y1, s.y);
+  EXPECT_GE(plan.y2, s.y);
+}
+
+TEST(SecondCut, CrowdedNeighboursLeaveOne) {
+  CutPlan plan = planSecondCut(space(kPitch, kPitch), [](Coord, Coord, Coord, Coord) { return false; });
+  EXPECT_FALSE(plan.two);
+  EXPECT_NE(plan.reason.find("too close"), std::string::npos) << plan.reason;
+}
+
+}  // namespace
+}  // namespace sumplace

@@ -1,0 +1,95 @@
+#include <gtest/gtest.h>
+
+#include "netlist.h"
+#include "rules.h"
+#include "support.h"
+
+namespace sumplace {
+namespace {
+
+using test::sourcePath;
+
+std::string failure(const std::string& relative) {
+  try {
+    readSchematic(sourcePath(relative));
+  } catch (const Error& e) {
+    return e.what();
+  }
+  return "";
+}
+
+TEST(Schematic, GarbledLineFailsWithFileAndLine) {
+  std::string why = failure("tests/cases/schematics/garbled.spice");
+  EXPECT_NE(why.find("garbled.spice:3:"), std::string::npos) << why;
+}
+
+TEST(Schematic, UnknownModelFailsWithFileAndLine) {
+  std::string why = failure("tests/cases/schematics/unknown_model.spice");
+  EXPECT_NE(why.find("unknown_model.spice:3:"), std::string::npos) << why;
+  EXPECT_NE(why.find("unknown device model"), std::string::npos) << why;
+}
+
+TEST(Schematic, MissingEndsFailsWithFileAndLine) {
+  std::string why = failure("tests/cases/schematics/missing_ends.spice");
+  EXPECT_NE(why.find("missing_ends.spice:2:"), std::string::npos) << why;
+  EXPECT_NE(why.find("no .ends"), std::string::npos) << why;
+}
+
+TEST(Schematic, ReadsTheAdder) {
+  Schematic s = readSchematic(sourcePath("cells/sumplace__fa_ccmos28t_1/sumplace__fa_ccmos28t_1.spice"));
+  EXPECT_EQ(s.devices.size(), 28u);
+  EXPECT_EQ(s.ports.front(), "A");
+  EXPECT_EQ(s.ports.back(), "SUM");
+}
+
+struct Sizing : ::testing::Test {
+  RuleTable rules = RuleTable::load(sourcePath("rules/sky130.toml"));
+  CellSpec inverter = readCellSpec(sourcePath("tests/cases/sumplace__testinv_1/cell.toml"));
+  std::vector<SizingFinding> check(const std::string& relative) {
+    return checkSizing(readSchematic(sourcePath(relative)), inverter, rules.sizing());
+  }
+};
+
+TEST_F(Sizing, TheAdderFollowsTheRule) {
+  Schematic s = readSchematic(sourcePath("cells/sumplace__fa_ccmos28t_1/sumplace__fa_ccmos28t_1.spice"));
+  CellSpec spec = readCellSpec(sourcePath("cells/sumplace__fa_ccmos28t_1/cell.toml"));
+  auto depth = seriesDepth(s, spec);
+  EXPECT_EQ(depth.at("XMN1"), 2);
+  EXPECT_EQ(depth.at("XMN3"), 2);
+  EXPECT_EQ(depth.at("XMN9"), 2);
+  EXPECT_EQ(depth.at("XMN11"), 3);
+  EXPECT_EQ(depth.at("XMP12"), 3);
+  EXPECT_EQ(depth.at("XMN13"), 1);
+  for (const auto& f : checkSizing(s, spec, rules.sizing())) EXPECT_TRUE(f.ok) << f.device;
+}
+
+TEST_F(Sizing, RuleWidths) {
+  EXPECT_EQ(ruleWidth(rules.sizing(), Row::N, 1), toCoord(0.42));
+  EXPECT_EQ(ruleWidth(rules.sizing(), Row::N, 2), toCoord(0.60));
+  EXPECT_EQ(ruleWidth(rules.sizing(), Row::N, 3), toCoord(0.90));
+  EXPECT_EQ(ruleWidth(rules.sizing(), Row::P, 1), toCoord(0.60));
+  EXPECT_EQ(ruleWidth(rules.sizing(), Row::P, 3), toCoord(1.80));
+}
+
+TEST_F(Sizing, OneStepNarrowerFails) {
+  auto findings = check("tests/cases/schematics/narrow.spice");
+  ASSERT_EQ(findings.size(), 2u);
+  EXPECT_FALSE(findings[0].ok);
+  EXPECT_EQ(findings[0].expected, toCoord(0.42));
+  EXPECT_TRUE(findings[1].ok);
+}
+
+TEST_F(Sizing, OneStepWiderFails) {
+  auto findings = check("tests/cases/schematics/wide.spice");
+  ASSERT_EQ(findings.size(), 2u);
+  EXPECT_TRUE(findings[0].ok);
+  EXPECT_FALSE(findings[1].ok);
+  EXPECT_EQ(findings[1].expected, toCoord(0.60));
+}
+
+TEST_F(Sizing, TheTestInverterPasses) {
+  for (const auto& f : check("tests/cases/sumplace__testinv_1/sumplace__testinv_1.spice")) EXPECT_TRUE(f.ok) << f.device;
+}
+
+}  // namespace
+}  // namespace sumplace
