@@ -14,7 +14,7 @@ Z3_PIN := $(shell sed -n 's/^z3-solver==//p' requirements.txt)
 
 VIEWS := $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag)
 
-.PHONY: all deps generator cells views reports deck lef test unit signoff check-margins update-views fault-cell clean
+.PHONY: all deps generator cells views reports deck lef test unit signoff check-margins update-views fault-cell pass-levels clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef reports deck
@@ -89,3 +89,9 @@ fault-cell:
 
 clean:
 	rm -rf $(BUILD)
+
+# The threshold-loss probe of benches/pass_levels.sp, at ss.
+pass-levels:
+	@mkdir -p $(BUILD)/probes
+	sed 's#KIT_MODELS#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#' benches/pass_levels.sp > $(BUILD)/probes/pass_levels.sp
+	cd $(BUILD)/probes && ngspice -b pass_levels.sp 2>&1 | grep -E '^[a-z_]+ = '

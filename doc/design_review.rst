@@ -1,0 +1,203 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and a second review added four
+cases later. This page keeps every finding with the case that shows it, how
+serious it is, what the project did about it, and the test or run that covers
+it now. A finding whose part is not built yet says so and has its ``plan:`` row
+in ``signoff/pending``. Findings 14 to 16 came up while the first cell was
+drawn.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - 1
+     - A folded PMOS inside a series chain splits each inner node into two
+       diffusion regions, which netgen does not merge.
+     - fatal
+     - A node that lies in more than one region is contacted in each, and the
+       router joins its regions like any other net.
+     - ``signoff run``: lvs passes on sumplace__fa_ccmos28t_1, whose 1.80 um
+       PMOS and 0.90 um NMOS are folded.
+   * - 2
+     - OBS covered inner met1 only, leaving inner li1 and the li1 rails bare.
+     - serious
+     - The LEF writer puts every li1 and met1 shape that is not a pin under OBS,
+       the li1 rails included.
+     - ``signoff run``: lef passes.
+   * - 3
+     - Typed-in fold limits, channel and edge distances broke the margined rules.
+     - serious
+     - ``Template::compute`` derives them from the rule table, and
+       ``sumplace template`` prints them. With the table's values the NMOS
+       finger limit is 0.615 um: the poly contact row, 0.20 um above the
+       diffusion (licon.14), binds before the nsdm band.
+     - Unit tests ``Template.*`` and ``Fold.*`` (the limits, a finger at each
+       limit and one a grid step past it); ``signoff run``: drc and abutment.
+   * - 4
+     - Without an NPC band a poly contact near the side left a 0.06 um NPC gap
+       to the kit's nand2_1.
+     - serious
+     - Every ``.mag`` carries MASKHINTS_NPC across its width, from 0.955 to
+       1.345 um, which covers the poly contact row.
+     - ``signoff run``: abutment passes.
+   * - 5
+     - The paper bench paired input edges with output crossings that they did
+       not cause.
+     - serious
+     - Not built yet: the bench comes with the study.
+     - ``plan:bench:paper``
+   * - 6
+     - SERF and MB12T lose a threshold at ss, where the levels nearly meet.
+     - fatal to the second release
+     - Not built yet: the threshold-loss study runs before either cell is drawn.
+     - ``plan:study:threshold_loss``
+   * - 7
+     - A patched generator changed only build/, so drc and lvs judged the old
+       committed layout.
+     - serious
+     - Sign-off reads the views in build/, ``[[rebuilt]]`` holds the committed
+       copies equal, and each fault's build compiles the patched generator and
+       redraws the one cell. The spacing fault drops licon.11, which binds
+       between many contacts and their gates in the 28T.
+     - ``signoff run``: faults, 2 of 2 caught (lvs and drc).
+   * - 8
+     - The build could pick up the system's older z3++.h, and the API and a
+       parsed model could differ.
+     - serious
+     - CMake looks only in the pinned package's folders and reads the version
+       from the library itself, since the package ships no z3_version.h. Every
+       model is SMT-LIB2 text, read by ``from_string`` or by the shim, which
+       checks its version first.
+     - Unit tests ``Smt.ApiAndShimDrawTheSameCell`` and
+       ``Smt.TheShimRefusesAnotherZ3``; the configure step of ``make``.
+   * - 9
+     - A solve that overran its rlimit could hang CI without naming the cell.
+     - minor
+     - A wall-clock backstop of ten times the longest measured solve ends a
+       solve as a failure that names the cell and stage.
+     - Unit tests ``Smt.TinyRlimitIsUnknownAndFails`` and
+       ``Smt.TinyRlimitFailsThroughTheShimToo``.
+   * - 10
+     - Characterising every side state would overrun CI.
+     - serious
+     - Not built yet: characterisation comes after the first-release cells.
+     - ``plan:view:liberty``; ``.ci/run`` prints every step's minutes.
+   * - 11
+     - A fault build that redrew every cell did not fit the sign-off budget.
+     - serious
+     - ``make fault-cell`` compiles the generator in a fresh folder and redraws
+       one cell at the table's values only.
+     - ``signoff run``: faults; on two cores a fault build took 26 s to
+       compile and 1.5 s to draw.
+   * - 12
+     - With the margins a 0.60 um finger has no room for a stacked pair of cuts.
+     - serious for the study
+     - The contact stage places a pair stacked or side by side, shifted so that
+       the routed cut stays covered, wherever it fits without moving anything.
+       ``reports/margins.md`` counts doubled landings under both solves and
+       ``reports/contacts.md`` gives each single one with its reason.
+     - Unit tests ``SecondCut.*``; ``[[rebuilt]]`` on reports/.
+   * - 13
+     - The header's droop budget was unstated, and the tap spacing caps its
+       width.
+     - minor now
+     - Not built yet: the header comes with the 26T and SS16T adders.
+     - ``plan:cell:sumplace__header_1``, ``plan:bench:switch``
+
+Found while drawing the first cell
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - 14
+     - The kit's li1 rail is exactly as tall as its mcons, so a rail mcon has no
+       li1 enclosure across the rail. Raising the whole rail to 0.19 um failed
+       li.3 against the kit's tap cell; a pad around each mcon, or an mcon moved
+       inward, failed li.3 and ct.1_b where a mirrored row shares the rail.
+     - serious
+     - The rails and their mcons stay exactly the kit's, so that every
+       abutment meets the shapes the kit expects. The margin deck holds every
+       mcon outside the two rail bands to the table's li enclosure; the kit's
+       decks judge the rail mcons at the kit minimum.
+     - ``tests/deck_cases.py`` (a rail mcon and an inner mcon, both at the
+       kit's enclosure); ``signoff run``: abutment.
+   * - 15
+     - The N and P chains of a folded three-device series sharing one set of
+       columns need four inner joins over the same columns, on top of the three
+       inputs; the router did not converge in 300 rounds.
+     - serious
+     - Branches whose rows together need more than two such joins are placed
+       as separate N-only and P-only stages. The 28T routes, at the cost of
+       about six columns.
+     - ``make``: the route of sumplace__fa_ccmos28t_1 converges.
+   * - 16
+     - The plan's NMOS finger limit of about 0.63 um came from the nsdm band
+       alone.
+     - minor
+     - Computed, as finding 3 describes: 0.615 um.
+     - Unit test ``Template.FoldLimitsComeFromTheTable``.
+
+Second review
+-------------
+
+None of the four parts is built yet, so each case stands as a rule in the
+description of its ``plan:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - case
+     - failing case
+     - what stands now
+     - listed as
+   * - 1
+     - SS16T's 2T multiplexers lose a threshold, yet SS16T was outside the
+       threshold-loss study and neither swing limit applied to it.
+     - SS16T joins the study before it is drawn, may take the same pfet_01v8
+       exception, and counts as full swing, so the 10% limit holds it. A first
+       probe, ``make pass-levels`` (``benches/pass_levels.sp``), at ss, 100 °C
+       and 1.60 V with 1 nA pulling each passed node back: an nfet_01v8 passing
+       a 1 settles at 1.018 V and a pfet_01v8_hvt passing a 0 at 0.561 V;
+       inverters fed by them give 0.7 mV and 1.598 V and draw 0.151 uA
+       together. The multiplexers of SS16T itself are not simulated yet.
+     - ``plan:study:threshold_loss``
+   * - 2
+     - Inputs of different periods have different edge times, so edges meant to
+       coincide cross 50% at different instants and a slow cell can report a
+       short delay.
+     - The paper bench gives every input the same edge time with aligned 50%
+       crossings, treats the edges of one switching instant as one event, and
+       times an output from that event's first crossing at the cell.
+     - ``plan:bench:paper``
+   * - 3
+     - A ripple carry through unbuffered pass devices grows as a chain of RC
+       stages, which Liberty's per-stage tables underestimate.
+     - Every adder kind is held to benches/cascade.sp by OpenSTA within a stated
+       tolerance at each corner, with a kit buffer after each unbuffered output
+       in the block and in the bench alike.
+     - ``plan:bench:cascade``
+   * - 4
+     - Off-state leakage measured with the virtual rail floating is close to
+       zero, and a limit set from it rejects nothing.
+     - The bench and Liberty measure the header's off-state leakage with VVPWR
+       held at VGND (the footer's with VVGND at VPWR), and the limit is set
+       first as a share of the gated load's own leakage.
+     - ``plan:bench:switch``

@@ -1,0 +1,97 @@
+Sizing rule
+===========
+
+Every transistor of every cell is sized by one rule, so that the adders compare
+as circuits rather than as separately tuned layouts. The rule is the one of the
+Simulation Setup section of "A New Full Swing Full Adder Based on New Logic
+Approach", moved to SKY130.
+
+The rule in SKY130
+------------------
+
+The paper sizes an NMOS at twice the minimum channel length and a PMOS at four
+times it, and makes a device that sits in a series chain of n devices n times
+wider, so that the chain drives like a single device. In SKY130 the minimum
+length of ``nfet_01v8`` and ``pfet_01v8_hvt`` is 0.15 um, which gives
+
+* L = 0.15 um for every device,
+* NMOS width 0.30 n um, PMOS width 0.60 n um,
+* every width at least 0.42 um, the smallest width that both device models
+  cover, and on the 0.005 um grid.
+
+Only the NMOS of n = 1 reaches the clamp:
+
+=================== ==================== ======= =======
+device              n = 1                n = 2   n = 3
+=================== ==================== ======= =======
+``nfet_01v8``       0.42 (0.30 clamped)  0.60    0.90
+``pfet_01v8_hvt``   0.60                 1.20    1.80
+=================== ==================== ======= =======
+
+The paper's fourth step, tuning widths for the least power-delay product, is
+not applied to the x1 cells, so that the comparison stays the paper's. The
+numbers live in the ``[sizing]`` table of ``rules/sky130.toml``.
+
+How n is counted
+----------------
+
+``sumplace check-sizing`` recomputes n from the schematic. Nodes that end a
+path are the supplies, the pins and every net that drives a gate; every other
+node is an inner node of a chain. The n of a device is the largest number of
+devices on a path through it that starts and ends at such terminal nodes and
+passes only inner nodes in between. For pass-transistor paths this counts the
+devices between a driven node (a supply or an input) and the node that the path
+charges, as the plan asks.
+
+For example, in the carry stage of the mirror adder the pull-down path from
+``coutb`` through ``XMN3`` (CIN) to ``nc2`` and on through ``XMN4`` (A) to
+``VGND`` holds two devices, so all three devices around ``nc2`` have n = 2.
+The sum stage's ``XMN10``, ``XMN11`` and ``XMN12`` form one chain of three
+between ``sumb`` and ``VGND`` and have n = 3.
+
+The check fails on any width or length that differs from the rule, by even one
+grid step either way (``tests/cases/schematics/narrow.spice`` and
+``wide.spice`` are its test cases).
+
+sumplace__fa_ccmos28t_1
+-----------------------
+
+Output of ``sumplace check-sizing cells/sumplace__fa_ccmos28t_1``:
+
+============ ======================= === ==========
+device       role                    n   width (um)
+============ ======================= === ==========
+XMN1         carry, A of A-B         2   0.60
+XMN2         carry, B of A-B         2   0.60
+XMN3         carry, CIN              2   0.60
+XMN4         carry, A of A-or-B      2   0.60
+XMN5         carry, B of A-or-B      2   0.60
+XMP1         carry, A of A-B         2   1.20
+XMP2         carry, B of A-B         2   1.20
+XMP3         carry, CIN              2   1.20
+XMP4         carry, A of A-or-B      2   1.20
+XMP5         carry, B of A-or-B      2   1.20
+XMN6         sum, A of any-input     2   0.60
+XMN7         sum, B of any-input     2   0.60
+XMN8         sum, CIN of any-input   2   0.60
+XMN9         sum, coutb              2   0.60
+XMN10        sum, A of A-B-CIN       3   0.90
+XMN11        sum, B of A-B-CIN       3   0.90
+XMN12        sum, CIN of A-B-CIN     3   0.90
+XMP6         sum, A of any-input     2   1.20
+XMP7         sum, B of any-input     2   1.20
+XMP8         sum, CIN of any-input   2   1.20
+XMP9         sum, coutb              2   1.20
+XMP10        sum, A of A-B-CIN       3   1.80
+XMP11        sum, B of A-B-CIN       3   1.80
+XMP12        sum, CIN of A-B-CIN     3   1.80
+XMN13        COUT inverter           1   0.42
+XMP13        COUT inverter           1   0.60
+XMN14        SUM inverter            1   0.42
+XMP14        SUM inverter            1   0.60
+============ ======================= === ==========
+
+With the rule table's values an NMOS finger holds at most 0.615 um and a PMOS
+finger 0.975 um (``sumplace template``), so the 0.90 um NMOS fold into two
+fingers of 0.45 um, the 1.20 um PMOS into two of 0.60 um and the 1.80 um PMOS
+into two of 0.90 um. The cell has 17 NMOS and 26 PMOS fingers.

@@ -7,70 +7,69 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 3.730 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| A | poly | 7.910 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| A | poly | 9.025 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| A | poly | 17.865 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| B | poly | 5.540 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| B | poly | 6.205 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| B | poly | 11.165 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| B | poly | 16.015 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| B | poly | 20.095 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| CIN | poly | 4.865 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| CIN | poly | 12.945 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| CIN | poly | 20.985 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| CIN | poly | 15.055 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| COUT | P diffusion | 1.545 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| COUT | N diffusion | 1.545 | 0.450 | diffusion of 0.42 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| SUM | P diffusion | 0.295 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| SUM | N diffusion | 0.295 | 0.450 | diffusion of 0.42 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| VGND | N diffusion | 3.730 | 0.450 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.900 um between its gates |
-| VGND | N diffusion | 5.540 | 0.450 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 1.705 um between its gates |
-| VGND | N diffusion | 0.890 | 0.450 | diffusion of 0.42 um is too short for a stacked pair; side by side there is 0.510 um between its gates |
-| VGND | N diffusion | 14.820 | 0.450 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.460 um between its gates |
-| VPWR | P diffusion | 0.890 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.510 um between its gates |
-| VPWR | P diffusion | 4.630 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.460 um between its gates |
-| VPWR | P diffusion | 5.540 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| VPWR | P diffusion | 14.370 | 2.250 | a stacked pair would crowd the li beside it; side by side there is 0.000 um between its gates (a strip end) |
-| VPWR | P diffusion | 3.730 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| VPWR | P diffusion | 12.945 | 2.250 | a stacked pair would crowd the li beside it; side by side there is 0.000 um between its gates (a strip end) |
-| VPWR | P diffusion | 7.245 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| VPWR | P diffusion | 19.420 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.590 um between its gates |
-| VPWR | P diffusion | 20.320 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| coutb | poly | 2.910 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| coutb | poly | 1.175 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| coutb | N diffusion | 8.360 | 0.650 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| coutb | P diffusion | 8.360 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| coutb | P diffusion | 21.435 | 2.150 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| coutb | N diffusion | 21.885 | 0.650 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| nc2 | N diffusion | 20.985 | 0.550 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 1.115 um between its gates |
-| nc2 | N diffusion | 19.420 | 0.550 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ns1 | N diffusion | 4.630 | 0.450 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.910 um between its gates |
-| ns1 | N diffusion | 3.280 | 0.650 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 1.095 um between its gates |
-| ns2 | N diffusion | 17.495 | 0.550 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.740 um between its gates |
-| ns2 | N diffusion | 16.015 | 0.450 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ns2 | N diffusion | 18.830 | 0.550 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ns3 | N diffusion | 15.425 | 0.550 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ns3 | N diffusion | 14.370 | 0.550 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ns3 | N diffusion | 16.755 | 0.450 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.740 um between its gates |
-| pc1 | P diffusion | 7.910 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.665 um between its gates |
-| pc1 | P diffusion | 6.795 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| pc1 | P diffusion | 9.025 | 2.150 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| pc2 | P diffusion | 19.870 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| pc2 | P diffusion | 18.830 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| pc2 | P diffusion | 20.985 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.665 um between its gates |
-| pc2 | P diffusion | 21.885 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ps1 | P diffusion | 3.280 | 2.150 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.595 um between its gates |
-| ps1 | P diffusion | 2.135 | 2.250 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ps1 | P diffusion | 4.180 | 2.150 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| ps1 | P diffusion | 5.090 | 2.150 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.450 um between its gates |
-| ps1 | P diffusion | 6.205 | 2.150 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| ps2 | P diffusion | 11.165 | 2.150 | a stacked pair would crowd the li beside it; side by side there is 0.810 um between its gates |
-| ps2 | P diffusion | 12.355 | 2.250 | a stacked pair would crowd the li beside it; side by side there is 0.000 um between its gates (a strip end) |
-| ps3 | P diffusion | 13.540 | 1.850 | a stacked pair would crowd the li beside it; side by side there is 0.595 um between its gates |
-| ps3 | P diffusion | 11.905 | 1.750 | a stacked pair would crowd the li beside it; side by side there is 0.595 um between its gates |
-| sumb | N diffusion | 2.135 | 0.650 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.000 um between its gates (a strip end) |
-| sumb | poly | 0.665 | 1.150 | a poly landing has no room for a second cut between the gates beside it |
-| sumb | P diffusion | 2.685 | 2.050 | diffusion of 0.60 um is too short for a stacked pair; side by side there is 0.500 um between its gates |
-| sumb | P diffusion | 10.355 | 1.750 | a stacked pair would crowd the li beside it; side by side there is 0.740 um between its gates |
-| sumb | N diffusion | 18.235 | 0.550 | diffusion of 0.45 um is too short for a stacked pair; side by side there is 0.595 um between its gates |
+| A | poly | 7.800 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.970 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.620 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| A | poly | 17.235 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| A | poly | 10.390 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.295 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| B | poly | 6.095 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.745 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| B | poly | 11.485 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| B | poly | 19.410 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| B | poly | 16.725 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.620 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 14.800 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| COUT | P diffusion | 1.545 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | N diffusion | 1.545 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | P diffusion | 0.295 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | N diffusion | 0.295 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 0.890 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
+| VGND | N diffusion | 3.720 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VGND | N diffusion | 5.520 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VGND | N diffusion | 14.430 | 0.450 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| VPWR | P diffusion | 0.890 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
+| VPWR | P diffusion | 13.785 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 3.720 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 4.620 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 5.520 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 7.135 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 18.735 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.140 um |
+| VPWR | P diffusion | 19.635 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 12.740 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| coutb | poly | 3.035 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| coutb | poly | 1.175 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| coutb | P diffusion | 8.250 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| coutb | N diffusion | 8.250 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | P diffusion | 20.680 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | N diffusion | 21.140 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| nc2 | N diffusion | 18.735 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns1 | N diffusion | 4.620 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns1 | N diffusion | 3.035 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns2 | N diffusion | 17.235 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| ns2 | N diffusion | 15.760 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns2 | N diffusion | 18.145 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| ns3 | N diffusion | 15.170 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ns3 | N diffusion | 13.785 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ns3 | N diffusion | 16.355 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| pc1 | P diffusion | 7.800 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc1 | P diffusion | 6.685 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 8.970 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
+| pc2 | P diffusion | 19.185 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 18.145 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 20.085 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc2 | P diffusion | 21.140 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| ps1 | P diffusion | 3.035 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| ps1 | P diffusion | 2.135 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 4.170 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 5.070 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 6.095 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
+| ps2 | P diffusion | 11.035 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.145 um |
+| ps2 | P diffusion | 12.150 | 1.850 | a stacked pair would come too close to the shapes around it; along it 0.215 um |
+| ps3 | P diffusion | 13.190 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.145 um |
+| ps3 | P diffusion | 11.485 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| sumb | N diffusion | 2.135 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| sumb | poly | 0.665 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| sumb | P diffusion | 2.585 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| sumb | P diffusion | 10.390 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.285 um |
+| sumb | N diffusion | 17.685 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |

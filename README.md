@@ -1,0 +1,65 @@
+# sumplace
+
+sumplace is a standard-cell library of full adders and sleep switches for SKY130, and the C++17 generator that draws it. Each cell starts as a hand-written schematic sized by one rule, and the generator turns it into a Magic layout, a CDL netlist, a LEF abstract and a Verilog model that abut the kit's `sky130_fd_sc_hd` cells. The library exists to answer one question: does a full adder with fewer transistors than the kit's `sky130_fd_sc_hd__fa_1` beat it once extracted, in area, delay and energy?
+
+The first cell is `sumplace__fa_ccmos28t_1`, the conventional 28-transistor mirror adder. The other adders and the switches follow the order of work in the project's plan; `signoff/pending` lists every cell, bench and check that is not built or not met yet.
+
+## Setting up
+
+On a fresh machine of the project's kind, two commands do all the set-up:
+
+```
+make        # installs what is missing (apt packages, the pinned z3-solver), builds the generator and draws every cell into build/
+make test   # unit tests (GoogleTest through ctest), then the sign-off
+```
+
+`make` needs `sudo` rights or root for the apt packages. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
+
+## Sign-off
+
+The project needs the `signoff` command on the PATH. `make test` ends with `signoff run signoff/sumplace.toml`, and **only a last line of `SIGNOFF PASS` is signed off**. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason; nothing on that list is released. The limits come from `signoff/sumplace.limits.toml`, a locked copy of the specification's file that `signoff run` compares with the original.
+
+## What `make` builds
+
+| path | holds |
+|---|---|
+| `build/mag/CELL.mag` | the layout, with `timestamp 0` so that a rebuild is byte-equal |
+| `build/cdl/CELL.cdl` | the schematic in CDL |
+| `build/lef/CELL.lef`, `build/lef/sumplace.lef` | each cell's abstract and the merged library file |
+| `build/verilog/CELL.v` | the functional model |
+| `build/reports/margins.md`, `build/reports/contacts.md` | what the margins cost, and the landings left with one contact |
+| `build/margins.lydrc` | the KLayout deck that holds every cell to the rule table's values |
+
+The committed `mag/`, `cdl/`, `lef/`, `verilog/` and `reports/` are copies of these; sign-off fails if they differ. After a change, `make update-views` refreshes them.
+
+Other targets:
+
+| target | does |
+|---|---|
+| `make check-margins` | writes each cell's GDS with Magic and runs `build/margins.lydrc` on it; any violation fails |
+| `make unit` | the unit tests alone |
+| `make pass-levels` | the threshold-loss probe of `benches/pass_levels.sp` at ss |
+
+## The generator
+
+`build/cmake/sumplace` reads `cells/CELL/CELL.spice`, `cells/CELL/cell.toml` and `rules/sky130.toml`, and runs these stages:
+
+| stage | does |
+|---|---|
+| read | parses the schematic, the cell description and the rule table; each reader fails with file and line |
+| fold | splits a device wider than its row into equal fingers; the limits are computed from the rule table (`sumplace template` prints them) |
+| place | SMT orders and flips the fingers of each stage (the devices of one branch in each row), sharing diffusion and gate columns; an exact search then orders and flips the stages |
+| draw | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels; SMT then sets the x of every column under every spacing rule, minimising the width in whole sites and then packing left |
+| contact | a second cut on every landing where a pair fits without moving anything |
+| write | `.mag`, CDL, LEF, Verilog, and the figures behind the reports |
+
+Every cell is drawn twice, at the table's values and at the plain kit minima; the second drawing only feeds `reports/margins.md`. Each SMT model is SMT-LIB2 text: the normal build loads it with `from_string`, and a build without `z3++.h` hands it to `generator/shim/z3_solve.py`, which checks the pinned version first. Seeds are fixed and every solve has a resource limit, counted by z3, and a wall-clock backstop, both set in `generator/solver.toml`.
+
+`sumplace check-sizing cells/CELL` recomputes each device's series depth n and fails on a width that breaks the sizing rule of `doc/sizing.rst`.
+
+## Documents
+
+| file | covers |
+|---|---|
+| `doc/sizing.rst` | the sizing rule for SKY130 and n for every device |
+| `doc/design_review.rst` | the findings of the plan's reviews, with the test or run that covers each |
