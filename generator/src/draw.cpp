@@ -311,6 +311,23 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   for (const auto& [id, gate] : router.fixedOwners()) {
     for (auto s : router.shapesOf(id, gate)) shapes.push_back(s);
   }
+  // Two shapes of one net in different columns that overlap as routed would part
+  // when the columns spread; a shape across both keeps them one piece.
+  {
+    std::vector<ColumnShape> joins;
+    for (size_t a = 0; a < shapes.size(); ++a)
+      for (size_t b = 0; b < shapes.size(); ++b) {
+        const ColumnShape& sa = shapes[a];
+        const ColumnShape& sb = shapes[b];
+        if (a == b || sa.layer != sb.layer || sa.net != sb.net || sa.colRight >= sb.colLeft) continue;
+        if (sa.layer == Layer::Licon || sa.layer == Layer::Mcon) continue;
+        Rect p = sa.at(xmin), q = sb.at(xmin);
+        Coord y0 = std::max(p.y0, q.y0), y1 = std::min(p.y1, q.y1);
+        if (p.x1 <= q.x0 || y1 <= y0) continue;
+        joins.push_back({sa.layer, sa.colLeft, sb.colRight, sa.offLeft, sb.offRight, y0, y1, sa.net});
+      }
+    shapes.insert(shapes.end(), joins.begin(), joins.end());
+  }
 
   // draw: SMT over the x of every column
   DeviceModel model = deviceConstraints(plan, placement, tmpl, rules, contactsAt);

@@ -33,7 +33,8 @@ const char* kUsage =
     "  --rlimit N              override the resource limit\n"
     "  --keep-smt              leave every model's SMT-LIB2 text in OUT/smt\n"
     "  --kit-lef FILE          the kit's LEF, for the reports\n"
-    "  --only-table            skip the solve at the kit minima\n";
+    "  --only-table            skip the solve at the kit minima\n"
+    "  --minima-out DIR        also write the layout and LEF of the solve at the kit minima\n";
 
 struct Options {
   std::string command;
@@ -46,6 +47,7 @@ struct Options {
   uint64_t rlimit = 0;
   bool keepSmt = false;
   bool onlyTable = false;
+  std::string minimaOut;
 };
 
 Options parse(int argc, char** argv) {
@@ -66,6 +68,7 @@ Options parse(int argc, char** argv) {
     else if (a == "--rlimit") o.rlimit = std::stoull(value());
     else if (a == "--keep-smt") o.keepSmt = true;
     else if (a == "--only-table") o.onlyTable = true;
+    else if (a == "--minima-out") o.minimaOut = value();
     else if (!a.empty() && a[0] == '-') throw Error("unknown option " + a + "\n" + kUsage);
     else o.args.push_back(a);
   }
@@ -114,6 +117,10 @@ int build(const Options& o) {
     if (!o.onlyTable) {
       CellLayout minima = generateCell(schematic, spec, rules.atKitMinimum(), settings, DrawOptions{});
       figures.minima = figuresOf(minima);
+      if (!o.minimaOut.empty()) {
+        writeFile(o.minimaOut + "/mag/" + cell + ".mag", writeMag(minima, source));
+        writeFile(o.minimaOut + "/lef/" + cell + ".lef", writeLef(minima, source));
+      }
       for (const auto& s : minima.solves)
         std::cout << cell << " minima " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
       std::cout << cell << " minima: " << minima.sites << " sites\n";
