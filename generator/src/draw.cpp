@@ -33,25 +33,24 @@ const char* paintName(Paint paint) {
   return "?";
 }
 
+std::vector<Coord> leastSolution(const std::vector<Difference>& constraints, const Variables& vars) {
+  std::vector<Coord> value(vars.count(), 0);
+  for (int round = 0; round <= vars.count() + 1; ++round) {
+    bool changed = false;
+    for (const auto& c : constraints)
+      if (value[c.j] < value[c.i] + c.d) {
+        value[c.j] = value[c.i] + c.d;
+        changed = true;
+      }
+    if (!changed) return value;
+    if (value[vars.zero()] != 0) break;
+  }
+  throw Error("the device constraints of the cell contradict each other");
+}
+
 namespace {
 
 constexpr int kMaxSites = 96;
-
-// v[j] - v[i] >= d, named by the rule that asks for it.
-struct Difference {
-  int i = 0, j = 0;
-  Coord d = 0;
-  std::string rule;
-};
-
-struct Variables {
-  int columns = 0;
-  int regions = 0;
-  int zero() const { return columns + regions; }
-  int width() const { return columns + regions + 1; }
-  int count() const { return columns + regions + 2; }
-  int edge(int region) const { return columns + region; }
-};
 
 struct DeviceModel {
   Variables vars;
@@ -120,22 +119,6 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Placement& placement
   }
   (void)placement;
   return model;
-}
-
-// Least solution of the difference constraints, with the zero variable at 0.
-std::vector<Coord> leastSolution(const std::vector<Difference>& constraints, const Variables& vars) {
-  std::vector<Coord> value(vars.count(), 0);
-  for (int round = 0; round <= vars.count() + 1; ++round) {
-    bool changed = false;
-    for (const auto& c : constraints)
-      if (value[c.j] < value[c.i] + c.d) {
-        value[c.j] = value[c.i] + c.d;
-        changed = true;
-      }
-    if (!changed) return value;
-    if (value[vars.zero()] != 0) break;
-  }
-  throw Error("the device constraints of the cell contradict each other");
 }
 
 struct Interval {

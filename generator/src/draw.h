@@ -46,6 +46,26 @@ struct CellLayout {
   std::vector<std::string> templateNotes;
 };
 
+// v[j] - v[i] >= d, named by the rule that asks for it.
+struct Difference {
+  int i = 0, j = 0;
+  Coord d = 0;
+  std::string rule;
+};
+
+struct Variables {
+  int columns = 0;
+  int regions = 0;
+  int zero() const { return columns + regions; }
+  int width() const { return columns + regions + 1; }
+  int count() const { return columns + regions + 2; }
+  int edge(int region) const { return columns + region; }
+};
+
+// The least solution of difference constraints with the zero variable at 0:
+// each variable takes the greatest of the lower bounds that reach it.
+std::vector<Coord> leastSolution(const std::vector<Difference>& constraints, const Variables& vars);
+
 struct DrawOptions {
   int routeIterations = 300;
 };

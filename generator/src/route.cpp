@@ -519,6 +519,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
   });
 
   if (std::getenv("SUMPLACE_SOFT")) softWeight_ = std::atof(std::getenv("SUMPLACE_SOFT"));
+  if (std::getenv("SUMPLACE_SETTLE")) settleRounds_ = std::atoi(std::getenv("SUMPLACE_SETTLE"));
   if (std::getenv("SUMPLACE_COSTS")) std::sscanf(std::getenv("SUMPLACE_COSTS"), "%lf,%lf,%lf,%lf", &costLiH_, &costLiV_, &costVia_, &costMetH_);
   users_.assign(resources_.size(), {});
   history_.assign(resources_.size(), 0);
@@ -527,7 +528,8 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
   std::vector<std::vector<std::pair<int, int>>> contacts(netCount);
   std::vector<std::vector<int>> pads(netCount);
 
-  RouteResult result;
+  RouteResult result, best;
+  int legalRounds = 0;
   std::set<int> dirty(order.begin(), order.end());
   for (int iteration = 0; iteration < maxIterations; ++iteration) {
     for (int net : order) {
@@ -574,15 +576,33 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "round " << iteration << " conflicts " << bad.size() << " soft " << soft / 2 << "\n";
     result.softConflicts = soft / 2;
     if (bad.empty()) {
-      for (int net = 0; net < netCount; ++net) {
-        RoutedNet routed;
-        routed.name = netNames_[net];
-        routed.resources = used[net];
-        routed.contacts = contacts[net];
-        routed.pads = pads[net];
-        result.nets.push_back(routed);
+      // A legal route; keep the one with the fewest soft conflicts, which the
+      // draw stage resolves by spreading columns.
+      if (best.nets.empty() || soft / 2 < best.softConflicts) {
+        best.nets.clear();
+        for (int net = 0; net < netCount; ++net) {
+          RoutedNet routed;
+          routed.name = netNames_[net];
+          routed.resources = used[net];
+          routed.contacts = contacts[net];
+          routed.pads = pads[net];
+          best.nets.push_back(routed);
+        }
+        best.softConflicts = soft / 2;
+        best.iterations = result.iterations;
       }
-      return result;
+      if (++legalRounds > settleRounds_) return best;
+      // press on the soft conflicts for a few more rounds
+      softWeight_ *= 1.5;
+      for (int net = 0; net < netCount; ++net)
+        for (int r : used[net])
+          for (int other : soft_[r])
+            for (int user : users_[other])
+              if (user != net) {
+                history_[r] += 0.2;
+                dirty.insert(net);
+              }
+      continue;
     }
     if (std::getenv("SUMPLACE_ROUTE_DUMP")) {
       std::ofstream dump(std::getenv("SUMPLACE_ROUTE_DUMP"));
@@ -619,6 +639,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     for (int r : bad) history_[r] += 1.0;
     present_ = std::min(present_ * 1.3, 1e4);
   }
+  if (!best.nets.empty()) return best;
   throw Error(cell + ": route stage: conflicts remain after " + std::to_string(maxIterations) + " rounds");
 }
 

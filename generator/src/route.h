@@ -116,6 +116,7 @@ class Router {
   std::vector<double> history_;
   double present_ = 0.3;
   double softWeight_ = 3;
+  int settleRounds_ = 10;
   double costLiH_ = 5, costLiV_ = 1, costVia_ = 4, costMetH_ = 2;
 };
 
