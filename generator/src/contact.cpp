@@ -9,7 +9,9 @@ CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coo
   std::string stacked, side;
 
   // a stacked pair spans the routed cut
-  if (space.yHigh - space.yLow < space.pitch) {
+  if (space.yHigh == space.yLow) {
+    stacked = "the " + space.what + " row holds one cut across";
+  } else if (space.yHigh - space.yLow < space.pitch) {
     stacked = "the " + space.what + " offers " + formatUm(std::max<Coord>(0, space.yHigh - space.yLow)) + " um between cut centres across, a stacked pair needs " +
               formatUm(space.pitch);
   } else {

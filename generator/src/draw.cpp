@@ -532,7 +532,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     Rect ownLi = {landing.x - tmpl.liHalf, landing.y - tmpl.contactLiHalfY, landing.x + tmpl.liHalf, landing.y + tmpl.contactLiHalfY};
     Rect ownPoly = {landing.x - tmpl.padHalfX, landing.y - tmpl.padHalfY, landing.x + tmpl.padHalfX, landing.y + tmpl.padHalfY};
     if (poly) {
-      space.what = "poly pad";
+      space.what = "poly contact";
       space.yLow = space.yHigh = landing.y;
       space.xLow = landing.x - cutPitch;
       space.xHigh = landing.x + cutPitch;

@@ -7,19 +7,19 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 7.800 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| A | poly | 8.970 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| A | poly | 8.620 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.845 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| A | poly | 10.390 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| B | poly | 5.295 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| B | poly | 6.095 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| B | poly | 5.745 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| B | poly | 11.290 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| B | poly | 16.335 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 4.620 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 19.910 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 14.410 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| A | poly | 7.800 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.970 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 16.845 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 10.390 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.295 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 6.095 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.745 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 11.290 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 16.335 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 19.910 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 14.410 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | COUT | P diffusion | 1.545 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | COUT | N diffusion | 1.545 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | SUM | P diffusion | 0.295 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
@@ -37,8 +37,8 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 | VPWR | P diffusion | 18.335 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.140 um |
 | VPWR | P diffusion | 19.235 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | VPWR | P diffusion | 12.545 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| coutb | poly | 3.035 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| coutb | poly | 1.175 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| coutb | poly | 3.035 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | poly | 1.175 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | coutb | P diffusion | 8.250 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | coutb | N diffusion | 8.250 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | coutb | P diffusion | 20.135 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
@@ -69,6 +69,6 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 | ps3 | P diffusion | 12.995 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.145 um |
 | ps3 | P diffusion | 11.290 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
 | sumb | N diffusion | 2.135 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | poly | 0.665 | 1.150 | the poly pad offers 0.000 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| sumb | poly | 0.665 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | sumb | P diffusion | 2.585 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | sumb | N diffusion | 17.295 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
