@@ -59,7 +59,7 @@ struct DeviceModel {
 };
 
 // Device rules between columns: gates, contacts, diffusion ends and breaks.
-DeviceModel deviceConstraints(const ColumnPlan& plan, const Placement& placement, const Template& tmpl, const RuleTable& rules,
+DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, const RuleTable& rules,
                               const std::map<int, std::vector<int>>& contactsAt) {
   DeviceModel model;
   model.vars.columns = static_cast<int>(plan.columns.size());
@@ -117,7 +117,6 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Placement& placement
       if (model.edgeKind[r] == "end") lastEnd = r;
     }
   }
-  (void)placement;
   return model;
 }
 
@@ -142,11 +141,6 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   for (const auto& f : placement.fingers) terminalNets.insert(f.gate);
   ColumnPlan plan = buildColumns(placement, terminalNets);
   if (std::getenv("SUMPLACE_DEBUG")) {
-    for (size_t r = 0; r < plan.regions.size(); ++r) {
-      const Region& g = plan.regions[r];
-      std::cerr << "region " << r << " row " << g.row << " " << g.node << " cols " << g.first << ".." << g.last << " gates " << g.leftGate << ","
-                << g.rightGate << " h " << g.heightMin << "/" << g.heightMax << (g.contacted ? " contacted" : "") << "\n";
-    }
     for (int row = 1; row >= 0; --row) {
       std::cerr << (row ? "P " : "N ");
       for (size_t s = 0; s < placement.slots.size(); ++s) {
@@ -162,7 +156,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   std::map<int, std::vector<int>> everyContact;
   for (size_t r = 0; r < plan.regions.size(); ++r)
     if (plan.regions[r].contacted) everyContact[static_cast<int>(r)] = plan.regions[r].contactColumns;
-  DeviceModel loose = deviceConstraints(plan, placement, tmpl, rules, everyContact);
+  DeviceModel loose = deviceConstraints(plan, tmpl, rules, everyContact);
   std::vector<Coord> xmin = leastSolution(loose.constraints, loose.vars);
   xmin.resize(columns);
   RoutingGrid grid = makeGrid(tmpl);
@@ -313,7 +307,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   }
 
   // draw: SMT over the x of every column
-  DeviceModel model = deviceConstraints(plan, placement, tmpl, rules, contactsAt);
+  DeviceModel model = deviceConstraints(plan, tmpl, rules, contactsAt);
   const Variables& vars = model.vars;
   std::vector<Difference> all = model.constraints;
   auto spacingOf = [&](Layer layer) -> std::pair<Coord, std::string> {
@@ -415,13 +409,23 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     std::vector<Coord> device = leastSolution(model.constraints, vars);
     std::cerr << "device-only width " << device[vars.width()] << ", loose " << leastSolution(loose.constraints, loose.vars)[loose.vars.width()]
               << ", drawn " << W << "\n";
-    // binding constraints along the chain of columns
-    for (const auto& c : all)
-      if (c.j < vars.columns && c.i < vars.columns && c.j == c.i + 1 && value[c.j] - value[c.i] == c.d && c.d > 0)
-        std::cerr << "bind " << c.i << "-" << c.j << " " << c.d << " " << c.rule << "\n";
-    for (const auto& c : all)
-      if (c.j < vars.columns && c.i < vars.columns && c.j > c.i + 1 && value[c.j] - value[c.i] == c.d && c.d > 0)
-        std::cerr << "bindfar " << c.i << "-" << c.j << " " << c.d << " " << c.rule << "\n";
+    // the critical chain: from the width back to zero through tight constraints
+    {
+      int at = vars.width();
+      std::map<std::string, Coord> byRule;
+      while (at != vars.zero()) {
+        const Difference* tight = nullptr;
+        for (const auto& c : all)
+          if (c.j == at && (at == vars.width() ? (!tight || value[c.i] + c.d > value[tight->i] + tight->d) : value[c.j] - value[c.i] == c.d) &&
+              (at == vars.width() || !tight || c.d > tight->d))
+            tight = &c;
+        if (!tight) break;
+        byRule[tight->rule] += tight->d;
+        std::cerr << "chain " << tight->i << "->" << tight->j << " " << tight->d << " " << tight->rule << "\n";
+        at = tight->i;
+      }
+      for (const auto& [rule, d] : byRule) std::cerr << "chain total " << rule << " " << d << "\n";
+    }
   }
 
   // final rectangles

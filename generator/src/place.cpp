@@ -51,7 +51,7 @@ namespace {
 struct Stage {
   std::vector<int> fingers;        // global finger indices
   std::vector<Slot> slots;         // solved order, in global finger indices
-  std::set<std::string> nets;      // non-supply nets it touches, for the order's spans
+  std::set<std::string> nets;      // non-supply nets it touches; stages that share one prefer to meet
 };
 
 std::string name(const std::string& prefix, int a, int b = -1) {

@@ -2,9 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
-#include <fstream>
 #include <iostream>
 #include <limits>
 #include <numeric>
@@ -335,9 +333,9 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
     std::pair<int, int> finishOption;
     int reached = -1;
     while (!queue.empty()) {
-      auto [d, order, id] = queue.top();
+      double d = std::get<0>(queue.top());
+      int id = std::get<2>(queue.top());
       queue.pop();
-      (void)order;
       if (d > dist[id]) continue;
       if (id == finish) {
         reached = finish;
@@ -418,15 +416,7 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
         relax(nodeId(0, at.column, grid_.padLevel), {resourceId(ResourceKind::P, at.column, grid_.padLevel), resourceId(ResourceKind::L, at.column, grid_.padLevel)}, 6);
       }
     }
-    if (reached < 0) {
-      if (std::getenv("SUMPLACE_DEBUG"))
-        for (int t : pending) {
-          std::cerr << "unreached terminal of " << netNames_[net] << ": kind " << static_cast<int>(terms[t].kind) << " index " << terms[t].index;
-          for (const auto& o : terms[t].options) std::cerr << " (" << o.first << "," << o.second << ")";
-          std::cerr << std::endl;
-        }
-      return false;
-    }
+    if (reached < 0) return false;
 
     int terminal = -1;
     if (reached == finish) {
@@ -518,9 +508,6 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     return terminals_[a].size() > terminals_[b].size();
   });
 
-  if (std::getenv("SUMPLACE_SOFT")) softWeight_ = std::atof(std::getenv("SUMPLACE_SOFT"));
-  if (std::getenv("SUMPLACE_SETTLE")) settleRounds_ = std::atoi(std::getenv("SUMPLACE_SETTLE"));
-  if (std::getenv("SUMPLACE_COSTS")) std::sscanf(std::getenv("SUMPLACE_COSTS"), "%lf,%lf,%lf,%lf", &costLiH_, &costLiV_, &costVia_, &costMetH_);
   users_.assign(resources_.size(), {});
   history_.assign(resources_.size(), 0);
   present_ = 0.3;
@@ -603,38 +590,6 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
                 dirty.insert(net);
               }
       continue;
-    }
-    if (std::getenv("SUMPLACE_ROUTE_DUMP")) {
-      std::ofstream dump(std::getenv("SUMPLACE_ROUTE_DUMP"));
-      const char* kinds = "L,LH,MH,V,C,P,PB,G";
-      (void)kinds;
-      for (int c = 0; c < columns_; ++c)
-        dump << "column " << c << " " << (plan_.columns[c].kind == ColumnKind::Gate ? "gate " + plan_.columns[c].gate : "gap") << " " << x_[c] << "\n";
-      for (int net = 0; net < netCount; ++net)
-        for (int r : used[net]) {
-          dump << "use " << netNames_[net] << " " << static_cast<int>(resources_[r].kind) << " " << resources_[r].column << " " << resources_[r].level
-               << (bad.count(r) ? " bad" : "") << "\n";
-          if (!bad.count(r)) continue;
-          for (int other : hard_[r])
-            for (int user : users_[other])
-              if (user != net)
-                dump << "why " << netNames_[net] << " " << static_cast<int>(resources_[r].kind) << "," << resources_[r].column << "," << resources_[r].level
-                     << " vs " << netNames_[user] << " " << static_cast<int>(resources_[other].kind) << "," << resources_[other].column << ","
-                     << resources_[other].level << "\n";
-          for (int other : anyNet_[r])
-            for (int user : users_[other])
-              dump << "any " << netNames_[net] << " " << static_cast<int>(resources_[r].kind) << "," << resources_[r].column << "," << resources_[r].level
-                   << " vs " << netNames_[user] << " " << static_cast<int>(resources_[other].kind) << "," << resources_[other].column << ","
-                   << resources_[other].level << "\n";
-          auto o = fixed_.find(r);
-          if (o != fixed_.end() && o->second != netNames_[net]) dump << "fixed " << netNames_[net] << " " << resources_[r].column << "\n";
-          for (int other : hard_[r]) {
-            auto f = fixed_.find(other);
-            if (f != fixed_.end() && f->second != netNames_[net])
-              dump << "gate " << netNames_[net] << " " << static_cast<int>(resources_[r].kind) << "," << resources_[r].column << " vs gate " << f->second << " " << resources_[other].column << "\n";
-          }
-          if (users_[r].size() > 1) dump << "shared " << netNames_[net] << " " << static_cast<int>(resources_[r].kind) << "," << resources_[r].column << "," << resources_[r].level << "\n";
-        }
     }
     for (int r : bad) history_[r] += 1.0;
     present_ = std::min(present_ * 1.3, 1e4);
