@@ -545,18 +545,9 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       int regionIndex = regionOfContact.at({landing.column, row});
       const Region& region = plan.regions[regionIndex];
       space.what = "diffusion";
-      Coord w = region.heightMin;
       bool ground = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Ground;
       bool power = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Power;
-      if (row == 0) {
-        space.yLow = tmpl.nDiffBottom + rules["diff_enclose_licon"] + halfLicon;
-        space.yHigh = std::min(tmpl.nDiffBottom + w - rules["diff_enclose_licon"] - halfLicon, tmpl.nLiconTopMax - halfLicon);
-        if (!ground) space.yLow = std::max(space.yLow, tmpl.railLiReach + rules["li_space"] + tmpl.contactLiHalfY);
-      } else {
-        space.yLow = std::max(tmpl.pDiffTop - w + rules["diff_enclose_licon"] + halfLicon, tmpl.pLiconBottomMin + halfLicon);
-        space.yHigh = tmpl.pDiffTop - rules["diff_enclose_licon"] - halfLicon;
-        if (!power) space.yHigh = std::min(space.yHigh, tmpl.height - tmpl.railLiReach - rules["li_space"] - tmpl.contactLiHalfY);
-      }
+      std::tie(space.yLow, space.yHigh) = tmpl.contactRange(row, region.heightMin, row == 0 ? ground : power, rules);
       // along the row: the gates on both sides, or the diffusion's own end
       Coord end = value[vars.edge(regionIndex)];
       Coord inset = halfLicon + rules["diff_enclose_licon_one"];

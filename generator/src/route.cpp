@@ -455,19 +455,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     t.index = static_cast<int>(r);
     bool ground = pins_.count(region.node) && pins_.at(region.node) == PinUse::Ground;
     bool power = pins_.count(region.node) && pins_.at(region.node) == PinUse::Power;
-    const Coord licon = rules_["licon_size"] / 2;
-    const Coord enclose = rules_["diff_enclose_licon"];
-    Coord w = region.heightMin;
-    Coord lo, hi;
-    if (region.row == 0) {
-      lo = tmpl_.nDiffBottom + enclose + licon;
-      hi = std::min(tmpl_.nDiffBottom + w - enclose - licon, tmpl_.nLiconTopMax - licon);
-      if (!ground) lo = std::max(lo, tmpl_.railLiReach + rules_["li_space"] + tmpl_.contactLiHalfY);
-    } else {
-      lo = std::max(tmpl_.pDiffTop - w + enclose + licon, tmpl_.pLiconBottomMin + licon);
-      hi = tmpl_.pDiffTop - enclose - licon;
-      if (!power) hi = std::min(hi, tmpl_.height - tmpl_.railLiReach - rules_["li_space"] - tmpl_.contactLiHalfY);
-    }
+    auto [lo, hi] = tmpl_.contactRange(region.row, region.heightMin, region.row == 0 ? ground : power, rules_);
     for (int c : region.contactColumns)
       for (int k = 0; k < levels_; ++k)
         if (grid_.level[k] >= lo && grid_.level[k] <= hi) t.options.push_back({c, k});

@@ -65,6 +65,21 @@ Template Template::compute(const RuleTable& rules) {
   return t;
 }
 
+std::pair<Coord, Coord> Template::contactRange(int row, Coord height, bool ownRail, const RuleTable& rules) const {
+  const Coord inset = rules["diff_enclose_licon"] + rules["licon_size"] / 2;
+  const Coord railClear = railLiReach + rules["li_space"] + contactLiHalfY;
+  if (row == 0) {
+    Coord low = nDiffBottom + inset;
+    Coord high = std::min(nDiffBottom + height - inset, nLiconTopMax - rules["licon_size"] / 2);
+    if (!ownRail) low = std::max(low, railClear);
+    return {low, high};
+  }
+  Coord low = std::max(pDiffTop - height + inset, pLiconBottomMin + rules["licon_size"] / 2);
+  Coord high = pDiffTop - inset;
+  if (!ownRail) high = std::min(high, this->height - railClear);
+  return {low, high};
+}
+
 std::vector<std::string> Template::describe(const RuleTable& rules) const {
   auto um = [](Coord c) { return formatUm(c); };
   std::vector<std::string> lines;

@@ -1,5 +1,6 @@
 #pragma once
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "common.h"
@@ -44,6 +45,10 @@ struct Template {
   Coord met1Lowest = 0, met1Highest = 0;    // centre limits of met1 landings
 
   static Template compute(const RuleTable& rules);
+  // Where the centre of a diffusion contact may sit across a region of the
+  // given height: inside the diffusion, clear of the NPC band, and clear of the
+  // li rail unless the region's node is that rail's.
+  std::pair<Coord, Coord> contactRange(int row, Coord height, bool ownRail, const RuleTable& rules) const;
   std::vector<std::string> describe(const RuleTable& rules) const;
 };
 
