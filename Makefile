@@ -14,7 +14,7 @@ Z3_PIN := $(shell sed -n 's/^z3-solver==//p' requirements.txt)
 
 VIEWS := $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag)
 
-.PHONY: all deps generator cells views reports deck lef test unit signoff check-margins update-views fault-cell pass-levels clean
+.PHONY: all deps generator cells reports deck lef test unit signoff check-margins update-views fault-cell pass-levels clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef reports deck
