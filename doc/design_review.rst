@@ -97,8 +97,9 @@ First review
      - serious
      - ``make fault-cell`` compiles the generator in a fresh folder and redraws
        one cell at the table's values only.
-     - ``signoff run``: faults; on two cores a fault build took 26 s to
-       compile and 1.5 s to draw.
+     - ``signoff run``: faults. The build's two steps, run by hand under
+       ``taskset -c 0,1`` at commit 80724a4, took 26 s to compile and 1.5 s
+       to draw.
    * - 12
      - With the margins a 0.60 um finger has no room for a stacked pair of cuts.
      - serious for the study
@@ -173,7 +174,8 @@ description of its ``plan:`` row.
        threshold-loss study and neither swing limit applied to it.
      - SS16T joins the study before it is drawn, may take the same pfet_01v8
        exception, and counts as full swing, so the 10% limit holds it. A first
-       probe, ``make pass-levels`` (``benches/pass_levels.sp``), at ss, 100 °C
+       probe, ``make pass-levels`` (``benches/pass_levels.sp``, commit
+       67d721d), at ss, 100 °C
        and 1.60 V with 1 nA pulling each passed node back: an nfet_01v8 passing
        a 1 settles at 1.018 V and a pfet_01v8_hvt passing a 0 at 0.561 V;
        inverters fed by them give 0.7 mV and 1.598 V and draw 0.151 uA
