@@ -48,7 +48,9 @@ TEST(Figures, AMissingSolveFails) {
 }
 
 TEST(Figures, TheKitAdderIsReadFromItsLef) {
-  std::string lef = std::string(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+  const char* pdk = std::getenv("PDK_ROOT");
+  ASSERT_NE(pdk, nullptr) << "PDK_ROOT is not set";
+  std::string lef = std::string(pdk) + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
   KitReference kit = readKitCell(lef, "sky130_fd_sc_hd__fa_1");
   EXPECT_EQ(kit.width, toCoord(7.36));
   EXPECT_THROW(readKitCell(lef, "sky130_fd_sc_hd__nokit_1"), Error);
