@@ -163,10 +163,8 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   Router router(plan, placement, tmpl, rules, grid, xmin, spec.pins);
   RouteResult route = router.run(schematic.name, options.routeIterations);
   layout.routeIterations = route.iterations;
-  layout.softConflicts = route.softConflicts;
   layout.npcBottom = tmpl.npcBottom;
   layout.npcTop = tmpl.npcTop;
-  layout.templateNotes = tmpl.describe(rules);
 
   // shapes of every net, with same-net gaps filled
   std::vector<ColumnShape> shapes;
@@ -299,8 +297,8 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
         if (a == b || sa.layer != sb.layer || sa.net != sb.net || sa.colRight >= sb.colLeft) continue;
         if (sa.layer == Layer::Licon || sa.layer == Layer::Mcon) continue;
         Rect p = sa.at(xmin), q = sb.at(xmin);
+        if (!overlaps(p, q)) continue;
         Coord y0 = std::max(p.y0, q.y0), y1 = std::min(p.y1, q.y1);
-        if (p.x1 <= q.x0 || y1 <= y0) continue;
         joins.push_back({sa.layer, sa.colLeft, sb.colRight, sa.offLeft, sb.offRight, y0, y1, sa.net});
       }
     shapes.insert(shapes.end(), joins.begin(), joins.end());
@@ -405,29 +403,6 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   layout.x.assign(value.begin(), value.begin() + vars.columns);
   const auto& x = layout.x;
   const Coord W = layout.width;
-  if (std::getenv("SUMPLACE_DEBUG")) {
-    std::vector<Coord> device = leastSolution(model.constraints, vars);
-    std::cerr << "device-only width " << device[vars.width()] << ", loose " << leastSolution(loose.constraints, loose.vars)[loose.vars.width()]
-              << ", drawn " << W << "\n";
-    // the critical chain: from the width back to zero through tight constraints
-    {
-      int at = vars.width();
-      std::map<std::string, Coord> byRule;
-      while (at != vars.zero()) {
-        const Difference* tight = nullptr;
-        for (const auto& c : all)
-          if (c.j == at && (at == vars.width() ? (!tight || value[c.i] + c.d > value[tight->i] + tight->d) : value[c.j] - value[c.i] == c.d) &&
-              (at == vars.width() || !tight || c.d > tight->d))
-            tight = &c;
-        if (!tight) break;
-        byRule[tight->rule] += tight->d;
-        std::cerr << "chain " << tight->i << "->" << tight->j << " " << tight->d << " " << tight->rule << "\n";
-        at = tight->i;
-      }
-      for (const auto& [rule, d] : byRule) std::cerr << "chain total " << rule << " " << d << "\n";
-    }
-  }
-
   // final rectangles
   auto paint = [&](Paint p, Rect r, const std::string& net) {
     if (r.x1 > r.x0 && r.y1 > r.y0) layout.paints.push_back({p, r, net});
@@ -504,25 +479,24 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
 
   // contact: a second cut wherever a pair fits without moving anything else
   const Coord cutPitch = rules["licon_size"] + rules["licon_space"];
+  auto cutAt = [&](Coord cx, Coord cy) -> Rect { return {cx - halfLicon, cy - halfLicon, cx + halfLicon, cy + halfLicon}; };
   std::vector<Rect> cuts;
   for (auto& landing : landings) {
     landing.x = x[landing.column];
-    cuts.push_back({landing.x - halfLicon, landing.y - halfLicon, landing.x + halfLicon, landing.y + halfLicon});
+    cuts.push_back(cutAt(landing.x, landing.y));
   }
-  auto gap = [](const Rect& a, const Rect& b) {
-    Coord gx = std::max<Coord>(0, std::max(a.x0, b.x0) - std::min(a.x1, b.x1));
-    Coord gy = std::max<Coord>(0, std::max(a.y0, b.y0) - std::min(a.y1, b.y1));
-    return std::max(gx, gy);
-  };
-  auto overlaps = [](const Rect& a, const Rect& b) {
-    return std::max(a.x0, b.x0) < std::min(a.x1, b.x1) && std::max(a.y0, b.y0) < std::min(a.y1, b.y1);
+  // the li over a pair encloses both cuts by li.5 along the pair
+  auto pairLi = [&](Coord x1, Coord y1, Coord x2, Coord y2) -> Rect {
+    bool stacked = x1 == x2;
+    Coord alongX = stacked ? tmpl.liHalf : tmpl.contactLiHalfY, alongY = stacked ? tmpl.contactLiHalfY : tmpl.liHalf;
+    return {std::min(x1, x2) - alongX, std::min(y1, y2) - alongY, std::max(x1, x2) + alongX, std::max(y1, y2) + alongY};
   };
   // li or poly grown for a pair clears every shape that it does not already overlap
   auto grownClear = [&](const Rect& grown, const Rect& own, Paint type, const std::string& net, Coord space) {
     for (const auto& p : layout.paints) {
       if (p.paint != type) continue;
       if (p.net == net && (overlaps(p.rect, own) || overlaps(p.rect, grown))) continue;
-      if (gap(grown, p.rect) < space) return false;
+      if (gapBetween(grown, p.rect) < space) return false;
     }
     return true;
   };
@@ -555,15 +529,11 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       space.xHigh = region.rightGate >= 0 ? x[region.rightGate] - tmpl.contactToGate : end - inset;
     }
     auto clear = [&](Coord x1, Coord y1, Coord x2, Coord y2) {
-      Rect c1 = {x1 - halfLicon, y1 - halfLicon, x1 + halfLicon, y1 + halfLicon};
-      Rect c2 = {x2 - halfLicon, y2 - halfLicon, x2 + halfLicon, y2 + halfLicon};
       for (size_t j = 0; j < cuts.size(); ++j) {
         if (j == i) continue;
-        if (gap(c1, cuts[j]) < rules["licon_space"] || gap(c2, cuts[j]) < rules["licon_space"]) return false;
+        if (gapBetween(cutAt(x1, y1), cuts[j]) < rules["licon_space"] || gapBetween(cutAt(x2, y2), cuts[j]) < rules["licon_space"]) return false;
       }
-      bool stacked = x1 == x2;
-      Coord alongX = stacked ? tmpl.liHalf : tmpl.contactLiHalfY, alongY = stacked ? tmpl.contactLiHalfY : tmpl.liHalf;
-      Rect li = {std::min(x1, x2) - alongX, std::min(y1, y2) - alongY, std::max(x1, x2) + alongX, std::max(y1, y2) + alongY};
+      Rect li = pairLi(x1, y1, x2, y2);
       if (li.x0 < tmpl.edgeLi || li.x1 > W - tmpl.edgeLi) return false;
       if (!grownClear(li, ownLi, Paint::Li, landing.net, rules["li_space"])) return false;
       if (poly) {
@@ -579,15 +549,9 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       continue;
     }
     landing.cuts = 2;
-    Rect c1 = {cutPlan.x1 - halfLicon, cutPlan.y1 - halfLicon, cutPlan.x1 + halfLicon, cutPlan.y1 + halfLicon};
-    Rect c2 = {cutPlan.x2 - halfLicon, cutPlan.y2 - halfLicon, cutPlan.x2 + halfLicon, cutPlan.y2 + halfLicon};
-    cuts[i] = c1;
-    cuts.push_back(c2);
-    bool stacked = cutPlan.x1 == cutPlan.x2;
-    Coord alongX = stacked ? tmpl.liHalf : tmpl.contactLiHalfY, alongY = stacked ? tmpl.contactLiHalfY : tmpl.liHalf;
-    paint(Paint::Li, {std::min(cutPlan.x1, cutPlan.x2) - alongX, std::min(cutPlan.y1, cutPlan.y2) - alongY, std::max(cutPlan.x1, cutPlan.x2) + alongX,
-                      std::max(cutPlan.y1, cutPlan.y2) + alongY},
-          landing.net);
+    cuts[i] = cutAt(cutPlan.x1, cutPlan.y1);
+    cuts.push_back(cutAt(cutPlan.x2, cutPlan.y2));
+    paint(Paint::Li, pairLi(cutPlan.x1, cutPlan.y1, cutPlan.x2, cutPlan.y2), landing.net);
     if (poly) paint(Paint::Poly, {std::min(cutPlan.x1, cutPlan.x2) - tmpl.padHalfX, ownPoly.y0, std::max(cutPlan.x1, cutPlan.x2) + tmpl.padHalfX, ownPoly.y1}, landing.net);
   }
   for (const auto& cut : cuts) {

@@ -41,9 +41,7 @@ struct CellLayout {
   std::vector<std::string> ports;
   std::map<std::string, PinUse> pins;
   int routeIterations = 0;
-  int softConflicts = 0;
   Coord npcBottom = 0, npcTop = 0;
-  std::vector<std::string> templateNotes;
 };
 
 // v[j] - v[i] >= d, named by the rule that asks for it.

@@ -74,7 +74,6 @@ int Router::resourceId(ResourceKind kind, int column, int level) const {
 
 void Router::buildResources() {
   resources_.assign(static_cast<size_t>(kResourceKinds) * columns_ * levels_, Resource{ResourceKind::L, 0, 0, 0, 0, {}});
-  fixedNet_.assign(resources_.size(), -1);
   const Coord licon = rules_["licon_size"] / 2;
   const Coord mcon = rules_["mcon_size"] / 2;
   for (int kind = 0; kind < kResourceKinds; ++kind)
@@ -196,12 +195,9 @@ void Router::buildConflicts() {
             for (const auto& sb : rb.shapes) {
               if (sa.layer != sb.layer) continue;
               Rect p = sa.at(x_), q = sb.at(x_);
-              Coord gx = std::max<Coord>(0, std::max(p.x0, q.x0) - std::min(p.x1, q.x1));
-              Coord gy = std::max<Coord>(0, std::max(p.y0, q.y0) - std::min(p.y1, q.y1));
-              if (std::max(gx, gy) >= spacing(sa.layer)) continue;
+              if (gapBetween(p, q) >= spacing(sa.layer)) continue;
               conflict = true;
-              bool overlap = std::max(p.x0, q.x0) < std::min(p.x1, q.x1) && std::max(p.y0, q.y0) < std::min(p.y1, q.y1);
-              if ((sa.layer == Layer::Licon || sa.layer == Layer::Mcon) && !overlap) any = true;
+              if ((sa.layer == Layer::Licon || sa.layer == Layer::Mcon) && !overlaps(p, q)) any = true;
             }
           if (!conflict) continue;
           bool separable = ra.colHi < rb.colLo || rb.colHi < ra.colLo;
@@ -255,7 +251,7 @@ double Router::cost(int resource, int net) const {
   return (1 + history_[resource]) * (1 + present_ * hard) - 1 + softWeight_ * soft;
 }
 
-bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int, int>>* contacts, std::vector<int>* pads) {
+bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int, int>>* contacts) {
   const auto& terms = terminals_[net];
   const int nodes = 3 * columns_ * levels_;
   std::vector<char> inTree(nodes, 0);
@@ -431,7 +427,6 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
       const Prev& p = prev[cur];
       for (int r : p.resources) {
         addUsed(r);
-        if (resources_[r].kind == ResourceKind::P) pads->push_back(resources_[r].column);
         if (resources_[r].kind == ResourceKind::C && p.from == -1) contacts->push_back({resources_[r].column, resources_[r].level});
       }
       if (cur != finish) inTree[cur] = 1;
@@ -501,7 +496,6 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
   present_ = 0.3;
   std::vector<std::vector<int>> used(netCount);
   std::vector<std::vector<std::pair<int, int>>> contacts(netCount);
-  std::vector<std::vector<int>> pads(netCount);
 
   RouteResult result, best;
   int legalRounds = 0;
@@ -512,8 +506,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
       for (int r : used[net]) users_[r].erase(std::remove(users_[r].begin(), users_[r].end(), net), users_[r].end());
       used[net].clear();
       contacts[net].clear();
-      pads[net].clear();
-      if (!routeNet(net, &used[net], &contacts[net], &pads[net]))
+      if (!routeNet(net, &used[net], &contacts[net]))
         throw Error(cell + ": route stage: net " + netNames_[net] + " cannot be connected");
       for (int r : used[net]) users_[r].push_back(net);
     }
@@ -560,7 +553,6 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
           routed.name = netNames_[net];
           routed.resources = used[net];
           routed.contacts = contacts[net];
-          routed.pads = pads[net];
           best.nets.push_back(routed);
         }
         best.softConflicts = soft / 2;

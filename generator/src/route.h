@@ -1,4 +1,5 @@
 #pragma once
+#include <algorithm>
 #include <map>
 #include <string>
 #include <vector>
@@ -20,6 +21,17 @@ enum class ResourceKind { L, LH, MH, V, C, P, PB, G };
 struct Rect {
   Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;
 };
+
+// Spacing between two rectangles as the rule decks measure it at corners too
+// (the larger of the x and y gaps), and whether they share area.
+inline Coord gapBetween(const Rect& a, const Rect& b) {
+  Coord gx = std::max<Coord>(0, std::max(a.x0, b.x0) - std::min(a.x1, b.x1));
+  Coord gy = std::max<Coord>(0, std::max(a.y0, b.y0) - std::min(a.y1, b.y1));
+  return std::max(gx, gy);
+}
+inline bool overlaps(const Rect& a, const Rect& b) {
+  return std::max(a.x0, b.x0) < std::min(a.x1, b.x1) && std::max(a.y0, b.y0) < std::min(a.y1, b.y1);
+}
 
 // A shape whose sides follow two columns: x0 = x[colLeft] + offLeft, x1 = x[colRight] + offRight.
 struct ColumnShape {
@@ -51,7 +63,6 @@ struct RoutedNet {
   std::string name;
   std::vector<int> resources;
   std::vector<std::pair<int, int>> contacts;  // diffusion contacts (column, level)
-  std::vector<int> pads;                      // poly contacts (column)
 };
 
 struct RouteResult {
@@ -90,7 +101,7 @@ class Router {
   void buildConflicts();
   std::vector<Terminal> regionTerminal(int region) const;
   double cost(int resource, int net) const;
-  bool routeNet(int net, std::vector<int>* used, std::vector<std::pair<int, int>>* contacts, std::vector<int>* pads);
+  bool routeNet(int net, std::vector<int>* used, std::vector<std::pair<int, int>>* contacts);
   int nodeId(int layer, int column, int level) const;
   Node node(int id) const;
   bool liAllowed(int net, int level) const;
@@ -107,7 +118,6 @@ class Router {
   std::vector<Resource> resources_;
   std::vector<std::vector<int>> hard_, soft_, anyNet_;
   std::map<int, std::string> fixed_;   // gate lines
-  std::vector<int> fixedNet_;          // per resource: owning net index or -1
 
   std::vector<std::string> netNames_;
   std::vector<int> netKind_;           // 0 signal, 1 ground rail, 2 power rail

@@ -57,8 +57,7 @@ Template Template::compute(const RuleTable& rules) {
   // Four li levels hold two wires at li spacing, three levels hold two met1 lines.
   t.levelPitch = std::max(ceilDiv(2 * t.liHalf + rules["li_space"], 4), ceilDiv(2 * t.met1LineHalf + rules["m1_space"], 3));
 
-  t.railLiReach = t.railLiHalf;
-  t.liLowest = t.railLiReach + rules["li_space"] + t.liHalf;
+  t.liLowest = t.railLiHalf + rules["li_space"] + t.liHalf;
   t.liHighest = t.height - t.liLowest;
   t.met1Lowest = t.railMet1Half + rules["m1_space"] + t.landingHalfY;
   t.met1Highest = t.height - t.met1Lowest;
@@ -67,7 +66,7 @@ Template Template::compute(const RuleTable& rules) {
 
 std::pair<Coord, Coord> Template::contactRange(int row, Coord height, bool ownRail, const RuleTable& rules) const {
   const Coord inset = rules["diff_enclose_licon"] + rules["licon_size"] / 2;
-  const Coord railClear = railLiReach + rules["li_space"] + contactLiHalfY;
+  const Coord railClear = railLiHalf + rules["li_space"] + contactLiHalfY;
   if (row == 0) {
     Coord low = nDiffBottom + inset;
     Coord high = std::min(nDiffBottom + height - inset, nLiconTopMax - rules["licon_size"] / 2);

@@ -40,7 +40,6 @@ struct Template {
   Coord liHalf = 0;            // half width of an li wire
   Coord contactLiHalfY = 0;    // li over a diffusion or poly contact, along its long side
   Coord landingHalfX = 0, landingHalfY = 0, met1LineHalf = 0;
-  Coord railLiReach = 0;                    // li of a rail, its mcon pads included
   Coord liLowest = 0, liHighest = 0;        // centre limits of signal li
   Coord met1Lowest = 0, met1Highest = 0;    // centre limits of met1 landings
 
