@@ -9,10 +9,30 @@ CELLS := $(notdir $(wildcard cells/*))
 GENERATOR := $(BUILD)/cmake/sumplace
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-APT_PACKAGES := cmake g++ libgtest-dev
+APT_PACKAGES := cmake g++ libgtest-dev libtomlplusplus-dev
 Z3_PIN := $(shell sed -n 's/^z3-solver==//p' requirements.txt)
+TOOLS := magic netgen klayout ngspice signoff
 
-VIEWS := $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag)
+# What the machine must already have. Every goal but clean checks it while make
+# reads this file, before any command runs.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+  ifeq ($(strip $(PDK_ROOT)),)
+    $(error PDK_ROOT is not set. Point it at the folder that holds sky130A, as README.md says under "What the machine must have")
+  endif
+  KIT_MISSING := $(strip $(foreach f,$(KIT_LEF) $(MAGICRC),$(if $(wildcard $(f)),,$(f))))
+  ifneq ($(KIT_MISSING),)
+    $(error PDK_ROOT=$(PDK_ROOT) holds no usable sky130A, missing $(KIT_MISSING))
+  endif
+  TOOLS_MISSING := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
+  ifneq ($(TOOLS_MISSING),)
+    $(error not on the PATH: $(TOOLS_MISSING). README.md lists what the machine must have)
+  endif
+endif
+
+CELL_MAGS := $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag)
+CELL_LEFS := $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef)
+FIGURES := $(foreach c,$(CELLS),$(BUILD)/figures/$(c).txt)
+VIEWS := $(CELL_MAGS) $(CELL_LEFS) $(FIGURES) $(foreach c,$(CELLS),$(BUILD)/cdl/$(c).cdl $(BUILD)/verilog/$(c).v)
 
 .PHONY: all deps generator cells reports deck lef test unit signoff check-margins update-views fault-cell pass-levels clean
 .DELETE_ON_ERROR:
@@ -20,15 +40,18 @@ VIEWS := $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag)
 all: deps generator cells lef reports deck
 
 # Installs what a fresh machine lacks: the apt packages and the pinned z3-solver.
+# apt and pip both run under sudo when make is not root. pip gets the interpreter's
+# own path, since sudo resets the PATH that found $(PYTHON).
 deps:
-	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	@sudo=""; [ "$$(id -u)" = 0 ] || sudo=sudo; \
+	missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
 	  echo "installing$$missing"; \
-	  sudo=""; [ "$$(id -u)" = 0 ] || sudo=sudo; \
-	  $$sudo apt-get update -qq && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
-	fi
-	@$(PYTHON) -c "import z3, sys; sys.exit(z3.get_full_version() != '$(Z3_PIN)')" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	  $$sudo apt-get update -qq && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing || exit 1; \
+	fi; \
+	python=$$($(PYTHON) -c 'import sys; print(sys.executable)') || exit 1; \
+	"$$python" -c "import z3, sys; sys.exit(z3.get_full_version() != '$(Z3_PIN)')" 2>/dev/null || \
+	  $$sudo "$$python" -m pip install --quiet --no-cache-dir -r requirements.txt
 
 generator: deps
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -36,20 +59,25 @@ generator: deps
 
 cells: $(VIEWS)
 
+# One run writes all five views of a cell, so the rule names them all and a
+# missing or older view redoes the cell. A pattern rule with several targets is
+# one group in GNU make. The generator writes the .mag last, so a run that
+# stops part way leaves it older than its sources.
 .SECONDEXPANSION:
-$(BUILD)/mag/%.mag: cells/$$*/$$*.spice cells/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
+$(BUILD)/mag/%.mag $(BUILD)/cdl/%.cdl $(BUILD)/lef/%.lef $(BUILD)/verilog/%.v $(BUILD)/figures/%.txt: \
+    cells/$$*/$$*.spice cells/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
 	$(GENERATOR) build cells/$* --out $(BUILD)
 
 $(GENERATOR): $(wildcard generator/src/*) CMakeLists.txt
 	$(MAKE) generator
 
 lef: $(BUILD)/lef/sumplace.lef
-$(BUILD)/lef/sumplace.lef: $(VIEWS)
-	$(GENERATOR) merge-lef $@ $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef)
+$(BUILD)/lef/sumplace.lef: $(CELL_LEFS)
+	$(GENERATOR) merge-lef $@ $(CELL_LEFS)
 
-reports: $(BUILD)/reports/margins.md
-$(BUILD)/reports/margins.md: $(VIEWS)
-	$(GENERATOR) reports --kit-lef $(KIT_LEF) --out $(BUILD) $(foreach c,$(CELLS),$(BUILD)/figures/$(c).txt)
+reports: $(BUILD)/reports/margins.md $(BUILD)/reports/contacts.md
+$(BUILD)/reports/margins.md $(BUILD)/reports/contacts.md &: $(FIGURES) $(KIT_LEF)
+	$(GENERATOR) reports --kit-lef $(KIT_LEF) --out $(BUILD) $(FIGURES)
 
 deck: $(BUILD)/margins.lydrc
 $(BUILD)/margins.lydrc: rules/sky130.toml $(GENERATOR)

@@ -6,7 +6,7 @@ cases later. This page keeps every finding with the case that shows it, how
 serious it is, what the project did about it, and the test or run that covers
 it now. A finding whose part is not built yet says so and has its ``plan:`` row
 in ``signoff/pending``. Findings 14 to 16 came up while the first cell was
-drawn.
+drawn, and finding 17 in the review of the first cell.
 
 First review
 ------------
@@ -83,10 +83,15 @@ First review
    * - 9
      - A solve that overran its rlimit could hang CI without naming the cell.
      - minor
-     - A wall-clock backstop of ten times the longest measured solve ends a
-       solve as a failure that names the cell and stage.
+     - The rlimit is the limit. A wall-clock backstop of ten times the longest
+       solve seen on a loaded machine (``generator/solver.toml`` says how it
+       was measured) ends a hung solve as a failure that names the cell and
+       stage.
      - Unit tests ``Smt.TinyRlimitIsUnknownAndFails`` and
-       ``Smt.TinyRlimitFailsThroughTheShimToo``.
+       ``Smt.TinyRlimitFailsThroughTheShimToo`` for the rlimit;
+       ``Smt.TheBackstopEndsASolveAsAFailure``,
+       ``Smt.TheBackstopEndsASolveThroughTheShimToo`` and
+       ``Smt.TheShimNamesTheBackstop`` for the backstop.
    * - 10
      - Characterising every side state would overrun CI.
      - serious
@@ -154,6 +159,31 @@ Found while drawing the first cell
      - minor
      - Computed, as finding 3 describes: 0.615 um.
      - Unit test ``Template.FoldLimitsComeFromTheTable``.
+
+Found in the review of the first cell
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - 17
+     - Extraction with capacitance alone flatters the wider cells. In the
+       paper bench at tt the 28T's worst delay rose from 0.651 ns to 0.735 ns
+       (13%) once wire resistance was extracted, and the kit's fa_1 only from
+       0.645 ns to 0.688 ns (7%). At ss the 28T went from 1.070 ns to 1.142 ns
+       and fa_1 from 1.119 ns to 1.169 ns.
+     - serious for the study
+     - Every cell is extracted with ``parasitics = "rc"`` in the ``[library]``
+       of ``signoff/sumplace.toml``, and the kit's fa_1 is extracted the same
+       way wherever it runs beside our cells.
+     - ``signoff run``: pex reports the resistors of each cell's wiring (337
+       for sumplace__fa_ccmos28t_1).
 
 Second review
 -------------

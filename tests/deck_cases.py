@@ -1,6 +1,8 @@
 """Builds one small GDS per margin-deck case, runs the deck on it and checks
 that exactly the expected rule reports. Each rule has a case at its table
-value, which must pass, and one a grid step past it, which must fail."""
+value, which must pass, and one a grid step past it, which must fail; a
+contact size fails a grid step either side of it. A rule without cases fails
+the run. With --oblong, the run holds only contacts a grid step longer one way."""
 import os
 import subprocess
 import sys
@@ -36,6 +38,26 @@ def transistor(endcap, source_drain, width=0.6):
     """An nfet with its gate at x = source_drain; diff 1.0 um above the origin."""
     return [("nsdm", (-1, 0, 3, 3)), ("diff", (0, 1.0, 2 * source_drain + 0.15, 1.0 + width)),
             ("poly", (source_drain, 1.0 - endcap, source_drain + 0.15, 1.0 + width + endcap))]
+
+
+def licon(width, height=None):
+    """A cut of the given size at (1, 1) in diffusion and li that enclose it well past their rules."""
+    height = width if height is None else height
+    return [("diff", (0.8, 0.8, 1.2 + width, 1.2 + height)), ("licon", (1, 1, 1 + width, 1 + height)),
+            ("li", (0.9, 0.98, 1.1 + width, 1.02 + height))]
+
+
+def mcon(width, height=None):
+    """An mcon of the given size at (1, 1) in li and met1 that enclose it well past their rules."""
+    height = width if height is None else height
+    return [("li", (0.9, 0.8, 1.1 + width, 1.2 + height)), ("mcon", (1, 1, 1 + width, 1 + height)),
+            ("met1", (0.92, 0.9, 1.08 + width, 1.1 + height))]
+
+
+def oblong_cases(v):
+    """Contacts of the right width that are a grid step longer one way."""
+    return [("licon_size a step longer", "licon.1", licon(v["licon_size"], round(v["licon_size"] + STEP, 3))),
+            ("mcon_size a step longer", "ct.1", mcon(v["mcon_size"], round(v["mcon_size"] + STEP, 3)))]
 
 
 def cases(v):
@@ -88,6 +110,15 @@ def cases(v):
          enclosed("npc", "licon", 0.17, 0.2, (1, 1)) + [("psdm", (1.17 + s, 0, 3, 3))])
     both("diff_licon_space_npc", "licon.13", lambda s: enclosed("diff", "licon", 0.17, 0.1, (1, 1)) + enclosed("li", "licon", 0.17, 0.09, (1, 1)) +
          [("npc", (1.17 + s, 0, 2, 3))])
+    # a contact has one size, so a grid step smaller or larger fails
+    size = v["licon_size"]
+    out.append(("licon_size at table value", None, licon(size)))
+    out.append(("licon_size a step smaller", "licon.1", licon(round(size - STEP, 3))))
+    out.append(("licon_size a step larger", "licon.1", licon(round(size + STEP, 3))))
+    size = v["mcon_size"]
+    out.append(("mcon_size at table value", None, mcon(size)))
+    out.append(("mcon_size a step smaller", "ct.1", mcon(round(size - STEP, 3))))
+    out.append(("mcon_size a step larger", "ct.1", mcon(round(size + STEP, 3))))
     both("li_area", "li.6", lambda a: [("li", (0, 0, 0.17, round(a / 0.17 + 0.0005, 3)))])
     both("m1_area", "m1.6", lambda a: [("met1", (0, 0, 0.2, round(a / 0.2 + 0.0005, 3)))])
     # the rails keep the kit's mcon: no margin is asked of an mcon inside the rail band
@@ -102,13 +133,24 @@ PITCH = 10.0   # um between cases, far beyond any rule and inside the deck's rai
 
 
 def main():
+    if len(sys.argv) not in (3, 4) or sys.argv[3:] not in ([], ["--oblong"]):
+        print("usage: deck_cases.py DECK VALUES [--oblong]")
+        return 2
     deck, values_file = sys.argv[1], sys.argv[2]
     values = {}
     with open(values_file) as handle:
         for line in handle:
             key, value = line.split()
             values[key] = float(value)
-    all_cases = cases(values)
+    if sys.argv[3:] == ["--oblong"]:
+        all_cases = oblong_cases(values)
+    else:
+        all_cases = cases(values)
+        # every rule of the table has its cases, named by its key
+        missing = sorted(set(values) - {name.split()[0] for name, _, _ in all_cases})
+        if missing:
+            print(f"FAIL no cases for {', '.join(missing)}")
+            return 1
     # every case in one layout, each shifted along x, so that one run checks all
     shapes = []
     for index, (_, _, case_shapes) in enumerate(all_cases):

@@ -6,6 +6,8 @@
 #include <fstream>
 #include <sstream>
 
+#include <unistd.h>
+
 namespace sumplace {
 
 std::string formatUm(Coord c, int decimals) {
@@ -43,14 +45,42 @@ std::string readFile(const std::string& path) {
 }
 
 void writeFile(const std::string& path, const std::string& text) {
-  std::filesystem::path target(path);
-  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-  std::ofstream out(path, std::ios::binary);
+  namespace fs = std::filesystem;
+  fs::path target(path);
+  std::error_code error;
+  if (target.has_parent_path()) fs::create_directories(target.parent_path(), error);
+  if (error) throw Error(path + ": cannot make its folder (" + error.message() + ")");
+
+  // A hidden name with the process id, so that no glob of the views picks it up and two builds never share one.
+  fs::path partial = target.parent_path() / ("." + target.filename().string() + ".partial." + std::to_string(getpid()));
+  std::ofstream out(partial, std::ios::binary | std::ios::trunc);
   if (!out) throw Error(path + ": cannot be written");
   out << text;
-  if (!out) throw Error(path + ": write failed");
+  out.close();
+  std::error_code ignored;
+  if (!out) {
+    fs::remove(partial, ignored);
+    throw Error(path + ": write failed");
+  }
+
+  fs::rename(partial, target, error);
+  if (error) {
+    fs::remove(partial, ignored);
+    throw Error(path + ": cannot be replaced (" + error.message() + ")");
+  }
 }
 
-void makeDirectories(const std::string& path) { std::filesystem::create_directories(path); }
+std::string projectPath(const std::string& path) {
+  namespace fs = std::filesystem;
+  std::error_code error;
+  fs::path root = fs::weakly_canonical(fs::current_path(error), error);
+  if (error) throw Error("the working folder cannot be resolved (" + error.message() + ")");
+  fs::path full = fs::weakly_canonical(fs::absolute(path), error).lexically_normal();
+  if (error) throw Error(path + ": cannot be resolved (" + error.message() + ")");
+  if (!full.has_filename() && full.has_relative_path()) full = full.parent_path();
+  fs::path relative = full.lexically_relative(root);
+  if (relative.empty() || *relative.begin() == "..") return full.generic_string();
+  return relative.generic_string();
+}
 
 }  // namespace sumplace

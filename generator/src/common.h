@@ -30,7 +30,10 @@ std::string trim(const std::string& text);
 std::vector<std::string> splitWords(const std::string& text);
 std::string lower(std::string text);
 std::string readFile(const std::string& path);
+// Writes beside the target and renames, so the file is either the old one or the whole new one.
 void writeFile(const std::string& path, const std::string& text);
-void makeDirectories(const std::string& path);
+// The path relative to the working folder, which is the project root for every
+// command, in normal form; a path outside the project stays absolute.
+std::string projectPath(const std::string& path);
 
 }  // namespace sumplace

@@ -33,12 +33,13 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
           "rail_band.insert(box(-1000.0, 2.635, 1000.0, 2.805))\ncell_mcon = mcon.not_inside(rail_band)\n";
   deck << "gate = diff & poly\nndiff = diff & nsdm\npdiff = diff & psdm\nfield_poly = poly - diff\n"
           "diff_licon = licon & diff\npoly_licon = licon - diff\n\n";
+  // A contact edge of any other length, shorter or longer, is flagged.
   deck << "# widths and sizes keep the kit values\n";
   check("diff_width", "diff.width(" + um(rules, "diff_width") + ")");
   check("poly_width", "poly.width(" + um(rules, "poly_width") + ")");
-  check("licon_size", "licon.width(" + um(rules, "licon_size") + ") + licon.drc(width > " + um(rules, "licon_size") + ")");
+  check("licon_size", "licon.edges.without_length(" + um(rules, "licon_size") + ")");
   check("li_width", "li.width(" + um(rules, "li_width") + ")");
-  check("mcon_size", "mcon.width(" + um(rules, "mcon_size") + ") + mcon.drc(width > " + um(rules, "mcon_size") + ")");
+  check("mcon_size", "mcon.edges.without_length(" + um(rules, "mcon_size") + ")");
   check("m1_width", "met1.width(" + um(rules, "m1_width") + ")");
   check("li_area", "li.with_area(nil, " + um(rules, "li_area") + ")");
   check("m1_area", "met1.with_area(nil, " + um(rules, "m1_area") + ")");

@@ -48,9 +48,25 @@ std::vector<Coord> leastSolution(const std::vector<Difference>& constraints, con
   throw Error("the device constraints of the cell contradict each other");
 }
 
-namespace {
+int siteCount(Coord width, Coord site, const std::string& cell) {
+  Coord sites = (width + site - 1) / site;
+  if (sites > kMaxSites)
+    throw Error(cell + ": draw stage: the cell is at least " + formatUm(width) + " um wide and needs " + std::to_string(sites) + " sites, more than the " +
+                std::to_string(kMaxSites) + " allowed");
+  return static_cast<int>(sites);
+}
 
-constexpr int kMaxSites = 96;
+std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space) {
+  std::sort(spans.begin(), spans.end(), [](const Span& a, const Span& b) { return a.low < b.low; });
+  std::vector<Span> merged;
+  for (const auto& span : spans) {
+    if (!merged.empty() && span.low < merged.back().high + space) merged.back().high = std::max(merged.back().high, span.high);
+    else merged.push_back(span);
+  }
+  return merged;
+}
+
+namespace {
 
 struct DeviceModel {
   Variables vars;
@@ -120,10 +136,6 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
   return model;
 }
 
-struct Interval {
-  Coord y0, y1;
-};
-
 }  // namespace
 
 CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
@@ -177,7 +189,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   std::vector<ContactLanding> landings;
 
   for (const auto& net : route.nets) {
-    std::map<int, std::vector<Interval>> li;           // column -> intervals
+    std::map<int, std::vector<Span>> li;               // column -> spans
     std::map<int, std::vector<int>> liRuns;            // level -> columns with LH to the next
     std::map<int, std::vector<int>> met1Runs;
     std::map<int, std::vector<int>> polyRuns;
@@ -225,16 +237,9 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       }
     }
     // li in each column: merge, and fill gaps narrower than the spacing
-    const Coord liSpace = rules["li_space"];
     for (auto& [c, list] : li) {
-      std::sort(list.begin(), list.end(), [](const Interval& a, const Interval& b) { return a.y0 < b.y0; });
-      std::vector<Interval> merged;
-      for (const auto& in : list) {
-        if (!merged.empty() && in.y0 < merged.back().y1 + liSpace) merged.back().y1 = std::max(merged.back().y1, in.y1);
-        else merged.push_back(in);
-      }
-      list = merged;
-      for (const auto& in : list) shapes.push_back({Layer::Li, c, c, -tmpl.liHalf, tmpl.liHalf, in.y0, in.y1, net.name});
+      list = mergeSpans(list, rules["li_space"]);
+      for (const auto& in : list) shapes.push_back({Layer::Li, c, c, -tmpl.liHalf, tmpl.liHalf, in.low, in.high, net.name});
     }
     // li between neighbouring columns where both hold the net at the same height
     for (auto& [c, list] : li) {
@@ -242,7 +247,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       if (next == li.end()) continue;
       for (const auto& a : list)
         for (const auto& b : next->second) {
-          Coord y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+          Coord y0 = std::max(a.low, b.low), y1 = std::min(a.high, b.high);
           if (y1 > y0) shapes.push_back({Layer::Li, c, c + 1, 0, 0, y0, y1, net.name});
         }
     }
@@ -363,6 +368,15 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       all.push_back({sa.colRight, sb.colLeft, space + sa.offRight - sb.offLeft, rule});
     }
   }
+
+  // A cell past the widest fails here, by name, rather than as an unsat solve.
+  std::vector<Coord> least;
+  try {
+    least = leastSolution(all, vars);
+  } catch (const Error& e) {
+    throw Error(schematic.name + ": draw stage: " + e.what());
+  }
+  siteCount(least[vars.width()], tmpl.site, schematic.name);
 
   std::ostringstream smt;
   auto var = [&](int index) -> std::string {
@@ -521,7 +535,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       space.what = "diffusion";
       bool ground = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Ground;
       bool power = spec.pins.count(region.node) && spec.pins.at(region.node) == PinUse::Power;
-      std::tie(space.yLow, space.yHigh) = tmpl.contactRange(row, region.heightMin, row == 0 ? ground : power, rules);
+      std::tie(space.yLow, space.yHigh) = tmpl.contactRange(row, region.heightMin, row == 0 ? ground : power, rules, schematic.name, "contact");
       // along the row: the gates on both sides, or the diffusion's own end
       Coord end = value[vars.edge(regionIndex)];
       Coord inset = halfLicon + rules["diff_enclose_licon_one"];

@@ -64,6 +64,22 @@ struct Variables {
 // each variable takes the greatest of the lower bounds that reach it.
 std::vector<Coord> leastSolution(const std::vector<Difference>& constraints, const Variables& vars);
 
+// The widest cell, in sites.
+constexpr int kMaxSites = 96;
+
+// Whole sites that a cell at least `width` wide takes; more than kMaxSites
+// fails, naming the cell and the draw stage.
+int siteCount(Coord width, Coord site, const std::string& cell);
+
+// A piece of one layer along a line, from low to high.
+struct Span {
+  Coord low = 0, high = 0;
+};
+
+// The pieces merged where they overlap or leave a gap narrower than `space`,
+// in order along the line.
+std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space);
+
 struct DrawOptions {
   int routeIterations = 300;
 };

@@ -1,3 +1,4 @@
+#include <charconv>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -50,6 +51,20 @@ struct Options {
   std::string minimaOut;
 };
 
+uint64_t rlimitOption(const std::string& text) {
+  uint64_t rlimit = 0;
+  const char* end = text.data() + text.size();
+  auto [stop, error] = std::from_chars(text.data(), end, rlimit);
+  if (error != std::errc() || stop != end || rlimit < 1 || rlimit > kLargestRlimit)
+    throw Error("--rlimit '" + text + "' is not a whole number from 1 to " + std::to_string(kLargestRlimit));
+  return rlimit;
+}
+
+std::string solverOption(const std::string& text) {
+  if (text != "api" && text != "shim") throw Error("--solver '" + text + "' is not api or shim");
+  return text;
+}
+
 Options parse(int argc, char** argv) {
   Options o;
   if (argc < 2) throw Error(kUsage);
@@ -63,9 +78,9 @@ Options parse(int argc, char** argv) {
     if (a == "--rules") o.rules = value();
     else if (a == "--solver-config") o.solverConfig = value();
     else if (a == "--out") o.out = value();
-    else if (a == "--solver") o.solver = value();
+    else if (a == "--solver") o.solver = solverOption(value());
     else if (a == "--kit-lef") o.kitLef = value();
-    else if (a == "--rlimit") o.rlimit = std::stoull(value());
+    else if (a == "--rlimit") o.rlimit = rlimitOption(value());
     else if (a == "--keep-smt") o.keepSmt = true;
     else if (a == "--only-table") o.onlyTable = true;
     else if (a == "--minima-out") o.minimaOut = value();
@@ -92,14 +107,14 @@ int build(const Options& o) {
   RuleTable rules = RuleTable::load(o.rules);
   SolverSettings settings = settingsFor(o);
   for (const auto& dir : o.args) {
-    std::string cell = cellName(dir);
-    std::string schematicPath = dir + "/" + cell + ".spice";
-    std::string specPath = dir + "/cell.toml";
+    std::string folder = projectPath(dir);
+    std::string cell = cellName(folder);
+    std::string schematicPath = folder + "/" + cell + ".spice";
+    std::string specPath = folder + "/cell.toml";
     Schematic schematic = readSchematic(schematicPath);
     CellSpec spec = readCellSpec(specPath);
     if (schematic.name != cell || spec.name != cell) throw Error(dir + ": the schematic, cell.toml and folder must share the cell name");
-    for (const auto& port : schematic.ports)
-      if (!spec.pins.count(port)) throw Error(specPath + ": port " + port + " of the schematic has no use");
+    checkPorts(schematic, spec);
     for (const auto& f : checkSizing(schematic, spec, rules.sizing()))
       if (!f.ok) throw Error(f.where + ": " + f.device + " breaks the sizing rule (run sumplace check-sizing)");
 
@@ -107,7 +122,7 @@ int build(const Options& o) {
     CellLayout layout = generateCell(schematic, spec, rules, settings, DrawOptions{});
     CellFigures figures;
     figures.cell = cell;
-    figures.source = schematicPath;
+    figures.source = source.schematic;
     figures.table = figuresOf(layout);
     for (const auto& l : layout.landings)
       if (l.cuts < 2) figures.singles.push_back(l);
@@ -118,8 +133,9 @@ int build(const Options& o) {
       CellLayout minima = generateCell(schematic, spec, rules.atKitMinimum(), settings, DrawOptions{});
       figures.minima = figuresOf(minima);
       if (!o.minimaOut.empty()) {
-        writeFile(o.minimaOut + "/mag/" + cell + ".mag", writeMag(minima, source));
+        std::string mag = writeMag(minima, source);
         writeFile(o.minimaOut + "/lef/" + cell + ".lef", writeLef(minima, source));
+        writeFile(o.minimaOut + "/mag/" + cell + ".mag", mag);
       }
       for (const auto& s : minima.solves)
         std::cout << cell << " minima " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
@@ -127,11 +143,15 @@ int build(const Options& o) {
     } else {
       figures.minima = figures.table;
     }
-    writeFile(o.out + "/mag/" + cell + ".mag", writeMag(layout, source));
+
+    // The .mag goes last: make remakes a cell whose .mag is older than its sources,
+    // so a build that stops part way is redone in full.
+    std::string mag = writeMag(layout, source);
     writeFile(o.out + "/cdl/" + cell + ".cdl", writeCdl(schematic, spec, source));
     writeFile(o.out + "/lef/" + cell + ".lef", writeLef(layout, source));
     writeFile(o.out + "/verilog/" + cell + ".v", writeVerilog(schematic, spec, source));
     writeFile(o.out + "/figures/" + cell + ".txt", writeFigures(figures));
+    writeFile(o.out + "/mag/" + cell + ".mag", mag);
   }
   return 0;
 }

@@ -1,9 +1,11 @@
 #include "netlist.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <functional>
+#include <limits>
 #include <sstream>
 
 #include "toml.h"
@@ -22,6 +24,18 @@ bool knownModel(const std::string& model, Row* row) {
   return true;
 }
 
+namespace {
+
+// Net, device and pin names stay within what SPICE, Magic, LEF and Verilog all take unchanged.
+bool plainName(const std::string& name) {
+  if (name.empty()) return false;
+  for (char c : name)
+    if (!((c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_')) return false;
+  return true;
+}
+
+}  // namespace
+
 Schematic readSchematic(const std::string& path) { return parseSchematic(readFile(path), path); }
 
 Schematic parseSchematic(const std::string& text, const std::string& file) {
@@ -31,7 +45,6 @@ Schematic parseSchematic(const std::string& text, const std::string& file) {
   std::string raw;
   int number = 0;
   bool inside = false, ended = false;
-  int subcktLine = 0;
 
   // Continuation lines start with '+'; they are joined before parsing.
   std::vector<std::pair<int, std::string>> lines;
@@ -47,6 +60,18 @@ Schematic parseSchematic(const std::string& text, const std::string& file) {
     lines.emplace_back(number, line);
   }
 
+  // SPICE reads names without regard to case, so two that differ only in case are one.
+  std::map<std::string, std::pair<std::string, int>> nets;
+  auto plain = [&](const std::string& name, const std::string& what, const std::string& where) {
+    if (!plainName(name)) throw Error(where + ": " + what + " '" + name + "' is not plain ASCII letters, digits and '_'");
+  };
+  auto addNet = [&](const std::string& net, int at) {
+    auto [found, added] = nets.emplace(lower(net), std::make_pair(net, at));
+    if (!added && found->second.first != net)
+      throw Error(file + ":" + std::to_string(at) + ": net " + net + " and net " + found->second.first + " (line " +
+                  std::to_string(found->second.second) + ") differ only in case");
+  };
+
   for (const auto& [at, line] : lines) {
     std::string where = file + ":" + std::to_string(at);
     auto words = splitWords(line);
@@ -55,9 +80,16 @@ Schematic parseSchematic(const std::string& text, const std::string& file) {
       if (inside || ended) throw Error(where + ": only one subcircuit is expected");
       if (words.size() < 2) throw Error(where + ": .subckt needs a name");
       schematic.name = words[1];
-      schematic.ports.assign(words.begin() + 2, words.end());
+      plain(schematic.name, "subcircuit name", where);
+      for (size_t i = 2; i < words.size(); ++i) {
+        plain(words[i], "port", where);
+        for (const auto& port : schematic.ports)
+          if (port == words[i]) throw Error(where + ": port " + port + " appears twice");
+        addNet(words[i], at);
+        schematic.ports.push_back(words[i]);
+      }
       inside = true;
-      subcktLine = at;
+      schematic.line = at;
       continue;
     }
     if (head == ".ends") {
@@ -77,6 +109,11 @@ Schematic parseSchematic(const std::string& text, const std::string& file) {
     device.source = words[3];
     device.bulk = words[4];
     device.model = words[5];
+    plain(device.name, "device name", where);
+    for (const auto* net : {&device.drain, &device.gate, &device.source, &device.bulk}) {
+      plain(*net, "net", where);
+      addNet(*net, at);
+    }
     if (!knownModel(device.model, &device.row)) throw Error(where + ": unknown device model '" + device.model + "'");
     for (size_t i = 6; i < words.size(); ++i) {
       std::string word = lower(words[i]);
@@ -92,14 +129,83 @@ Schematic parseSchematic(const std::string& text, const std::string& file) {
       else throw Error(where + ": unknown parameter '" + key + "'");
     }
     if (device.width == 0 || device.length == 0) throw Error(where + ": w and l are both needed");
-    for (const auto& other : schematic.devices)
+    for (const auto& other : schematic.devices) {
       if (other.name == device.name) throw Error(where + ": device " + device.name + " appears twice");
+      if (lower(other.name) == lower(device.name))
+        throw Error(where + ": device " + device.name + " and device " + other.name + " (line " + std::to_string(other.line) + ") differ only in case");
+    }
     schematic.devices.push_back(device);
   }
-  if (inside) throw Error(file + ":" + std::to_string(subcktLine) + ": .subckt " + schematic.name + " has no .ends");
+  if (inside) throw Error(file + ":" + std::to_string(schematic.line) + ": .subckt " + schematic.name + " has no .ends");
   if (!ended) throw Error(file + ": no subcircuit found");
   return schematic;
 }
+
+namespace {
+
+// Holds a function to what the Verilog writer copies out unchanged: input
+// pins, the operators !, ~, &, | and ^, and parentheses.
+class FunctionCheck {
+ public:
+  FunctionCheck(const std::string& output, const std::string& text, const CellSpec& spec, const std::string& where)
+      : output_(output), text_(text), spec_(spec), where_(where) {}
+
+  void run() {
+    expression();
+    skipSpace();
+    if (pos_ < text_.size()) fail("'" + text_.substr(pos_) + "' is not understood");
+  }
+
+ private:
+  [[noreturn]] void fail(const std::string& why) { throw Error(where_ + ": the function of " + output_ + ": " + why); }
+
+  void skipSpace() {
+    while (pos_ < text_.size() && (text_[pos_] == ' ' || text_[pos_] == '\t')) ++pos_;
+  }
+
+  void expression() {
+    operand();
+    while (true) {
+      skipSpace();
+      if (pos_ >= text_.size() || (text_[pos_] != '&' && text_[pos_] != '|' && text_[pos_] != '^')) return;
+      ++pos_;
+      operand();
+    }
+  }
+
+  void operand() {
+    skipSpace();
+    if (pos_ >= text_.size()) fail("an operand is missing");
+    char c = text_[pos_];
+    if (c == '!' || c == '~') {
+      ++pos_;
+      operand();
+      return;
+    }
+    if (c == '(') {
+      ++pos_;
+      expression();
+      skipSpace();
+      if (pos_ >= text_.size() || text_[pos_] != ')') fail("a '(' is not closed");
+      ++pos_;
+      return;
+    }
+    size_t start = pos_;
+    while (pos_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[pos_])) || text_[pos_] == '_')) ++pos_;
+    if (pos_ == start) fail("'" + text_.substr(pos_) + "' is not understood");
+    std::string name = text_.substr(start, pos_ - start);
+    auto pin = spec_.pins.find(name);
+    if (pin == spec_.pins.end() || pin->second != PinUse::Input) fail(name + " is not an input pin");
+  }
+
+  const std::string& output_;
+  const std::string& text_;
+  const CellSpec& spec_;
+  std::string where_;
+  size_t pos_ = 0;
+};
+
+}  // namespace
 
 CellSpec readCellSpec(const std::string& path) { return parseCellSpec(readFile(path), path); }
 
@@ -115,28 +221,63 @@ CellSpec parseCellSpec(const std::string& text, const std::string& file) {
     if (table != "cell" && table != "pins" && table != "function")
       throw Error(doc.where(doc.tableLine(table)) + ": unknown table [" + table + "]");
   }
+
   tomlOnlyKeys(doc, "cell", {"name", "drive", "description", "verilog"});
   spec.name = tomlString(doc, "cell", "name");
   spec.description = tomlString(doc, "cell", "description");
-  spec.drive = static_cast<int>(tomlNumber(doc, "cell", "drive"));
+  int64_t drive = tomlInteger(doc, "cell", "drive");
+  if (drive < 1 || drive > std::numeric_limits<int>::max())
+    throw Error(doc.where(doc.table("cell").at("drive").line) + ": drive " + std::to_string(drive) + " is outside 1 to " +
+                std::to_string(std::numeric_limits<int>::max()));
+  spec.drive = static_cast<int>(drive);
   if (doc.table("cell").count("verilog")) spec.verilogBody = tomlString(doc, "cell", "verilog");
+
+  spec.pinsLine = doc.tableLine("pins");
   for (const auto& [pin, value] : doc.table("pins")) {
-    if (value.kind != TomlValue::Kind::String) throw Error(doc.where(value.line) + ": a pin's use is a string");
+    std::string where = doc.where(value.line);
+    if (!plainName(pin)) throw Error(where + ": pin '" + pin + "' is not plain ASCII letters, digits and '_'");
+    if (value.kind != TomlValue::Kind::String) throw Error(where + ": a pin's use is a string");
     if (value.text == "input") spec.pins[pin] = PinUse::Input;
     else if (value.text == "output") spec.pins[pin] = PinUse::Output;
     else if (value.text == "power") spec.pins[pin] = PinUse::Power;
     else if (value.text == "ground") spec.pins[pin] = PinUse::Ground;
-    else throw Error(doc.where(value.line) + ": pin use '" + value.text + "' is not input, output, power or ground");
+    else throw Error(where + ": pin use '" + value.text + "' is not input, output, power or ground");
+    spec.pinLines[pin] = value.line;
   }
+
   if (doc.hasTable("function")) {
+    if (!spec.verilogBody.empty())
+      throw Error(doc.where(doc.tableLine("function")) + ": [function] and the cell's verilog text cannot both describe it");
     for (const auto& [pin, value] : doc.table("function")) {
-      if (value.kind != TomlValue::Kind::String) throw Error(doc.where(value.line) + ": a function is a string");
-      if (!spec.pins.count(pin) || spec.pins.at(pin) != PinUse::Output)
-        throw Error(doc.where(value.line) + ": '" + pin + "' is not an output pin");
+      std::string where = doc.where(value.line);
+      if (value.kind != TomlValue::Kind::String) throw Error(where + ": a function is a string");
+      if (!spec.pins.count(pin) || spec.pins.at(pin) != PinUse::Output) throw Error(where + ": '" + pin + "' is not an output pin");
+      FunctionCheck(pin, value.text, spec, where).run();
       spec.functions[pin] = value.text;
     }
   }
+  if (spec.verilogBody.empty())
+    for (const auto& [pin, use] : spec.pins)
+      if (use == PinUse::Output && !spec.functions.count(pin))
+        throw Error(doc.where(spec.pinLines.at(pin)) + ": output " + pin + " has no function");
   return spec;
+}
+
+void checkPorts(const Schematic& schematic, const CellSpec& spec) {
+  for (const auto& port : schematic.ports)
+    if (!spec.pins.count(port))
+      throw Error(spec.file + ":" + std::to_string(spec.pinsLine) + ": [pins] gives no use for port " + port + " of " + schematic.file);
+  for (const auto& [pin, line] : spec.pinLines)
+    if (std::find(schematic.ports.begin(), schematic.ports.end(), pin) == schematic.ports.end())
+      throw Error(spec.file + ":" + std::to_string(line) + ": pin " + pin + " is not a port of .subckt " + schematic.name + " (" + schematic.file +
+                  ":" + std::to_string(schematic.line) + ")");
+}
+
+void checkLengths(const Schematic& schematic, const SizingRule& sizing) {
+  for (const auto& device : schematic.devices)
+    if (device.length != sizing.length)
+      throw Error(schematic.file + ":" + std::to_string(device.line) + ": " + device.name + " has l=" + formatUm(device.length) +
+                  " um, and the generator draws every gate at the sizing rule's length of " + formatUm(sizing.length) + " um");
 }
 
 std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec) {
@@ -188,6 +329,7 @@ Coord ruleWidth(const SizingRule& sizing, Row row, int depth) {
 }
 
 std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing) {
+  checkLengths(schematic, sizing);
   std::vector<SizingFinding> findings;
   auto depth = seriesDepth(schematic, spec);
   for (const auto& device : schematic.devices) {
@@ -197,7 +339,7 @@ std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpe
     finding.drawn = device.width;
     finding.expected = ruleWidth(sizing, device.row, finding.depth);
     finding.where = schematic.file + ":" + std::to_string(device.line);
-    finding.ok = device.width == finding.expected && device.length == sizing.length;
+    finding.ok = device.width == finding.expected;
     findings.push_back(finding);
   }
   return findings;

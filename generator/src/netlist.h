@@ -22,6 +22,7 @@ struct Device {
 
 struct Schematic {
   std::string file;
+  int line = 0;  // the .subckt line
   std::string name;
   std::vector<std::string> ports;
   std::vector<Device> devices;
@@ -41,12 +42,19 @@ struct CellSpec {
   int drive = 1;
   std::string description;
   std::map<std::string, PinUse> pins;
+  std::map<std::string, int> pinLines;
+  int pinsLine = 0;                              // the [pins] header
   std::map<std::string, std::string> functions;  // output -> Verilog expression
   std::string verilogBody;                       // optional behavioural text in place of functions
 };
 
 CellSpec readCellSpec(const std::string& path);
 CellSpec parseCellSpec(const std::string& text, const std::string& file);
+
+// Every port of the .subckt has a use in cell.toml, and every pin there is a port.
+void checkPorts(const Schematic& schematic, const CellSpec& spec);
+// The generator draws every gate at the sizing rule's length and no other.
+void checkLengths(const Schematic& schematic, const SizingRule& sizing);
 
 // Series depth n of every device, as the sizing rule defines it.
 std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec);

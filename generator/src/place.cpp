@@ -27,9 +27,13 @@ std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl
     const Device& device = schematic.devices[i];
     Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
     int count = static_cast<int>((device.width + limit - 1) / limit);
-    while (device.width % count != 0 && count < 16) ++count;
+    while (device.width % count != 0 && count < kMaxFingers) ++count;
+    std::string where = schematic.name + ": fold stage: " + schematic.file + ":" + std::to_string(device.line) + ": " + device.name;
+    if (count > kMaxFingers)
+      throw Error(where + " is " + formatUm(device.width) + " um wide and needs " + std::to_string(count) + " fingers of at most " + formatUm(limit) +
+                  " um, more than the " + std::to_string(kMaxFingers) + " a device may take");
     if (device.width % count != 0 || device.width / count > limit)
-      throw Error(schematic.file + ":" + std::to_string(device.line) + ": " + device.name + " cannot be folded into equal fingers on the grid");
+      throw Error(where + " cannot be folded into equal fingers on the grid");
     for (int k = 0; k < count; ++k) {
       Finger finger;
       finger.device = static_cast<int>(i);
@@ -341,12 +345,14 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
       }
     stages.push_back(stage);
   }
+  const int count = static_cast<int>(stages.size());
+  if (count > kMaxStages)
+    throw Error(schematic.name + ": place stage: " + std::to_string(count) + " stages are more than the " + std::to_string(kMaxStages) +
+                " that the order search takes");
   for (size_t i = 0; i < stages.size(); ++i) solveStage(stages[i], fingers, schematic.name, static_cast<int>(i), settings, records);
 
   // Order and flip of the stages: an exact search over every order by dynamic
   // programming on the set of stages placed so far (the boundary costs add up).
-  const int count = static_cast<int>(stages.size());
-  if (count > 16) throw Error(schematic.name + ": place stage: " + std::to_string(count) + " stages are more than the order search takes");
   auto boundary = [&](int t, bool ft, int u, bool fu) {
     int cost = 0;
     for (int row = 0; row < 2; ++row) {
@@ -362,9 +368,16 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
       if (stages[u].nets.count(net)) cost -= 1;
     return cost;
   };
+  // The search asks for each boundary many times over; the table holds each once.
+  std::vector<int> costs(4 * count * count);
+  auto at = [&](int t, bool ft, int u, bool fu) { return ((t * 2 + ft) * count + u) * 2 + fu; };
+  for (int t = 0; t < count; ++t)
+    for (int u = 0; u < count; ++u)
+      for (bool ft : {false, true})
+        for (bool fu : {false, true}) costs[at(t, ft, u, fu)] = boundary(t, ft, u, fu);
   std::vector<int> order;
   std::vector<bool> flips(count, false);
-  for (const auto& [stage, flip] : bestOrder(count, boundary)) {
+  for (const auto& [stage, flip] : bestOrder(count, [&](int t, bool ft, int u, bool fu) { return costs[at(t, ft, u, fu)]; })) {
     order.push_back(stage);
     flips[stage] = flip;
   }

@@ -16,7 +16,14 @@ struct SolveRecord {
   double seconds = 0;
 };
 
-// Splits every device wider than its row allows into equal fingers.
+// Fingers that one device may fold into.
+constexpr int kMaxFingers = 16;
+
+// Stages that the exact order search takes; its table grows as 2 to the stage count.
+constexpr int kMaxStages = 16;
+
+// Splits every device wider than its row allows into equal fingers. A device
+// that needs more than kMaxFingers fails, naming the cell and the fold stage.
 std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl);
 
 // The order and flips of `count` stages with the least sum of boundary costs,
@@ -24,6 +31,7 @@ std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl
 std::vector<std::pair<int, bool>> bestOrder(int count, const std::function<int(int, bool, int, bool)>& boundary);
 
 // SMT: order and flip of the fingers, shared diffusion and shared poly columns.
+// A cell of more than kMaxStages stages fails before any solve.
 Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Template& tmpl, const SolverSettings& settings,
                     std::vector<SolveRecord>* records);
 

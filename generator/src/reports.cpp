@@ -1,6 +1,9 @@
 #include "reports.h"
 
+#include <algorithm>
+#include <charconv>
 #include <cstdio>
+#include <limits>
 #include <sstream>
 
 namespace sumplace {
@@ -8,11 +11,22 @@ namespace {
 
 constexpr Coord kSite = 92;
 constexpr Coord kHeight = 544;
+constexpr int64_t kMostCount = std::numeric_limits<int>::max();
 
 std::string areaText(Coord width) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.2f", toUm(width) * toUm(kHeight));
   return buffer;
+}
+
+int64_t wholeField(const std::string& text, const std::string& where, const std::string& what, int64_t least, int64_t most) {
+  int64_t value = 0;
+  const char* end = text.data() + text.size();
+  auto [stop, error] = std::from_chars(text.data(), end, value);
+  if (error != std::errc() || stop != end) throw Error(where + ": " + what + " '" + text + "' is not a whole number");
+  if (value < least || value > most)
+    throw Error(where + ": " + what + " " + text + " is outside " + std::to_string(least) + " to " + std::to_string(most));
+  return value;
 }
 
 }  // namespace
@@ -45,21 +59,34 @@ CellFigures readFigures(const std::string& text, const std::string& file) {
   std::string line;
   int number = 0;
   bool table = false, minima = false;
+  std::vector<int> singleLines;
   while (std::getline(stream, line)) {
     ++number;
     std::string where = file + ":" + std::to_string(number);
     if (line.empty()) continue;
-    std::istringstream words(line);
-    std::string key;
-    words >> key;
-    if (key == "cell") words >> figures.cell;
-    else if (key == "source") words >> figures.source;
-    else if (key == "table" || key == "minima") {
+    size_t space = line.find(' ');
+    std::string key = line.substr(0, space);
+    std::string rest = space == std::string::npos ? "" : line.substr(space + 1);
+
+    if (key == "cell" || key == "source") {
+      std::string& target = key == "cell" ? figures.cell : figures.source;
+      if (!target.empty()) throw Error(where + ": a second " + key + " line");
+      target = trim(rest);
+      if (target.empty()) throw Error(where + ": the " + key + " line names nothing");
+      if (key == "cell" && splitWords(target).size() != 1) throw Error(where + ": a cell name is one word");
+    } else if (key == "table" || key == "minima") {
+      bool& seen = key == "table" ? table : minima;
+      if (seen) throw Error(where + ": a second " + key + " line");
+      auto words = splitWords(rest);
+      if (words.size() != 4) throw Error(where + ": the " + key + " figures are not four numbers");
       SolveFigures& f = key == "table" ? figures.table : figures.minima;
-      if (!(words >> f.sites >> f.width >> f.landings >> f.doubled)) throw Error(where + ": the figures are not four numbers");
-      (key == "table" ? table : minima) = true;
+      f.sites = static_cast<int>(wholeField(words[0], where, "sites", 1, kMostCount));
+      f.width = wholeField(words[1], where, "width", 0, kMostCount * kSite);
+      if (f.width != f.sites * kSite) throw Error(where + ": width " + words[1] + " is not " + words[0] + " sites of " + std::to_string(kSite));
+      f.landings = static_cast<int>(wholeField(words[2], where, "landings", 0, kMostCount));
+      f.doubled = static_cast<int>(wholeField(words[3], where, "doubled landings", 0, f.landings));
+      seen = true;
     } else if (key == "single") {
-      std::string rest = line.substr(7);
       std::vector<std::string> parts;
       size_t start = 0;
       for (size_t tab = rest.find('\t'); tab != std::string::npos; tab = rest.find('\t', start)) {
@@ -68,18 +95,26 @@ CellFigures readFigures(const std::string& text, const std::string& file) {
       }
       parts.push_back(rest.substr(start));
       if (parts.size() != 5) throw Error(where + ": a single-contact row needs net, place, x, y and reason");
+      for (const auto& part : parts)
+        if (trim(part).empty()) throw Error(where + ": a single-contact row has an empty field");
       ContactLanding landing;
       landing.net = parts[0];
       landing.where = parts[1];
-      landing.x = std::stoll(parts[2]);
-      landing.y = std::stoll(parts[3]);
+      landing.x = wholeField(parts[2], where, "x", 0, kMostCount * kSite);
+      landing.y = wholeField(parts[3], where, "y", 0, kHeight);
       landing.reason = parts[4];
       figures.singles.push_back(landing);
+      singleLines.push_back(number);
     } else {
-      throw Error(where + ": unknown line");
+      throw Error(where + ": '" + key + "' is not a line of the figures");
     }
   }
-  if (figures.cell.empty() || !table || !minima) throw Error(file + ": the cell or one of its solves is missing");
+  if (figures.cell.empty() || !table || !minima)
+    throw Error(file + ":" + std::to_string(std::max(number, 1)) + ": the cell line or one of its solves is missing");
+  for (size_t i = 0; i < figures.singles.size(); ++i)
+    if (figures.singles[i].x > figures.table.width)
+      throw Error(file + ":" + std::to_string(singleLines[i]) + ": x " + std::to_string(figures.singles[i].x) + " lies beyond the cell's width of " +
+                  std::to_string(figures.table.width));
   return figures;
 }
 

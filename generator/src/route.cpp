@@ -53,6 +53,8 @@ RoutingGrid makeGrid(const Template& tmpl) {
   return grid;
 }
 
+bool replacesBest(const RouteResult& best, int softConflicts) { return best.nets.empty() || softConflicts < best.softConflicts; }
+
 namespace {
 constexpr int kResourceKinds = 8;
 constexpr double kBlocked = 1e12;
@@ -251,7 +253,7 @@ double Router::cost(int resource, int net) const {
   return (1 + history_[resource]) * (1 + present_ * hard) - 1 + softWeight_ * soft;
 }
 
-bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int, int>>* contacts) {
+bool Router::routeNet(int net, std::vector<int>* used) {
   const auto& terms = terminals_[net];
   const int nodes = 3 * columns_ * levels_;
   std::vector<char> inTree(nodes, 0);
@@ -326,7 +328,6 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
     // The finish node records a region contact at the end of a path.
     const int finish = nodes;
     int finishTerminal = -1;
-    std::pair<int, int> finishOption;
     int reached = -1;
     while (!queue.empty()) {
       double d = std::get<0>(queue.top());
@@ -356,7 +357,6 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
             prev[finish].from = id;
             prev[finish].resources = {contact};
             finishTerminal = t;
-            finishOption = option;
             queue.emplace(c, counter++, finish);
           }
         }
@@ -417,7 +417,6 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
     int terminal = -1;
     if (reached == finish) {
       terminal = finishTerminal;
-      contacts->push_back(finishOption);
     } else {
       terminal = gateTargets[reached];
     }
@@ -425,10 +424,7 @@ bool Router::routeNet(int net, std::vector<int>* used, std::vector<std::pair<int
     int cur = reached;
     while (true) {
       const Prev& p = prev[cur];
-      for (int r : p.resources) {
-        addUsed(r);
-        if (resources_[r].kind == ResourceKind::C && p.from == -1) contacts->push_back({resources_[r].column, resources_[r].level});
-      }
+      for (int r : p.resources) addUsed(r);
       if (cur != finish) inTree[cur] = 1;
       if (p.from == -1) break;
       cur = p.from;
@@ -450,7 +446,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     t.index = static_cast<int>(r);
     bool ground = pins_.count(region.node) && pins_.at(region.node) == PinUse::Ground;
     bool power = pins_.count(region.node) && pins_.at(region.node) == PinUse::Power;
-    auto [lo, hi] = tmpl_.contactRange(region.row, region.heightMin, region.row == 0 ? ground : power, rules_);
+    auto [lo, hi] = tmpl_.contactRange(region.row, region.heightMin, region.row == 0 ? ground : power, rules_, cell, "route");
     for (int c : region.contactColumns)
       for (int k = 0; k < levels_; ++k)
         if (grid_.level[k] >= lo && grid_.level[k] <= hi) t.options.push_back({c, k});
@@ -495,7 +491,6 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
   history_.assign(resources_.size(), 0);
   present_ = 0.3;
   std::vector<std::vector<int>> used(netCount);
-  std::vector<std::vector<std::pair<int, int>>> contacts(netCount);
 
   RouteResult result, best;
   int legalRounds = 0;
@@ -505,8 +500,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
       if (!dirty.count(net)) continue;
       for (int r : used[net]) users_[r].erase(std::remove(users_[r].begin(), users_[r].end(), net), users_[r].end());
       used[net].clear();
-      contacts[net].clear();
-      if (!routeNet(net, &used[net], &contacts[net]))
+      if (!routeNet(net, &used[net]))
         throw Error(cell + ": route stage: net " + netNames_[net] + " cannot be connected");
       for (int r : used[net]) users_[r].push_back(net);
     }
@@ -546,13 +540,12 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     if (bad.empty()) {
       // A legal route; keep the one with the fewest soft conflicts, which the
       // draw stage resolves by spreading columns.
-      if (best.nets.empty() || soft / 2 < best.softConflicts) {
+      if (replacesBest(best, soft / 2)) {
         best.nets.clear();
         for (int net = 0; net < netCount; ++net) {
           RoutedNet routed;
           routed.name = netNames_[net];
           routed.resources = used[net];
-          routed.contacts = contacts[net];
           best.nets.push_back(routed);
         }
         best.softConflicts = soft / 2;

@@ -62,7 +62,6 @@ struct Terminal {
 struct RoutedNet {
   std::string name;
   std::vector<int> resources;
-  std::vector<std::pair<int, int>> contacts;  // diffusion contacts (column, level)
 };
 
 struct RouteResult {
@@ -70,6 +69,11 @@ struct RouteResult {
   int iterations = 0;
   int softConflicts = 0;
 };
+
+// Whether a legal round with `softConflicts` takes the place of the best one
+// kept so far (none while `best` holds no nets). Only fewer soft conflicts
+// win, so of equal rounds the earliest stays.
+bool replacesBest(const RouteResult& best, int softConflicts);
 
 class Router {
  public:
@@ -101,7 +105,7 @@ class Router {
   void buildConflicts();
   std::vector<Terminal> regionTerminal(int region) const;
   double cost(int resource, int net) const;
-  bool routeNet(int net, std::vector<int>* used, std::vector<std::pair<int, int>>* contacts);
+  bool routeNet(int net, std::vector<int>* used);
   int nodeId(int layer, int column, int level) const;
   Node node(int id) const;
   bool liAllowed(int net, int level) const;

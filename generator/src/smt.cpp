@@ -1,6 +1,9 @@
 #include "smt.h"
 
+#include <algorithm>
+#include <charconv>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -34,22 +37,92 @@ bool apiAvailable() {
 #endif
 }
 
-std::string pinnedZ3Version() { return SUMPLACE_Z3_PIN; }
-
 SolverSettings loadSolverSettings(const std::string& path) {
   TomlDocument doc = TomlDocument::load(path);
-  for (const auto& table : doc.tables())
-    if (!table.empty() && table != "solver") throw Error(doc.where(doc.tableLine(table)) + ": unknown table [" + table + "]");
+  for (const auto& table : doc.tables()) {
+    if (table.empty()) {
+      if (!doc.table("").empty()) throw Error(doc.where(doc.table("").begin()->second.line) + ": keys must sit in [solver]");
+      continue;
+    }
+    if (table != "solver") throw Error(doc.where(doc.tableLine(table)) + ": unknown table [" + table + "]");
+  }
   tomlOnlyKeys(doc, "solver", {"rlimit", "longest_solve_seconds"});
+  const auto& solver = doc.table("solver");
+
   SolverSettings settings;
-  double rlimit = tomlNumber(doc, "solver", "rlimit");
+  int64_t rlimit = tomlInteger(doc, "solver", "rlimit");
+  if (rlimit < 1 || static_cast<uint64_t>(rlimit) > kLargestRlimit)
+    throw Error(doc.where(solver.at("rlimit").line) + ": rlimit " + std::to_string(rlimit) + " is outside 1 to " + std::to_string(kLargestRlimit));
   double longest = tomlNumber(doc, "solver", "longest_solve_seconds");
-  if (rlimit < 1) throw Error(doc.where(doc.table("solver").at("rlimit").line) + ": rlimit must be positive");
-  if (longest <= 0) throw Error(doc.where(doc.table("solver").at("longest_solve_seconds").line) + ": the longest solve must be positive");
+  if (!(longest >= kShortestSolveSeconds && longest <= kLongestSolveSeconds)) {
+    std::ostringstream range;
+    range << kShortestSolveSeconds << " to " << kLongestSolveSeconds;
+    throw Error(doc.where(solver.at("longest_solve_seconds").line) + ": longest_solve_seconds is outside " + range.str());
+  }
   settings.rlimit = static_cast<uint64_t>(rlimit);
   settings.backstopSeconds = 10 * longest;
   settings.path = apiAvailable() ? SolverPath::Api : SolverPath::Shim;
   return settings;
+}
+
+namespace {
+
+template <typename Number>
+bool readNumber(const std::string& text, Number* value) {
+  const char* end = text.data() + text.size();
+  auto [stop, error] = std::from_chars(text.data(), end, *value);
+  return error == std::errc() && stop == end;
+}
+
+}  // namespace
+
+ShimAnswer readShimAnswer(const std::string& text, const std::string& file) {
+  ShimAnswer answer;
+  std::istringstream stream(text);
+  std::string line;
+  int number = 0, statusLine = 0;
+  bool haveRlimit = false, haveSeconds = false;
+  while (std::getline(stream, line)) {
+    ++number;
+    std::string where = file + ":" + std::to_string(number);
+    auto words = splitWords(line);
+    if (words.empty()) continue;
+    const std::string& key = words[0];
+    if (key == "status") {
+      if (!answer.verdict.empty()) throw Error(where + ": a second status line");
+      if (words.size() < 2) throw Error(where + ": the status line has no verdict");
+      answer.verdict = words[1];
+      statusLine = number;
+      if (answer.verdict != "sat" && answer.verdict != "unsat" && answer.verdict != "unknown")
+        throw Error(where + ": '" + answer.verdict + "' is not sat, unsat or unknown");
+      if (answer.verdict != "unknown" && words.size() > 2) throw Error(where + ": the status line has extra words");
+      for (size_t i = 2; i < words.size(); ++i) answer.reason += (i > 2 ? " " : "") + words[i];
+      continue;
+    }
+    int64_t value = 0;
+    if (key == "rlimit") {
+      if (haveRlimit) throw Error(where + ": a second rlimit line");
+      if (words.size() != 2 || !readNumber(words[1], &value) || value < 0) throw Error(where + ": the rlimit used is not a whole number");
+      answer.result.rlimitUsed = static_cast<uint64_t>(value);
+      haveRlimit = true;
+    } else if (key == "seconds") {
+      if (haveSeconds) throw Error(where + ": a second seconds line");
+      double seconds = 0;
+      if (words.size() != 2 || !readNumber(words[1], &seconds) || !std::isfinite(seconds) || seconds < 0)
+        throw Error(where + ": the seconds are not a time");
+      answer.result.seconds = seconds;
+      haveSeconds = true;
+    } else if (key == "value") {
+      if (words.size() != 3 || !readNumber(words[2], &value)) throw Error(where + ": a value line needs a name and a whole number");
+      if (!answer.result.values.emplace(words[1], value).second) throw Error(where + ": " + words[1] + " has a second value");
+    } else {
+      throw Error(where + ": '" + key + "' is not a line of the shim's answer");
+    }
+  }
+  if (answer.verdict.empty() || !haveRlimit || !haveSeconds)
+    throw Error(file + ":" + std::to_string(std::max(number, 1)) + ": the answer lacks its status, rlimit or seconds line");
+  if (answer.verdict != "sat" && !answer.result.values.empty()) throw Error(file + ":" + std::to_string(statusLine) + ": an answer that is not sat carries values");
+  return answer;
 }
 
 namespace {
@@ -121,28 +194,18 @@ SolveResult solveShim(const std::string& text, const std::string& cell, const st
     throw Error(failure(cell, stage, "the shim wrote no answer"));
   }
   if (status != 0) throw Error(failure(cell, stage, "the shim failed: " + trim(answer)));
-  SolveResult result;
-  std::istringstream stream(answer);
-  std::string line, verdict, reason;
-  while (std::getline(stream, line)) {
-    auto words = splitWords(line);
-    if (words.empty()) continue;
-    if (words[0] == "status" && words.size() >= 2) {
-      verdict = words[1];
-      for (size_t i = 2; i < words.size(); ++i) reason += (i > 2 ? " " : "") + words[i];
-    } else if (words[0] == "rlimit" && words.size() == 2) result.rlimitUsed = std::stoull(words[1]);
-    else if (words[0] == "seconds" && words.size() == 2) result.seconds = std::stod(words[1]);
-    else if (words[0] == "value" && words.size() == 3) result.values[words[1]] = std::stoll(words[2]);
-    else throw Error(failure(cell, stage, "the shim's answer has an unread line: " + line));
-  }
+  ShimAnswer read = readShimAnswer(answer, answerFile);
   if (!settings.keepText) {
     std::filesystem::remove(modelFile);
     std::filesystem::remove(answerFile);
   }
-  if (verdict == "unsat") throw Error(failure(cell, stage, "unsat: no layout meets every constraint within the widest allowed cell"));
-  if (verdict != "sat")
-    throw Error(failure(cell, stage, "unknown after " + std::to_string(result.rlimitUsed) + " of rlimit " + std::to_string(settings.rlimit) + " (" + reason + ")"));
-  return result;
+  if (read.verdict == "unsat") throw Error(failure(cell, stage, "unsat: no layout meets every constraint within the widest allowed cell"));
+  if (read.verdict != "sat") {
+    std::string reason = read.reason;
+    if (read.result.seconds >= settings.backstopSeconds * 0.99) reason = "the wall-clock backstop of " + std::to_string(settings.backstopSeconds) + " s ended it";
+    throw Error(failure(cell, stage, "unknown after " + std::to_string(read.result.rlimitUsed) + " of rlimit " + std::to_string(settings.rlimit) + " (" + reason + ")"));
+  }
+  return read.result;
 }
 
 }  // namespace

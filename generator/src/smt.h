@@ -30,10 +30,25 @@ struct SolveResult {
 SolveResult solveModel(const std::string& text, const std::string& cell, const std::string& stage, const SolverSettings& settings);
 
 bool apiAvailable();
-std::string pinnedZ3Version();
+
+// z3 counts rlimit in an unsigned 32-bit word, so 1 to 4294967295 is the valid range.
+constexpr uint64_t kLargestRlimit = 4294967295u;
+
+// z3 reads a timeout of 0 ms or 4294967295 ms as none. The backstop, ten times
+// longest_solve_seconds, stays well inside with seconds from 0.0001 to 400000.
+constexpr double kShortestSolveSeconds = 0.0001;
+constexpr double kLongestSolveSeconds = 400000;
 
 // Reads rlimit and the backstop from generator/solver.toml.
 SolverSettings loadSolverSettings(const std::string& path);
+
+// What the shim writes: a status line, the rlimit used, the seconds and every value.
+struct ShimAnswer {
+  std::string verdict;  // sat, unsat or unknown
+  std::string reason;   // why it is unknown
+  SolveResult result;
+};
+ShimAnswer readShimAnswer(const std::string& text, const std::string& file);
 
 // Small helpers for SMT-LIB2 text.
 std::string smtInt(int64_t value);

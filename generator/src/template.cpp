@@ -64,18 +64,23 @@ Template Template::compute(const RuleTable& rules) {
   return t;
 }
 
-std::pair<Coord, Coord> Template::contactRange(int row, Coord height, bool ownRail, const RuleTable& rules) const {
+std::pair<Coord, Coord> Template::contactRange(int row, Coord height, bool ownRail, const RuleTable& rules, const std::string& cell,
+                                               const std::string& stage) const {
   const Coord inset = rules["diff_enclose_licon"] + rules["licon_size"] / 2;
   const Coord railClear = railLiHalf + rules["li_space"] + contactLiHalfY;
+  Coord low = 0, high = 0;
   if (row == 0) {
-    Coord low = nDiffBottom + inset;
-    Coord high = std::min(nDiffBottom + height - inset, nLiconTopMax - rules["licon_size"] / 2);
+    low = nDiffBottom + inset;
+    high = std::min(nDiffBottom + height - inset, nLiconTopMax - rules["licon_size"] / 2);
     if (!ownRail) low = std::max(low, railClear);
-    return {low, high};
+  } else {
+    low = std::max(pDiffTop - height + inset, pLiconBottomMin + rules["licon_size"] / 2);
+    high = pDiffTop - inset;
+    if (!ownRail) high = std::min(high, this->height - railClear);
   }
-  Coord low = std::max(pDiffTop - height + inset, pLiconBottomMin + rules["licon_size"] / 2);
-  Coord high = pDiffTop - inset;
-  if (!ownRail) high = std::min(high, this->height - railClear);
+  if (low > high)
+    throw Error(cell + ": " + stage + " stage: " + (row == 0 ? "an N" : "a P") + " diffusion " + formatUm(height) +
+                " um high holds no contact; its centre would lie between " + formatUm(low) + " and " + formatUm(high) + " um");
   return {low, high};
 }
 

@@ -46,8 +46,10 @@ struct Template {
   static Template compute(const RuleTable& rules);
   // Where the centre of a diffusion contact may sit across a region of the
   // given height: inside the diffusion, clear of the NPC band, and clear of the
-  // li rail unless the region's node is that rail's.
-  std::pair<Coord, Coord> contactRange(int row, Coord height, bool ownRail, const RuleTable& rules) const;
+  // li rail unless the region's node is that rail's. A region too low for any
+  // contact fails, naming the cell and the stage that asked.
+  std::pair<Coord, Coord> contactRange(int row, Coord height, bool ownRail, const RuleTable& rules, const std::string& cell,
+                                       const std::string& stage) const;
   std::vector<std::string> describe(const RuleTable& rules) const;
 };
 

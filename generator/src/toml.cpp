@@ -1,111 +1,88 @@
 #include "toml.h"
 
 #include <algorithm>
-#include <cctype>
-#include <cstdlib>
-#include <sstream>
+#include <cmath>
+#include <string_view>
+#include <tuple>
+
+#include <toml++/toml.hpp>
 
 namespace sumplace {
 namespace {
 
-bool validKey(const std::string& key) {
+bool plainKey(std::string_view key) {
   if (key.empty()) return false;
   for (char c : key)
-    if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-' || c == '.')) return false;
+    if (!((c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_' || c == '-')) return false;
   return true;
 }
 
-// Removes a trailing comment that is outside any string.
-std::string stripComment(const std::string& line) {
-  bool inString = false;
-  for (size_t i = 0; i < line.size(); ++i) {
-    if (line[i] == '"') inString = !inString;
-    if (line[i] == '#' && !inString) return line.substr(0, i);
-  }
-  return line;
-}
+int lineOf(const toml::source_region& region) { return std::max(1, static_cast<int>(region.begin.line)); }
 
-class ValueParser {
+// Flattens toml++'s tree into the document's named tables.
+class Flattener {
  public:
-  ValueParser(const std::string& text, const std::string& where) : text_(text), where_(where) {}
+  Flattener(const std::string& file, std::map<std::string, std::map<std::string, TomlValue>>* tables,
+            std::vector<std::tuple<int, int, std::string>>* found)
+      : file_(file), tables_(tables), found_(found) {}
 
-  TomlValue parseAll() {
-    TomlValue value = parseValue();
-    skipSpace();
-    if (pos_ != text_.size()) fail("unexpected text after the value");
-    return value;
+  void table(const toml::table& node, const std::string& name) {
+    bool onlyTables = !node.empty();
+    for (auto&& [key, value] : node)
+      if (!value.is_table()) onlyTables = false;
+    // A table that only holds tables, like "rule" above [rule.li_space], is not listed.
+    if (!onlyTables || name.empty()) {
+      (*tables_)[name];
+      found_->emplace_back(name.empty() ? 0 : lineOf(node.source()), node.source().begin.column, name);
+    }
+    for (auto&& [key, value] : node) {
+      int line = lineOf(key.source());
+      if (!plainKey(key.str()))
+        throw Error(where(line) + ": '" + std::string(key.str()) + "' is not a plain key of letters, digits, '_' and '-'");
+      std::string child = name.empty() ? std::string(key.str()) : name + "." + std::string(key.str());
+      if (const auto* sub = value.as_table()) {
+        table(*sub, child);
+        continue;
+      }
+      TomlValue converted = convert(value, line, std::string(key.str()));
+      (*tables_)[name][std::string(key.str())] = converted;
+    }
   }
 
  private:
-  [[noreturn]] void fail(const std::string& why) { throw Error(where_ + ": " + why); }
-  void skipSpace() {
-    while (pos_ < text_.size() && (text_[pos_] == ' ' || text_[pos_] == '\t')) ++pos_;
-  }
+  std::string where(int line) const { return file_ + ":" + std::to_string(line); }
 
-  TomlValue parseValue() {
-    skipSpace();
-    if (pos_ >= text_.size()) fail("a value is missing");
+  TomlValue convert(const toml::node& node, int line, const std::string& key) {
     TomlValue value;
-    char c = text_[pos_];
-    if (c == '"') {
+    value.line = line;
+    if (const auto* text = node.as_string()) {
       value.kind = TomlValue::Kind::String;
-      size_t end = text_.find('"', pos_ + 1);
-      if (end == std::string::npos) fail("a string is not closed");
-      value.text = text_.substr(pos_ + 1, end - pos_ - 1);
-      if (value.text.find('\\') != std::string::npos) fail("escapes are not used in these files");
-      pos_ = end + 1;
-      return value;
-    }
-    if (c == '[') {
-      value.kind = TomlValue::Kind::Array;
-      ++pos_;
-      skipSpace();
-      if (pos_ < text_.size() && text_[pos_] == ']') {
-        ++pos_;
-        return value;
-      }
-      while (true) {
-        value.items.push_back(parseValue());
-        skipSpace();
-        if (pos_ >= text_.size()) fail("an array is not closed");
-        if (text_[pos_] == ',') {
-          ++pos_;
-          skipSpace();
-          if (pos_ < text_.size() && text_[pos_] == ']') {
-            ++pos_;
-            return value;
-          }
-          continue;
-        }
-        if (text_[pos_] == ']') {
-          ++pos_;
-          return value;
-        }
-        fail("an array item is not followed by ',' or ']'");
-      }
-    }
-    size_t end = pos_;
-    while (end < text_.size() && text_[end] != ',' && text_[end] != ']' && text_[end] != ' ' && text_[end] != '\t') ++end;
-    std::string word = text_.substr(pos_, end - pos_);
-    pos_ = end;
-    if (word == "true" || word == "false") {
+      value.text = text->get();
+    } else if (const auto* whole = node.as_integer()) {
+      value.kind = TomlValue::Kind::Integer;
+      value.integer = whole->get();
+      value.number = static_cast<double>(value.integer);
+    } else if (const auto* real = node.as_floating_point()) {
+      value.kind = TomlValue::Kind::Float;
+      value.number = real->get();
+    } else if (const auto* flag = node.as_boolean()) {
       value.kind = TomlValue::Kind::Boolean;
-      value.boolean = word == "true";
-      value.text = word;
-      return value;
+      value.boolean = flag->get();
+    } else if (const auto* array = node.as_array()) {
+      value.kind = TomlValue::Kind::Array;
+      for (const auto& item : *array) {
+        if (item.is_table()) throw Error(where(lineOf(item.source())) + ": '" + key + "' holds tables, which these files do not use");
+        value.items.push_back(convert(item, lineOf(item.source()), key));
+      }
+    } else {
+      throw Error(where(line) + ": '" + key + "' is a date or time, which these files do not use");
     }
-    char* stop = nullptr;
-    double number = std::strtod(word.c_str(), &stop);
-    if (word.empty() || stop == nullptr || *stop != '\0') fail("'" + word + "' is not a value");
-    value.kind = TomlValue::Kind::Number;
-    value.number = number;
-    value.text = word;
     return value;
   }
 
-  const std::string& text_;
-  std::string where_;
-  size_t pos_ = 0;
+  const std::string& file_;
+  std::map<std::string, std::map<std::string, TomlValue>>* tables_;
+  std::vector<std::tuple<int, int, std::string>>* found_;
 };
 
 }  // namespace
@@ -113,38 +90,22 @@ class ValueParser {
 TomlDocument TomlDocument::parse(const std::string& text, const std::string& file) {
   TomlDocument doc;
   doc.file_ = file;
-  doc.order_.push_back("");
-  doc.tables_[""];
-  doc.tableLines_[""] = 0;
-  std::string current;
-  std::istringstream stream(text);
-  std::string raw;
-  int number = 0;
-  while (std::getline(stream, raw)) {
-    ++number;
-    std::string where = file + ":" + std::to_string(number);
-    std::string line = trim(stripComment(raw));
-    if (line.empty()) continue;
-    if (line.front() == '[') {
-      if (line.size() < 3 || line.back() != ']' || line[1] == '[') throw Error(where + ": a table header is not understood");
-      std::string name = trim(line.substr(1, line.size() - 2));
-      if (!validKey(name)) throw Error(where + ": '" + name + "' is not a table name");
-      if (doc.tables_.count(name)) throw Error(where + ": table [" + name + "] appears twice");
-      doc.tables_[name];
-      doc.order_.push_back(name);
-      doc.tableLines_[name] = number;
-      current = name;
-      continue;
-    }
-    size_t equals = line.find('=');
-    if (equals == std::string::npos) throw Error(where + ": the line is neither a table nor a key");
-    std::string key = trim(line.substr(0, equals));
-    if (!validKey(key)) throw Error(where + ": '" + key + "' is not a key");
-    TomlValue value = ValueParser(line.substr(equals + 1), where).parseAll();
-    value.line = number;
-    auto& table = doc.tables_[current];
-    if (table.count(key)) throw Error(where + ": key '" + key + "' appears twice");
-    table[key] = value;
+  doc.lastLine_ = std::max<int>(1, static_cast<int>(std::count(text.begin(), text.end(), '\n')) +
+                                       (!text.empty() && text.back() != '\n' ? 1 : 0));
+
+  toml::table root;
+  try {
+    root = toml::parse(std::string_view(text), std::string_view(file));
+  } catch (const toml::parse_error& e) {
+    throw Error(doc.where(lineOf(e.source())) + ": " + std::string(e.description()));
+  }
+
+  std::vector<std::tuple<int, int, std::string>> found;
+  Flattener(file, &doc.tables_, &found).table(root, "");
+  std::stable_sort(found.begin(), found.end());
+  for (const auto& [line, column, name] : found) {
+    doc.order_.push_back(name);
+    doc.tableLines_[name] = line;
   }
   return doc;
 }
@@ -153,7 +114,7 @@ TomlDocument TomlDocument::load(const std::string& file) { return parse(readFile
 
 const std::map<std::string, TomlValue>& TomlDocument::table(const std::string& table) const {
   auto found = tables_.find(table);
-  if (found == tables_.end()) throw Error(file_ + ": table [" + table + "] is missing");
+  if (found == tables_.end()) throw Error(where(lastLine_) + ": table [" + table + "] is missing");
   return found->second;
 }
 
@@ -162,20 +123,35 @@ int TomlDocument::tableLine(const std::string& table) const {
   return found == tableLines_.end() ? 0 : found->second;
 }
 
-std::string tomlString(const TomlDocument& doc, const std::string& table, const std::string& key) {
+namespace {
+
+const TomlValue& entry(const TomlDocument& doc, const std::string& table, const std::string& key) {
   const auto& entries = doc.table(table);
   auto found = entries.find(key);
   if (found == entries.end()) throw Error(doc.where(doc.tableLine(table)) + ": [" + table + "] has no '" + key + "'");
-  if (found->second.kind != TomlValue::Kind::String) throw Error(doc.where(found->second.line) + ": '" + key + "' must be a string");
-  return found->second.text;
+  return found->second;
+}
+
+}  // namespace
+
+std::string tomlString(const TomlDocument& doc, const std::string& table, const std::string& key) {
+  const TomlValue& value = entry(doc, table, key);
+  if (value.kind != TomlValue::Kind::String) throw Error(doc.where(value.line) + ": '" + key + "' must be a string");
+  return value.text;
 }
 
 double tomlNumber(const TomlDocument& doc, const std::string& table, const std::string& key) {
-  const auto& entries = doc.table(table);
-  auto found = entries.find(key);
-  if (found == entries.end()) throw Error(doc.where(doc.tableLine(table)) + ": [" + table + "] has no '" + key + "'");
-  if (found->second.kind != TomlValue::Kind::Number) throw Error(doc.where(found->second.line) + ": '" + key + "' must be a number");
-  return found->second.number;
+  const TomlValue& value = entry(doc, table, key);
+  if (value.kind != TomlValue::Kind::Integer && value.kind != TomlValue::Kind::Float)
+    throw Error(doc.where(value.line) + ": '" + key + "' must be a number");
+  if (!std::isfinite(value.number)) throw Error(doc.where(value.line) + ": '" + key + "' must be a finite number");
+  return value.number;
+}
+
+int64_t tomlInteger(const TomlDocument& doc, const std::string& table, const std::string& key) {
+  const TomlValue& value = entry(doc, table, key);
+  if (value.kind != TomlValue::Kind::Integer) throw Error(doc.where(value.line) + ": '" + key + "' must be a whole number");
+  return value.integer;
 }
 
 void tomlOnlyKeys(const TomlDocument& doc, const std::string& table, const std::vector<std::string>& known) {

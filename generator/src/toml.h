@@ -1,4 +1,5 @@
 #pragma once
+#include <cstdint>
 #include <map>
 #include <string>
 #include <vector>
@@ -7,18 +8,20 @@
 
 namespace sumplace {
 
-// The subset of TOML that the project's own files use: tables, keys with
-// string, number, boolean or one-line array values, and comments.
+// One value of a TOML file as the project's readers see it, with the line of its key.
 struct TomlValue {
-  enum class Kind { String, Number, Boolean, Array };
+  enum class Kind { String, Integer, Float, Boolean, Array };
   Kind kind = Kind::String;
-  std::string text;    // string value, or the number as written
-  double number = 0;
+  std::string text;     // a string's value
+  double number = 0;    // an integer or a float
+  int64_t integer = 0;  // an integer
   bool boolean = false;
   std::vector<TomlValue> items;
   int line = 0;
 };
 
+// A TOML file parsed by toml++ and flattened into tables named by their
+// dotted path, so that [rule.li_space] is the table "rule.li_space".
 class TomlDocument {
  public:
   static TomlDocument parse(const std::string& text, const std::string& file);
@@ -30,6 +33,7 @@ class TomlDocument {
   bool hasTable(const std::string& table) const { return tables_.count(table) > 0; }
   const std::map<std::string, TomlValue>& table(const std::string& table) const;
   int tableLine(const std::string& table) const;
+  int lastLine() const { return lastLine_; }
   std::string where(int line) const { return file_ + ":" + std::to_string(line); }
 
  private:
@@ -37,11 +41,13 @@ class TomlDocument {
   std::vector<std::string> order_;
   std::map<std::string, std::map<std::string, TomlValue>> tables_;
   std::map<std::string, int> tableLines_;
+  int lastLine_ = 1;
 };
 
 // Typed access that fails with file and line.
 std::string tomlString(const TomlDocument& doc, const std::string& table, const std::string& key);
 double tomlNumber(const TomlDocument& doc, const std::string& table, const std::string& key);
+int64_t tomlInteger(const TomlDocument& doc, const std::string& table, const std::string& key);
 // Rejects any key of the table that is not in `known`.
 void tomlOnlyKeys(const TomlDocument& doc, const std::string& table, const std::vector<std::string>& known);
 

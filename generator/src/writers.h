@@ -7,7 +7,7 @@
 namespace sumplace {
 
 struct Provenance {
-  std::string schematic;   // source paths, relative to the project
+  std::string schematic;   // source paths; the views print them as projectPath gives them
   std::string spec;
 };
 

@@ -57,6 +57,41 @@ TEST(SecondCut, ThePairKeepsTheRoutedCutCovered) {
   EXPECT_GE(plan.y2, s.y);
 }
 
+// The pair starts no lower than the room and no higher than the routed cut, at either end of the room.
+TEST(SecondCut, ARoutedCutAtTheBottomKeepsThePairInside) {
+  CutSpace s = space(3 * kPitch, 0);
+  CutPlan plan = planSecondCut(s, alwaysClear);
+  ASSERT_TRUE(plan.two);
+  EXPECT_EQ(plan.y1, s.yLow);
+  EXPECT_EQ(plan.y2, s.yLow + kPitch);
+}
+
+TEST(SecondCut, ARoutedCutAtTheTopKeepsThePairInside) {
+  CutSpace s = space(3 * kPitch, 0);
+  s.y = s.yHigh;
+  CutPlan plan = planSecondCut(s, alwaysClear);
+  ASSERT_TRUE(plan.two);
+  EXPECT_EQ(plan.y1, s.yHigh - kPitch);
+  EXPECT_EQ(plan.y2, s.yHigh);
+}
+
+TEST(SecondCut, ARoutedCutAtTheRightEndKeepsThePairInside) {
+  CutSpace s = space(0, 3 * kPitch);
+  s.x = s.xHigh;
+  CutPlan plan = planSecondCut(s, alwaysClear);
+  ASSERT_TRUE(plan.two);
+  EXPECT_EQ(plan.x1, s.xHigh - kPitch);
+  EXPECT_EQ(plan.x2, s.xHigh);
+}
+
+TEST(SecondCut, ARoomWithNoLengthReportsNone) {
+  CutSpace s = space(0, 0);
+  s.xHigh = s.xLow - 10;
+  CutPlan plan = planSecondCut(s, alwaysClear);
+  EXPECT_FALSE(plan.two);
+  EXPECT_NE(plan.reason.find("along it 0.000 um"), std::string::npos) << plan.reason;
+}
+
 TEST(SecondCut, CrowdedNeighboursLeaveOne) {
   CutPlan plan = planSecondCut(space(kPitch, kPitch), [](Coord, Coord, Coord, Coord) { return false; });
   EXPECT_FALSE(plan.two);

@@ -88,7 +88,40 @@ TEST_F(Sizing, OneStepWiderFails) {
 }
 
 TEST_F(Sizing, TheTestInverterPasses) {
-  for (const auto& f : check("tests/cases/sumplace__testinv_1/sumplace__testinv_1.spice")) EXPECT_TRUE(f.ok) << f.device;
+  auto findings = check("tests/cases/sumplace__testinv_1/sumplace__testinv_1.spice");
+  ASSERT_EQ(findings.size(), 2u);
+  for (const auto& f : findings) EXPECT_TRUE(f.ok) << f.device;
+}
+
+// From node m, one branch reaches VGND through one device and the other through
+// two; the depth counts the longer, whichever the schematic lists first.
+std::map<std::string, int> branchDepths(bool shortFirst) {
+  std::string shortBranch = "XM2 m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.90 l=0.15\n";
+  std::string longBranch =
+      "XM3 m C k VNB sky130_fd_pr__nfet_01v8 w=0.90 l=0.15\n"
+      "XM4 k D VGND VNB sky130_fd_pr__nfet_01v8 w=0.90 l=0.15\n";
+  std::string text = ".subckt branches A B C D Y VGND VNB VPB VPWR\nXM1 Y A m VNB sky130_fd_pr__nfet_01v8 w=0.90 l=0.15\n" +
+                     (shortFirst ? shortBranch + longBranch : longBranch + shortBranch) + ".ends\n";
+  CellSpec spec;
+  for (const char* pin : {"A", "B", "C", "D"}) spec.pins[pin] = PinUse::Input;
+  spec.pins["Y"] = PinUse::Output;
+  spec.pins["VGND"] = spec.pins["VNB"] = PinUse::Ground;
+  spec.pins["VPWR"] = spec.pins["VPB"] = PinUse::Power;
+  return seriesDepth(parseSchematic(text, "branches.spice"), spec);
+}
+
+TEST(SeriesDepth, TakesTheLongerBranch) {
+  auto depth = branchDepths(true);
+  EXPECT_EQ(depth.at("XM1"), 3);
+  EXPECT_EQ(depth.at("XM2"), 3);
+  EXPECT_EQ(depth.at("XM4"), 3);
+}
+
+TEST(SeriesDepth, TakesTheLongerBranchInTheOtherOrder) {
+  auto depth = branchDepths(false);
+  EXPECT_EQ(depth.at("XM1"), 3);
+  EXPECT_EQ(depth.at("XM2"), 3);
+  EXPECT_EQ(depth.at("XM4"), 3);
 }
 
 }  // namespace

@@ -56,6 +56,57 @@ TEST(Smt, TinyRlimitFailsThroughTheShimToo) {
   EXPECT_NE(why.find("testcell: place stage: unknown"), std::string::npos) << why;
 }
 
+// Nine pigeons in eight holes: unsat, after about 0.25 s of search, far longer than a 1 ms backstop.
+std::string pigeonholes() {
+  const int holes = 8;
+  std::string text;
+  for (int p = 0; p <= holes; ++p)
+    for (int h = 0; h < holes; ++h) text += "(declare-const p" + std::to_string(p) + "_" + std::to_string(h) + " Bool)\n";
+  for (int p = 0; p <= holes; ++p) {
+    text += "(assert (or";
+    for (int h = 0; h < holes; ++h) text += " p" + std::to_string(p) + "_" + std::to_string(h);
+    text += "))\n";
+  }
+  for (int h = 0; h < holes; ++h)
+    for (int a = 0; a <= holes; ++a)
+      for (int b = a + 1; b <= holes; ++b)
+        text += "(assert (not (and p" + std::to_string(a) + "_" + std::to_string(h) + " p" + std::to_string(b) + "_" + std::to_string(h) + ")))\n";
+  return text;
+}
+
+// A backstop far shorter than the solve, under an rlimit that the solve never reaches.
+SolverSettings tinyBackstop(SolverPath path) {
+  SolverSettings s = settings(path, 4000000000u);
+  s.backstopSeconds = 0.001;
+  return s;
+}
+
+TEST(Smt, TheBackstopEndsASolveAsAFailure) {
+  if (!apiAvailable()) GTEST_SKIP() << "this build has no z3 API";
+  std::string why = failure(pigeonholes(), tinyBackstop(SolverPath::Api));
+  EXPECT_NE(why.find("testcell: place stage: unknown"), std::string::npos) << why;
+  EXPECT_NE(why.find("backstop"), std::string::npos) << why;
+}
+
+TEST(Smt, TheBackstopEndsASolveThroughTheShimToo) {
+  std::string why = failure(pigeonholes(), tinyBackstop(SolverPath::Shim));
+  EXPECT_NE(why.find("testcell: place stage: unknown"), std::string::npos) << why;
+}
+
+// The shim reports the time it took, so its failure can name the backstop as the API path's does.
+TEST(Smt, TheShimNamesTheBackstop) {
+  std::string why = failure(pigeonholes(), tinyBackstop(SolverPath::Shim));
+  EXPECT_NE(why.find("backstop"), std::string::npos) << why;
+}
+
+// Without the backstop the same model runs to its verdict, so the failures above are the backstop's.
+TEST(Smt, TheSameModelIsUnsatWithoutTheBackstop) {
+  SolverSettings s = settings(SolverPath::Shim, 4000000000u);
+  s.backstopSeconds = 60;
+  std::string why = failure(pigeonholes(), s);
+  EXPECT_NE(why.find("testcell: place stage: unsat"), std::string::npos) << why;
+}
+
 TEST(Smt, UnsatFailsAndSaysSo) {
   std::string why = failure("(declare-const x Int)\n(assert (> x 1))\n(assert (< x 0))\n", settings(SolverPath::Shim, 100000));
   EXPECT_NE(why.find("unsat"), std::string::npos) << why;

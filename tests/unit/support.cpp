@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 
 namespace sumplace::test {
@@ -20,7 +21,8 @@ int lineOf(const std::string& text, const std::string& needle) {
 }
 
 std::string temporaryDirectory(const std::string& name) {
-  auto path = std::filesystem::path(SUMPLACE_SOURCE_DIR) / "build" / "unit" / name;
+  const char* root = std::getenv("SUMPLACE_UNIT_DIR");
+  auto path = (root ? std::filesystem::path(root) : std::filesystem::path(SUMPLACE_SOURCE_DIR) / "build" / "unit") / name;
   std::filesystem::remove_all(path);
   std::filesystem::create_directories(path);
   return path.string();

@@ -1,0 +1,16 @@
+# drive one past the largest int
+[cell]
+name = "sumplace__testinv_1"
+description = "inverter for the generator's tests"
+drive = 2147483648
+
+[pins]
+A = "input"
+Y = "output"
+VGND = "ground"
+VNB = "ground"
+VPB = "power"
+VPWR = "power"
+
+[function]
+Y = "!A"

@@ -1,0 +1,16 @@
+# the function table is misspelt
+[cell]
+name = "sumplace__testinv_1"
+description = "inverter for the generator's tests"
+drive = 1
+
+[pins]
+A = "input"
+Y = "output"
+VGND = "ground"
+VNB = "ground"
+VPB = "power"
+VPWR = "power"
+
+[functions]
+Y = "!A"

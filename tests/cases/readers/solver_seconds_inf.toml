@@ -1,0 +1,4 @@
+# no end
+[solver]
+rlimit = 20000000
+longest_solve_seconds = inf

@@ -1,0 +1,4 @@
+# not a number
+[solver]
+rlimit = 20000000
+longest_solve_seconds = nan

@@ -1,0 +1,294 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <iomanip>
+#include <map>
+#include <optional>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "rules.h"
+#include "support.h"
+
+namespace sumplace {
+namespace {
+
+using test::sourcePath;
+
+// Kit values: the KLayout deck, whose checks carry the table's names and end with the value, then Magic's tech file for what the deck leaves out.
+const char* kKitDeck = "sky130A/libs.tech/klayout/drc/sky130A.lydrc";
+const char* kKitTech = "sky130A/libs.tech/magic/sky130A.tech";
+
+// What one source states under a rule name: every number, and whether the
+// name appears at all (a check without a number is still found).
+struct KitRule {
+  std::set<double> values;
+  bool named = false;
+};
+
+struct KitSource {
+  std::string file;
+  std::map<std::string, KitRule> rules;
+};
+
+std::string kitPath(const char* relative) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw Error("PDK_ROOT is not set, so the kit's rule values cannot be read");
+  return std::string(root) + "/" + relative;
+}
+
+// Each check of the deck ends in .output("NAME", "NAME : what it holds : 0.27um").
+KitSource readKitDeck(const std::string& path) {
+  KitSource source{path, {}};
+  std::istringstream lines(readFile(path));
+  static const std::regex output(R"re(\.output\("([^"]+)",\s*"([^"]*)"\))re");
+  static const std::regex value(R"re(:\s*([0-9]*\.?[0-9]+)\s*um(²)?\s*$)re");
+  std::string line;
+  while (std::getline(lines, line)) {
+    std::string text = trim(line);
+    if (text.empty() || text[0] == '#') continue;
+    for (std::sregex_iterator at(text.begin(), text.end(), output), end; at != end; ++at) {
+      KitRule& rule = source.rules[(*at)[1]];
+      rule.named = true;
+      std::smatch number;
+      std::string message = (*at)[2];
+      if (std::regex_search(message, number, value)) rule.values.insert(std::stod(number[1]));
+    }
+  }
+  return source;
+}
+
+// Magic's rules: `width LAYERS N "message (rule)"`, `spacing A B N ...`, `area LAYERS AREA WIDTH ...`
+// and so on, in nm and nm2 (the drc section's scalefactor of 10 on a 10 nm unit).
+KitSource readKitTech(const std::string& path) {
+  KitSource source{path, {}};
+  std::istringstream lines(readFile(path));
+  std::string line, statement;
+  bool inDrc = false;
+  int number = 0;
+  static const std::regex label(R"re(\(([^()]+)\)"\s*$)re");
+  static const std::regex wholeNumber("[0-9]+");
+  while (std::getline(lines, line)) {
+    ++number;
+    std::string text = trim(line.substr(0, line.find('#')));
+    if (!inDrc) {
+      inDrc = text == "drc";
+      continue;
+    }
+    if (text == "end") break;
+    if (!text.empty() && text.back() == '\\') {
+      statement += text.substr(0, text.size() - 1) + " ";
+      continue;
+    }
+    statement += text;
+    std::string whole = trim(statement);
+    statement.clear();
+    auto words = splitWords(whole);
+    if (words.empty()) continue;
+    if (words[0] == "scalefactor" && (words.size() != 2 || words[1] != "10"))
+      throw Error(path + ":" + std::to_string(number) + ": the drc section's scalefactor is not 10, so its numbers are not in nm");
+    std::smatch match;
+    if (!std::regex_search(whole, match, label)) continue;
+    size_t position = 0;
+    if (words[0] == "width" || words[0] == "area") position = 2;
+    else if (words[0] == "spacing" || words[0] == "surround" || words[0] == "overhang" || words[0] == "extend" || words[0] == "edge4way") position = 3;
+    else continue;
+    const double perUm = words[0] == "area" ? 1e6 : 1e3;
+    KitRule& rule = source.rules[match[1]];
+    rule.named = true;
+    if (position < words.size() && std::regex_match(words[position], wholeNumber)) rule.values.insert(std::stod(words[position]) / perUm);
+  }
+  if (!inDrc) throw Error(path + ": no drc section");
+  return source;
+}
+
+// Magic spells some rule names its own way.
+std::string magicName(const std::string& name) {
+  for (const auto& [table, magic] : std::vector<std::pair<std::string, std::string>>{{"difftap.", "diff/tap."}, {"m1.", "met1."}, {"ct.", "mcon."}})
+    if (name.rfind(table, 0) == 0) return magic + name.substr(table.size());
+  return name;
+}
+
+struct Kit {
+  KitSource deck = readKitDeck(kitPath(kKitDeck));
+  KitSource tech = readKitTech(kitPath(kKitTech));
+};
+
+// Three minimums that the kit states in words or only as a sum. The test
+// still reads each from the kit: the words must be there, and the sum's parts.
+struct WordedRule {
+  std::string key;
+  std::string words;       // in the KLayout deck; empty for a sum
+  std::string sumOf;       // the Magic rule name of the sum, less the table's `less`
+  std::string less;
+};
+
+const std::vector<WordedRule>& wordedRules() {
+  static const std::vector<WordedRule> rules{
+      {"li_enclose_licon", "li.5 : min. li enclosure of licon of 2 opposite edges", "", ""},
+      {"li_enclose_mcon", "ct.4 : mcon should covered by li", "", ""},
+      {"psdm_space_poly_licon", "", "licon.9 + psdm.5a", "psdm_enclose_diff"},
+  };
+  return rules;
+}
+
+// A cover stated in words is an enclosure of zero (li.5 gives its 0.08 um on two
+// opposite edges only, so the other two are held at zero).
+std::optional<double> wordedValue(const WordedRule& worded, const RuleTable& rules, const Kit& kit, std::string* why) {
+  if (!worded.words.empty()) {
+    if (readFile(kit.deck.file).find(worded.words) == std::string::npos) {
+      *why = "the kit deck no longer says '" + worded.words + "'";
+      return std::nullopt;
+    }
+    return 0.0;
+  }
+  auto sum = kit.tech.rules.find(worded.sumOf);
+  if (sum == kit.tech.rules.end() || sum->second.values.size() != 1) {
+    *why = "Magic's tech file states no single value for '" + worded.sumOf + "'";
+    return std::nullopt;
+  }
+  for (const auto& rule : rules.rules())
+    if (rule.key == worded.less) return *sum->second.values.begin() - rule.minimumUm;
+  *why = "the table has no rule " + worded.less;
+  return std::nullopt;
+}
+
+// One line for every minimum of the table that the kit does not state the same.
+std::vector<std::string> kitMismatches(const RuleTable& rules, const Kit& kit) {
+  std::vector<std::string> findings;
+  for (const auto& rule : rules.rules()) {
+    std::string what = rule.key + " (" + rule.name + ")";
+    auto worded = std::find_if(wordedRules().begin(), wordedRules().end(), [&](const WordedRule& w) { return w.key == rule.key; });
+    if (worded != wordedRules().end()) {
+      std::string why;
+      std::optional<double> value = wordedValue(*worded, rules, kit, &why);
+      if (!value) findings.push_back(what + ": " + why);
+      else if (std::fabs(*value - rule.minimumUm) > 1e-9) {
+        std::ostringstream line;
+        line << std::fixed << std::setprecision(3) << what << ": the table's minimum " << rule.minimumUm << " is not the kit's " << *value;
+        findings.push_back(line.str());
+      }
+      continue;
+    }
+    const KitRule* found = nullptr;
+    std::string from;
+    auto inDeck = kit.deck.rules.find(rule.name);
+    auto inTech = kit.tech.rules.find(magicName(rule.name));
+    if (inDeck != kit.deck.rules.end() && !inDeck->second.values.empty()) {
+      found = &inDeck->second;
+      from = kit.deck.file;
+    } else if (inTech != kit.tech.rules.end() && !inTech->second.values.empty()) {
+      found = &inTech->second;
+      from = kit.tech.file;
+    }
+    if (!found) {
+      bool named = inDeck != kit.deck.rules.end() || inTech != kit.tech.rules.end();
+      findings.push_back(what + ": " + (named ? "the kit states no number for it" : "the kit has no such rule") + " in " + kit.deck.file + " or " +
+                         kit.tech.file);
+      continue;
+    }
+    if (found->values.size() > 1) {
+      std::string values;
+      for (double v : found->values) values += " " + std::to_string(v);
+      findings.push_back(what + ": " + from + " states several values:" + values);
+      continue;
+    }
+    double kitValue = *found->values.begin();
+    if (std::fabs(kitValue - rule.minimumUm) > 1e-9) {
+      std::ostringstream line;
+      line << std::fixed << std::setprecision(rule.kind == RuleKind::Area ? 4 : 3);
+      line << what << ": the table's minimum " << rule.minimumUm << " is not the kit's " << kitValue << " (" << from << ")";
+      findings.push_back(line.str());
+    }
+  }
+  return findings;
+}
+
+std::string joined(const std::vector<std::string>& lines) {
+  std::string text;
+  for (const auto& line : lines) text += line + "\n";
+  return text;
+}
+
+// A copy of the rule table in a temporary file with one rule's minimum line replaced.
+RuleTable tableWithMinimum(const std::string& key, const std::string& from, const std::string& to) {
+  std::string text = readFile(sourcePath("rules/sky130.toml"));
+  size_t block = text.find("[rule." + key + "]\n");
+  size_t line = text.find("minimum = " + from + "\n", block);
+  EXPECT_NE(block, std::string::npos) << key;
+  EXPECT_NE(line, std::string::npos) << key;
+  EXPECT_LT(line, text.find("[", block + 1)) << "the minimum of " << key << " lies in its own table";
+  text.replace(line, std::string("minimum = " + from).size(), "minimum = " + to);
+  std::string file = test::temporaryDirectory("kit_" + key) + "/sky130.toml";
+  writeFile(file, text);
+  return RuleTable::load(file);
+}
+
+bool names(const std::vector<std::string>& findings, const std::string& start) {
+  for (const auto& line : findings)
+    if (line.rfind(start, 0) == 0) return true;
+  return false;
+}
+
+TEST(KitRules, EveryMinimumIsTheKitValue) {
+  Kit kit;
+  EXPECT_EQ(joined(kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit)), "");
+}
+
+TEST(KitRules, AMinimumOneStepUnderTheKitDeckFails) {
+  Kit kit;
+  auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  auto edited = kitMismatches(tableWithMinimum("poly_space", "0.210", "0.205"), kit);
+  EXPECT_FALSE(names(base, "poly_space (poly.2)")) << joined(base);
+  EXPECT_TRUE(names(edited, "poly_space (poly.2): the table's minimum 0.205 is not the kit's 0.210")) << joined(edited);
+  EXPECT_EQ(edited.size(), base.size() + 1) << joined(edited);
+}
+
+TEST(KitRules, AMinimumOneStepUnderTheMagicTechFails) {
+  Kit kit;
+  auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  auto edited = kitMismatches(tableWithMinimum("diff_enclose_licon_one", "0.060", "0.055"), kit);
+  EXPECT_FALSE(names(base, "diff_enclose_licon_one (licon.5c)")) << joined(base);
+  EXPECT_TRUE(names(edited, "diff_enclose_licon_one (licon.5c): the table's minimum 0.055 is not the kit's 0.060")) << joined(edited);
+  EXPECT_EQ(edited.size(), base.size() + 1) << joined(edited);
+}
+
+// Both readers find the rules they are relied on for.
+TEST(KitRules, TheReadersFindTheirRules) {
+  Kit kit;
+  EXPECT_EQ(kit.deck.rules.at("li.3").values, std::set<double>{0.17});
+  EXPECT_EQ(kit.deck.rules.at("m1.6").values, std::set<double>{0.083});
+  EXPECT_EQ(kit.tech.rules.at("licon.5a").values, std::set<double>{0.04});
+  EXPECT_EQ(kit.tech.rules.at("met1.6").values, std::set<double>{0.083});
+}
+
+TEST(KitRules, ASumMinimumOneStepUnderFails) {
+  Kit kit;
+  auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  auto sum = kitMismatches(tableWithMinimum("psdm_space_poly_licon", "0.110", "0.105"), kit);
+  EXPECT_TRUE(names(sum, "psdm_space_poly_licon (licon.9): the table's minimum 0.105 is not the kit's 0.110")) << joined(sum);
+  EXPECT_EQ(sum.size(), base.size() + 1) << joined(sum);
+}
+
+TEST(KitRules, ACoverWhoseWordsAreGoneFails) {
+  Kit kit;
+  std::string text = readFile(kit.deck.file);
+  size_t at = text.find("ct.4 : mcon should covered by li");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 4, "ct.x");
+  kit.deck.file = test::temporaryDirectory("kit_words") + "/sky130A.lydrc";
+  writeFile(kit.deck.file, text);
+  auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  EXPECT_TRUE(names(findings, "li_enclose_mcon (ct.4): the kit deck no longer says")) << joined(findings);
+}
+
+TEST(KitRules, AMissingKitFileFails) {
+  EXPECT_THROW(readKitDeck(test::temporaryDirectory("nokit") + "/sky130A.lydrc"), Error);
+  EXPECT_THROW(readKitTech(test::temporaryDirectory("nokit") + "/sky130A.tech"), Error);
+}
+
+}  // namespace
+}  // namespace sumplace

@@ -4,6 +4,26 @@ sumplace is a standard-cell library of full adders and sleep switches for SKY130
 
 The first cell is `sumplace__fa_ccmos28t_1`, the conventional 28-transistor mirror adder. The other adders and the switches follow the order of work in the project's plan; `signoff/pending` lists every cell, bench and check that is not built or not met yet.
 
+## What the machine must have
+
+`make` installs the compilers and libraries, but not the process kit or the EDA tools. These must be in place first:
+
+| item | used by |
+|---|---|
+| `PDK_ROOT`, set to the folder that holds `sky130A` | the kit's LEF for the reports, the Magic technology file, the device models of the benches, and the sign-off |
+| `magic` on the PATH | `make check-margins`, which writes each cell's GDS with it, and the sign-off |
+| `netgen` on the PATH | the sign-off's LVS |
+| `klayout` on the PATH, with its Python module | `make check-margins` and the tests of the margin deck |
+| `ngspice` on the PATH | the benches, such as `make pass-levels`, and the sign-off |
+| `signoff` on the PATH | `make test` and `make signoff` |
+| `python3` with pip, and `sudo` rights or root | installing the apt packages and the pinned `z3-solver` |
+
+Every `make` goal except `make clean` checks `PDK_ROOT` and the five tools before it runs anything, and stops with a message that names what is missing. For example, with `PDK_ROOT` unset:
+
+```
+*** PDK_ROOT is not set. Point it at the folder that holds sky130A, as README.md says under "What the machine must have".  Stop.
+```
+
 ## Setting up
 
 On a fresh machine of the project's kind, two commands do all the set-up:
@@ -13,7 +33,9 @@ make        # installs what is missing (apt packages, the pinned z3-solver), bui
 make test   # unit tests (GoogleTest through ctest), then the sign-off
 ```
 
-`make` needs `sudo` rights or root for the apt packages. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
+The apt packages are `cmake`, `g++`, `libgtest-dev` and `libtomlplusplus-dev`. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
+
+One run of the generator writes all five files of a cell: the `.mag`, CDL, LEF, Verilog and the figures. `make` redraws the cell when any of them is missing or older than the schematic, `cell.toml`, `rules/sky130.toml`, `generator/solver.toml` or the generator. Each file is written under a hidden temporary name in its folder and then renamed, and the `.mag` comes last. A build that stops part way therefore leaves an older `.mag`, and the next `make` draws the cell again, so `build/` never holds views of two different runs.
 
 ## Sign-off
 
@@ -53,7 +75,11 @@ Other targets:
 | contact | a second cut on every landing where a pair fits without moving anything |
 | write | `.mag`, CDL, LEF, Verilog, and the figures behind the reports |
 
+The TOML files (`cell.toml`, `rules/sky130.toml` and `generator/solver.toml`) are read with toml++, from Debian's `libtomlplusplus-dev`.
+
 Every cell is drawn twice, at the table's values and at the plain kit minima; the second drawing only feeds `reports/margins.md`. Each SMT model is SMT-LIB2 text: the normal build loads it with `from_string`, and a build without `z3++.h` hands it to `generator/shim/z3_solve.py`, which checks the pinned version first. Seeds are fixed and every solve has a resource limit, counted by z3, and a wall-clock backstop, both set in `generator/solver.toml`.
+
+Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, and the conflicts left after every routing round. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out /tmp/draw` shows why a cell came out wider than expected.
 
 `sumplace check-sizing cells/CELL` recomputes each device's series depth n and fails on a width that breaks the sizing rule of `doc/sizing.rst`.
 
