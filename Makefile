@@ -34,10 +34,17 @@ CELL_LEFS := $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef)
 FIGURES := $(foreach c,$(CELLS),$(BUILD)/figures/$(c).txt)
 VIEWS := $(CELL_MAGS) $(CELL_LEFS) $(FIGURES) $(foreach c,$(CELLS),$(BUILD)/cdl/$(c).cdl $(BUILD)/verilog/$(c).v)
 
-.PHONY: all deps generator cells reports deck lef test unit signoff check-margins update-views fault-cell pass-levels clean
+# The density benchmark's netlists have the kit cells' functions and topologies,
+# and are drawn like the cells into a folder of their own.
+DENSITY := $(BUILD)/density
+DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
+DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
+DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v,$(DENSITY)/$(v)))
+
+.PHONY: all deps generator cells reports deck lef density test unit signoff signoff-density check-margins update-views fault-cell pass-levels clean
 .DELETE_ON_ERROR:
 
-all: deps generator cells lef reports deck
+all: deps generator cells lef reports deck density
 
 # Installs what a fresh machine lacks: the apt packages and the pinned z3-solver.
 # apt and pip both run under sudo when make is not root. pip gets the interpreter's
@@ -68,6 +75,11 @@ $(BUILD)/mag/%.mag $(BUILD)/cdl/%.cdl $(BUILD)/lef/%.lef $(BUILD)/verilog/%.v $(
     cells/$$*/$$*.spice cells/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
 	$(GENERATOR) build cells/$* --out $(BUILD)
 
+# The benchmark keeps the kit's widths, so it is drawn without the sizing rule.
+$(DENSITY)/mag/%.mag $(DENSITY)/cdl/%.cdl $(DENSITY)/lef/%.lef $(DENSITY)/verilog/%.v $(DENSITY)/figures/%.txt: \
+    tests/cases/density/$$*/$$*.spice tests/cases/density/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
+	$(GENERATOR) build tests/cases/density/$* --out $(DENSITY) --any-sizing
+
 $(GENERATOR): $(wildcard generator/src/*) CMakeLists.txt
 	$(MAKE) generator
 
@@ -78,6 +90,10 @@ $(BUILD)/lef/sumplace.lef: $(CELL_LEFS)
 reports: $(BUILD)/reports/margins.md $(BUILD)/reports/contacts.md
 $(BUILD)/reports/margins.md $(BUILD)/reports/contacts.md &: $(FIGURES) $(KIT_LEF)
 	$(GENERATOR) reports --kit-lef $(KIT_LEF) --out $(BUILD) $(FIGURES)
+
+density: $(DENSITY_VIEWS) $(BUILD)/reports/density.md
+$(BUILD)/reports/density.md: $(DENSITY_FIGURES) $(FIGURES) $(KIT_LEF) $(GENERATOR)
+	$(GENERATOR) density-report --kit-lef $(KIT_LEF) --out $(BUILD) $(DENSITY_FIGURES) $(addprefix --library ,$(FIGURES))
 
 deck: $(BUILD)/margins.lydrc
 $(BUILD)/margins.lydrc: rules/sky130.toml $(GENERATOR)
@@ -104,9 +120,19 @@ unit: generator
 signoff: all
 	signoff run signoff/sumplace.toml
 
+# The benchmark's drawings against the drawn checks alone. An --only run whose
+# checks pass ends in SIGNOFF PARTIAL. The last line decides, and any line but
+# PASS, OPEN or PARTIAL fails, so a run that stops with no verdict fails too.
+signoff-density: density
+	@signoff run signoff/density.toml --only drc,lvs,abutment,original | tee $(DENSITY)/signoff.txt; \
+	verdict=$$(tail -n 1 $(DENSITY)/signoff.txt); \
+	case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*|"SIGNOFF PARTIAL "*) ;; \
+	  *) echo "density sign-off ended with '$$verdict'"; exit 1 ;; esac
+
 test: all
 	@start=$$SECONDS; $(MAKE) --no-print-directory unit || exit 1; echo "unit tests took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff || exit 1; echo "signoff took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory signoff-density || exit 1; echo "density sign-off took $$((SECONDS - start)) s"
 
 # Remakes one cell's layout, for a planted fault: CELL=name.
 fault-cell:

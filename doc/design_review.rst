@@ -185,6 +185,60 @@ Found in the review of the first cell
      - ``signoff run``: pex reports the resistors of each cell's wiring (337
        for sumplace__fa_ccmos28t_1).
 
+Review of the second version
+----------------------------
+
+The generator's second version (placement of both rows in one model, and the
+density benchmark) had a review of its own, whose findings are numbered V1 to
+V4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - V1
+     - Drawn from the kit's own netlists, the benchmark would have produced
+       renamed kit cells, and its drawings were to skip the check that finds
+       an equal cell.
+     - serious
+     - The benchmark netlists in ``tests/cases/density/`` are the project's
+       own. Each has the function and the topology of a kit cell, with every
+       device one finger no wider than the kit's. Kit netlists are drawn only
+       in a scratch copy and are never committed.
+     - ``make test``: ``signoff run signoff/density.toml --only
+       drc,lvs,abutment,original`` on every drawing.
+   * - V2
+     - Every kit netlist holds a 0.65 um NMOS, which folds into two fingers of
+       0.325 um, under difftap.2.
+     - serious
+     - difftap.2 joins the rule table as ``gate_width`` (0.42 um), and the
+       fold refuses by name and rule a device that cannot be split into fingers
+       of at least that width that fit the row.
+     - Unit tests ``Fold.NmosOneStepPastTheLimitIsRefused``,
+       ``Fold.AnNmosOfTheKitsWidthIsRefusedByName``,
+       ``Fold.AnNmosOfTwiceTheLeastFingerFoldsInTwo`` and
+       ``KitRules.AGateWidthOneStepUnderFails``; ``reports/density.md``.
+   * - V3
+     - A committed density report would fail ``rebuilt`` unless ``make``
+       wrote it too.
+     - serious
+     - ``make`` draws the benchmark into ``build/density/`` and writes
+       ``build/reports/density.md``, and the committed copy is held equal.
+     - ``signoff run``: rebuilt.
+   * - V4
+     - Poly contacts at new heights would need NPC rules that the table did
+       not hold, and Magic bridges NPC gaps under 0.27 um on its own.
+     - moderate
+     - Not built yet: every poly contact still sits in the one row under the
+       full-width NPC band of finding 4. The NPC rules come with the poly
+       contacts at several heights.
+     - Finding 4's abutment run covers the band as drawn today.
+
 Second review
 -------------
 

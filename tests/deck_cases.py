@@ -68,6 +68,7 @@ def cases(v):
         out.append((key + " a step past", rule, build(round(v[key] - STEP, 3))))
     both("diff_width", "difftap.1", lambda w: [("diff", (0, 0, w, 1))])
     both("poly_width", "poly.1a", lambda w: [("poly", (0, 0, w, 1))])
+    both("gate_width", "difftap.2", lambda w: transistor(v["poly_extend_gate"], v["diff_extend_gate"], w))
     both("li_width", "li.1", lambda w: [("li", (0, 0, w, 1))])
     both("m1_width", "m1.1", lambda w: [("met1", (0, 0, w, 1))])
     both("diff_space", "difftap.3", lambda s: pair("diff", 0.5, s))

@@ -37,6 +37,8 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   deck << "# widths and sizes keep the kit values\n";
   check("diff_width", "diff.width(" + um(rules, "diff_width") + ")");
   check("poly_width", "poly.width(" + um(rules, "poly_width") + ")");
+  // a gate's width is its side along the source and drain, where diffusion leaves the poly
+  check("gate_width", "((diff - poly).edges & gate.edges).with_length(nil, " + um(rules, "gate_width") + ")");
   check("licon_size", "licon.edges.without_length(" + um(rules, "licon_size") + ")");
   check("li_width", "li.width(" + um(rules, "li_width") + ")");
   check("mcon_size", "mcon.edges.without_length(" + um(rules, "mcon_size") + ")");

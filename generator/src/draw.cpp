@@ -74,6 +74,17 @@ struct DeviceModel {
   std::vector<std::string> edgeKind;   // per region: "", "end" or "start"
 };
 
+// What one round of route and compaction leaves for the final draw.
+struct DrawRound {
+  int routeIterations = 0;
+  std::vector<ColumnShape> shapes;
+  std::map<int, std::vector<int>> contactsAt;
+  std::vector<ContactLanding> landings;
+  DeviceModel model;
+  std::vector<Difference> constraints;
+  std::vector<Coord> least;
+};
+
 // Device rules between columns: gates, contacts, diffusion ends and breaks.
 DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, const RuleTable& rules,
                               const std::map<int, std::vector<int>>& contactsAt) {
@@ -170,212 +181,248 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
     if (plan.regions[r].contacted) everyContact[static_cast<int>(r)] = plan.regions[r].contactColumns;
   DeviceModel loose = deviceConstraints(plan, tmpl, rules, everyContact);
   std::vector<Coord> xmin = leastSolution(loose.constraints, loose.vars);
+  if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "device floor " << formatUm(xmin[loose.vars.width()]) << " um with every contact\n";
   xmin.resize(columns);
-  RoutingGrid grid = makeGrid(tmpl);
-  Router router(plan, placement, tmpl, rules, grid, xmin, spec.pins);
-  RouteResult route = router.run(schematic.name, options.routeIterations);
-  layout.routeIterations = route.iterations;
-  layout.npcBottom = tmpl.npcBottom;
-  layout.npcTop = tmpl.npcTop;
-
-  // shapes of every net, with same-net gaps filled
-  std::vector<ColumnShape> shapes;
-  std::map<int, std::vector<int>> contactsAt;
+  const RoutingGrid grid = makeGrid(tmpl);
   std::map<std::pair<int, int>, int> regionOfContact;   // (column, row) -> region
   for (size_t r = 0; r < plan.regions.size(); ++r)
     for (int c : plan.regions[r].contactColumns) regionOfContact[{c, plan.regions[r].row}] = static_cast<int>(r);
   const Coord halfLicon = rules["licon_size"] / 2;
   const Coord halfMcon = rules["mcon_size"] / 2;
-  std::vector<ContactLanding> landings;
 
-  for (const auto& net : route.nets) {
-    std::map<int, std::vector<Span>> li;               // column -> spans
-    std::map<int, std::vector<int>> liRuns;            // level -> columns with LH to the next
-    std::map<int, std::vector<int>> met1Runs;
-    std::map<int, std::vector<int>> polyRuns;
-    for (int r : net.resources) {
-      int c = router.columnOf(r), k = router.levelOf(r);
-      Coord y = grid.level[k];
-      switch (router.kindOf(r)) {
-        case ResourceKind::L: li[c].push_back({y - tmpl.liHalf, y + tmpl.liHalf}); break;
-        case ResourceKind::C: {
-          li[c].push_back({y - tmpl.contactLiHalfY, y + tmpl.contactLiHalfY});
-          shapes.push_back({Layer::Licon, c, c, -halfLicon, halfLicon, y - halfLicon, y + halfLicon, net.name});
-          int row = y < tmpl.padCentre ? 0 : 1;
-          int region = regionOfContact.at({c, row});
-          contactsAt[region].push_back(c);
-          ContactLanding landing;
-          landing.net = net.name;
-          landing.where = row == 0 ? "N diffusion" : "P diffusion";
-          landing.column = c;
-          landing.y = y;
-          landings.push_back(landing);
-          break;
+  // One round routes on the columns at `xmin` and finds the least width that
+  // the routed shapes allow.
+  auto drawRound = [&](const std::vector<Coord>& xmin) {
+    DrawRound round;
+    Router router(plan, placement, tmpl, rules, grid, xmin, spec.pins);
+    RouteResult route = router.run(schematic.name, options.routeIterations);
+    round.routeIterations = route.iterations;
+
+    // shapes of every net, with same-net gaps filled
+    auto& shapes = round.shapes;
+    auto& contactsAt = round.contactsAt;
+    auto& landings = round.landings;
+
+    for (const auto& net : route.nets) {
+      std::map<int, std::vector<Span>> li;               // column -> spans
+      std::map<int, std::vector<int>> liRuns;            // level -> columns with LH to the next
+      std::map<int, std::vector<int>> met1Runs;
+      std::map<int, std::vector<int>> polyRuns;
+      for (int r : net.resources) {
+        int c = router.columnOf(r), k = router.levelOf(r);
+        Coord y = grid.level[k];
+        switch (router.kindOf(r)) {
+          case ResourceKind::L: li[c].push_back({y - tmpl.liHalf, y + tmpl.liHalf}); break;
+          case ResourceKind::C: {
+            li[c].push_back({y - tmpl.contactLiHalfY, y + tmpl.contactLiHalfY});
+            shapes.push_back({Layer::Licon, c, c, -halfLicon, halfLicon, y - halfLicon, y + halfLicon, net.name});
+            int row = y < tmpl.padCentre ? 0 : 1;
+            int region = regionOfContact.at({c, row});
+            contactsAt[region].push_back(c);
+            ContactLanding landing;
+            landing.net = net.name;
+            landing.where = row == 0 ? "N diffusion" : "P diffusion";
+            landing.column = c;
+            landing.y = y;
+            landings.push_back(landing);
+            break;
+          }
+          case ResourceKind::P: {
+            Coord py = tmpl.padCentre;
+            li[c].push_back({py - tmpl.contactLiHalfY, py + tmpl.contactLiHalfY});
+            shapes.push_back({Layer::Licon, c, c, -halfLicon, halfLicon, py - halfLicon, py + halfLicon, net.name});
+            shapes.push_back({Layer::Poly, c, c, -tmpl.padHalfX, tmpl.padHalfX, py - tmpl.padHalfY, py + tmpl.padHalfY, net.name});
+            ContactLanding landing;
+            landing.net = net.name;
+            landing.where = "poly";
+            landing.column = c;
+            landing.y = py;
+            landings.push_back(landing);
+            break;
+          }
+          case ResourceKind::LH: liRuns[k].push_back(c); break;
+          case ResourceKind::MH: met1Runs[k].push_back(c); break;
+          case ResourceKind::PB: polyRuns[k].push_back(c); break;
+          case ResourceKind::V:
+            shapes.push_back({Layer::Mcon, c, c, -halfMcon, halfMcon, y - halfMcon, y + halfMcon, net.name});
+            shapes.push_back({Layer::Met1, c, c, -tmpl.landingHalfX, tmpl.landingHalfX, y - tmpl.landingHalfY, y + tmpl.landingHalfY, net.name});
+            li[c].push_back({y - tmpl.liHalf, y + tmpl.liHalf});
+            break;
+          case ResourceKind::G: break;
         }
-        case ResourceKind::P: {
-          Coord py = tmpl.padCentre;
-          li[c].push_back({py - tmpl.contactLiHalfY, py + tmpl.contactLiHalfY});
-          shapes.push_back({Layer::Licon, c, c, -halfLicon, halfLicon, py - halfLicon, py + halfLicon, net.name});
-          shapes.push_back({Layer::Poly, c, c, -tmpl.padHalfX, tmpl.padHalfX, py - tmpl.padHalfY, py + tmpl.padHalfY, net.name});
-          ContactLanding landing;
-          landing.net = net.name;
-          landing.where = "poly";
-          landing.column = c;
-          landing.y = py;
-          landings.push_back(landing);
-          break;
-        }
-        case ResourceKind::LH: liRuns[k].push_back(c); break;
-        case ResourceKind::MH: met1Runs[k].push_back(c); break;
-        case ResourceKind::PB: polyRuns[k].push_back(c); break;
-        case ResourceKind::V:
-          shapes.push_back({Layer::Mcon, c, c, -halfMcon, halfMcon, y - halfMcon, y + halfMcon, net.name});
-          shapes.push_back({Layer::Met1, c, c, -tmpl.landingHalfX, tmpl.landingHalfX, y - tmpl.landingHalfY, y + tmpl.landingHalfY, net.name});
-          li[c].push_back({y - tmpl.liHalf, y + tmpl.liHalf});
-          break;
-        case ResourceKind::G: break;
       }
-    }
-    // li in each column: merge, and fill gaps narrower than the spacing
-    for (auto& [c, list] : li) {
-      list = mergeSpans(list, rules["li_space"]);
-      for (const auto& in : list) shapes.push_back({Layer::Li, c, c, -tmpl.liHalf, tmpl.liHalf, in.low, in.high, net.name});
-    }
-    // li between neighbouring columns where both hold the net at the same height
-    for (auto& [c, list] : li) {
-      auto next = li.find(c + 1);
-      if (next == li.end()) continue;
-      for (const auto& a : list)
-        for (const auto& b : next->second) {
-          Coord y0 = std::max(a.low, b.low), y1 = std::min(a.high, b.high);
-          if (y1 > y0) shapes.push_back({Layer::Li, c, c + 1, 0, 0, y0, y1, net.name});
+      // li in each column: merge, and fill gaps narrower than the spacing
+      for (auto& [c, list] : li) {
+        list = mergeSpans(list, rules["li_space"]);
+        for (const auto& in : list) shapes.push_back({Layer::Li, c, c, -tmpl.liHalf, tmpl.liHalf, in.low, in.high, net.name});
+      }
+      // li between neighbouring columns where both hold the net at the same height
+      for (auto& [c, list] : li) {
+        auto next = li.find(c + 1);
+        if (next == li.end()) continue;
+        for (const auto& a : list)
+          for (const auto& b : next->second) {
+            Coord y0 = std::max(a.low, b.low), y1 = std::min(a.high, b.high);
+            if (y1 > y0) shapes.push_back({Layer::Li, c, c + 1, 0, 0, y0, y1, net.name});
+          }
+      }
+      auto runs = [&](std::map<int, std::vector<int>>& byLevel, Layer layer, Coord half) {
+        for (auto& [k, cols] : byLevel) {
+          std::sort(cols.begin(), cols.end());
+          size_t i = 0;
+          while (i < cols.size()) {
+            size_t j = i;
+            while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
+            Coord y = layer == Layer::Poly ? tmpl.padCentre : grid.level[k];
+            shapes.push_back({layer, cols[i], cols[j] + 1, 0, 0, y - half, y + half, net.name});
+            i = j + 1;
+          }
         }
-    }
-    auto runs = [&](std::map<int, std::vector<int>>& byLevel, Layer layer, Coord half) {
-      for (auto& [k, cols] : byLevel) {
-        std::sort(cols.begin(), cols.end());
+      };
+      runs(liRuns, Layer::Li, tmpl.liHalf);
+      runs(met1Runs, Layer::Met1, tmpl.met1LineHalf);
+      runs(polyRuns, Layer::Poly, tmpl.padHalfY);
+      // met1 lines of the net on nearby levels merge into one piece
+      std::vector<std::pair<int, std::pair<int, int>>> lines;   // level, (first, last column)
+      for (auto& [k, cols] : met1Runs) {
         size_t i = 0;
         while (i < cols.size()) {
           size_t j = i;
           while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
-          Coord y = layer == Layer::Poly ? tmpl.padCentre : grid.level[k];
-          shapes.push_back({layer, cols[i], cols[j] + 1, 0, 0, y - half, y + half, net.name});
+          lines.push_back({k, {cols[i], cols[j] + 1}});
           i = j + 1;
         }
       }
+      for (size_t a = 0; a < lines.size(); ++a)
+        for (size_t b = 0; b < lines.size(); ++b) {
+          if (lines[b].first <= lines[a].first) continue;
+          Coord ya = grid.level[lines[a].first], yb = grid.level[lines[b].first];
+          if (yb - ya - 2 * tmpl.met1LineHalf >= rules["m1_space"]) continue;
+          int c0 = std::max(lines[a].second.first, lines[b].second.first);
+          int c1 = std::min(lines[a].second.second, lines[b].second.second);
+          if (c0 < c1) shapes.push_back({Layer::Met1, c0, c1, 0, 0, ya - tmpl.met1LineHalf, yb + tmpl.met1LineHalf, net.name});
+        }
+    }
+    for (const auto& [id, gate] : router.fixedOwners()) {
+      for (auto s : router.shapesOf(id, gate)) shapes.push_back(s);
+    }
+    // Two shapes of one net in different columns that overlap as routed would part
+    // when the columns spread; a shape across both keeps them one piece.
+    {
+      std::vector<ColumnShape> joins;
+      for (size_t a = 0; a < shapes.size(); ++a)
+        for (size_t b = 0; b < shapes.size(); ++b) {
+          const ColumnShape& sa = shapes[a];
+          const ColumnShape& sb = shapes[b];
+          if (a == b || sa.layer != sb.layer || sa.net != sb.net || sa.colRight >= sb.colLeft) continue;
+          if (sa.layer == Layer::Licon || sa.layer == Layer::Mcon) continue;
+          Rect p = sa.at(xmin), q = sb.at(xmin);
+          if (!overlaps(p, q)) continue;
+          Coord y0 = std::max(p.y0, q.y0), y1 = std::min(p.y1, q.y1);
+          joins.push_back({sa.layer, sa.colLeft, sb.colRight, sa.offLeft, sb.offRight, y0, y1, sa.net});
+        }
+      shapes.insert(shapes.end(), joins.begin(), joins.end());
+    }
+
+    // draw: SMT over the x of every column
+    round.model = deviceConstraints(plan, tmpl, rules, contactsAt);
+    const Variables& vars = round.model.vars;
+    auto& all = round.constraints;
+    all = round.model.constraints;
+    auto spacingOf = [&](Layer layer) -> std::pair<Coord, std::string> {
+      switch (layer) {
+        case Layer::Li: return {rules["li_space"], "li.3"};
+        case Layer::Met1: return {rules["m1_space"], "m1.2"};
+        case Layer::Poly: return {rules["poly_space"], "poly.2"};
+        case Layer::Licon: return {rules["licon_space"], "licon.2"};
+        case Layer::Mcon: return {rules["mcon_space"], "ct.2"};
+        case Layer::Diff: return {rules["diff_space"], "difftap.3"};
+      }
+      return {0, ""};
     };
-    runs(liRuns, Layer::Li, tmpl.liHalf);
-    runs(met1Runs, Layer::Met1, tmpl.met1LineHalf);
-    runs(polyRuns, Layer::Poly, tmpl.padHalfY);
-    // met1 lines of the net on nearby levels merge into one piece
-    std::vector<std::pair<int, std::pair<int, int>>> lines;   // level, (first, last column)
-    for (auto& [k, cols] : met1Runs) {
-      size_t i = 0;
-      while (i < cols.size()) {
-        size_t j = i;
-        while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
-        lines.push_back({k, {cols[i], cols[j] + 1}});
-        i = j + 1;
+    auto edgeOf = [&](Layer layer) -> Coord {
+      switch (layer) {
+        case Layer::Li: return tmpl.edgeLi;
+        case Layer::Met1: return tmpl.edgeMet1;
+        case Layer::Poly: return tmpl.edgePoly;
+        case Layer::Licon: return (rules["licon_space"] + 1) / 2;
+        case Layer::Mcon: return (rules["mcon_space"] + 1) / 2;
+        case Layer::Diff: return tmpl.edgeDiff;
       }
-    }
-    for (size_t a = 0; a < lines.size(); ++a)
-      for (size_t b = 0; b < lines.size(); ++b) {
-        if (lines[b].first <= lines[a].first) continue;
-        Coord ya = grid.level[lines[a].first], yb = grid.level[lines[b].first];
-        if (yb - ya - 2 * tmpl.met1LineHalf >= rules["m1_space"]) continue;
-        int c0 = std::max(lines[a].second.first, lines[b].second.first);
-        int c1 = std::min(lines[a].second.second, lines[b].second.second);
-        if (c0 < c1) shapes.push_back({Layer::Met1, c0, c1, 0, 0, ya - tmpl.met1LineHalf, yb + tmpl.met1LineHalf, net.name});
+      return 0;
+    };
+    auto covered = [&](const ColumnShape& a, const ColumnShape& b) {
+      // a same-net gap that a third shape of the net fills is no notch
+      Rect p = a.at(xmin), q = b.at(xmin);
+      Coord gx0 = std::min(p.x1, q.x1), gx1 = std::max(p.x0, q.x0);
+      Coord gy0 = std::max(p.y0, q.y0), gy1 = std::min(p.y1, q.y1);
+      if (gy1 <= gy0) return false;
+      for (const auto& s : shapes) {
+        if (s.layer != a.layer || s.net != a.net) continue;
+        Rect r = s.at(xmin);
+        if (r.x0 <= gx0 && r.x1 >= gx1 && r.y0 <= gy0 && r.y1 >= gy1) return true;
       }
-  }
-  for (const auto& [id, gate] : router.fixedOwners()) {
-    for (auto s : router.shapesOf(id, gate)) shapes.push_back(s);
-  }
-  // Two shapes of one net in different columns that overlap as routed would part
-  // when the columns spread; a shape across both keeps them one piece.
-  {
-    std::vector<ColumnShape> joins;
-    for (size_t a = 0; a < shapes.size(); ++a)
+      return false;
+    };
+    for (size_t a = 0; a < shapes.size(); ++a) {
+      const ColumnShape& sa = shapes[a];
+      Coord edge = edgeOf(sa.layer);
+      all.push_back({vars.zero(), sa.colLeft, edge - sa.offLeft, std::string(layerName(sa.layer)) + " edge"});
+      all.push_back({sa.colRight, vars.width(), edge + sa.offRight, std::string(layerName(sa.layer)) + " edge"});
       for (size_t b = 0; b < shapes.size(); ++b) {
-        const ColumnShape& sa = shapes[a];
+        if (a == b) continue;
         const ColumnShape& sb = shapes[b];
-        if (a == b || sa.layer != sb.layer || sa.net != sb.net || sa.colRight >= sb.colLeft) continue;
-        if (sa.layer == Layer::Licon || sa.layer == Layer::Mcon) continue;
-        Rect p = sa.at(xmin), q = sb.at(xmin);
-        if (!overlaps(p, q)) continue;
-        Coord y0 = std::max(p.y0, q.y0), y1 = std::min(p.y1, q.y1);
-        joins.push_back({sa.layer, sa.colLeft, sb.colRight, sa.offLeft, sb.offRight, y0, y1, sa.net});
+        if (sa.layer != sb.layer || sa.colRight >= sb.colLeft || sb.colLeft - sa.colRight > 4) continue;
+        auto [space, rule] = spacingOf(sa.layer);
+        Coord gapY = std::max(sa.y0, sb.y0) - std::min(sa.y1, sb.y1);
+        if (gapY >= space) continue;
+        if (sa.net == sb.net && sa.layer != Layer::Licon && sa.layer != Layer::Mcon) {
+          Rect p = sa.at(xmin), q = sb.at(xmin);
+          if (p.x1 >= q.x0 && gapY <= 0) continue;   // touching pieces of one net
+          if (covered(sa, sb)) continue;
+        }
+        all.push_back({sa.colRight, sb.colLeft, space + sa.offRight - sb.offLeft, rule});
       }
-    shapes.insert(shapes.end(), joins.begin(), joins.end());
-  }
+    }
 
-  // draw: SMT over the x of every column
-  DeviceModel model = deviceConstraints(plan, tmpl, rules, contactsAt);
+    // A cell past the widest fails here, by name, rather than as an unsat solve.
+    try {
+      round.least = leastSolution(all, vars);
+    } catch (const Error& e) {
+      throw Error(schematic.name + ": draw stage: " + e.what());
+    }
+    return round;
+  };
+
+  // Route and compaction alternate: each round routes on the columns where the
+  // last one packed them, until the width stops falling or the count is spent.
+  DrawRound best = drawRound(xmin);
+  layout.routeRounds = 1;
+  std::vector<Coord> previous = best.least;
+  for (int count = 1; count < options.drawRounds; ++count) {
+    std::vector<Coord> packed(previous.begin(), previous.begin() + columns);
+    DrawRound next;
+    try {
+      next = drawRound(packed);
+    } catch (const Error& e) {
+      if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "round " << count << " has no legal route: " << e.what() << "\n";
+      break;
+    }
+    ++layout.routeRounds;
+    if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "draw round " << count << ": " << formatUm(next.least[next.model.vars.width()]) << " um\n";
+    if (next.least[next.model.vars.width()] >= best.least[best.model.vars.width()]) break;
+    previous = next.least;
+    best = std::move(next);
+  }
+  layout.routeIterations = best.routeIterations;
+  layout.npcBottom = tmpl.npcBottom;
+  layout.npcTop = tmpl.npcTop;
+  auto& shapes = best.shapes;
+  auto& landings = best.landings;
+  const DeviceModel& model = best.model;
   const Variables& vars = model.vars;
-  std::vector<Difference> all = model.constraints;
-  auto spacingOf = [&](Layer layer) -> std::pair<Coord, std::string> {
-    switch (layer) {
-      case Layer::Li: return {rules["li_space"], "li.3"};
-      case Layer::Met1: return {rules["m1_space"], "m1.2"};
-      case Layer::Poly: return {rules["poly_space"], "poly.2"};
-      case Layer::Licon: return {rules["licon_space"], "licon.2"};
-      case Layer::Mcon: return {rules["mcon_space"], "ct.2"};
-      case Layer::Diff: return {rules["diff_space"], "difftap.3"};
-    }
-    return {0, ""};
-  };
-  auto edgeOf = [&](Layer layer) -> Coord {
-    switch (layer) {
-      case Layer::Li: return tmpl.edgeLi;
-      case Layer::Met1: return tmpl.edgeMet1;
-      case Layer::Poly: return tmpl.edgePoly;
-      case Layer::Licon: return (rules["licon_space"] + 1) / 2;
-      case Layer::Mcon: return (rules["mcon_space"] + 1) / 2;
-      case Layer::Diff: return tmpl.edgeDiff;
-    }
-    return 0;
-  };
-  auto covered = [&](const ColumnShape& a, const ColumnShape& b) {
-    // a same-net gap that a third shape of the net fills is no notch
-    Rect p = a.at(xmin), q = b.at(xmin);
-    Coord gx0 = std::min(p.x1, q.x1), gx1 = std::max(p.x0, q.x0);
-    Coord gy0 = std::max(p.y0, q.y0), gy1 = std::min(p.y1, q.y1);
-    if (gy1 <= gy0) return false;
-    for (const auto& s : shapes) {
-      if (s.layer != a.layer || s.net != a.net) continue;
-      Rect r = s.at(xmin);
-      if (r.x0 <= gx0 && r.x1 >= gx1 && r.y0 <= gy0 && r.y1 >= gy1) return true;
-    }
-    return false;
-  };
-  for (size_t a = 0; a < shapes.size(); ++a) {
-    const ColumnShape& sa = shapes[a];
-    Coord edge = edgeOf(sa.layer);
-    all.push_back({vars.zero(), sa.colLeft, edge - sa.offLeft, std::string(layerName(sa.layer)) + " edge"});
-    all.push_back({sa.colRight, vars.width(), edge + sa.offRight, std::string(layerName(sa.layer)) + " edge"});
-    for (size_t b = 0; b < shapes.size(); ++b) {
-      if (a == b) continue;
-      const ColumnShape& sb = shapes[b];
-      if (sa.layer != sb.layer || sa.colRight >= sb.colLeft || sb.colLeft - sa.colRight > 4) continue;
-      auto [space, rule] = spacingOf(sa.layer);
-      Coord gapY = std::max(sa.y0, sb.y0) - std::min(sa.y1, sb.y1);
-      if (gapY >= space) continue;
-      if (sa.net == sb.net && sa.layer != Layer::Licon && sa.layer != Layer::Mcon) {
-        Rect p = sa.at(xmin), q = sb.at(xmin);
-        if (p.x1 >= q.x0 && gapY <= 0) continue;   // touching pieces of one net
-        if (covered(sa, sb)) continue;
-      }
-      all.push_back({sa.colRight, sb.colLeft, space + sa.offRight - sb.offLeft, rule});
-    }
-  }
-
-  // A cell past the widest fails here, by name, rather than as an unsat solve.
-  std::vector<Coord> least;
-  try {
-    least = leastSolution(all, vars);
-  } catch (const Error& e) {
-    throw Error(schematic.name + ": draw stage: " + e.what());
-  }
+  const auto& all = best.constraints;
+  const auto& least = best.least;
   siteCount(least[vars.width()], tmpl.site, schematic.name);
 
   std::ostringstream smt;

@@ -41,6 +41,7 @@ struct CellLayout {
   std::vector<std::string> ports;
   std::map<std::string, PinUse> pins;
   int routeIterations = 0;
+  int routeRounds = 0;
   Coord npcBottom = 0, npcTop = 0;
 };
 
@@ -82,6 +83,7 @@ std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space);
 
 struct DrawOptions {
   int routeIterations = 300;
+  int drawRounds = 6;   // rounds of route and compaction at most
 };
 
 // The whole flow for one cell: fold, place, route, draw, contact.

@@ -25,6 +25,8 @@ const char* kUsage =
     "  template                print the fold limits, channel and edge distances\n"
     "  deck OUT                write the KLayout deck of the table's values\n"
     "  reports FIGURES...      write reports/margins.md and reports/contacts.md from the build's figures\n"
+    "  density-report FIGURES... --library FIGURES...\n"
+    "                          write reports/density.md from the benchmark's and the library's figures\n"
     "  merge-lef OUT LEF...    write one LEF of all cells\n"
     "options:\n"
     "  --rules FILE            rule table (rules/sky130.toml)\n"
@@ -35,6 +37,8 @@ const char* kUsage =
     "  --keep-smt              leave every model's SMT-LIB2 text in OUT/smt\n"
     "  --kit-lef FILE          the kit's LEF, for the reports\n"
     "  --only-table            skip the solve at the kit minima\n"
+    "  --any-sizing            build without the sizing rule, for the density benchmark; gate lengths still hold\n"
+    "  --library FIGURES       a library cell's figures, for density-report (repeatable)\n"
     "  --minima-out DIR        also write the layout and LEF of the solve at the kit minima\n";
 
 struct Options {
@@ -48,7 +52,9 @@ struct Options {
   uint64_t rlimit = 0;
   bool keepSmt = false;
   bool onlyTable = false;
+  bool anySizing = false;
   std::string minimaOut;
+  std::vector<std::string> library;
 };
 
 uint64_t rlimitOption(const std::string& text) {
@@ -83,6 +89,8 @@ Options parse(int argc, char** argv) {
     else if (a == "--rlimit") o.rlimit = rlimitOption(value());
     else if (a == "--keep-smt") o.keepSmt = true;
     else if (a == "--only-table") o.onlyTable = true;
+    else if (a == "--any-sizing") o.anySizing = true;
+    else if (a == "--library") o.library.push_back(value());
     else if (a == "--minima-out") o.minimaOut = value();
     else if (!a.empty() && a[0] == '-') throw Error("unknown option " + a + "\n" + kUsage);
     else o.args.push_back(a);
@@ -115,8 +123,11 @@ int build(const Options& o) {
     CellSpec spec = readCellSpec(specPath);
     if (schematic.name != cell || spec.name != cell) throw Error(dir + ": the schematic, cell.toml and folder must share the cell name");
     checkPorts(schematic, spec);
-    for (const auto& f : checkSizing(schematic, spec, rules.sizing()))
-      if (!f.ok) throw Error(f.where + ": " + f.device + " breaks the sizing rule (run sumplace check-sizing)");
+    if (o.anySizing)
+      checkLengths(schematic, rules.sizing());
+    else
+      for (const auto& f : checkSizing(schematic, spec, rules.sizing()))
+        if (!f.ok) throw Error(f.where + ": " + f.device + " breaks the sizing rule (run sumplace check-sizing)");
 
     Provenance source{schematicPath, specPath};
     CellLayout layout = generateCell(schematic, spec, rules, settings, DrawOptions{});
@@ -202,6 +213,11 @@ int main(int argc, char** argv) {
       KitReference kit = readKitCell(o.kitLef, "sky130_fd_sc_hd__fa_1");
       writeFile(o.out + "/reports/margins.md", marginsReport(cells, kit));
       writeFile(o.out + "/reports/contacts.md", contactsReport(cells));
+      return 0;
+    }
+    if (o.command == "density-report") {
+      if (o.kitLef.empty()) throw Error("density-report needs --kit-lef");
+      writeFile(o.out + "/reports/density.md", densityReport(o.args, o.library, o.kitLef));
       return 0;
     }
     if (o.command == "merge-lef") {

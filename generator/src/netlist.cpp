@@ -144,7 +144,7 @@ Schematic parseSchematic(const std::string& text, const std::string& file) {
 namespace {
 
 // Holds a function to what the Verilog writer copies out unchanged: input
-// pins, the operators !, ~, &, | and ^, and parentheses.
+// pins, the operators !, ~, &, | and ^, the select a ? b : c, and parentheses.
 class FunctionCheck {
  public:
   FunctionCheck(const std::string& output, const std::string& text, const CellSpec& spec, const std::string& where)
@@ -167,6 +167,15 @@ class FunctionCheck {
     operand();
     while (true) {
       skipSpace();
+      if (pos_ < text_.size() && text_[pos_] == '?') {
+        ++pos_;
+        expression();
+        skipSpace();
+        if (pos_ >= text_.size() || text_[pos_] != ':') fail("a '?' has no ':'");
+        ++pos_;
+        expression();
+        return;
+      }
       if (pos_ >= text_.size() || (text_[pos_] != '&' && text_[pos_] != '|' && text_[pos_] != '^')) return;
       ++pos_;
       operand();

@@ -34,6 +34,10 @@ std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl
                   " um, more than the " + std::to_string(kMaxFingers) + " a device may take");
     if (device.width % count != 0 || device.width / count > limit)
       throw Error(where + " cannot be folded into equal fingers on the grid");
+    if (device.width / count < tmpl.fingerMin)
+      throw Error(where + " is " + formatUm(device.width) + " um wide and folds into " + std::to_string(count) + " fingers of " +
+                  formatUm(device.width / count) + " um, under difftap.2's " + formatUm(tmpl.fingerMin) + " um; no split into fingers of at least " +
+                  formatUm(tmpl.fingerMin) + " um fits the row's " + formatUm(limit) + " um");
     for (int k = 0; k < count; ++k) {
       Finger finger;
       finger.device = static_cast<int>(i);
@@ -208,6 +212,22 @@ std::string stageEnd(const Stage& stage, const std::vector<Finger>& all, int row
   return rightSide ? rightNode : leftNode;
 }
 
+// The slot at one end of a stage, after an optional flip of the whole stage.
+Slot stageEndSlot(const Stage& stage, bool flipped, bool rightSide) {
+  Slot slot = rightSide != flipped ? stage.slots.back() : stage.slots.front();
+  if (flipped)
+    for (int row = 0; row < 2; ++row) slot.flip[row] = !slot.flip[row];
+  return slot;
+}
+
+// Two slots, each with a finger in one row only, the rows apart and the gate the same.
+bool columnsJoin(const Slot& left, const Slot& right, const std::vector<Finger>& all) {
+  for (int row = 0; row < 2; ++row)
+    if (left.finger[row] >= 0 && left.finger[1 - row] < 0 && right.finger[1 - row] >= 0 && right.finger[row] < 0)
+      return all[left.finger[row]].gate == all[right.finger[1 - row]].gate;
+  return false;
+}
+
 std::string stageEndGate(const Stage& stage, const std::vector<Finger>& all, bool flipped, bool rightSide) {
   bool takeLast = rightSide != flipped;
   const Slot& slot = takeLast ? stage.slots.back() : stage.slots.front();
@@ -254,6 +274,60 @@ std::vector<std::pair<int, bool>> bestOrder(int count, const std::function<int(i
   }
   std::reverse(order.begin(), order.end());
   return order;
+}
+
+namespace {
+
+std::vector<int> fingerCount(const Schematic& schematic, const Template& tmpl) {
+  std::vector<int> counts;
+  for (const auto& device : schematic.devices) {
+    Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
+    counts.push_back(static_cast<int>((device.width + limit - 1) / limit));
+  }
+  return counts;
+}
+
+int sharedColumns(const Schematic& schematic, const std::vector<int>& devices, const std::vector<int>& fingersOf) {
+  std::map<std::string, int> balance[2];
+  for (int d : devices) balance[rowIndex(schematic.devices[d].row)][schematic.devices[d].gate] += fingersOf[d];
+  int shared = 0;
+  for (const auto& [gate, count] : balance[0]) {
+    auto other = balance[1].find(gate);
+    if (other != balance[1].end()) shared += std::min(count, other->second);
+  }
+  return shared;
+}
+
+}  // namespace
+
+std::vector<std::vector<int>> groupBySharedColumns(const Schematic& schematic, std::vector<std::vector<int>> groups, const std::vector<int>& fingersOf,
+                                                   const std::function<bool(const std::vector<int>&)>& allowed) {
+  auto size = [&](const std::vector<int>& devices) {
+    int total = 0;
+    for (int d : devices) total += fingersOf[d];
+    return total;
+  };
+  while (true) {
+    int bestGain = 0;
+    size_t bestA = 0, bestB = 0;
+    for (size_t a = 0; a < groups.size(); ++a)
+      for (size_t b = a + 1; b < groups.size(); ++b) {
+        std::vector<int> joined = groups[a];
+        joined.insert(joined.end(), groups[b].begin(), groups[b].end());
+        if (size(joined) > kWholeCellFingers || !allowed(joined)) continue;
+        int gain = sharedColumns(schematic, joined, fingersOf) - sharedColumns(schematic, groups[a], fingersOf) -
+                   sharedColumns(schematic, groups[b], fingersOf);
+        if (gain > bestGain) {
+          bestGain = gain;
+          bestA = a;
+          bestB = b;
+        }
+      }
+    if (bestGain == 0) return groups;
+    groups[bestA].insert(groups[bestA].end(), groups[bestB].begin(), groups[bestB].end());
+    std::sort(groups[bestA].begin(), groups[bestA].end());
+    groups.erase(groups.begin() + static_cast<long>(bestB));
+  }
 }
 
 Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Template& tmpl, const SolverSettings& settings,
@@ -319,19 +393,27 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
     return static_cast<int>(inner.size());
   };
   std::vector<std::vector<int>> stageDevices;
-  std::vector<bool> pTaken(pBranches.size(), false);
-  for (const auto& n : nBranches) {
-    std::vector<int> devices = n;
+  if (static_cast<int>(fingers.size()) <= kWholeCellFingers) {
+    stageDevices.emplace_back(deviceCount);
+    std::iota(stageDevices.back().begin(), stageDevices.back().end(), 0);
+  } else {
+    std::vector<std::vector<int>> leftovers;
+    std::vector<bool> pTaken(pBranches.size(), false);
+    for (const auto& n : nBranches) {
+      std::vector<int> devices = n;
+      bool paired = false;
+      for (size_t p = 0; p < pBranches.size() && !paired; ++p)
+        if (!pTaken[p] && key(pBranches[p]) == key(n) && foldedInner(n) + foldedInner(pBranches[p]) <= 2) {
+          pTaken[p] = paired = true;
+          devices.insert(devices.end(), pBranches[p].begin(), pBranches[p].end());
+        }
+      (paired ? stageDevices : leftovers).push_back(devices);
+    }
     for (size_t p = 0; p < pBranches.size(); ++p)
-      if (!pTaken[p] && key(pBranches[p]) == key(n) && foldedInner(n) + foldedInner(pBranches[p]) <= 2) {
-        pTaken[p] = true;
-        devices.insert(devices.end(), pBranches[p].begin(), pBranches[p].end());
-        break;
-      }
-    stageDevices.push_back(devices);
+      if (!pTaken[p]) leftovers.push_back(pBranches[p]);
+    auto fewJoins = [&](const std::vector<int>& devices) { return foldedInner(devices) <= 2; };
+    for (auto& group : groupBySharedColumns(schematic, leftovers, fingerCount(schematic, tmpl), fewJoins)) stageDevices.push_back(group);
   }
-  for (size_t p = 0; p < pBranches.size(); ++p)
-    if (!pTaken[p]) stageDevices.push_back(pBranches[p]);
 
   std::vector<Stage> stages;
   for (const auto& devices : stageDevices) {
@@ -362,6 +444,7 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
       else if (left != right) cost += 6;
     }
     if (stageEndGate(stages[t], fingers, ft, true) == stageEndGate(stages[u], fingers, fu, false)) cost -= 3;
+    if (columnsJoin(stageEndSlot(stages[t], ft, true), stageEndSlot(stages[u], fu, false), fingers)) cost -= 9;
     cost *= 4;
     // stages that share a net are better side by side
     for (const auto& net : stages[t].nets)
@@ -389,6 +472,14 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
       Slot slot = stage.slots[flipped ? stage.slots.size() - 1 - k : k];
       if (flipped)
         for (int row = 0; row < 2; ++row) slot.flip[row] = !slot.flip[row];
+      // A stage that ends with one row's finger and a stage that starts with the
+      // other row's finger on the same gate share that column.
+      if (k == 0 && !placement.slots.empty() && columnsJoin(placement.slots.back(), slot, fingers)) {
+        int row = slot.finger[0] >= 0 ? 0 : 1;
+        placement.slots.back().finger[row] = slot.finger[row];
+        placement.slots.back().flip[row] = slot.flip[row];
+        continue;
+      }
       placement.slots.push_back(slot);
     }
   }

@@ -22,6 +22,10 @@ constexpr int kMaxFingers = 16;
 // Stages that the exact order search takes; its table grows as 2 to the stage count.
 constexpr int kMaxStages = 16;
 
+// Cells of at most this many fingers are placed in one model, both rows
+// together; larger ones are placed in stages of at most this many.
+constexpr int kWholeCellFingers = 14;
+
 // Splits every device wider than its row allows into equal fingers. A device
 // that needs more than kMaxFingers fails, naming the cell and the fold stage.
 std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl);
@@ -29,6 +33,13 @@ std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl
 // The order and flips of `count` stages with the least sum of boundary costs,
 // boundary(left, leftFlipped, right, rightFlipped); ties go to the first found.
 std::vector<std::pair<int, bool>> bestOrder(int count, const std::function<int(int, bool, int, bool)>& boundary);
+
+// Joins groups of devices, two at a time, where the join gives the most new
+// columns that an N and a P finger of one gate may share, while the group
+// stays within kWholeCellFingers fingers and `allowed` takes it. fingersOf
+// gives each device's finger count.
+std::vector<std::vector<int>> groupBySharedColumns(const Schematic& schematic, std::vector<std::vector<int>> groups, const std::vector<int>& fingersOf,
+                                                   const std::function<bool(const std::vector<int>&)>& allowed);
 
 // SMT: order and flip of the fingers, shared diffusion and shared poly columns.
 // A cell of more than kMaxStages stages fails before any solve.

@@ -4,7 +4,10 @@
 #include <charconv>
 #include <cstdio>
 #include <limits>
+#include <map>
 #include <sstream>
+
+#include "netlist.h"
 
 namespace sumplace {
 namespace {
@@ -27,6 +30,69 @@ int64_t wholeField(const std::string& text, const std::string& where, const std:
   if (value < least || value > most)
     throw Error(where + ": " + what + " " + text + " is outside " + std::to_string(least) + " to " + std::to_string(most));
   return value;
+}
+
+std::string twoDecimals(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.2f", value);
+  return buffer;
+}
+
+// 1-based number of the first line that starts with `key`, or 1 when none does.
+int lineStarting(const std::string& text, const std::string& key) {
+  std::istringstream stream(text);
+  std::string line;
+  for (int number = 1; std::getline(stream, line); ++number)
+    if (line.rfind(key, 0) == 0) return number;
+  return 1;
+}
+
+KitReference kitCellIn(const std::string& text, const std::string& lefPath, const std::string& cell) {
+  size_t macro = text.find("MACRO " + cell + "\n");
+  if (macro == std::string::npos) throw Error(lefPath + ": no MACRO " + cell);
+  size_t end = text.find("END " + cell + "\n", macro);
+  if (end == std::string::npos) throw Error(lefPath + ": MACRO " + cell + " has no END");
+  size_t size = text.find("SIZE ", macro);
+  if (size == std::string::npos || size > end) throw Error(lefPath + ": MACRO " + cell + " has no SIZE");
+  std::istringstream words(text.substr(size + 5, 40));
+  double width = 0;
+  if (!(words >> width)) throw Error(lefPath + ": the SIZE of " + cell + " is not read");
+  return {cell, toCoord(width)};
+}
+
+// One figures file with the device count of the schematic it names.
+struct Drawn {
+  CellFigures figures;
+  std::string file;
+  int cellLine = 1;
+  int devices = 0;
+};
+
+Drawn readDrawn(const std::string& path) {
+  std::string text = readFile(path);
+  Drawn drawn;
+  drawn.file = path;
+  drawn.figures = readFigures(text, path);
+  drawn.cellLine = lineStarting(text, "cell ");
+  Schematic schematic = readSchematic(drawn.figures.source);
+  if (schematic.name != drawn.figures.cell)
+    throw Error(path + ":" + std::to_string(lineStarting(text, "source ")) + ": " + drawn.figures.source + " holds .subckt " + schematic.name +
+                ", not " + drawn.figures.cell);
+  drawn.devices = static_cast<int>(schematic.devices.size());
+  return drawn;
+}
+
+std::vector<Drawn> readAllDrawn(const std::vector<std::string>& paths) {
+  std::vector<Drawn> all;
+  std::map<std::string, std::string> fileOf;
+  for (const auto& path : paths) {
+    Drawn drawn = readDrawn(path);
+    auto [at, fresh] = fileOf.emplace(drawn.figures.cell, path);
+    if (!fresh)
+      throw Error(path + ":" + std::to_string(drawn.cellLine) + ": " + drawn.figures.cell + " has figures in " + at->second + " already");
+    all.push_back(drawn);
+  }
+  return all;
 }
 
 }  // namespace
@@ -118,17 +184,7 @@ CellFigures readFigures(const std::string& text, const std::string& file) {
   return figures;
 }
 
-KitReference readKitCell(const std::string& lefPath, const std::string& cell) {
-  std::string text = readFile(lefPath);
-  size_t macro = text.find("MACRO " + cell + "\n");
-  if (macro == std::string::npos) throw Error(lefPath + ": no MACRO " + cell);
-  size_t size = text.find("SIZE ", macro);
-  if (size == std::string::npos) throw Error(lefPath + ": MACRO " + cell + " has no SIZE");
-  std::istringstream words(text.substr(size + 5, 40));
-  double width = 0;
-  if (!(words >> width)) throw Error(lefPath + ": the SIZE of " + cell + " is not read");
-  return {cell, toCoord(width)};
-}
+KitReference readKitCell(const std::string& lefPath, const std::string& cell) { return kitCellIn(readFile(lefPath), lefPath, cell); }
 
 std::string marginsReport(const std::vector<CellFigures>& cells, const KitReference& kit) {
   std::ostringstream out;
@@ -166,6 +222,72 @@ std::string contactsReport(const std::vector<CellFigures>& cells) {
     for (const auto& s : c.singles)
       out << "| " << s.net << " | " << s.where << " | " << formatUm(s.x) << " | " << formatUm(s.y) << " | " << s.reason << " |\n";
   }
+  return out.str();
+}
+
+std::string kitCellOf(const std::string& netlist) {
+  const std::string prefix = "density__";
+  if (netlist.rfind(prefix, 0) != 0 || netlist.size() == prefix.size())
+    throw Error(netlist + " is not a benchmark netlist, whose names are density__NAME");
+  return "sky130_fd_sc_hd__" + netlist.substr(prefix.size()) + "_1";
+}
+
+std::string densityReport(const std::vector<std::string>& benchmarkFigures, const std::vector<std::string>& libraryFigures,
+                          const std::string& kitLef) {
+  if (benchmarkFigures.empty()) throw Error("the density report needs the figures of at least one benchmark netlist");
+  if (libraryFigures.empty()) throw Error("the density report needs the figures of at least one library cell (--library)");
+  std::vector<Drawn> netlists = readAllDrawn(benchmarkFigures);
+  std::vector<Drawn> cells = readAllDrawn(libraryFigures);
+  std::string lef = readFile(kitLef);
+
+  // Rows in a fixed order, whatever the order of the arguments
+  std::sort(netlists.begin(), netlists.end(), [](const Drawn& a, const Drawn& b) {
+    return std::make_pair(a.devices, a.figures.cell) < std::make_pair(b.devices, b.figures.cell);
+  });
+  std::sort(cells.begin(), cells.end(), [](const Drawn& a, const Drawn& b) { return a.figures.cell < b.figures.cell; });
+
+  std::ostringstream out;
+  out << "<!-- generated by sumplace from the figures of the density benchmark and the library, and the kit's LEF; do not edit -->\n";
+  out << "# Density against the kit\n\n";
+  out << "The density benchmark is a set of netlists in tests/cases/density/, each with the function and topology of one kit cell "
+         "and no device wider than the kit's. They are drawn like the library's cells, at the rule table's values and at the plain "
+         "kit minima, but their widths are not held to the sizing rule. The kit cell of density__NAME is sky130_fd_sc_hd__NAME_1, "
+         "and its width comes from the kit's LEF in sites of "
+      << formatUm(kSite, 2) << " um. The ratio is the drawing's sites at the kit minima over the kit cell's sites, so a ratio of "
+         "1.00 is as narrow as the kit.\n\n";
+  out << "| netlist | devices | kit cell | kit sites | sites (table) | sites (minima) | ratio (minima) |\n";
+  out << "|---|---|---|---|---|---|---|\n";
+  double total = 0;
+  for (const auto& n : netlists) {
+    const std::string& netlist = n.figures.cell;
+    std::string kitCell;
+    try {
+      kitCell = kitCellOf(netlist);
+    } catch (const Error& e) {
+      throw Error(n.file + ":" + std::to_string(n.cellLine) + ": " + e.what());
+    }
+    KitReference kit;
+    try {
+      kit = kitCellIn(lef, kitLef, kitCell);
+    } catch (const Error& e) {
+      throw Error(std::string(e.what()) + " (the kit cell of " + netlist + ", " + n.file + ":" + std::to_string(n.cellLine) + ")");
+    }
+    if (kit.width <= 0 || kit.width % kSite != 0)
+      throw Error(kitLef + ": " + kitCell + " is " + formatUm(kit.width) + " um wide, not a whole number of " + formatUm(kSite, 2) + " um sites");
+    int64_t kitSites = kit.width / kSite;
+    double ratio = static_cast<double>(n.figures.minima.sites) / static_cast<double>(kitSites);
+    total += ratio;
+    out << "| " << netlist << " | " << n.devices << " | " << kitCell << " | " << kitSites << " | " << n.figures.table.sites << " | "
+        << n.figures.minima.sites << " | " << twoDecimals(ratio) << " |\n";
+  }
+  out << "\nmean ratio (minima) = " << twoDecimals(total / static_cast<double>(netlists.size())) << "\n";
+
+  out << "\n## Library cells\n\n";
+  out << "The library's own cells, sized by the rule, under the same two solves.\n\n";
+  out << "| cell | devices | sites (table) | sites (minima) |\n";
+  out << "|---|---|---|---|\n";
+  for (const auto& c : cells)
+    out << "| " << c.figures.cell << " | " << c.devices << " | " << c.figures.table.sites << " | " << c.figures.minima.sites << " |\n";
   return out.str();
 }
 

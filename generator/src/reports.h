@@ -34,4 +34,12 @@ KitReference readKitCell(const std::string& lefPath, const std::string& cell);
 std::string marginsReport(const std::vector<CellFigures>& cells, const KitReference& kit);
 std::string contactsReport(const std::vector<CellFigures>& cells);
 
+// The kit cell that a benchmark netlist stands for: density__NAME is sky130_fd_sc_hd__NAME_1.
+std::string kitCellOf(const std::string& netlist);
+
+// reports/density.md from the figures files of the benchmark netlists and of the
+// library's cells. Device counts come from the schematic each figures file names.
+std::string densityReport(const std::vector<std::string>& benchmarkFigures, const std::vector<std::string>& libraryFigures,
+                          const std::string& kitLef);
+
 }  // namespace sumplace

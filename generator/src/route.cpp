@@ -259,8 +259,13 @@ bool Router::routeNet(int net, std::vector<int>* used) {
   std::vector<char> inTree(nodes, 0);
   std::vector<int> pending;
   std::vector<int> seedTerminal;   // region terminal used as the root, if any
+  // Resources that clash with this net's own tree whatever the net, such as a
+  // second mcon too close to one already placed, are closed to it.
+  std::vector<char> ownClash(resources_.size(), 0);
   auto addUsed = [&](int r) {
-    if (std::find(used->begin(), used->end(), r) == used->end()) used->push_back(r);
+    if (std::find(used->begin(), used->end(), r) != used->end()) return;
+    used->push_back(r);
+    for (int other : anyNet_[r]) ownClash[other] = 1;
   };
 
   if (netKind_[net] != 0) {
@@ -365,6 +370,7 @@ bool Router::routeNet(int net, std::vector<int>* used) {
       auto relax = [&](int to, std::vector<int> resources, double base) {
         double c = d + base;
         for (int r : resources) {
+          if (ownClash[r] && std::find(used->begin(), used->end(), r) == used->end()) return;
           double rc = cost(r, net);
           if (rc >= kBlocked) return;
           c += rc;

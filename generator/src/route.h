@@ -130,7 +130,7 @@ class Router {
   std::vector<double> history_;
   double present_ = 0.3;
   double softWeight_ = 3;
-  int settleRounds_ = 10;
+  int settleRounds_ = 20;
   // base costs of a step: li along a row, li up or down a level, an mcon, met1 along a row
   double costLiH_ = 5, costLiV_ = 1, costVia_ = 4, costMetH_ = 2;
 };

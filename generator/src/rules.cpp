@@ -36,9 +36,9 @@ const char* ruleKindName(RuleKind kind) {
 
 const std::vector<std::string>& RuleTable::requiredKeys() {
   static const std::vector<std::string> keys = {
-      "diff_width", "diff_space", "nwell_enclose_pdiff", "nwell_space_ndiff", "nsdm_enclose_diff",
-      "psdm_enclose_diff", "poly_width", "poly_space", "poly_space_diff", "diff_extend_gate",
-      "poly_extend_gate", "licon_size", "licon_space", "diff_enclose_licon", "diff_enclose_licon_one",
+      "diff_width", "gate_width", "diff_space", "nwell_enclose_pdiff", "nwell_space_ndiff",
+      "nsdm_enclose_diff", "psdm_enclose_diff", "poly_width", "poly_space", "poly_space_diff",
+      "diff_extend_gate", "poly_extend_gate", "licon_size", "licon_space", "diff_enclose_licon", "diff_enclose_licon_one",
       "poly_enclose_licon", "poly_enclose_licon_one", "psdm_space_poly_licon", "licon_space_gate",
       "diff_licon_space_npc", "poly_licon_space_diff", "npc_enclose_poly_licon", "li_width", "li_space",
       "li_enclose_licon", "li_enclose_licon_one", "li_area", "mcon_size", "mcon_space", "li_enclose_mcon",

@@ -37,6 +37,7 @@ Template Template::compute(const RuleTable& rules) {
                             t.nwellBottom - rules["nwell_space_ndiff"]});
   t.pDiffBottomMin = std::max({t.nwellBottom + rules["nwell_enclose_pdiff"], t.psdmBottom + rules["psdm_enclose_diff"],
                                t.padLiconTop + rules["poly_licon_space_diff"]});
+  t.fingerMin = rules["gate_width"];
   t.nFingerMax = t.nDiffTopMax - t.nDiffBottom;
   t.pFingerMax = t.pDiffTop - t.pDiffBottomMin;
   t.nLiconTopMax = t.npcBottom - rules["diff_licon_space_npc"];
@@ -89,6 +90,7 @@ std::vector<std::string> Template::describe(const RuleTable& rules) const {
   std::vector<std::string> lines;
   lines.push_back(std::string("rules drawn at ") + (rules.mode() == RuleMode::Table ? "the table's values" : "the kit minima"));
   lines.push_back("NMOS finger at most " + um(nFingerMax) + " um (diffusion " + um(nDiffBottom) + " to " + um(nDiffTopMax) + " um)");
+  lines.push_back("every finger at least " + um(fingerMin) + " um (difftap.2)");
   lines.push_back("PMOS finger at most " + um(pFingerMax) + " um (diffusion " + um(pDiffBottomMin) + " to " + um(pDiffTop) + " um)");
   lines.push_back("poly contact row " + um(padLiconBottom) + " to " + um(padLiconTop) + " um, NPC band " + um(npcBottom) + " to " + um(npcTop) + " um");
   lines.push_back("gate pitch " + um(gatePitch) + " um, with a contact between " + um(contactedPitch) + " um");

@@ -29,6 +29,7 @@ struct Template {
   Coord nDiffBottom = 0, pDiffTop = 0;
   Coord nDiffTopMax = 0, pDiffBottomMin = 0;
   Coord nFingerMax = 0, pFingerMax = 0;
+  Coord fingerMin = 0;         // difftap.2
   Coord nLiconTopMax = 0, pLiconBottomMin = 0;
   Coord padLiconBottom = 0, padLiconTop = 0, padCentre = 0;
   Coord padHalfX = 0, padHalfY = 0;

@@ -126,11 +126,42 @@ TEST(Fold, NmosAtTheLimitStaysOneFinger) {
   EXPECT_EQ(fingers[0].width, t.nFingerMax);
 }
 
-TEST(Fold, NmosOneStepPastTheLimitFoldsInTwo) {
+// Past 0.615 um an NMOS splits into fingers under difftap.2's 0.42 um until it
+// reaches twice that.
+TEST(Fold, NmosOneStepPastTheLimitIsRefused) {
   Template t = Template::compute(table());
-  auto fingers = foldDevices(oneDevice("sky130_fd_pr__nfet_01v8", toUm(t.nFingerMax + 1)), t);
+  std::string why;
+  try {
+    foldDevices(oneDevice("sky130_fd_pr__nfet_01v8", toUm(t.nFingerMax + 1)), t);
+  } catch (const Error& e) {
+    why = e.what();
+  }
+  EXPECT_NE(why.find("difftap.2"), std::string::npos) << why;
+}
+
+TEST(Fold, AnNmosOfTheKitsWidthIsRefusedByName) {
+  Template t = Template::compute(table());
+  std::string why;
+  try {
+    foldDevices(oneDevice("sky130_fd_pr__nfet_01v8", 0.65), t);
+  } catch (const Error& e) {
+    why = e.what();
+  }
+  EXPECT_NE(why.find(": XM "), std::string::npos) << why;
+  EXPECT_NE(why.find("0.325 um, under difftap.2's 0.420 um"), std::string::npos) << why;
+}
+
+TEST(Fold, AnNmosOfTwiceTheLeastFingerFoldsInTwo) {
+  Template t = Template::compute(table());
+  auto fingers = foldDevices(oneDevice("sky130_fd_pr__nfet_01v8", toUm(2 * t.fingerMin)), t);
   ASSERT_EQ(fingers.size(), 2u);
-  EXPECT_EQ(fingers[0].width + fingers[1].width, t.nFingerMax + 1);
+  EXPECT_EQ(fingers[0].width, t.fingerMin);
+}
+
+TEST(Fold, ADeviceUnderTheLeastFingerIsRefused) {
+  Template t = Template::compute(table());
+  EXPECT_THROW(foldDevices(oneDevice("sky130_fd_pr__nfet_01v8", toUm(t.fingerMin - 1)), t), Error);
+  EXPECT_EQ(foldDevices(oneDevice("sky130_fd_pr__nfet_01v8", toUm(t.fingerMin)), t).size(), 1u);
 }
 
 TEST(Fold, PmosAtTheLimitStaysOneFinger) {

@@ -23,9 +23,11 @@ const char* kKitDeck = "sky130A/libs.tech/klayout/drc/sky130A.lydrc";
 const char* kKitTech = "sky130A/libs.tech/magic/sky130A.tech";
 
 // What one source states under a rule name: every number, and whether the
-// name appears at all (a check without a number is still found).
+// name appears at all (a check without a number is still found). The deck's
+// messages are kept with their numbers, since some say where a value holds.
 struct KitRule {
   std::set<double> values;
+  std::vector<std::pair<std::string, double>> messages;
   bool named = false;
 };
 
@@ -55,7 +57,9 @@ KitSource readKitDeck(const std::string& path) {
       rule.named = true;
       std::smatch number;
       std::string message = (*at)[2];
-      if (std::regex_search(message, number, value)) rule.values.insert(std::stod(number[1]));
+      if (!std::regex_search(message, number, value)) continue;
+      rule.values.insert(std::stod(number[1]));
+      rule.messages.emplace_back(message, std::stod(number[1]));
     }
   }
   return source;
@@ -117,27 +121,43 @@ struct Kit {
   KitSource tech = readKitTech(kitPath(kKitTech));
 };
 
-// Three minimums that the kit states in words or only as a sum. The test
-// still reads each from the kit: the words must be there, and the sum's parts.
+// Four minimums that the kit states in words, only as a sum, or once for each
+// region. The test still reads each from the kit: the words must be there, the
+// sum's parts, and the one value of the deck whose message names the region.
 struct WordedRule {
   std::string key;
   std::string words;       // in the KLayout deck; empty for a sum
   std::string sumOf;       // the Magic rule name of the sum, less the table's `less`
   std::string less;
+  std::string region;      // the words of the deck message whose value the table takes
 };
 
+// The cells draw no areaid.sc, so a gate is held to the value outside it.
 const std::vector<WordedRule>& wordedRules() {
   static const std::vector<WordedRule> rules{
-      {"li_enclose_licon", "li.5 : min. li enclosure of licon of 2 opposite edges", "", ""},
-      {"li_enclose_mcon", "ct.4 : mcon should covered by li", "", ""},
-      {"psdm_space_poly_licon", "", "licon.9 + psdm.5a", "psdm_enclose_diff"},
+      {"li_enclose_licon", "li.5 : min. li enclosure of licon of 2 opposite edges", "", "", ""},
+      {"li_enclose_mcon", "ct.4 : mcon should covered by li", "", "", ""},
+      {"psdm_space_poly_licon", "", "licon.9 + psdm.5a", "psdm_enclose_diff", ""},
+      {"gate_width", "", "", "", "exempt areaid.sc"},
   };
   return rules;
 }
 
 // A cover stated in words is an enclosure of zero (li.5 gives its 0.08 um on two
 // opposite edges only, so the other two are held at zero).
-std::optional<double> wordedValue(const WordedRule& worded, const RuleTable& rules, const Kit& kit, std::string* why) {
+std::optional<double> wordedValue(const WordedRule& worded, const Rule& rule, const RuleTable& rules, const Kit& kit, std::string* why) {
+  if (!worded.region.empty()) {
+    auto stated = kit.deck.rules.find(rule.name);
+    std::set<double> values;
+    if (stated != kit.deck.rules.end())
+      for (const auto& [message, value] : stated->second.messages)
+        if (message.find(worded.region) != std::string::npos) values.insert(value);
+    if (values.size() != 1) {
+      *why = "the kit deck states " + std::to_string(values.size()) + " values for " + rule.name + " '" + worded.region + "'";
+      return std::nullopt;
+    }
+    return *values.begin();
+  }
   if (!worded.words.empty()) {
     if (readFile(kit.deck.file).find(worded.words) == std::string::npos) {
       *why = "the kit deck no longer says '" + worded.words + "'";
@@ -150,8 +170,8 @@ std::optional<double> wordedValue(const WordedRule& worded, const RuleTable& rul
     *why = "Magic's tech file states no single value for '" + worded.sumOf + "'";
     return std::nullopt;
   }
-  for (const auto& rule : rules.rules())
-    if (rule.key == worded.less) return *sum->second.values.begin() - rule.minimumUm;
+  for (const auto& other : rules.rules())
+    if (other.key == worded.less) return *sum->second.values.begin() - other.minimumUm;
   *why = "the table has no rule " + worded.less;
   return std::nullopt;
 }
@@ -164,7 +184,7 @@ std::vector<std::string> kitMismatches(const RuleTable& rules, const Kit& kit) {
     auto worded = std::find_if(wordedRules().begin(), wordedRules().end(), [&](const WordedRule& w) { return w.key == rule.key; });
     if (worded != wordedRules().end()) {
       std::string why;
-      std::optional<double> value = wordedValue(*worded, rules, kit, &why);
+      std::optional<double> value = wordedValue(*worded, rule, rules, kit, &why);
       if (!value) findings.push_back(what + ": " + why);
       else if (std::fabs(*value - rule.minimumUm) > 1e-9) {
         std::ostringstream line;
@@ -213,18 +233,51 @@ std::string joined(const std::vector<std::string>& lines) {
   return text;
 }
 
-// A copy of the rule table in a temporary file with one rule's minimum line replaced.
-RuleTable tableWithMinimum(const std::string& key, const std::string& from, const std::string& to) {
+// A copy of the rule table in a temporary file with lines of one rule replaced,
+// each given as the whole line before and after.
+RuleTable tableWithLines(const std::string& key, const std::vector<std::pair<std::string, std::string>>& lines) {
   std::string text = readFile(sourcePath("rules/sky130.toml"));
   size_t block = text.find("[rule." + key + "]\n");
-  size_t line = text.find("minimum = " + from + "\n", block);
   EXPECT_NE(block, std::string::npos) << key;
-  EXPECT_NE(line, std::string::npos) << key;
-  EXPECT_LT(line, text.find("[", block + 1)) << "the minimum of " << key << " lies in its own table";
-  text.replace(line, std::string("minimum = " + from).size(), "minimum = " + to);
+  for (const auto& [from, to] : lines) {
+    size_t line = text.find(from + "\n", block);
+    EXPECT_NE(line, std::string::npos) << key << ": " << from;
+    EXPECT_LT(line, text.find("[", block + 1)) << "'" << from << "' of " << key << " lies in its own table";
+    text.replace(line, from.size(), to);
+  }
   std::string file = test::temporaryDirectory("kit_" + key) + "/sky130.toml";
   writeFile(file, text);
   return RuleTable::load(file);
+}
+
+RuleTable tableWithMinimum(const std::string& key, const std::string& from, const std::string& to) {
+  return tableWithLines(key, {{"minimum = " + from, "minimum = " + to}});
+}
+
+// A width keeps the kit value, so its minimum and value move together.
+RuleTable tableWithWidth(const std::string& key, const std::string& from, const std::string& to) {
+  return tableWithLines(key, {{"minimum = " + from, "minimum = " + to}, {"value = " + from, "value = " + to}});
+}
+
+// The kit deck copied to a temporary file with one piece of its text replaced, and read again.
+KitSource editedDeck(const Kit& kit, const std::string& name, const std::string& from, const std::string& to) {
+  std::string text = readFile(kit.deck.file);
+  size_t at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  std::string file = test::temporaryDirectory(name) + "/sky130A.lydrc";
+  writeFile(file, text);
+  return readKitDeck(file);
+}
+
+// The whole line of the kit deck that holds `words`.
+std::string deckLine(const Kit& kit, const std::string& words) {
+  std::string text = readFile(kit.deck.file);
+  size_t at = text.find(words);
+  EXPECT_NE(at, std::string::npos) << words;
+  if (at == std::string::npos) return "";
+  size_t start = text.rfind('\n', at) + 1;
+  return text.substr(start, text.find('\n', at) - start);
 }
 
 bool names(const std::vector<std::string>& findings, const std::string& start) {
@@ -247,6 +300,60 @@ TEST(KitRules, AMinimumOneStepUnderTheKitDeckFails) {
   EXPECT_EQ(edited.size(), base.size() + 1) << joined(edited);
 }
 
+TEST(KitRules, AGateWidthOneStepUnderFails) {
+  Kit kit;
+  auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  auto edited = kitMismatches(tableWithWidth("gate_width", "0.420", "0.415"), kit);
+  EXPECT_FALSE(names(base, "gate_width (difftap.2)")) << joined(base);
+  EXPECT_TRUE(names(edited, "gate_width (difftap.2): the table's minimum 0.415 is not the kit's 0.420")) << joined(edited);
+  EXPECT_EQ(edited.size(), base.size() + 1) << joined(edited);
+}
+
+// The kit's other difftap.2 value holds only inside areaid.sc.
+TEST(KitRules, TheGateWidthInsideAreaidScIsNotTheTables) {
+  Kit kit;
+  auto edited = kitMismatches(tableWithWidth("gate_width", "0.420", "0.360"), kit);
+  EXPECT_TRUE(names(edited, "gate_width (difftap.2): the table's minimum 0.360 is not the kit's 0.420")) << joined(edited);
+}
+
+// The deck's two difftap.2 lines as the kit has them and swapped: either way the
+// table is held to the value outside areaid.sc.
+TEST(KitRules, TheGateWidthIsFoundInEitherOrder) {
+  Kit kit;
+  std::string outside = deckLine(kit, "difftap.2: min. gate (exempt areaid.sc) width");
+  std::string inside = deckLine(kit, "difftap.2: min. gate inside areaid.sc width");
+  ASSERT_FALSE(outside.empty());
+  ASSERT_FALSE(inside.empty());
+  KitSource swapped = editedDeck(kit, "kit_gate_order", outside + "\n" + inside, inside + "\n" + outside);
+  EXPECT_EQ(kit.deck.rules.at("difftap.2").messages.front().second, 0.42);
+  EXPECT_EQ(swapped.rules.at("difftap.2").messages.front().second, 0.36);
+  for (const KitSource& deck : {kit.deck, swapped}) {
+    Kit ordered = kit;
+    ordered.deck = deck;
+    auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), ordered);
+    auto under = kitMismatches(tableWithWidth("gate_width", "0.420", "0.360"), ordered);
+    EXPECT_FALSE(names(base, "gate_width (difftap.2)")) << deck.file << "\n" << joined(base);
+    EXPECT_TRUE(names(under, "gate_width (difftap.2): the table's minimum 0.360 is not the kit's 0.420")) << deck.file << "\n" << joined(under);
+  }
+}
+
+TEST(KitRules, AGateWidthWhoseRegionIsGoneFails) {
+  Kit kit;
+  kit.deck = editedDeck(kit, "kit_gate_region", "(exempt areaid.sc)", "(outside)");
+  auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  EXPECT_TRUE(names(findings, "gate_width (difftap.2): the kit deck states 0 values for difftap.2 'exempt areaid.sc'")) << joined(findings);
+}
+
+TEST(KitRules, AGateWidthStatedTwiceOutsideAreaidScFails) {
+  Kit kit;
+  std::string outside = deckLine(kit, "difftap.2: min. gate (exempt areaid.sc) width");
+  std::string other = outside;
+  other.replace(other.rfind("0.42um"), 6, "0.40um");
+  kit.deck = editedDeck(kit, "kit_gate_twice", outside, outside + "\n" + other);
+  auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  EXPECT_TRUE(names(findings, "gate_width (difftap.2): the kit deck states 2 values for difftap.2 'exempt areaid.sc'")) << joined(findings);
+}
+
 TEST(KitRules, AMinimumOneStepUnderTheMagicTechFails) {
   Kit kit;
   auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
@@ -261,6 +368,7 @@ TEST(KitRules, TheReadersFindTheirRules) {
   Kit kit;
   EXPECT_EQ(kit.deck.rules.at("li.3").values, std::set<double>{0.17});
   EXPECT_EQ(kit.deck.rules.at("m1.6").values, std::set<double>{0.083});
+  EXPECT_EQ(kit.deck.rules.at("difftap.2").values, (std::set<double>{0.36, 0.42}));
   EXPECT_EQ(kit.tech.rules.at("licon.5a").values, std::set<double>{0.04});
   EXPECT_EQ(kit.tech.rules.at("met1.6").values, std::set<double>{0.083});
 }

@@ -152,6 +152,13 @@ TEST(CellSpec, AFunctionOfAnOutputFails) {
 TEST(CellSpec, AGarbledFunctionFails) {
   expectFailure(cellFailure("cell_function_garbled.toml"), at("cell_function_garbled.toml", "Y = \"!("), "'(' is not closed");
   expectFailure(cellFailure("cell_function_operator.toml"), at("cell_function_operator.toml", "Y = \"A +"), "'+ A' is not understood");
+  expectFailure(cellFailure("cell_function_select.toml"), at("cell_function_select.toml", "Y = \"A ?"), "a '?' has no ':'");
+}
+
+TEST(CellSpec, ASelectReads) {
+  std::string text = readFile(test::sourcePath("tests/cases/readers/cell_function_select.toml"));
+  text.replace(text.find("A ? A"), 5, "A ? !A : (A & A)");
+  EXPECT_EQ(parseCellSpec(text, "select.toml").functions.at("Y"), "A ? !A : (A & A)");
 }
 
 TEST(CellSpec, AnOutputWithoutAFunctionFails) {

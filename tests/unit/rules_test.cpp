@@ -52,6 +52,25 @@ TEST(RuleTable, WidthAboveTheKitValueFails) {
   EXPECT_NE(failure(text).find("keeps the kit value"), std::string::npos);
 }
 
+TEST(RuleTable, GateWidthKeepsTheKitValue) {
+  RuleTable rules = RuleTable::parse(table(), kFile);
+  EXPECT_EQ(rules.rule("gate_width").name, "difftap.2");
+  EXPECT_EQ(rules["gate_width"], toCoord(0.420));
+  EXPECT_EQ(rules.atKitMinimum()["gate_width"], toCoord(0.420));
+  std::string wider = replaced(table(), "name = \"difftap.2\"\nkind = \"width\"\nminimum = 0.420\nvalue = 0.420",
+                               "name = \"difftap.2\"\nkind = \"width\"\nminimum = 0.420\nvalue = 0.425");
+  std::string why = failure(wider);
+  EXPECT_NE(why.find(kFile + ":" + std::to_string(lineOf(wider, "value = 0.425"))), std::string::npos) << why;
+  EXPECT_NE(why.find("keeps the kit value"), std::string::npos) << why;
+}
+
+TEST(RuleTable, MissingGateWidthFails) {
+  std::string text = replaced(table(), "[rule.gate_width]\nname = \"difftap.2\"\nkind = \"width\"\nminimum = 0.420\nvalue = 0.420\n", "");
+  std::string why = failure(text);
+  EXPECT_NE(why.find("rule 'gate_width' is missing"), std::string::npos) << why;
+  EXPECT_NE(why.find(kFile + ":"), std::string::npos) << why;
+}
+
 TEST(RuleTable, MissingRuleFailsWithFileAndLine) {
   std::string text = replaced(table(), "[rule.li_space]\nname = \"li.3\"\nkind = \"spacing\"\nminimum = 0.170\nvalue = 0.180\n", "");
   std::string why = failure(text);

@@ -50,9 +50,11 @@ The project needs the `signoff` command on the PATH. `make test` ends with `sign
 | `build/lef/CELL.lef`, `build/lef/sumplace.lef` | each cell's abstract and the merged library file |
 | `build/verilog/CELL.v` | the functional model |
 | `build/reports/margins.md`, `build/reports/contacts.md` | what the margins cost, and the landings left with one contact |
+| `build/density/mag/`, `cdl/`, `lef/`, `verilog/`, `figures/` | the drawings of the density benchmark, `tests/cases/density/NAME` |
+| `build/reports/density.md` | the benchmark's sites against the kit cells' and the library cells' sites |
 | `build/margins.lydrc` | the KLayout deck that holds every cell to the rule table's values |
 
-The committed `mag/`, `cdl/`, `lef/`, `verilog/` and `reports/` are copies of these; sign-off fails if they differ. After a change, `make update-views` refreshes them.
+The committed `mag/`, `cdl/`, `lef/`, `verilog/` and `reports/` are copies of these, the benchmark's drawings aside; sign-off fails if they differ. After a change, `make update-views` refreshes them.
 
 Other targets:
 
@@ -69,9 +71,9 @@ Other targets:
 | stage | does |
 |---|---|
 | read | parses the schematic, the cell description and the rule table; each reader fails with file and line |
-| fold | splits a device wider than its row into equal fingers; the limits are computed from the rule table (`sumplace template` prints them) |
-| place | SMT orders and flips the fingers of each stage (the devices of one branch in each row), sharing diffusion and gate columns; an exact search then orders and flips the stages |
-| draw | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels; SMT then sets the x of every column under every spacing rule, minimising the width in whole sites and then packing left |
+| fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table (`sumplace template` prints them) |
+| place | SMT orders and flips the fingers of both rows in one model, so that any N and P finger on the same gate net may share a gate column and each row runs as few diffusion chains as it can; a larger cell is placed in stages, as described below |
+| draw | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, and the least width that the routed shapes allow is found; routing and compaction alternate until the width stops falling, and SMT then sets the x of every column, minimising the width in whole sites and then packing left |
 | contact | a second cut on every landing where a pair fits without moving anything |
 | write | `.mag`, CDL, LEF, Verilog, and the figures behind the reports |
 
@@ -79,9 +81,13 @@ The TOML files (`cell.toml`, `rules/sky130.toml` and `generator/solver.toml`) ar
 
 Every cell is drawn twice, at the table's values and at the plain kit minima; the second drawing only feeds `reports/margins.md`. Each SMT model is SMT-LIB2 text: the normal build loads it with `from_string`, and a build without `z3++.h` hands it to `generator/shim/z3_solve.py`, which checks the pinned version first. Seeds are fixed and every solve has a resource limit, counted by z3, and a wall-clock backstop, both set in `generator/solver.toml`.
 
-Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, and the conflicts left after every routing round. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out /tmp/draw` shows why a cell came out wider than expected.
+A cell of at most 14 fingers is placed in one model. A larger one is split into stages, and the split keeps the columns that its rows can share. Branches whose N and P sides mirror each other, such as the carry stage of a mirror adder, form one stage. The branches left over are joined two at a time, where a join adds the most columns that an N and a P finger of one gate could share, until no join adds any or a stage would pass 14 fingers. Rows that would need more than two joins of folded inner nodes over the same columns stay apart, because the router cannot carry those joins and the inputs over one stretch. An exact search then orders and flips the stages, and where one stage ends with a finger in one row and the next begins with a finger of the same gate in the other, the two share a column. For example, the benchmark's full adder is placed as a carry stage, a sum stage and two inverters, and every one of its 14 columns holds an N and a P finger.
+
+Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, the width of the cell's devices with every contact, the conflicts left after every routing round, and the width after each round of routing and compaction. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out /tmp/draw` shows why a cell came out wider than expected.
 
 `sumplace check-sizing cells/CELL` recomputes each device's series depth n and fails on a width that breaks the sizing rule of `doc/sizing.rst`.
+
+The density benchmark measures how tightly the generator draws. Each netlist in `tests/cases/density/` has the function and topology of one kit cell, with the kit's widths where the rule table allows them, so `density__nand3` stands for `sky130_fd_sc_hd__nand3_1`. `make` draws each with `sumplace build tests/cases/density/NAME --out build/density --any-sizing`, where `--any-sizing` skips the sizing rule but still holds every gate to its length, and no library cell is built with it. `sumplace density-report` then divides each drawing's sites at the kit minima by its kit cell's sites in the kit's LEF and writes `build/reports/density.md`. `make test` ends with `signoff run signoff/density.toml --only drc,lvs,abutment,original` on these drawings. An `--only` run whose checks all pass ends in `SIGNOFF PARTIAL`, which `make test` accepts, and a last line of `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
 
 ## Documents
 

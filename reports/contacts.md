@@ -7,68 +7,70 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 7.800 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 8.970 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 8.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.845 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 10.390 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 5.295 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 6.095 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 5.745 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 11.290 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 16.335 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 4.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 19.910 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 14.410 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 3.925 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.725 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 9.905 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 9.555 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 17.655 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 11.605 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 6.195 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 18.920 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 12.280 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 15.110 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 7.895 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.835 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 12.945 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 19.820 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | COUT | P diffusion | 1.545 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | COUT | N diffusion | 1.545 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | SUM | P diffusion | 0.295 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | SUM | N diffusion | 0.295 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 3.700 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
 | VGND | N diffusion | 0.890 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VGND | N diffusion | 3.720 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 5.520 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 14.040 | 0.450 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 14.445 | 0.550 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | VPWR | P diffusion | 0.890 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VPWR | P diffusion | 13.590 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| VPWR | P diffusion | 3.720 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 4.620 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 5.520 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 7.135 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 18.335 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.140 um |
-| VPWR | P diffusion | 19.235 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 12.545 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 18.245 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 3.700 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 13.535 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 19.145 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 4.835 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| VPWR | P diffusion | 5.735 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| VPWR | P diffusion | 14.445 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 7.895 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
 | coutb | poly | 3.035 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | coutb | poly | 1.175 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 8.250 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| coutb | N diffusion | 8.250 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | P diffusion | 20.135 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | N diffusion | 20.595 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| nc2 | N diffusion | 18.335 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns1 | N diffusion | 4.620 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| coutb | N diffusion | 9.185 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| coutb | P diffusion | 9.185 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.155 um |
+| coutb | N diffusion | 20.640 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| coutb | P diffusion | 20.045 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| nc2 | N diffusion | 18.245 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns1 | N diffusion | 4.835 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
 | ns1 | N diffusion | 3.035 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| ns2 | N diffusion | 16.845 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
-| ns2 | N diffusion | 15.370 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns2 | N diffusion | 17.745 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 14.780 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns3 | N diffusion | 13.590 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 15.965 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc1 | P diffusion | 7.800 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| pc1 | P diffusion | 6.685 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 8.970 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
-| pc2 | P diffusion | 18.785 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 17.745 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 19.685 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 20.595 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| ps1 | P diffusion | 3.035 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| ns2 | N diffusion | 16.610 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| ns2 | N diffusion | 15.700 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns2 | N diffusion | 17.655 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 15.110 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| ns3 | N diffusion | 13.995 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 16.150 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 8.725 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| pc1 | P diffusion | 7.155 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc1 | P diffusion | 9.905 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
+| pc2 | P diffusion | 18.695 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 17.205 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 19.595 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 20.640 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ps1 | P diffusion | 3.035 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
 | ps1 | P diffusion | 2.135 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 4.170 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 5.070 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 6.095 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
-| ps2 | P diffusion | 10.840 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| ps2 | P diffusion | 11.955 | 1.850 | a stacked pair would come too close to the shapes around it; along it 0.215 um |
-| ps3 | P diffusion | 12.995 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.145 um |
-| ps3 | P diffusion | 11.290 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| sumb | N diffusion | 2.135 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | poly | 0.665 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| ps1 | P diffusion | 4.150 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 5.285 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 6.565 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ps2 | P diffusion | 11.830 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| ps2 | P diffusion | 10.495 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.145 um |
+| ps2 | P diffusion | 12.945 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.215 um |
+| ps3 | P diffusion | 13.995 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.010 um |
+| ps3 | P diffusion | 12.280 | 1.850 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
 | sumb | P diffusion | 2.585 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | N diffusion | 17.295 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| sumb | poly | 0.665 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| sumb | N diffusion | 2.135 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| sumb | N diffusion | 17.205 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| sumb | P diffusion | 11.235 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.290 um |
