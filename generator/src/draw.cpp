@@ -149,6 +149,13 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
 
 }  // namespace
 
+int narrowest(const std::vector<Coord>& widths) {
+  int best = -1;
+  for (size_t i = 0; i < widths.size(); ++i)
+    if (best < 0 || widths[i] < widths[best]) best = static_cast<int>(i);
+  return best;
+}
+
 CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
                         const DrawOptions& options) {
   CellLayout layout;
@@ -192,18 +199,15 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
 
   // One round routes on the columns at `xmin` and finds the least width that
   // the routed shapes allow.
-  auto drawRound = [&](const std::vector<Coord>& xmin) {
+  auto drawRoute = [&](const std::vector<Coord>& xmin, const Router& router, const std::vector<RoutedNet>& routedNets) {
     DrawRound round;
-    Router router(plan, placement, tmpl, rules, grid, xmin, spec.pins);
-    RouteResult route = router.run(schematic.name, options.routeIterations);
-    round.routeIterations = route.iterations;
 
     // shapes of every net, with same-net gaps filled
     auto& shapes = round.shapes;
     auto& contactsAt = round.contactsAt;
     auto& landings = round.landings;
 
-    for (const auto& net : route.nets) {
+    for (const auto& net : routedNets) {
       std::map<int, std::vector<Span>> li;               // column -> spans
       std::map<int, std::vector<int>> liRuns;            // level -> columns with LH to the next
       std::map<int, std::vector<int>> met1Runs;
@@ -392,6 +396,33 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
       throw Error(schematic.name + ": draw stage: " + e.what());
     }
     return round;
+  };
+
+  // The router starts twice, with the nets in two orders. Of the legal routes
+  // that it settles on, the narrowest is kept. A start without a legal route
+  // only fails the round when the other has none either.
+  auto drawRound = [&](const std::vector<Coord>& xmin) {
+    std::vector<DrawRound> rounds;
+    std::vector<Coord> widths;
+    std::string failures;
+    for (NetOrder order : {NetOrder::MostTerminalsFirst, NetOrder::FewestTerminalsFirst}) {
+      Router router(plan, placement, tmpl, rules, grid, xmin, spec.pins);
+      RouteResult route;
+      try {
+        route = router.run(schematic.name, options.routeIterations, order);
+      } catch (const Error& e) {
+        failures += std::string(failures.empty() ? "" : "; ") + e.what();
+        continue;
+      }
+      for (const auto& legal : route.legal) {
+        rounds.push_back(drawRoute(xmin, router, legal));
+        rounds.back().routeIterations = route.iterations;
+        widths.push_back(rounds.back().least[rounds.back().model.vars.width()]);
+        if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "legal route: " << formatUm(widths.back()) << " um\n";
+      }
+    }
+    if (rounds.empty()) throw Error(failures);
+    return std::move(rounds.at(narrowest(widths)));
   };
 
   // Route and compaction alternate: each round routes on the columns where the

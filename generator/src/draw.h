@@ -86,6 +86,9 @@ struct DrawOptions {
   int drawRounds = 6;   // rounds of route and compaction at most
 };
 
+// Index of the narrowest of the widths, the earliest of equal ones; -1 for none.
+int narrowest(const std::vector<Coord>& widths);
+
 // The whole flow for one cell: fold, place, route, draw, contact.
 CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
                         const DrawOptions& options);

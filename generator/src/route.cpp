@@ -53,7 +53,6 @@ RoutingGrid makeGrid(const Template& tmpl) {
   return grid;
 }
 
-bool replacesBest(const RouteResult& best, int softConflicts) { return best.nets.empty() || softConflicts < best.softConflicts; }
 
 namespace {
 constexpr int kResourceKinds = 8;
@@ -231,24 +230,21 @@ Router::Node Router::node(int id) const {
 }
 
 double Router::cost(int resource, int net) const {
-  auto fixed = fixed_.find(resource);
-  if (fixed != fixed_.end() && fixed->second != netNames_[net]) return kBlocked;
+  if (owner_[resource] != kFree && owner_[resource] != net) return kBlocked;
   int hard = 0, soft = 0;
   for (int user : users_[resource])
     if (user != net) hard += 4;
   for (int other : hard_[resource]) {
     for (int user : users_[other])
       if (user != net) ++hard;
-    auto owner = fixed_.find(other);
-    if (owner != fixed_.end() && owner->second != netNames_[net]) ++hard;
+    if (owner_[other] != kFree && owner_[other] != net) ++hard;
   }
   for (int other : anyNet_[resource])
     if (!users_[other].empty()) ++hard;
   for (int other : soft_[resource]) {
     for (int user : users_[other])
       if (user != net) ++soft;
-    auto owner = fixed_.find(other);
-    if (owner != fixed_.end() && owner->second != netNames_[net]) ++soft;
+    if (owner_[other] != kFree && owner_[other] != net) ++soft;
   }
   return (1 + history_[resource]) * (1 + present_ * hard) - 1 + softWeight_ * soft;
 }
@@ -441,7 +437,7 @@ bool Router::routeNet(int net, std::vector<int>* used) {
   return true;
 }
 
-RouteResult Router::run(const std::string& cell, int maxIterations) {
+RouteResult Router::run(const std::string& cell, int maxIterations, NetOrder netOrder) {
   // nets and their terminals
   std::map<std::string, std::vector<Terminal>> byNet;
   for (size_t r = 0; r < plan_.regions.size(); ++r) {
@@ -490,9 +486,16 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
   std::iota(order.begin(), order.end(), 0);
   std::stable_sort(order.begin(), order.end(), [&](int a, int b) {
     if ((netKind_[a] != 0) != (netKind_[b] != 0)) return netKind_[a] == 0;
+    if (netOrder == NetOrder::FewestTerminalsFirst) return terminals_[a].size() < terminals_[b].size();
     return terminals_[a].size() > terminals_[b].size();
   });
 
+  // Gate lines belong to their gate's net, or to no routed net at all.
+  owner_.assign(resources_.size(), kFree);
+  for (const auto& [id, gate] : fixed_) {
+    auto found = std::find(netNames_.begin(), netNames_.end(), gate);
+    owner_[id] = found == netNames_.end() ? kNoNet : static_cast<int>(found - netNames_.begin());
+  }
   users_.assign(resources_.size(), {});
   history_.assign(resources_.size(), 0);
   present_ = 0.3;
@@ -517,13 +520,11 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
       for (int r : used[net]) {
         size_t before = bad.size();
         if (users_[r].size() > 1) bad.insert(r);
-        auto owner = fixed_.find(r);
-        if (owner != fixed_.end() && owner->second != netNames_[net]) bad.insert(r);
+        if (owner_[r] != kFree && owner_[r] != net) bad.insert(r);
         for (int other : hard_[r]) {
           for (int user : users_[other])
             if (user != net) bad.insert(r);
-          auto o = fixed_.find(other);
-          if (o != fixed_.end() && o->second != netNames_[net]) bad.insert(r);
+          if (owner_[other] != kFree && owner_[other] != net) bad.insert(r);
         }
         for (int other : anyNet_[r])
           if (!users_[other].empty()) bad.insert(r);
@@ -542,23 +543,19 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     dirty = touched;
     result.iterations = iteration + 1;
     if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "round " << iteration << " conflicts " << bad.size() << " soft " << soft / 2 << "\n";
-    result.softConflicts = soft / 2;
     if (bad.empty()) {
-      // A legal route; keep the one with the fewest soft conflicts, which the
-      // draw stage resolves by spreading columns.
-      if (replacesBest(best, soft / 2)) {
-        best.nets.clear();
-        for (int net = 0; net < netCount; ++net) {
-          RoutedNet routed;
-          routed.name = netNames_[net];
-          routed.resources = used[net];
-          best.nets.push_back(routed);
-        }
-        best.softConflicts = soft / 2;
-        best.iterations = result.iterations;
-      }
+      std::vector<RoutedNet> round;
+      for (int net = 0; net < netCount; ++net) round.push_back({netNames_[net], used[net]});
+      bool known = std::any_of(best.legal.begin(), best.legal.end(), [&](const std::vector<RoutedNet>& other) {
+        for (int net = 0; net < netCount; ++net)
+          if (other[net].resources != round[net].resources) return false;
+        return true;
+      });
+      if (!known) best.legal.push_back(round);
+      best.iterations = result.iterations;
+      // Soft conflicts cost width once the columns pack, so a few more rounds
+      // press on them; the draw stage keeps the narrowest legal round.
       if (++legalRounds > settleRounds_) return best;
-      // press on the soft conflicts for a few more rounds
       softWeight_ *= 1.5;
       for (int net = 0; net < netCount; ++net)
         for (int r : used[net])
@@ -573,7 +570,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations) {
     for (int r : bad) history_[r] += 1.0;
     present_ = std::min(present_ * 1.3, 1e4);
   }
-  if (!best.nets.empty()) return best;
+  if (!best.legal.empty()) return best;
   throw Error(cell + ": route stage: conflicts remain after " + std::to_string(maxIterations) + " rounds");
 }
 

@@ -65,21 +65,18 @@ struct RoutedNet {
 };
 
 struct RouteResult {
-  std::vector<RoutedNet> nets;
+  std::vector<std::vector<RoutedNet>> legal;   // every distinct legal round, in the order found
   int iterations = 0;
-  int softConflicts = 0;
 };
 
-// Whether a legal round with `softConflicts` takes the place of the best one
-// kept so far (none while `best` holds no nets). Only fewer soft conflicts
-// win, so of equal rounds the earliest stays.
-bool replacesBest(const RouteResult& best, int softConflicts);
+// The order in which the signal nets are first routed; supplies come last in both.
+enum class NetOrder { MostTerminalsFirst, FewestTerminalsFirst };
 
 class Router {
  public:
   Router(const ColumnPlan& plan, const Placement& placement, const Template& tmpl, const RuleTable& rules, const RoutingGrid& grid,
          const std::vector<Coord>& x, const std::map<std::string, PinUse>& pins);
-  RouteResult run(const std::string& cell, int maxIterations);
+  RouteResult run(const std::string& cell, int maxIterations, NetOrder netOrder);
 
   // Shapes of one resource, for the draw stage.
   std::vector<ColumnShape> shapesOf(int resource, const std::string& net) const;
@@ -122,6 +119,8 @@ class Router {
   std::vector<Resource> resources_;
   std::vector<std::vector<int>> hard_, soft_, anyNet_;
   std::map<int, std::string> fixed_;   // gate lines
+  static constexpr int kFree = -1, kNoNet = -2;
+  std::vector<int> owner_;             // per resource: the net index of its gate line, or kFree
 
   std::vector<std::string> netNames_;
   std::vector<int> netKind_;           // 0 signal, 1 ground rail, 2 power rail

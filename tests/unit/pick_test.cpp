@@ -104,26 +104,17 @@ TEST(PinLabel, SitsOnTheLargestPieceInTheOtherOrder) {
 
 TEST(PinLabel, APinWithoutLiFails) { EXPECT_THROW(pinLabelRect(withPieces({}), "C"), Error); }
 
-// Index of the round that the router keeps from legal rounds with these soft conflicts.
-int keptRound(const std::vector<int>& rounds) {
-  RouteResult best;
-  int kept = -1;
-  for (size_t i = 0; i < rounds.size(); ++i)
-    if (replacesBest(best, rounds[i])) {
-      best.nets = {RoutedNet{}};
-      best.softConflicts = rounds[i];
-      kept = static_cast<int>(i);
-    }
-  return kept;
-}
+// The legal route that the draw stage keeps
 
-TEST(BestRound, TheFirstLegalRoundIsKept) { EXPECT_EQ(keptRound({7}), 0); }
+TEST(NarrowestRound, NoRoundsGiveNone) { EXPECT_EQ(narrowest({}), -1); }
 
-TEST(BestRound, KeepsTheFewerSoftConflicts) { EXPECT_EQ(keptRound({5, 2}), 1); }
+TEST(NarrowestRound, TheOnlyRoundIsKept) { EXPECT_EQ(narrowest({7}), 0); }
 
-TEST(BestRound, KeepsTheFewerSoftConflictsInTheOtherOrder) { EXPECT_EQ(keptRound({2, 5}), 0); }
+TEST(NarrowestRound, KeepsTheNarrower) { EXPECT_EQ(narrowest({5, 2}), 1); }
 
-TEST(BestRound, EqualRoundsKeepTheEarliest) { EXPECT_EQ(keptRound({4, 3, 3, 6}), 1); }
+TEST(NarrowestRound, KeepsTheNarrowerInTheOtherOrder) { EXPECT_EQ(narrowest({2, 5}), 0); }
+
+TEST(NarrowestRound, EqualRoundsKeepTheEarliest) { EXPECT_EQ(narrowest({4, 3, 3, 6}), 1); }
 
 // li pieces of one column
 

@@ -73,7 +73,7 @@ Other targets:
 | read | parses the schematic, the cell description and the rule table; each reader fails with file and line |
 | fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table (`sumplace template` prints them) |
 | place | SMT orders and flips the fingers of both rows in one model, so that any N and P finger on the same gate net may share a gate column and each row runs as few diffusion chains as it can; a larger cell is placed in stages, as described below |
-| draw | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, and the least width that the routed shapes allow is found; routing and compaction alternate until the width stops falling, and SMT then sets the x of every column, minimising the width in whole sites and then packing left |
+| draw | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, starting once with the nets of most terminals first and once with the fewest first; of the legal routes it settles on, the one whose shapes allow the least width is kept. Routing and compaction then alternate until the width stops falling, and SMT sets the x of every column, minimising the width in whole sites and then packing left |
 | contact | a second cut on every landing where a pair fits without moving anything |
 | write | `.mag`, CDL, LEF, Verilog, and the figures behind the reports |
 
