@@ -39,8 +39,9 @@ First review
      - serious
      - ``Template::compute`` derives them from the rule table, and
        ``sumplace template`` prints them. With the table's values the NMOS
-       finger limit is 0.615 um: the poly contact row, 0.20 um above the
-       diffusion (licon.14), binds before the nsdm band.
+       finger limit is 0.605 um: the NPC band, which a gate must clear by
+       0.10 um (npc.4), binds before the poly contact row's licon.14 and the
+       nsdm band.
      - Unit tests ``Template.*`` and ``Fold.*`` (the limits, a finger at each
        limit and one a grid step past it); ``signoff run``: drc and abutment.
    * - 4
@@ -157,7 +158,7 @@ Found while drawing the first cell
      - The plan's NMOS finger limit of about 0.63 um came from the nsdm band
        alone.
      - minor
-     - Computed, as finding 3 describes: 0.615 um.
+     - Computed, as finding 3 describes: 0.605 um.
      - Unit test ``Template.FoldLimitsComeFromTheTable``.
 
 Found in the review of the first cell
@@ -234,10 +235,15 @@ V4.
      - Poly contacts at new heights would need NPC rules that the table did
        not hold, and Magic bridges NPC gaps under 0.27 um on its own.
      - moderate
-     - Not built yet: every poly contact still sits in the one row under the
-       full-width NPC band of finding 4. The NPC rules come with the poly
-       contacts at several heights.
-     - Finding 4's abutment run covers the band as drawn today.
+     - npc.1, npc.2 and npc.4 join the table with the margin and the margin
+       deck, and the fold limit keeps every gate npc.4 from the NPC band, which
+       brings the NMOS finger limit from 0.615 um to 0.605 um. Poly contacts at
+       other heights are not built: every contact still sits in the one row
+       under the full-width band of finding 4, so Magic has no NPC gap to
+       bridge.
+     - ``tests/deck_cases.py`` (the three rules at their values and a step
+       past); unit test ``Template.FoldLimitsComeFromTheTable``; ``signoff
+       run``: drc and abutment.
 
 Second review
 -------------

@@ -91,7 +91,7 @@ XMN14        SUM inverter            1   0.42
 XMP14        SUM inverter            1   0.60
 ============ ======================= === ==========
 
-With the rule table's values an NMOS finger holds at most 0.615 um and a PMOS
+With the rule table's values an NMOS finger holds at most 0.605 um and a PMOS
 finger 0.975 um (``sumplace template``), so the 0.90 um NMOS fold into two
 fingers of 0.45 um, the 1.20 um PMOS into two of 0.60 um and the 1.80 um PMOS
 into two of 0.90 um. The cell has 17 NMOS and 26 PMOS fingers.

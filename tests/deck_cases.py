@@ -71,10 +71,13 @@ def cases(v):
     both("gate_width", "difftap.2", lambda w: transistor(v["poly_extend_gate"], v["diff_extend_gate"], w))
     both("li_width", "li.1", lambda w: [("li", (0, 0, w, 1))])
     both("m1_width", "m1.1", lambda w: [("met1", (0, 0, w, 1))])
+    both("npc_width", "npc.1", lambda w: [("npc", (0, 0, w, 1))])
     both("diff_space", "difftap.3", lambda s: pair("diff", 0.5, s))
     both("poly_space", "poly.2", lambda s: pair("poly", 0.5, s))
     both("li_space", "li.3", lambda s: pair("li", 0.5, s))
     both("m1_space", "m1.2", lambda s: pair("met1", 0.5, s))
+    both("npc_space", "npc.2", lambda s: pair("npc", 0.5, s))
+    both("npc_space_gate", "npc.4", lambda s: transistor(0.2, 0.5) + [("npc", (0.4, 1.6 + s, 0.8, 2.1 + s))])
     both("licon_space", "licon.2", lambda s: [("diff", (-0.2, 0.8, 1.0, 1.4))] + [(l, r) for l, r in pair("licon", 0.17, s, 0.17)] +
          [("li", (-0.1, 0.9, 0.9, 1.27))])
     both("mcon_space", "ct.2", lambda s: [("li", (-0.1, 0.9, 0.6, 1.27)), ("met1", (-0.1, 0.9, 0.6, 1.27))] + pair("mcon", 0.17, s, 0.17))

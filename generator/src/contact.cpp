@@ -1,6 +1,9 @@
 #include "contact.h"
 
 #include <algorithm>
+#include <tuple>
+
+#include "paint.h"
 
 namespace sumplace {
 
@@ -43,6 +46,100 @@ CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coo
   plan.y1 = space.y;
   plan.reason = stacked + "; " + side;
   return plan;
+}
+
+void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<ContactLanding>* landingList, std::vector<PaintRect>* paints) {
+  const Template& tmpl = cell.tmpl;
+  const RuleTable& rules = cell.rules;
+  const auto& x = drawn.x;
+  const Coord W = drawn.width;
+  auto& landings = *landingList;
+  auto paint = [&](Paint p, Rect r, const std::string& net) { addPaint(paints, p, r, net); };
+  const Coord halfLicon = rules["licon_size"] / 2;
+
+  // one cut per landing, as routed
+  const Coord cutPitch = rules["licon_size"] + rules["licon_space"];
+  auto cutAt = [&](Coord cx, Coord cy) -> Rect { return {cx - halfLicon, cy - halfLicon, cx + halfLicon, cy + halfLicon}; };
+  std::vector<Rect> cuts;
+  for (auto& landing : landings) {
+    landing.x = x[landing.column];
+    cuts.push_back(cutAt(landing.x, landing.y));
+  }
+  // the li over a pair encloses both cuts by li.5 along the pair
+  auto pairLi = [&](Coord x1, Coord y1, Coord x2, Coord y2) -> Rect {
+    bool stacked = x1 == x2;
+    Coord alongX = stacked ? tmpl.liHalf : tmpl.contactLiHalfY, alongY = stacked ? tmpl.contactLiHalfY : tmpl.liHalf;
+    return {std::min(x1, x2) - alongX, std::min(y1, y2) - alongY, std::max(x1, x2) + alongX, std::max(y1, y2) + alongY};
+  };
+  // li or poly grown for a pair clears every shape that it does not already overlap
+  auto grownClear = [&](const Rect& grown, const Rect& own, Paint type, const std::string& net, Coord space) {
+    for (const auto& p : *paints) {
+      if (p.paint != type) continue;
+      if (p.net == net && (overlaps(p.rect, own) || overlaps(p.rect, grown))) continue;
+      if (gapBetween(grown, p.rect) < space) return false;
+    }
+    return true;
+  };
+  for (size_t i = 0; i < landings.size(); ++i) {
+    auto& landing = landings[i];
+    CutSpace space;
+    space.x = landing.x;
+    space.y = landing.y;
+    space.pitch = cutPitch;
+    bool poly = landing.where == "poly";
+    Rect ownLi = {landing.x - tmpl.liHalf, landing.y - tmpl.contactLiHalfY, landing.x + tmpl.liHalf, landing.y + tmpl.contactLiHalfY};
+    Rect ownPoly = {landing.x - tmpl.padHalfX, landing.y - tmpl.padHalfY, landing.x + tmpl.padHalfX, landing.y + tmpl.padHalfY};
+    if (poly) {
+      space.what = "poly contact";
+      space.yLow = space.yHigh = landing.y;
+      space.xLow = landing.x - cutPitch;
+      space.xHigh = landing.x + cutPitch;
+    } else {
+      int row = landing.where == "N diffusion" ? 0 : 1;
+      int regionIndex = cell.regionOfContact.at({landing.column, row});
+      const Region& region = cell.plan.regions[regionIndex];
+      space.what = "diffusion";
+      const auto& pins = cell.spec.pins;
+      bool ground = pins.count(region.node) && pins.at(region.node) == PinUse::Ground;
+      bool power = pins.count(region.node) && pins.at(region.node) == PinUse::Power;
+      std::tie(space.yLow, space.yHigh) = tmpl.contactRange(row, region.heightMin, row == 0 ? ground : power, rules, cell.schematic.name, "contact");
+      // along the row: the gates on both sides, or the diffusion's own end
+      Coord end = drawn.regionEnd[regionIndex];
+      Coord inset = halfLicon + rules["diff_enclose_licon_one"];
+      space.xLow = region.leftGate >= 0 ? x[region.leftGate] + tmpl.contactToGate : end + inset;
+      space.xHigh = region.rightGate >= 0 ? x[region.rightGate] - tmpl.contactToGate : end - inset;
+    }
+    auto clear = [&](Coord x1, Coord y1, Coord x2, Coord y2) {
+      for (size_t j = 0; j < cuts.size(); ++j) {
+        if (j == i) continue;
+        if (gapBetween(cutAt(x1, y1), cuts[j]) < rules["licon_space"] || gapBetween(cutAt(x2, y2), cuts[j]) < rules["licon_space"]) return false;
+      }
+      Rect li = pairLi(x1, y1, x2, y2);
+      if (li.x0 < tmpl.edgeLi || li.x1 > W - tmpl.edgeLi) return false;
+      if (!grownClear(li, ownLi, Paint::Li, landing.net, rules["li_space"])) return false;
+      if (poly) {
+        Rect pad = {std::min(x1, x2) - tmpl.padHalfX, ownPoly.y0, std::max(x1, x2) + tmpl.padHalfX, ownPoly.y1};
+        if (pad.x0 < tmpl.edgePoly || pad.x1 > W - tmpl.edgePoly) return false;
+        if (!grownClear(pad, ownPoly, Paint::Poly, landing.net, rules["poly_space"])) return false;
+      }
+      return true;
+    };
+    CutPlan cutPlan = planSecondCut(space, clear);
+    if (!cutPlan.two) {
+      landing.reason = cutPlan.reason;
+      continue;
+    }
+    landing.cuts = 2;
+    cuts[i] = cutAt(cutPlan.x1, cutPlan.y1);
+    cuts.push_back(cutAt(cutPlan.x2, cutPlan.y2));
+    paint(Paint::Li, pairLi(cutPlan.x1, cutPlan.y1, cutPlan.x2, cutPlan.y2), landing.net);
+    if (poly) paint(Paint::Poly, {std::min(cutPlan.x1, cutPlan.x2) - tmpl.padHalfX, ownPoly.y0, std::max(cutPlan.x1, cutPlan.x2) + tmpl.padHalfX, ownPoly.y1}, landing.net);
+  }
+  for (const auto& cut : cuts) {
+    bool padRow = cut.y0 > tmpl.nDiffTopMax && cut.y1 < tmpl.pDiffBottomMin;
+    bool nRow = cut.y1 <= tmpl.nDiffTopMax;
+    paint(padRow ? Paint::PolyCont : (nRow ? Paint::NDiffC : Paint::PDiffC), cut, "");
+  }
 }
 
 }  // namespace sumplace

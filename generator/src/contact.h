@@ -1,8 +1,11 @@
 #pragma once
 #include <functional>
 #include <string>
+#include <vector>
 
 #include "common.h"
+#include "compact.h"
+#include "draw.h"
 
 namespace sumplace {
 
@@ -26,5 +29,11 @@ struct CutPlan {
 // routed cut's position stays covered. `clear(x1, y1, x2, y2)` says whether the
 // pair and the li that covers it leave every other shape at its spacing.
 CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coord, Coord, Coord)>& clear);
+
+// The contact stage: a second cut on every landing where a pair fits without
+// moving anything else. Each landing takes its x from the draw, and its cut
+// count, or its reason for one cut. The li and poly grown over each pair go
+// into `paints`, and then every cut.
+void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<ContactLanding>* landings, std::vector<PaintRect>* paints);
 
 }  // namespace sumplace

@@ -3,6 +3,8 @@
 #include <cstdio>
 #include <sstream>
 
+#include "template.h"
+
 namespace sumplace {
 namespace {
 
@@ -29,8 +31,11 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
           "met1 = input(68, 20)\nnwell = input(64, 20)\nnsdm = input(93, 44)\npsdm = input(94, 20)\nnpc = input(95, 20)\n\n";
   // The rails and their mcons are the kit's template and keep the kit's numbers;
   // the table's li enclosure of mcon holds for every other mcon.
-  deck << "rail_band = polygon_layer\nrail_band.insert(box(-1000.0, -0.085, 1000.0, 0.085))\n"
-          "rail_band.insert(box(-1000.0, 2.635, 1000.0, 2.805))\ncell_mcon = mcon.not_inside(rail_band)\n";
+  const Template row;
+  auto railBand = [&](Coord y) {
+    return "rail_band.insert(box(-1000.0, " + formatUm(y - row.railLiHalf, 3) + ", 1000.0, " + formatUm(y + row.railLiHalf, 3) + "))\n";
+  };
+  deck << "rail_band = polygon_layer\n" << railBand(0) << railBand(row.height) << "cell_mcon = mcon.not_inside(rail_band)\n";
   deck << "gate = diff & poly\nndiff = diff & nsdm\npdiff = diff & psdm\nfield_poly = poly - diff\n"
           "diff_licon = licon & diff\npoly_licon = licon - diff\n\n";
   // A contact edge of any other length, shorter or longer, is flagged.
@@ -43,6 +48,7 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("li_width", "li.width(" + um(rules, "li_width") + ")");
   check("mcon_size", "mcon.edges.without_length(" + um(rules, "mcon_size") + ")");
   check("m1_width", "met1.width(" + um(rules, "m1_width") + ")");
+  check("npc_width", "npc.width(" + um(rules, "npc_width") + ")");
   check("li_area", "li.with_area(nil, " + um(rules, "li_area") + ")");
   check("m1_area", "met1.with_area(nil, " + um(rules, "m1_area") + ")");
   deck << "\n# spacings at the table's values\n";
@@ -58,6 +64,8 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("poly_licon_space_diff", "poly_licon.separation(diff, " + um(rules, "poly_licon_space_diff") + ")");
   check("psdm_space_poly_licon", "poly_licon.separation(psdm, " + um(rules, "psdm_space_poly_licon") + ")");
   check("diff_licon_space_npc", "diff_licon.separation(npc, " + um(rules, "diff_licon_space_npc") + ")");
+  check("npc_space", "npc.space(" + um(rules, "npc_space") + ")");
+  check("npc_space_gate", "npc.separation(gate, " + um(rules, "npc_space_gate") + ")");
   check("nwell_space_ndiff", "ndiff.separation(nwell, " + um(rules, "nwell_space_ndiff") + ")");
   deck << "\n# enclosures and extensions at the table's values\n";
   check("diff_enclose_licon", "diff.enclosing(diff_licon, " + um(rules, "diff_enclose_licon") + ")");

@@ -140,6 +140,9 @@ int build(const Options& o) {
     for (const auto& s : layout.solves)
       std::cout << cell << " table " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
     std::cout << cell << " table: " << layout.sites << " sites, route in " << layout.routeIterations << " rounds\n";
+    if (layout.roundCountReached)
+      std::cout << cell << " table: route and compaction stopped at the count of " << layout.routeRounds
+                << " rounds while the width still fell; the narrowest round is kept\n";
     if (!o.onlyTable) {
       CellLayout minima = generateCell(schematic, spec, rules.atKitMinimum(), settings, DrawOptions{});
       figures.minima = figuresOf(minima);
@@ -151,6 +154,9 @@ int build(const Options& o) {
       for (const auto& s : minima.solves)
         std::cout << cell << " minima " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
       std::cout << cell << " minima: " << minima.sites << " sites\n";
+      if (minima.roundCountReached)
+        std::cout << cell << " minima: route and compaction stopped at the count of " << minima.routeRounds
+                  << " rounds while the width still fell; the narrowest round is kept\n";
     } else {
       figures.minima = figures.table;
     }

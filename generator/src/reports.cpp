@@ -8,17 +8,18 @@
 #include <sstream>
 
 #include "netlist.h"
+#include "template.h"
 
 namespace sumplace {
 namespace {
 
-constexpr Coord kSite = 92;
-constexpr Coord kHeight = 544;
+// The row template's site and height need no rule table, so a default template carries them.
+const Template kRow;
 constexpr int64_t kMostCount = std::numeric_limits<int>::max();
 
 std::string areaText(Coord width) {
   char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.2f", toUm(width) * toUm(kHeight));
+  std::snprintf(buffer, sizeof buffer, "%.2f", toUm(width) * toUm(kRow.height));
   return buffer;
 }
 
@@ -147,8 +148,8 @@ CellFigures readFigures(const std::string& text, const std::string& file) {
       if (words.size() != 4) throw Error(where + ": the " + key + " figures are not four numbers");
       SolveFigures& f = key == "table" ? figures.table : figures.minima;
       f.sites = static_cast<int>(wholeField(words[0], where, "sites", 1, kMostCount));
-      f.width = wholeField(words[1], where, "width", 0, kMostCount * kSite);
-      if (f.width != f.sites * kSite) throw Error(where + ": width " + words[1] + " is not " + words[0] + " sites of " + std::to_string(kSite));
+      f.width = wholeField(words[1], where, "width", 0, kMostCount * kRow.site);
+      if (f.width != f.sites * kRow.site) throw Error(where + ": width " + words[1] + " is not " + words[0] + " sites of " + std::to_string(kRow.site));
       f.landings = static_cast<int>(wholeField(words[2], where, "landings", 0, kMostCount));
       f.doubled = static_cast<int>(wholeField(words[3], where, "doubled landings", 0, f.landings));
       seen = true;
@@ -166,8 +167,8 @@ CellFigures readFigures(const std::string& text, const std::string& file) {
       ContactLanding landing;
       landing.net = parts[0];
       landing.where = parts[1];
-      landing.x = wholeField(parts[2], where, "x", 0, kMostCount * kSite);
-      landing.y = wholeField(parts[3], where, "y", 0, kHeight);
+      landing.x = wholeField(parts[2], where, "x", 0, kMostCount * kRow.site);
+      landing.y = wholeField(parts[3], where, "y", 0, kRow.height);
       landing.reason = parts[4];
       figures.singles.push_back(landing);
       singleLines.push_back(number);
@@ -200,7 +201,7 @@ std::string marginsReport(const std::vector<CellFigures>& cells, const KitRefere
         << " | " << c.minima.sites << " | " << areaText(c.minima.width) << " | " << c.minima.doubled << " of " << c.minima.landings << " | "
         << (c.table.sites - c.minima.sites) << " |\n";
   }
-  out << "\nFor comparison, the kit's " << kit.cell << " is " << formatUm(kit.width, 2) << " um wide, " << kit.width / kSite << " sites and "
+  out << "\nFor comparison, the kit's " << kit.cell << " is " << formatUm(kit.width, 2) << " um wide, " << kit.width / kRow.site << " sites and "
       << areaText(kit.width) << " um2. Its devices are sized by its own designers, not by our sizing rule, so the widths do not "
          "compare device for device.\n";
   return out.str();
@@ -253,7 +254,7 @@ std::string densityReport(const std::vector<std::string>& benchmarkFigures, cons
          "and no device wider than the kit's. They are drawn like the library's cells, at the rule table's values and at the plain "
          "kit minima, but their widths are not held to the sizing rule. The kit cell of density__NAME is sky130_fd_sc_hd__NAME_1, "
          "and its width comes from the kit's LEF in sites of "
-      << formatUm(kSite, 2) << " um. The ratio is the drawing's sites at the kit minima over the kit cell's sites, so a ratio of "
+      << formatUm(kRow.site, 2) << " um. The ratio is the drawing's sites at the kit minima over the kit cell's sites, so a ratio of "
          "1.00 is as narrow as the kit.\n\n";
   out << "| netlist | devices | kit cell | kit sites | sites (table) | sites (minima) | ratio (minima) |\n";
   out << "|---|---|---|---|---|---|---|\n";
@@ -272,9 +273,9 @@ std::string densityReport(const std::vector<std::string>& benchmarkFigures, cons
     } catch (const Error& e) {
       throw Error(std::string(e.what()) + " (the kit cell of " + netlist + ", " + n.file + ":" + std::to_string(n.cellLine) + ")");
     }
-    if (kit.width <= 0 || kit.width % kSite != 0)
-      throw Error(kitLef + ": " + kitCell + " is " + formatUm(kit.width) + " um wide, not a whole number of " + formatUm(kSite, 2) + " um sites");
-    int64_t kitSites = kit.width / kSite;
+    if (kit.width <= 0 || kit.width % kRow.site != 0)
+      throw Error(kitLef + ": " + kitCell + " is " + formatUm(kit.width) + " um wide, not a whole number of " + formatUm(kRow.site, 2) + " um sites");
+    int64_t kitSites = kit.width / kRow.site;
     double ratio = static_cast<double>(n.figures.minima.sites) / static_cast<double>(kitSites);
     total += ratio;
     out << "| " << netlist << " | " << n.devices << " | " << kitCell << " | " << kitSites << " | " << n.figures.table.sites << " | "

@@ -554,7 +554,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations, NetOrder net
       if (!known) best.legal.push_back(round);
       best.iterations = result.iterations;
       // Soft conflicts cost width once the columns pack, so a few more rounds
-      // press on them; the draw stage keeps the narrowest legal round.
+      // press on them; the compact stage keeps the narrowest legal round.
       if (++legalRounds > settleRounds_) return best;
       softWeight_ *= 1.5;
       for (int net = 0; net < netCount; ++net)

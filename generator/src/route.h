@@ -78,7 +78,7 @@ class Router {
          const std::vector<Coord>& x, const std::map<std::string, PinUse>& pins);
   RouteResult run(const std::string& cell, int maxIterations, NetOrder netOrder);
 
-  // Shapes of one resource, for the draw stage.
+  // Shapes of one resource, from which the route stage builds each net.
   std::vector<ColumnShape> shapesOf(int resource, const std::string& net) const;
   ResourceKind kindOf(int resource) const { return resources_[resource].kind; }
   int columnOf(int resource) const { return resources_[resource].column; }

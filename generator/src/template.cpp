@@ -33,10 +33,11 @@ Template Template::compute(const RuleTable& rules) {
   t.npcBottom = std::min(t.kitNpcBottom, t.padLiconBottom - rules["npc_enclose_poly_licon"]);
   t.npcTop = std::max(t.kitNpcTop, t.padLiconTop + rules["npc_enclose_poly_licon"]);
 
+  // Gates keep npc.4 from the NPC band as well as licon.14 from the contacts in it.
   t.nDiffTopMax = std::min({t.nsdmTop - rules["nsdm_enclose_diff"], t.padLiconBottom - rules["poly_licon_space_diff"],
-                            t.nwellBottom - rules["nwell_space_ndiff"]});
+                            t.nwellBottom - rules["nwell_space_ndiff"], t.npcBottom - rules["npc_space_gate"]});
   t.pDiffBottomMin = std::max({t.nwellBottom + rules["nwell_enclose_pdiff"], t.psdmBottom + rules["psdm_enclose_diff"],
-                               t.padLiconTop + rules["poly_licon_space_diff"]});
+                               t.padLiconTop + rules["poly_licon_space_diff"], t.npcTop + rules["npc_space_gate"]});
   t.fingerMin = rules["gate_width"];
   t.nFingerMax = t.nDiffTopMax - t.nDiffBottom;
   t.pFingerMax = t.pDiffTop - t.pDiffBottomMin;

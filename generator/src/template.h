@@ -23,6 +23,7 @@ struct Template {
   Coord kitNpcBottom = 195, kitNpcTop = 269;
   Coord liTrackOffset = 46, liTrackPitch = 92;
   Coord met1TrackOffset = 34, met1TrackPitch = 68;
+  Coord labelHalf = 17;        // half the side of a pin label
 
   // computed
   Coord edgeDiff = 0, edgePoly = 0, edgeLi = 0, edgeMet1 = 0;

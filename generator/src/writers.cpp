@@ -7,6 +7,9 @@
 #include <tuple>
 #include <sstream>
 
+#include "paint.h"
+#include "template.h"
+
 namespace sumplace {
 namespace {
 
@@ -15,6 +18,11 @@ std::string generatedBy(const Provenance& source) {
 }
 
 std::string um(Coord c) { return formatUm(c, 3); }
+
+// The row template's kit bands need no rule table, so a default template carries them.
+const Template kRow;
+
+Rect labelAt(Coord cx, Coord cy) { return {cx - kRow.labelHalf, cy - kRow.labelHalf, cx + kRow.labelHalf, cy + kRow.labelHalf}; }
 
 }  // namespace
 
@@ -30,8 +38,7 @@ Rect pinLabelRect(const CellLayout& layout, const std::string& net) {
     }
   }
   if (bestArea < 0) throw Error(layout.name + ": pin " + net + " has no li to carry its label");
-  Coord cx = (best.x0 + best.x1) / 2, cy = (best.y0 + best.y1) / 2;
-  return {cx - 17, cy - 17, cx + 17, cy + 17};
+  return labelAt((best.x0 + best.x1) / 2, (best.y0 + best.y1) / 2);
 }
 
 namespace {
@@ -77,13 +84,14 @@ std::string writeMag(const CellLayout& layout, const Provenance& source) {
     std::string extra;
     if (port == "VPB") {
       layer = "nwell";
-      r = {29, 527, 63, 561};
+      r = labelAt(kRow.liTrackOffset, kRow.height);
     } else if (port == "VNB") {
+      // inside the pwell, which starts at the cell's bottom edge
       layer = "pwell";
-      r = {29, 29, 63, 63};
+      r = labelAt(kRow.liTrackOffset, kRow.liTrackOffset);
     } else if (use == PinUse::Power || use == PinUse::Ground) {
       layer = "metal1";
-      r = use == PinUse::Power ? Rect{29, 527, 63, 561} : Rect{29, -17, 63, 17};
+      r = labelAt(kRow.liTrackOffset, use == PinUse::Power ? kRow.height : 0);
       extra = " abutment";
     } else {
       r = pinLabelRect(layout, port);
@@ -92,12 +100,12 @@ std::string writeMag(const CellLayout& layout, const Provenance& source) {
     out << "port " << (i + 1) << " nsew " << useText(use) << extra << "\n";
   }
   out << "<< properties >>\n";
-  out << "string FIXED_BBOX 0 0 " << layout.width << " 544\n";
+  out << "string FIXED_BBOX 0 0 " << layout.width << " " << kRow.height << "\n";
   out << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y R90\n";
-  out << "string MASKHINTS_HVTP 0 250 " << layout.width << " 544\n";
+  out << "string MASKHINTS_HVTP 0 " << kRow.hvtpBottom << " " << layout.width << " " << kRow.hvtpTop << "\n";
   out << "string MASKHINTS_NPC 0 " << layout.npcBottom << " " << layout.width << " " << layout.npcTop << "\n";
-  out << "string MASKHINTS_NSDM 0 -38 " << layout.width << " 203\n";
-  out << "string MASKHINTS_PSDM 0 271 " << layout.width << " 582\n";
+  out << "string MASKHINTS_NSDM 0 " << kRow.nsdmBottom << " " << layout.width << " " << kRow.nsdmTop << "\n";
+  out << "string MASKHINTS_PSDM 0 " << kRow.psdmBottom << " " << layout.width << " " << kRow.psdmTop << "\n";
   out << "<< end >>\n";
   return out.str();
 }
@@ -130,7 +138,7 @@ std::string writeLef(const CellLayout& layout, const Provenance& source, bool wr
   }
   out << "MACRO " << layout.name << "\n";
   out << "  CLASS CORE ;\n  FOREIGN " << layout.name << " ;\n  ORIGIN 0.000 0.000 ;\n";
-  out << "  SIZE " << um(layout.width) << " BY 2.720 ;\n  SYMMETRY X Y R90 ;\n  SITE unithd ;\n";
+  out << "  SIZE " << um(layout.width) << " BY " << um(kRow.height) << " ;\n  SYMMETRY X Y R90 ;\n  SITE unithd ;\n";
   auto rects = [&](Paint p, const std::string& net) {
     std::vector<Rect> list;
     for (const auto& r : layout.paints)
@@ -149,12 +157,12 @@ std::string writeLef(const CellLayout& layout, const Provenance& source, bool wr
     if (rail) out << "    SHAPE ABUTMENT ;\n";
     out << "    PORT\n";
     if (port == "VPB") {
-      out << "      LAYER nwell ;\n" << rectLine({-38, 261, layout.width + 38, 582});
+      out << "      LAYER nwell ;\n" << rectLine({-kRow.nwellOverhang, kRow.nwellBottom, layout.width + kRow.nwellOverhang, kRow.nwellTop});
     } else if (port == "VNB") {
-      out << "      LAYER pwell ;\n" << rectLine({0, 0, layout.width, 203});
+      out << "      LAYER pwell ;\n" << rectLine({0, 0, layout.width, kRow.nsdmTop});
     } else if (rail) {
-      Coord y0 = use == PinUse::Power ? 496 : -48;
-      out << "      LAYER met1 ;\n" << rectLine({0, y0, layout.width, y0 + 96});
+      Coord y = use == PinUse::Power ? kRow.height : 0;
+      out << "      LAYER met1 ;\n" << rectLine({0, y - kRow.railMet1Half, layout.width, y + kRow.railMet1Half});
     } else {
       pinNets.insert(port);
       auto li = rects(Paint::Li, port);
@@ -175,7 +183,7 @@ std::string writeLef(const CellLayout& layout, const Provenance& source, bool wr
     std::vector<Rect> list;
     for (const auto& r : layout.paints) {
       if (r.paint != p || pinNets.count(r.net)) continue;
-      bool railMet1 = p == Paint::Met1 && r.rect.x0 == 0 && r.rect.x1 == layout.width && (r.rect.y0 == -48 || r.rect.y0 == 496);
+      bool railMet1 = p == Paint::Met1 && r.rect.x0 == 0 && r.rect.x1 == layout.width && (r.rect.y0 == -kRow.railMet1Half || r.rect.y0 == kRow.height - kRow.railMet1Half);
       if (railMet1) continue;
       list.push_back(r.rect);
     }

@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
-#include "draw.h"
+#include <optional>
+
+#include "compact.h"
 
 namespace sumplace {
 namespace {
@@ -32,6 +34,51 @@ TEST(LeastSolution, AContradictionFails) {
   std::vector<Difference> c = {{0, 1, 10, "a"}, {1, 0, 10, "b"}};
   EXPECT_THROW(leastSolution(c, v), Error);
 }
+
+// Rounds of route and compaction: widths[k] is round k's width, or nullopt
+// for a round without a legal route.
+RoundsOutcome rounds(int count, const std::vector<std::optional<Coord>>& widths, int* asked = nullptr) {
+  return runRounds(count, [&](int index) {
+    if (asked) *asked = index + 1;
+    return widths.at(index);
+  });
+}
+
+TEST(Rounds, StopWhenTheWidthStopsFalling) {
+  int asked = 0;
+  RoundsOutcome outcome = rounds(6, {500, 480, 480, 400, 300, 200}, &asked);
+  EXPECT_EQ(outcome.kept, 1);
+  EXPECT_EQ(outcome.run, 3);
+  EXPECT_EQ(asked, 3);
+  EXPECT_FALSE(outcome.countReached);
+}
+
+TEST(Rounds, AWiderRoundAlsoStops) {
+  RoundsOutcome outcome = rounds(6, {480, 500, 300});
+  EXPECT_EQ(outcome.kept, 0);
+  EXPECT_EQ(outcome.run, 2);
+  EXPECT_FALSE(outcome.countReached);
+}
+
+TEST(Rounds, TheCountIsReachedWhileTheWidthStillFalls) {
+  int asked = 0;
+  RoundsOutcome outcome = rounds(3, {500, 480, 460, 440}, &asked);
+  EXPECT_EQ(outcome.kept, 2);
+  EXPECT_EQ(outcome.run, 3);
+  EXPECT_EQ(asked, 3);
+  EXPECT_TRUE(outcome.countReached);
+}
+
+TEST(Rounds, ARoundWithoutALegalRouteKeepsTheNarrowestBefore) {
+  RoundsOutcome outcome = rounds(6, {500, 480, std::nullopt, 100});
+  EXPECT_EQ(outcome.kept, 1);
+  EXPECT_EQ(outcome.run, 2);
+  EXPECT_FALSE(outcome.countReached);
+}
+
+TEST(Rounds, NoLegalRoundFails) { EXPECT_THROW(rounds(6, {std::nullopt}), Error); }
+
+TEST(Rounds, NoRoundAtAllFails) { EXPECT_THROW(rounds(0, {500}), Error); }
 
 }  // namespace
 }  // namespace sumplace

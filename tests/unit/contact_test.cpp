@@ -1,6 +1,9 @@
 #include <gtest/gtest.h>
 
 #include "contact.h"
+#include "rules.h"
+#include "support.h"
+#include "template.h"
 
 namespace sumplace {
 namespace {
@@ -96,6 +99,44 @@ TEST(SecondCut, CrowdedNeighboursLeaveOne) {
   CutPlan plan = planSecondCut(space(kPitch, kPitch), [](Coord, Coord, Coord, Coord) { return false; });
   EXPECT_FALSE(plan.two);
   EXPECT_NE(plan.reason.find("too close"), std::string::npos) << plan.reason;
+}
+
+// Fingers at the table's values: the room a P finger's diffusion gives a pair
+// of cuts stacked across it, on a node that is not the rail's.
+CutPlan onPmosFinger(Coord width) {
+  RuleTable rules = RuleTable::load(test::sourcePath("rules/sky130.toml"));
+  Template t = Template::compute(rules);
+  auto [low, high] = t.contactRange(1, width, false, rules, "finger", "contact");
+  CutSpace s;
+  s.x = 500;
+  s.y = low;
+  s.yLow = low;
+  s.yHigh = high;
+  s.xLow = s.xHigh = s.x;
+  s.pitch = rules["licon_size"] + rules["licon_space"];
+  s.what = "diffusion";
+  return planSecondCut(s, alwaysClear);
+}
+
+// The least P finger whose contact range spans one cut pitch.
+Coord leastPairFinger() {
+  Coord width = toCoord(0.42);
+  while (!onPmosFinger(width).two) ++width;
+  return width;
+}
+
+TEST(SecondCut, AFingerOf090GetsAStackedPair) {
+  CutPlan plan = onPmosFinger(toCoord(0.90));
+  EXPECT_TRUE(plan.two);
+  EXPECT_EQ(plan.x1, plan.x2);
+}
+
+TEST(SecondCut, AFingerAStepUnderAPairGetsOneAndSaysWhy) {
+  Coord width = leastPairFinger();
+  EXPECT_LE(width, toCoord(0.90));
+  CutPlan plan = onPmosFinger(width - 1);
+  EXPECT_FALSE(plan.two);
+  EXPECT_NE(plan.reason.find("a stacked pair needs 0.350"), std::string::npos) << plan.reason;
 }
 
 }  // namespace

@@ -21,8 +21,8 @@ Schematic oneDevice(const std::string& model, double width) {
 TEST(Template, FoldLimitsComeFromTheTable) {
   RuleTable rules = table();
   Template t = Template::compute(rules);
-  // NMOS: the poly contact row, 0.20 um above the diffusion (licon.14), binds before the nsdm band
-  EXPECT_EQ(t.nFingerMax, toCoord(0.615));
+  // NMOS: the NPC band, 0.10 um above the gates (npc.4), binds before the poly contacts' licon.14
+  EXPECT_EQ(t.nFingerMax, toCoord(0.605));
   // PMOS: the nwell enclosure above 1.305 um binds
   EXPECT_EQ(t.pFingerMax, toCoord(0.975));
   EXPECT_EQ(t.nDiffBottom, toCoord(0.25));
@@ -126,7 +126,7 @@ TEST(Fold, NmosAtTheLimitStaysOneFinger) {
   EXPECT_EQ(fingers[0].width, t.nFingerMax);
 }
 
-// Past 0.615 um an NMOS splits into fingers under difftap.2's 0.42 um until it
+// Past 0.605 um an NMOS splits into fingers under difftap.2's 0.42 um until it
 // reaches twice that.
 TEST(Fold, NmosOneStepPastTheLimitIsRefused) {
   Template t = Template::compute(table());

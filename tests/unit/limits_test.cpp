@@ -1,6 +1,6 @@
 #include <gtest/gtest.h>
 
-#include "draw.h"
+#include "compact.h"
 #include "place.h"
 #include "rules.h"
 #include "support.h"

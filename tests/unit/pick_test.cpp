@@ -4,10 +4,12 @@
 #include <limits>
 #include <numeric>
 
+#include "compact.h"
 #include "draw.h"
 #include "layout.h"
 #include "place.h"
 #include "route.h"
+#include "routeshapes.h"
 #include "rules.h"
 #include "support.h"
 #include "template.h"
@@ -210,7 +212,7 @@ std::set<int> placedFingers(double nmosUm, double pmosUm) {
 
 TEST(StageSlots, FourPmosFingersOverOneNmos) { EXPECT_EQ(placedFingers(0.42, 4 * 0.975).size(), 5u); }
 
-TEST(StageSlots, FourNmosFingersUnderOnePmos) { EXPECT_EQ(placedFingers(4 * 0.615, 0.60).size(), 5u); }
+TEST(StageSlots, FourNmosFingersUnderOnePmos) { EXPECT_EQ(placedFingers(4 * 0.605, 0.60).size(), 5u); }
 
 // A region between fingers of unequal widths spans the narrower and the wider.
 

@@ -56,9 +56,11 @@ TEST(Smt, TinyRlimitFailsThroughTheShimToo) {
   EXPECT_NE(why.find("testcell: place stage: unknown"), std::string::npos) << why;
 }
 
-// Nine pigeons in eight holes: unsat, after about 0.25 s of search, far longer than a 1 ms backstop.
+// Ten pigeons in nine holes: unsat after about 2 s of search, far longer than a
+// 1 ms backstop. Nine in eight, at about 0.5 s, reached its verdict through the
+// shim once on a loaded machine.
 std::string pigeonholes() {
-  const int holes = 8;
+  const int holes = 9;
   std::string text;
   for (int p = 0; p <= holes; ++p)
     for (int h = 0; h < holes; ++h) text += "(declare-const p" + std::to_string(p) + "_" + std::to_string(h) + " Bool)\n";

@@ -1,0 +1,34 @@
+#pragma once
+#include <map>
+#include <vector>
+
+#include "draw.h"
+#include "route.h"
+
+namespace sumplace {
+
+// A piece of one layer along a line, from low to high.
+struct Span {
+  Coord low = 0, high = 0;
+};
+
+// The pieces merged where they overlap or leave a gap narrower than `space`,
+// in order along the line.
+std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space);
+
+// What the route stage hands on for one legal route: its shapes, which follow
+// the columns, the contacts of each region and the landings of every contact.
+struct RoutedShapes {
+  int routeIterations = 0;
+  std::vector<ColumnShape> shapes;
+  std::map<int, std::vector<int>> contactsAt;   // region -> columns of its contacts
+  std::vector<ContactLanding> landings;
+};
+
+// One start of the router on the columns at `x`, with the nets first taken in
+// `order`, and every distinct legal route that it settles on as shapes. A start
+// without a legal route fails with the router's reason.
+std::vector<RoutedShapes> routeColumns(const PlacedCell& cell, const RoutingGrid& grid, const std::vector<Coord>& x, NetOrder order,
+                                       int maxIterations);
+
+}  // namespace sumplace

@@ -66,15 +66,18 @@ Other targets:
 
 ## The generator
 
-`build/cmake/sumplace` reads `cells/CELL/CELL.spice`, `cells/CELL/cell.toml` and `rules/sky130.toml`, and runs these stages:
+`build/cmake/sumplace` reads `cells/CELL/CELL.spice`, `cells/CELL/cell.toml` and `rules/sky130.toml`, and runs these stages, which `generateCell` in `generator/src/draw.cpp` calls in turn:
 
 | stage | does |
 |---|---|
 | read | parses the schematic, the cell description and the rule table; each reader fails with file and line |
 | fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table (`sumplace template` prints them) |
 | place | SMT orders and flips the fingers of both rows in one model, so that any N and P finger on the same gate net may share a gate column and each row runs as few diffusion chains as it can; a larger cell is placed in stages, as described below |
-| draw | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, starting once with the nets of most terminals first and once with the fewest first; of the legal routes it settles on, the one whose shapes allow the least width is kept. Routing and compaction then alternate until the width stops falling, and SMT sets the x of every column, minimising the width in whole sites and then packing left |
-| contact | a second cut on every landing where a pair fits without moving anything |
+| route | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, once with the nets of most terminals first and once with the fewest first, and turns every legal route it settles on into shapes (`routeshapes.cpp`) |
+| compact | finds the least width that each legal route's shapes allow and keeps the narrowest; rounds of route and compaction then alternate, each routing on the columns where the kept round packed them, until the width stops falling or six rounds have run (`compact.cpp`) |
+| draw | SMT sets the x of every column, minimising the width in whole sites and then packing left (`compact.cpp`) |
+| paint | diffusion, gates, poly, the routed shapes, and the kit's rails and wells (`paint.cpp`) |
+| contact | a second cut on every landing where a pair fits without moving anything (`contact.cpp`) |
 | write | `.mag`, CDL, LEF, Verilog, and the figures behind the reports |
 
 The TOML files (`cell.toml`, `rules/sky130.toml` and `generator/solver.toml`) are read with toml++, from Debian's `libtomlplusplus-dev`.
@@ -82,6 +85,8 @@ The TOML files (`cell.toml`, `rules/sky130.toml` and `generator/solver.toml`) ar
 Every cell is drawn twice, at the table's values and at the plain kit minima; the second drawing only feeds `reports/margins.md`. Each SMT model is SMT-LIB2 text: the normal build loads it with `from_string`, and a build without `z3++.h` hands it to `generator/shim/z3_solve.py`, which checks the pinned version first. Seeds are fixed and every solve has a resource limit, counted by z3, and a wall-clock backstop, both set in `generator/solver.toml`.
 
 A cell of at most 14 fingers is placed in one model. A larger one is split into stages, and the split keeps the columns that its rows can share. Branches whose N and P sides mirror each other, such as the carry stage of a mirror adder, form one stage. The branches left over are joined two at a time, where a join adds the most columns that an N and a P finger of one gate could share, until no join adds any or a stage would pass 14 fingers. Rows that would need more than two joins of folded inner nodes over the same columns stay apart, because the router cannot carry those joins and the inputs over one stretch. An exact search then orders and flips the stages, and where one stage ends with a finger in one row and the next begins with a finger of the same gate in the other, the two share a column. For example, the benchmark's full adder is placed as a carry stage, a sum stage and two inverters, and every one of its 14 columns holds an N and a P finger.
+
+When the sixth round of route and compaction is still narrower than the fifth, the build says so (`route and compaction stopped at the count of 6 rounds while the width still fell`) and keeps the narrowest round. A cell whose first round finds no legal route fails.
 
 Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, the width of the cell's devices with every contact, the conflicts left after every routing round, and the width after each round of routing and compaction. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out /tmp/draw` shows why a cell came out wider than expected.
 
