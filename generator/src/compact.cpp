@@ -41,11 +41,9 @@ int narrowest(const std::vector<Coord>& widths) {
   return best;
 }
 
-namespace {
-
 // Device rules between columns: gates, contacts, diffusion ends and breaks.
 DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, const RuleTable& rules,
-                              const std::map<int, std::vector<int>>& contactsAt) {
+                              const std::map<int, std::vector<int>>& contactsAt, const std::map<int, std::vector<Coord>>* heights) {
   DeviceModel model;
   model.vars.columns = static_cast<int>(plan.columns.size());
   model.vars.regions = static_cast<int>(plan.regions.size());
@@ -69,6 +67,17 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
     const Region& region = plan.regions[r];
     auto found = contactsAt.find(r);
     std::vector<int> contacts = found == contactsAt.end() ? std::vector<int>() : found->second;
+    // licon.5c asks 0.06 um on both sides in one direction. A contact that has
+    // it across the finger needs only licon.5a along the row to the diffusion's end.
+    auto toEnd = [&](size_t k) {
+      Coord along = halfLicon + rules["diff_enclose_licon_one"];
+      if (!heights || !heights->count(r)) return along;
+      Coord y = heights->at(r).at(k);
+      Coord bottom = region.row == 0 ? tmpl.nDiffBottom : tmpl.pDiffTop - region.heightMin;
+      Coord top = region.row == 0 ? tmpl.nDiffBottom + region.heightMin : tmpl.pDiffTop;
+      if (std::min(y - halfLicon - bottom, top - y - halfLicon) >= rules["diff_enclose_licon_one"]) along = halfLicon + rules["diff_enclose_licon"];
+      return along;
+    };
     for (int c : contacts) {
       if (region.leftGate >= 0) out.push_back({region.leftGate, c, tmpl.contactToGate, "licon.11"});
       if (region.rightGate >= 0) out.push_back({c, region.rightGate, tmpl.contactToGate, "licon.11"});
@@ -80,13 +89,13 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
     if (region.rightGate < 0 && region.leftGate >= 0) {
       model.edgeKind[r] = "end";
       out.push_back({region.leftGate, v.edge(r), halfGate + rules["diff_extend_gate"], "poly.7"});
-      for (int c : contacts) out.push_back({c, v.edge(r), halfLicon + rules["diff_enclose_licon_one"], "licon.5c"});
+      for (size_t k = 0; k < contacts.size(); ++k) out.push_back({contacts[k], v.edge(r), toEnd(k), "licon.5c"});
       out.push_back({v.edge(r), v.width(), tmpl.edgeDiff, "diff edge"});
     }
     if (region.leftGate < 0 && region.rightGate >= 0) {
       model.edgeKind[r] = "start";
       out.push_back({v.edge(r), region.rightGate, halfGate + rules["diff_extend_gate"], "poly.7"});
-      for (int c : contacts) out.push_back({v.edge(r), c, halfLicon + rules["diff_enclose_licon_one"], "licon.5c"});
+      for (size_t k = 0; k < contacts.size(); ++k) out.push_back({v.edge(r), contacts[k], toEnd(k), "licon.5c"});
       out.push_back({v.zero(), v.edge(r), tmpl.edgeDiff, "diff edge"});
     }
   }
@@ -105,6 +114,8 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
   return model;
 }
 
+namespace {
+
 // The least width that one legal route's shapes allow, with the columns where
 // they stood while it was routed (`xmin`) telling touching same-net pieces apart.
 CompactedRoute compactRoute(const PlacedCell& cell, RoutedShapes routed, const std::vector<Coord>& xmin) {
@@ -115,7 +126,7 @@ CompactedRoute compactRoute(const PlacedCell& cell, RoutedShapes routed, const s
   const auto& shapes = round.routed.shapes;
 
   // device rules, then the spacing of every pair of shapes
-  round.model = deviceConstraints(cell.plan, tmpl, rules, round.routed.contactsAt);
+  round.model = deviceConstraints(cell.plan, tmpl, rules, round.routed.contactsAt, &round.routed.contactHeights);
   const Variables& vars = round.model.vars;
   auto& all = round.constraints;
   all = round.model.constraints;
@@ -219,7 +230,7 @@ CompactedCell routeAndCompact(const PlacedCell& cell, const DrawOptions& options
   std::map<int, std::vector<int>> everyContact;
   for (size_t r = 0; r < plan.regions.size(); ++r)
     if (plan.regions[r].contacted) everyContact[static_cast<int>(r)] = plan.regions[r].contactColumns;
-  DeviceModel loose = deviceConstraints(plan, cell.tmpl, cell.rules, everyContact);
+  DeviceModel loose = deviceConstraints(plan, cell.tmpl, cell.rules, everyContact, nullptr);
   std::vector<Coord> xmin = leastSolution(loose.constraints, loose.vars);
   if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "device floor " << formatUm(xmin[loose.vars.width()]) << " um with every contact\n";
   xmin.resize(columns);

@@ -47,6 +47,12 @@ struct DeviceModel {
   std::vector<std::string> edgeKind;   // per region: "", "end" or "start"
 };
 
+// The device rules between the columns for the contacts of each region.
+// heights gives the y of each contact, as contactsAt its column; without them
+// every contact keeps licon.5c along the row to a diffusion end.
+DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, const RuleTable& rules,
+                              const std::map<int, std::vector<int>>& contactsAt, const std::map<int, std::vector<Coord>>* heights);
+
 // One legal route with the least column positions that its shapes allow.
 struct CompactedRoute {
   RoutedShapes routed;

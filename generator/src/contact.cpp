@@ -1,6 +1,7 @@
 #include "contact.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <tuple>
 
 #include "paint.h"
@@ -106,6 +107,15 @@ void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<
       // along the row: the gates on both sides, or the diffusion's own end
       Coord end = drawn.regionEnd[regionIndex];
       Coord inset = halfLicon + rules["diff_enclose_licon_one"];
+      bool atEnd = region.leftGate < 0 || region.rightGate < 0;
+      if (atEnd && std::abs(landing.x - end) < inset) {
+        // The routed cut took licon.5a along the row, so every cut of the pair
+        // keeps licon.5c across the finger instead.
+        inset = halfLicon + rules["diff_enclose_licon"];
+        Coord across = rules["diff_enclose_licon_one"] - rules["diff_enclose_licon"];
+        space.yLow += across;
+        space.yHigh -= across;
+      }
       space.xLow = region.leftGate >= 0 ? x[region.leftGate] + tmpl.contactToGate : end + inset;
       space.xHigh = region.rightGate >= 0 ? x[region.rightGate] - tmpl.contactToGate : end - inset;
     }

@@ -47,6 +47,7 @@ RoutedShapes routeShapes(const PlacedCell& cell, const RoutingGrid& grid, const 
           int row = y < tmpl.padCentre ? 0 : 1;
           int region = cell.regionOfContact.at({c, row});
           contactsAt[region].push_back(c);
+          routed.contactHeights[region].push_back(y);
           ContactLanding landing;
           landing.net = net.name;
           landing.where = row == 0 ? "N diffusion" : "P diffusion";

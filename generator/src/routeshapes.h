@@ -21,7 +21,8 @@ std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space);
 struct RoutedShapes {
   int routeIterations = 0;
   std::vector<ColumnShape> shapes;
-  std::map<int, std::vector<int>> contactsAt;   // region -> columns of its contacts
+  std::map<int, std::vector<int>> contactsAt;       // region -> columns of its contacts
+  std::map<int, std::vector<Coord>> contactHeights; // region -> y of the same contacts
   std::vector<ContactLanding> landings;
 };
 

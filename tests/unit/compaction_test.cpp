@@ -3,6 +3,10 @@
 #include <optional>
 
 #include "compact.h"
+#include "layout.h"
+#include "rules.h"
+#include "support.h"
+#include "template.h"
 
 namespace sumplace {
 namespace {
@@ -79,6 +83,73 @@ TEST(Rounds, ARoundWithoutALegalRouteKeepsTheNarrowestBefore) {
 TEST(Rounds, NoLegalRoundFails) { EXPECT_THROW(rounds(6, {std::nullopt}), Error); }
 
 TEST(Rounds, NoRoundAtAllFails) { EXPECT_THROW(rounds(0, {500}), Error); }
+
+// One NMOS finger of 0.60 um with a contact on its right diffusion end.
+struct EndContact {
+  RuleTable rules = RuleTable::load(test::sourcePath("rules/sky130.toml"));
+  Template tmpl = Template::compute(rules);
+  ColumnPlan plan;
+  int region = -1;
+  int column = -1;
+
+  EndContact() {
+    Placement placement;
+    Finger finger;
+    finger.gate = "A";
+    finger.a = "VGND";
+    finger.b = "Y";
+    finger.width = toCoord(0.60);
+    placement.fingers.push_back(finger);
+    Slot slot;
+    slot.finger[0] = 0;
+    placement.slots.push_back(slot);
+    plan = buildColumns(placement, {"A", "VGND", "Y"});
+    for (size_t r = 0; r < plan.regions.size(); ++r)
+      if (plan.regions[r].node == "Y") region = static_cast<int>(r);
+    column = plan.regions[region].contactColumns.front();
+  }
+
+  // The least distance that the rules ask from the contact to the diffusion's end.
+  Coord toEnd(const std::map<int, std::vector<Coord>>* heights) const {
+    DeviceModel model = deviceConstraints(plan, tmpl, rules, {{region, {column}}}, heights);
+    for (const auto& c : model.constraints)
+      if (c.rule == "licon.5c" && c.i == column && c.j == model.vars.edge(region)) return c.d;
+    return -1;
+  }
+
+  Coord bottom() const { return tmpl.nDiffBottom; }
+  Coord top() const { return tmpl.nDiffBottom + toCoord(0.60); }
+};
+
+TEST(DiffusionEnd, AContactWithLicon5cAcrossTakesLicon5aAlong) {
+  EndContact end;
+  std::map<int, std::vector<Coord>> centred{{end.region, {(end.bottom() + end.top()) / 2}}};
+  EXPECT_EQ(end.toEnd(&centred), end.rules["licon_size"] / 2 + end.rules["diff_enclose_licon"]);
+}
+
+TEST(DiffusionEnd, AContactLowInTheFingerKeepsLicon5cAlong) {
+  EndContact end;
+  Coord half = end.rules["licon_size"] / 2;
+  std::map<int, std::vector<Coord>> low{{end.region, {end.bottom() + half + end.rules["diff_enclose_licon_one"] - 1}}};
+  std::map<int, std::vector<Coord>> lowest{{end.region, {end.bottom() + half + end.rules["diff_enclose_licon_one"]}}};
+  EXPECT_EQ(end.toEnd(&low), half + end.rules["diff_enclose_licon_one"]);
+  EXPECT_EQ(end.toEnd(&lowest), half + end.rules["diff_enclose_licon"]);
+}
+
+TEST(DiffusionEnd, AContactHighInTheFingerKeepsLicon5cAlong) {
+  EndContact end;
+  Coord half = end.rules["licon_size"] / 2;
+  std::map<int, std::vector<Coord>> high{{end.region, {end.top() - half - end.rules["diff_enclose_licon_one"] + 1}}};
+  std::map<int, std::vector<Coord>> highest{{end.region, {end.top() - half - end.rules["diff_enclose_licon_one"]}}};
+  EXPECT_EQ(end.toEnd(&high), half + end.rules["diff_enclose_licon_one"]);
+  EXPECT_EQ(end.toEnd(&highest), half + end.rules["diff_enclose_licon"]);
+}
+
+TEST(DiffusionEnd, WithoutHeightsEveryContactKeepsLicon5cAlong) {
+  EndContact end;
+  EXPECT_EQ(end.toEnd(nullptr), end.rules["licon_size"] / 2 + end.rules["diff_enclose_licon_one"]);
+}
+
 
 }  // namespace
 }  // namespace sumplace

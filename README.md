@@ -74,7 +74,7 @@ Other targets:
 | fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table (`sumplace template` prints them) |
 | place | SMT orders and flips the fingers of both rows in one model, so that any N and P finger on the same gate net may share a gate column and each row runs as few diffusion chains as it can; a larger cell is placed in stages, as described below |
 | route | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, once with the nets of most terminals first and once with the fewest first, and turns every legal route it settles on into shapes (`routeshapes.cpp`) |
-| compact | finds the least width that each legal route's shapes allow and keeps the narrowest; rounds of route and compaction then alternate, each routing on the columns where the kept round packed them, until the width stops falling or six rounds have run (`compact.cpp`) |
+| compact | finds the least width that each legal route's shapes allow and keeps the narrowest (a contact that has licon.5c's 0.06 um across its finger keeps only licon.5a's 0.04 um along the row to a diffusion end); rounds of route and compaction then alternate, each routing on the columns where the kept round packed them, until the width stops falling or six rounds have run (`compact.cpp`) |
 | draw | SMT sets the x of every column, minimising the width in whole sites and then packing left (`compact.cpp`) |
 | paint | diffusion, gates, poly, the routed shapes, and the kit's rails and wells (`paint.cpp`) |
 | contact | a second cut on every landing where a pair fits without moving anything (`contact.cpp`) |

@@ -7,65 +7,65 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 3.865 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 9.760 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 7.820 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.060 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 17.150 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.800 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 5.440 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 6.105 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 18.415 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 14.860 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 4.765 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 19.775 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 12.755 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| COUT | P diffusion | 1.545 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 1.545 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | P diffusion | 0.295 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | N diffusion | 0.295 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 3.640 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 13.030 | 0.550 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.100 um |
-| VGND | N diffusion | 0.890 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VPWR | P diffusion | 5.440 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 0.890 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VPWR | P diffusion | 4.540 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 18.640 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 3.640 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 13.030 | 2.150 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
-| VPWR | P diffusion | 12.080 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| VPWR | P diffusion | 7.155 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| VPWR | P diffusion | 17.740 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| coutb | N diffusion | 8.270 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | poly | 1.175 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 8.270 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | P diffusion | 19.550 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | poly | 2.965 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | N diffusion | 20.145 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| nc2 | N diffusion | 17.740 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns1 | N diffusion | 4.540 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| ns2 | N diffusion | 14.120 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns2 | N diffusion | 17.150 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
-| ns3 | N diffusion | 13.530 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 12.530 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 14.860 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| pc1 | P diffusion | 7.820 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| pc1 | P diffusion | 6.695 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 8.720 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 18.190 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 16.430 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc2 | P diffusion | 19.090 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| pc2 | P diffusion | 20.145 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ps1 | P diffusion | 3.190 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 2.135 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 4.090 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 4.990 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 6.105 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| ps2 | P diffusion | 10.590 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.235 um |
-| ps2 | P diffusion | 11.490 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| ps3 | P diffusion | 12.530 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| ps3 | P diffusion | 11.040 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| sumb | N diffusion | 2.135 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | poly | 0.665 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | P diffusion | 2.595 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.155 um |
-| sumb | N diffusion | 16.430 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| A | poly | 3.805 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 9.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 7.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 15.880 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 16.970 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 16.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.380 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 6.045 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 18.215 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 14.680 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.705 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 19.575 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 12.575 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| COUT | P diffusion | 1.525 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | N diffusion | 1.525 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | P diffusion | 0.275 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 3.580 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VGND | N diffusion | 12.850 | 0.550 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.100 um |
+| VGND | N diffusion | 0.870 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
+| VPWR | P diffusion | 5.380 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 0.870 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
+| VPWR | P diffusion | 4.480 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 18.440 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 3.580 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 12.850 | 2.150 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
+| VPWR | P diffusion | 11.900 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 7.055 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| VPWR | P diffusion | 17.540 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| coutb | N diffusion | 8.170 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 1.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | P diffusion | 8.170 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | P diffusion | 19.350 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 2.905 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | N diffusion | 19.945 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| nc2 | N diffusion | 17.540 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns1 | N diffusion | 4.480 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns2 | N diffusion | 13.940 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ns2 | N diffusion | 16.970 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
+| ns3 | N diffusion | 13.350 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 12.350 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 14.680 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| pc1 | P diffusion | 7.720 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc1 | P diffusion | 6.595 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 8.620 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 17.990 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 16.250 | 2.250 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc2 | P diffusion | 18.890 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| pc2 | P diffusion | 19.945 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ps1 | P diffusion | 3.130 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 2.075 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 4.030 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 4.930 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 6.045 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| ps2 | P diffusion | 10.450 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.235 um |
+| ps2 | P diffusion | 11.350 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| ps3 | P diffusion | 12.350 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| ps3 | P diffusion | 10.900 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| sumb | N diffusion | 2.075 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| sumb | poly | 0.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| sumb | P diffusion | 2.535 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.155 um |
+| sumb | N diffusion | 16.250 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
