@@ -174,11 +174,12 @@ Found in the review of the first cell
      - fix, or why none
      - covered by
    * - 17
-     - Extraction with capacitance alone flatters the wider cells. In the
-       paper bench at tt the 28T's worst delay rose from 0.651 ns to 0.735 ns
-       (13%) once wire resistance was extracted, and the kit's fa_1 only from
-       0.645 ns to 0.688 ns (7%). At ss the 28T went from 1.070 ns to 1.142 ns
-       and fa_1 from 1.119 ns to 1.169 ns.
+     - Extraction with capacitance alone flatters the wider cells. The
+       review ran the paper's bench on the cells of commit b2bab06. At tt the
+       28T's worst delay rose from 0.651 ns to 0.735 ns (13%) once wire
+       resistance was extracted, and the kit's fa_1 only from 0.645 ns to
+       0.688 ns (7%). At ss the 28T went from 1.070 ns to 1.142 ns and fa_1
+       from 1.119 ns to 1.169 ns. This project has not rerun that bench yet.
      - serious for the study
      - Every cell is extracted with ``parasitics = "rc"`` in the ``[library]``
        of ``signoff/sumplace.toml``, and the kit's fa_1 is extracted the same
