@@ -239,9 +239,9 @@ V4.
      - npc.1, npc.2 and npc.4 join the table with the margin and the margin
        deck, and the fold limit keeps every gate npc.4 from the NPC band, which
        brings the NMOS finger limit from 0.615 um to 0.605 um. Poly contacts at
-       other heights are not built: every contact still sits in the one row
-       under the full-width band of finding 4, so Magic has no NPC gap to
-       bridge.
+       other heights are not built. Every contact still sits in the one row
+       under the full-width band of finding 4, on its gate or beside it over
+       the gap column, so Magic has no NPC gap to bridge.
      - ``tests/deck_cases.py`` (the three rules at their values and a step
        past); unit test ``Template.FoldLimitsComeFromTheTable``; ``signoff
        run``: drc and abutment.

@@ -49,6 +49,22 @@ CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coo
   return plan;
 }
 
+bool pieceClear(const Rect& grown, const Rect& own, const std::vector<PaintRect>& paints, Paint type, const std::string& net, Coord space) {
+  for (const auto& p : paints) {
+    if (p.paint != type) continue;
+    Coord gap = gapBetween(grown, p.rect);
+    if (gap >= space) continue;
+    if (p.net != net) return false;
+    if (gap == 0) continue;
+    Rect between = {std::min(grown.x1, p.rect.x1), std::min(grown.y1, p.rect.y1), std::max(grown.x0, p.rect.x0), std::max(grown.y0, p.rect.y0)};
+    if (between.x0 > between.x1) std::swap(between.x0, between.x1);
+    if (between.y0 > between.y1) std::swap(between.y0, between.y1);
+    bool filled = own.x0 <= between.x0 && own.x1 >= between.x1 && own.y0 <= between.y0 && own.y1 >= between.y1;
+    if (!filled) return false;
+  }
+  return true;
+}
+
 void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<ContactLanding>* landingList, std::vector<PaintRect>* paints) {
   const Template& tmpl = cell.tmpl;
   const RuleTable& rules = cell.rules;
@@ -74,12 +90,7 @@ void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<
   };
   // li or poly grown for a pair clears every shape that it does not already overlap
   auto grownClear = [&](const Rect& grown, const Rect& own, Paint type, const std::string& net, Coord space) {
-    for (const auto& p : *paints) {
-      if (p.paint != type) continue;
-      if (p.net == net && (overlaps(p.rect, own) || overlaps(p.rect, grown))) continue;
-      if (gapBetween(grown, p.rect) < space) return false;
-    }
-    return true;
+    return pieceClear(grown, own, *paints, type, net, space);
   };
   for (size_t i = 0; i < landings.size(); ++i) {
     auto& landing = landings[i];

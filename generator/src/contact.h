@@ -30,6 +30,12 @@ struct CutPlan {
 // pair and the li that covers it leave every other shape at its spacing.
 CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coord, Coord, Coord)>& clear);
 
+// Whether a piece grown over a pair keeps every painted shape of one layer at
+// `space`. A shape of the landing's own net may overlap or touch the piece; a
+// gap under the spacing is a notch unless `own`, the landing's routed piece,
+// fills it.
+bool pieceClear(const Rect& grown, const Rect& own, const std::vector<PaintRect>& paints, Paint type, const std::string& net, Coord space);
+
 // The contact stage: a second cut on every landing where a pair fits without
 // moving anything else. Each landing takes its x from the draw, and its cut
 // count, or its reason for one cut. The li and poly grown over each pair go

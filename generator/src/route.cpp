@@ -405,10 +405,9 @@ bool Router::routeNet(int net, std::vector<int>* used) {
           if (c2 < 0 || c2 >= columns_) continue;
           const Column& target = plan_.columns[c2];
           if (target.kind == ColumnKind::Gate && target.gate != netNames_[net]) continue;
-          if (target.kind == ColumnKind::Gap) {
-            int c3 = c2 + dc;
-            if (c3 < 0 || c3 >= columns_ || plan_.columns[c3].kind != ColumnKind::Gate || plan_.columns[c3].gate != netNames_[net]) continue;
-          }
+          // Poly leaves a gate sideways into the gap beside it, to a contact
+          // there or on to the next gate of the net, but never from gap to gap.
+          if (target.kind == ColumnKind::Gap && plan_.columns[at.column].kind != ColumnKind::Gate) continue;
           relax(nodeId(2, c2, grid_.padLevel), {resourceId(ResourceKind::PB, std::min(at.column, c2), grid_.padLevel)}, 2);
         }
         relax(nodeId(0, at.column, grid_.padLevel), {resourceId(ResourceKind::P, at.column, grid_.padLevel), resourceId(ResourceKind::L, at.column, grid_.padLevel)}, 6);

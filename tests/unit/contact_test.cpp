@@ -139,5 +139,29 @@ TEST(SecondCut, AFingerAStepUnderAPairGetsOneAndSaysWhy) {
   EXPECT_NE(plan.reason.find("a stacked pair needs 0.350"), std::string::npos) << plan.reason;
 }
 
+// A grown piece against the shapes around it
+
+const Rect kGrown{0, 0, 100, 40};
+const Rect kOwn{40, -20, 60, 60};
+
+std::vector<PaintRect> oneLi(const std::string& net, Rect rect) { return {PaintRect{Paint::Li, rect, net}}; }
+
+TEST(PieceClear, AnotherNetAtTheSpacingIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("B", {0, 76, 100, 100}), Paint::Li, "A", 36)); }
+
+TEST(PieceClear, AnotherNetAStepCloserIsNot) { EXPECT_FALSE(pieceClear(kGrown, kOwn, oneLi("B", {0, 75, 100, 100}), Paint::Li, "A", 36)); }
+
+TEST(PieceClear, TheOwnNetTouchingIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("A", {0, 40, 100, 100}), Paint::Li, "A", 36)); }
+
+TEST(PieceClear, TheOwnNetOverlappingIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("A", {90, 10, 200, 100}), Paint::Li, "A", 36)); }
+
+TEST(PieceClear, ANotchOfTheOwnNetIsNotClear) { EXPECT_FALSE(pieceClear(kGrown, kOwn, oneLi("A", {20, 42, 100, 100}), Paint::Li, "A", 36)); }
+
+// The routed piece fills the gap over its own width only.
+TEST(PieceClear, ANotchThatTheOwnPieceFillsIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("A", {45, 42, 55, 100}), Paint::Li, "A", 36)); }
+
+TEST(PieceClear, ANotchBesideTheOwnPieceIsNotClear) { EXPECT_FALSE(pieceClear(kGrown, kOwn, oneLi("A", {45, 42, 70, 100}), Paint::Li, "A", 36)); }
+
+TEST(PieceClear, OtherLayersAreLeftOut) { EXPECT_TRUE(pieceClear(kGrown, kOwn, {PaintRect{Paint::Met1, {0, 42, 100, 100}, "B"}}, Paint::Li, "A", 36)); }
+
 }  // namespace
 }  // namespace sumplace

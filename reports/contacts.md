@@ -7,65 +7,70 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 3.805 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 9.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 7.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 15.880 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.970 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.620 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 5.380 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 6.045 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 18.215 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 14.680 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 4.705 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 19.575 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 12.575 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| COUT | P diffusion | 1.525 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 1.525 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 7.820 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 9.270 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 16.245 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 16.815 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.605 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 7.105 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 6.055 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 10.680 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 17.490 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 15.080 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.480 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.930 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 18.525 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 13.175 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| COUT | P diffusion | 1.605 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| COUT | N diffusion | 1.605 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | SUM | P diffusion | 0.275 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | SUM | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 3.580 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 12.850 | 0.550 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.100 um |
-| VGND | N diffusion | 0.870 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VPWR | P diffusion | 5.380 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 0.870 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VPWR | P diffusion | 4.480 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 18.440 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 3.580 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 12.850 | 2.150 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
-| VPWR | P diffusion | 11.900 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| VPWR | P diffusion | 7.055 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| VPWR | P diffusion | 17.540 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| coutb | N diffusion | 8.170 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VGND | N diffusion | 1.155 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| VGND | N diffusion | 12.580 | 0.450 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 6.055 | 0.550 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 1.155 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| VPWR | P diffusion | 5.605 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 17.715 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 7.105 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.100 um |
+| VPWR | P diffusion | 11.680 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 16.815 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 4.705 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 3.805 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 2.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | coutb | poly | 1.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 8.170 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | P diffusion | 19.350 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | poly | 2.905 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | N diffusion | 19.945 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| nc2 | N diffusion | 17.540 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns1 | N diffusion | 4.480 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| ns2 | N diffusion | 13.940 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns2 | N diffusion | 16.970 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.125 um |
-| ns3 | N diffusion | 13.350 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 12.350 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 14.680 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| pc1 | P diffusion | 7.720 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| pc1 | P diffusion | 6.595 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 8.620 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 17.990 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 16.250 | 2.250 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc2 | P diffusion | 18.890 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| pc2 | P diffusion | 19.945 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ps1 | P diffusion | 3.130 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 2.075 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 4.030 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 4.930 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 6.045 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| ps2 | P diffusion | 10.450 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.235 um |
-| ps2 | P diffusion | 11.350 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| ps3 | P diffusion | 12.350 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| ps3 | P diffusion | 10.900 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| sumb | N diffusion | 2.075 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | P diffusion | 8.270 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | N diffusion | 8.270 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | P diffusion | 18.975 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | N diffusion | 19.425 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| nc2 | N diffusion | 18.525 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| nc2 | N diffusion | 16.815 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns1 | N diffusion | 4.705 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns1 | N diffusion | 3.210 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns2 | N diffusion | 13.745 | 0.450 | the diffusion offers 0.085 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns2 | N diffusion | 16.245 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.050 um |
+| ns3 | N diffusion | 13.175 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 12.130 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 14.340 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| pc1 | P diffusion | 7.820 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc1 | P diffusion | 6.605 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 8.720 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 17.265 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 15.745 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 18.525 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc2 | P diffusion | 19.425 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 3.210 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ps1 | P diffusion | 2.155 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 5.155 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 6.055 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 4.255 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps2 | P diffusion | 10.230 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.010 um |
+| ps2 | P diffusion | 9.270 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
+| ps2 | P diffusion | 11.130 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| ps3 | P diffusion | 12.130 | 1.850 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| ps3 | P diffusion | 10.680 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| sumb | N diffusion | 2.155 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | sumb | poly | 0.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | P diffusion | 2.535 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.155 um |
-| sumb | N diffusion | 16.250 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| sumb | P diffusion | 2.615 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.155 um |
+| sumb | P diffusion | 9.770 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| sumb | N diffusion | 15.745 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
