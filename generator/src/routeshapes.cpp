@@ -111,32 +111,8 @@ RoutedShapes routeShapes(const PlacedCell& cell, const RoutingGrid& grid, const 
     runs(liRuns, Layer::Li, tmpl.liHalf);
     runs(met1Runs, Layer::Met1, tmpl.met1LineHalf);
     runs(polyRuns, Layer::Poly, tmpl.padHalfY);
-    // Lines of the net on nearby levels merge into one piece, so that no notch
-    // under the spacing opens between them however far the columns spread.
-    auto mergeNearby = [&](std::map<int, std::vector<int>>& byLevel, Layer layer, Coord half, Coord space, bool atColumns) {
-      std::vector<std::pair<int, std::pair<int, int>>> lines;   // level, (first, last column)
-      for (auto& [k, cols] : byLevel) {
-        size_t i = 0;
-        while (i < cols.size()) {
-          size_t j = i;
-          while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
-          lines.push_back({k, {cols[i], cols[j] + 1}});
-          i = j + 1;
-        }
-      }
-      for (size_t a = 0; a < lines.size(); ++a)
-        for (size_t b = 0; b < lines.size(); ++b) {
-          if (lines[b].first <= lines[a].first) continue;
-          Coord ya = grid.level[lines[a].first], yb = grid.level[lines[b].first];
-          if (yb - ya - 2 * half >= space) continue;
-          int c0 = std::max(lines[a].second.first, lines[b].second.first);
-          int c1 = std::min(lines[a].second.second, lines[b].second.second);
-          if (c0 < c1) shapes.push_back({layer, c0, c1, 0, 0, ya - half, yb + half, net.name});
-          else if (atColumns && c0 == c1) shapes.push_back({layer, c0, c0, -half, half, ya - half, yb + half, net.name});
-        }
-    };
-    mergeNearby(met1Runs, Layer::Met1, tmpl.met1LineHalf, rules["m1_space"], false);
-    mergeNearby(liRuns, Layer::Li, tmpl.liHalf, rules["li_space"], true);
+    for (auto& fill : nearbyLineFills(met1Runs, grid, Layer::Met1, tmpl.met1LineHalf, rules["m1_space"], false, net.name)) shapes.push_back(fill);
+    for (auto& fill : nearbyLineFills(liRuns, grid, Layer::Li, tmpl.liHalf, rules["li_space"], true, net.name)) shapes.push_back(fill);
   }
   for (const auto& [id, gate] : router.fixedOwners()) {
     for (auto s : router.shapesOf(id, gate)) shapes.push_back(s);
@@ -162,6 +138,34 @@ RoutedShapes routeShapes(const PlacedCell& cell, const RoutingGrid& grid, const 
 }
 
 }  // namespace
+
+std::vector<ColumnShape> nearbyLineFills(const std::map<int, std::vector<int>>& runs, const RoutingGrid& grid, Layer layer, Coord half, Coord space,
+                                         bool atColumns, const std::string& net) {
+  std::vector<std::pair<int, std::pair<int, int>>> lines;   // level, (first, last column)
+  for (const auto& [k, unsorted] : runs) {
+    std::vector<int> cols = unsorted;
+    std::sort(cols.begin(), cols.end());
+    size_t i = 0;
+    while (i < cols.size()) {
+      size_t j = i;
+      while (j + 1 < cols.size() && cols[j + 1] == cols[j] + 1) ++j;
+      lines.push_back({k, {cols[i], cols[j] + 1}});
+      i = j + 1;
+    }
+  }
+  std::vector<ColumnShape> fills;
+  for (size_t a = 0; a < lines.size(); ++a)
+    for (size_t b = 0; b < lines.size(); ++b) {
+      if (lines[b].first <= lines[a].first) continue;
+      Coord ya = grid.level[lines[a].first], yb = grid.level[lines[b].first];
+      if (yb - ya - 2 * half >= space) continue;
+      int c0 = std::max(lines[a].second.first, lines[b].second.first);
+      int c1 = std::min(lines[a].second.second, lines[b].second.second);
+      if (c0 < c1) fills.push_back({layer, c0, c1, 0, 0, ya - half, yb + half, net});
+      else if (atColumns && c0 == c1) fills.push_back({layer, c0, c0, -half, half, ya - half, yb + half, net});
+    }
+  return fills;
+}
 
 std::vector<RoutedShapes> routeColumns(const PlacedCell& cell, const RoutingGrid& grid, const std::vector<Coord>& x, NetOrder order,
                                        int maxIterations) {

@@ -1,5 +1,6 @@
 #pragma once
 #include <map>
+#include <string>
 #include <vector>
 
 #include "draw.h"
@@ -15,6 +16,13 @@ struct Span {
 // The pieces merged where they overlap or leave a gap narrower than `space`,
 // in order along the line.
 std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space);
+
+// Lines of one net, as runs of columns per level, that lie on levels closer
+// than `space` merge into one piece: each pair gets a fill over the columns
+// they share, so that no notch opens however far the columns spread. With
+// atColumns, lines that only meet at one column are filled across it too.
+std::vector<ColumnShape> nearbyLineFills(const std::map<int, std::vector<int>>& runs, const RoutingGrid& grid, Layer layer, Coord half, Coord space,
+                                         bool atColumns, const std::string& net);
 
 // What the route stage hands on for one legal route: its shapes, which follow
 // the columns, the contacts of each region and the landings of every contact.

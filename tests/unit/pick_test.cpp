@@ -252,5 +252,45 @@ TEST(Columns, SharedRegionSpansBothWidthsInTheOtherOrder) {
   EXPECT_EQ(regionOf(plan, "m").heightMax, 120);
 }
 
+// Lines of one net on nearby levels
+
+RoutingGrid levelsEvery(Coord pitch, int count) {
+  RoutingGrid grid;
+  for (int k = 0; k < count; ++k) grid.level.push_back(k * pitch);
+  return grid;
+}
+
+TEST(NearbyLines, LinesSharingColumnsCloserThanTheSpacingAreFilled) {
+  auto fills = nearbyLineFills({{0, {2, 3, 4}}, {2, {3, 4, 5}}}, levelsEvery(20, 4), Layer::Li, 19, 36, true, "A");
+  ASSERT_EQ(fills.size(), 1u);
+  EXPECT_EQ(fills[0].colLeft, 3);
+  EXPECT_EQ(fills[0].colRight, 5);
+  EXPECT_EQ(fills[0].y0, -19);
+  EXPECT_EQ(fills[0].y1, 40 + 19);
+}
+
+TEST(NearbyLines, LinesAtTheSpacingStayApart) {
+  // 2 x 19 + 36 = 74 between level centres leaves a gap of exactly the spacing
+  EXPECT_TRUE(nearbyLineFills({{0, {2, 3}}, {1, {2, 3}}}, levelsEvery(74, 2), Layer::Li, 19, 36, true, "A").empty());
+  EXPECT_EQ(nearbyLineFills({{0, {2, 3}}, {1, {2, 3}}}, levelsEvery(73, 2), Layer::Li, 19, 36, true, "A").size(), 1u);
+}
+
+TEST(NearbyLines, LinesMeetingAtOneColumnAreFilledAcrossIt) {
+  auto fills = nearbyLineFills({{0, {1, 2}}, {1, {3, 4}}}, levelsEvery(20, 2), Layer::Li, 19, 36, true, "A");
+  ASSERT_EQ(fills.size(), 1u);
+  EXPECT_EQ(fills[0].colLeft, 3);
+  EXPECT_EQ(fills[0].colRight, 3);
+  EXPECT_EQ(fills[0].offLeft, -19);
+  EXPECT_EQ(fills[0].offRight, 19);
+}
+
+TEST(NearbyLines, Met1MeetingAtOneColumnIsLeftAsItIs) {
+  EXPECT_TRUE(nearbyLineFills({{0, {1, 2}}, {1, {3, 4}}}, levelsEvery(20, 2), Layer::Met1, 14, 30, false, "A").empty());
+}
+
+TEST(NearbyLines, LinesWithNoColumnInCommonStayApart) {
+  EXPECT_TRUE(nearbyLineFills({{0, {1}}, {1, {4}}}, levelsEvery(20, 2), Layer::Li, 19, 36, true, "A").empty());
+}
+
 }  // namespace
 }  // namespace sumplace
