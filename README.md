@@ -73,7 +73,7 @@ Other targets:
 | read | parses the schematic, the cell description and the rule table; each reader fails with file and line |
 | fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table (`sumplace template` prints them) |
 | place | SMT orders and flips the fingers of both rows in one model, so that any N and P finger on the same gate net may share a gate column and each row runs as few diffusion chains as it can; a larger cell is placed in stages, as described below |
-| route | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, and puts each poly contact on its gate or, as the kit's nand2_1 does, beside it over the neighbouring gap column with poly reaching sideways; once with the nets of most terminals first and once with the fewest first, and turns every legal route it settles on into shapes (`routeshapes.cpp`) |
+| route | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, and puts each poly contact on its gate or, as the kit's nand2_1 does, beside it over the neighbouring gap column with poly reaching sideways. It starts once with the nets of most terminals first and once with the fewest first, and turns every legal route it settles on into shapes (`routeshapes.cpp`) |
 | compact | finds the least width that each legal route's shapes allow and keeps the narrowest (a contact that has licon.5c's 0.06 um across its finger keeps only licon.5a's 0.04 um along the row to a diffusion end); rounds of route and compaction then alternate, each routing on the columns where the kept round packed them, until the width stops falling or six rounds have run (`compact.cpp`) |
 | draw | SMT sets the x of every column, minimising the width in whole sites and then packing left (`compact.cpp`) |
 | paint | diffusion, gates, poly, the routed shapes, and the kit's rails and wells (`paint.cpp`) |
