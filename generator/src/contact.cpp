@@ -49,19 +49,30 @@ CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coo
   return plan;
 }
 
-bool pieceClear(const Rect& grown, const Rect& own, const std::vector<PaintRect>& paints, Paint type, const std::string& net, Coord space) {
+bool pieceClear(const Rect& grown, const Rect& own, const std::vector<PaintRect>& paints, Paint type, const std::string& net, Coord space,
+                Coord width, std::vector<Rect>* fills) {
+  std::vector<Rect> found;
   for (const auto& p : paints) {
     if (p.paint != type) continue;
     Coord gap = gapBetween(grown, p.rect);
     if (gap >= space) continue;
     if (p.net != net) return false;
     if (gap == 0) continue;
+    bool apartX = std::max(grown.x0, p.rect.x0) > std::min(grown.x1, p.rect.x1);
+    bool apartY = std::max(grown.y0, p.rect.y0) > std::min(grown.y1, p.rect.y1);
     Rect between = {std::min(grown.x1, p.rect.x1), std::min(grown.y1, p.rect.y1), std::max(grown.x0, p.rect.x0), std::max(grown.y0, p.rect.y0)};
     if (between.x0 > between.x1) std::swap(between.x0, between.x1);
     if (between.y0 > between.y1) std::swap(between.y0, between.y1);
-    bool filled = own.x0 <= between.x0 && own.x1 >= between.x1 && own.y0 <= between.y0 && own.y1 >= between.y1;
-    if (!filled) return false;
+    if (own.x0 <= between.x0 && own.x1 >= between.x1 && own.y0 <= between.y0 && own.y1 >= between.y1) continue;
+    // The gap is filled where it spans at least a wire's width across.
+    if (apartX == apartY) return false;
+    if ((apartY ? between.x1 - between.x0 : between.y1 - between.y0) < width) return false;
+    found.push_back(between);
   }
+  for (const auto& fill : found)
+    for (const auto& p : paints)
+      if (p.paint == type && p.net != net && gapBetween(fill, p.rect) < space) return false;
+  if (fills) fills->insert(fills->end(), found.begin(), found.end());
   return true;
 }
 
@@ -89,8 +100,9 @@ void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<
     return {std::min(x1, x2) - alongX, std::min(y1, y2) - alongY, std::max(x1, x2) + alongX, std::max(y1, y2) + alongY};
   };
   // li or poly grown for a pair clears every shape that it does not already overlap
-  auto grownClear = [&](const Rect& grown, const Rect& own, Paint type, const std::string& net, Coord space) {
-    return pieceClear(grown, own, *paints, type, net, space);
+  auto grownClear = [&](const Rect& grown, const Rect& own, Paint type, const std::string& net, Coord space, std::vector<Rect>* fills = nullptr) {
+    Coord width = type == Paint::Li ? rules["li_width"] : rules["poly_width"];
+    return pieceClear(grown, own, *paints, type, net, space, width, fills);
   };
   for (size_t i = 0; i < landings.size(); ++i) {
     auto& landing = landings[i];
@@ -153,8 +165,17 @@ void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<
     landing.cuts = 2;
     cuts[i] = cutAt(cutPlan.x1, cutPlan.y1);
     cuts.push_back(cutAt(cutPlan.x2, cutPlan.y2));
-    paint(Paint::Li, pairLi(cutPlan.x1, cutPlan.y1, cutPlan.x2, cutPlan.y2), landing.net);
-    if (poly) paint(Paint::Poly, {std::min(cutPlan.x1, cutPlan.x2) - tmpl.padHalfX, ownPoly.y0, std::max(cutPlan.x1, cutPlan.x2) + tmpl.padHalfX, ownPoly.y1}, landing.net);
+    Rect li = pairLi(cutPlan.x1, cutPlan.y1, cutPlan.x2, cutPlan.y2);
+    std::vector<Rect> liFills, polyFills;
+    grownClear(li, ownLi, Paint::Li, landing.net, rules["li_space"], &liFills);
+    paint(Paint::Li, li, landing.net);
+    for (const auto& fill : liFills) paint(Paint::Li, fill, landing.net);
+    if (poly) {
+      Rect pad = {std::min(cutPlan.x1, cutPlan.x2) - tmpl.padHalfX, ownPoly.y0, std::max(cutPlan.x1, cutPlan.x2) + tmpl.padHalfX, ownPoly.y1};
+      grownClear(pad, ownPoly, Paint::Poly, landing.net, rules["poly_space"], &polyFills);
+      paint(Paint::Poly, pad, landing.net);
+      for (const auto& fill : polyFills) paint(Paint::Poly, fill, landing.net);
+    }
   }
   for (const auto& cut : cuts) {
     bool padRow = cut.y0 > tmpl.nDiffTopMax && cut.y1 < tmpl.pDiffBottomMin;

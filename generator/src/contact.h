@@ -31,10 +31,12 @@ struct CutPlan {
 CutPlan planSecondCut(const CutSpace& space, const std::function<bool(Coord, Coord, Coord, Coord)>& clear);
 
 // Whether a piece grown over a pair keeps every painted shape of one layer at
-// `space`. A shape of the landing's own net may overlap or touch the piece; a
-// gap under the spacing is a notch unless `own`, the landing's routed piece,
-// fills it.
-bool pieceClear(const Rect& grown, const Rect& own, const std::vector<PaintRect>& paints, Paint type, const std::string& net, Coord space);
+// `space`. A shape of the landing's own net may overlap or touch the piece. A
+// gap under the spacing to one is a notch: `own`, the landing's routed piece,
+// may fill it, or else a fill across the gap, at least `width` wide and clear
+// of other nets, joins the two, and goes into `fills`.
+bool pieceClear(const Rect& grown, const Rect& own, const std::vector<PaintRect>& paints, Paint type, const std::string& net, Coord space,
+                Coord width, std::vector<Rect>* fills);
 
 // The contact stage: a second cut on every landing where a pair fits without
 // moving anything else. Each landing takes its x from the draw, and its cut

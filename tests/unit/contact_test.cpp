@@ -146,22 +146,53 @@ const Rect kOwn{40, -20, 60, 60};
 
 std::vector<PaintRect> oneLi(const std::string& net, Rect rect) { return {PaintRect{Paint::Li, rect, net}}; }
 
-TEST(PieceClear, AnotherNetAtTheSpacingIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("B", {0, 76, 100, 100}), Paint::Li, "A", 36)); }
+bool clearOf(const std::vector<PaintRect>& paints, std::vector<Rect>* fills = nullptr) {
+  return pieceClear(kGrown, kOwn, paints, Paint::Li, "A", 36, 34, fills);
+}
 
-TEST(PieceClear, AnotherNetAStepCloserIsNot) { EXPECT_FALSE(pieceClear(kGrown, kOwn, oneLi("B", {0, 75, 100, 100}), Paint::Li, "A", 36)); }
+TEST(PieceClear, AnotherNetAtTheSpacingIsClear) { EXPECT_TRUE(clearOf(oneLi("B", {0, 76, 100, 100}))); }
 
-TEST(PieceClear, TheOwnNetTouchingIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("A", {0, 40, 100, 100}), Paint::Li, "A", 36)); }
+TEST(PieceClear, AnotherNetAStepCloserIsNot) { EXPECT_FALSE(clearOf(oneLi("B", {0, 75, 100, 100}))); }
 
-TEST(PieceClear, TheOwnNetOverlappingIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("A", {90, 10, 200, 100}), Paint::Li, "A", 36)); }
+TEST(PieceClear, TheOwnNetTouchingIsClear) { EXPECT_TRUE(clearOf(oneLi("A", {0, 40, 100, 100}))); }
 
-TEST(PieceClear, ANotchOfTheOwnNetIsNotClear) { EXPECT_FALSE(pieceClear(kGrown, kOwn, oneLi("A", {20, 42, 100, 100}), Paint::Li, "A", 36)); }
+TEST(PieceClear, TheOwnNetOverlappingIsClear) { EXPECT_TRUE(clearOf(oneLi("A", {90, 10, 200, 100}))); }
 
 // The routed piece fills the gap over its own width only.
-TEST(PieceClear, ANotchThatTheOwnPieceFillsIsClear) { EXPECT_TRUE(pieceClear(kGrown, kOwn, oneLi("A", {45, 42, 55, 100}), Paint::Li, "A", 36)); }
+TEST(PieceClear, ANotchThatTheOwnPieceFillsNeedsNoFill) {
+  std::vector<Rect> fills;
+  EXPECT_TRUE(clearOf(oneLi("A", {45, 42, 55, 100}), &fills));
+  EXPECT_TRUE(fills.empty());
+}
 
-TEST(PieceClear, ANotchBesideTheOwnPieceIsNotClear) { EXPECT_FALSE(pieceClear(kGrown, kOwn, oneLi("A", {45, 42, 70, 100}), Paint::Li, "A", 36)); }
+TEST(PieceClear, ANotchOfTheOwnNetIsFilledAcross) {
+  std::vector<Rect> fills;
+  EXPECT_TRUE(clearOf(oneLi("A", {20, 42, 100, 100}), &fills));
+  ASSERT_EQ(fills.size(), 1u);
+  EXPECT_EQ(fills[0].x0, 20);
+  EXPECT_EQ(fills[0].y0, 40);
+  EXPECT_EQ(fills[0].x1, 100);
+  EXPECT_EQ(fills[0].y1, 42);
+}
 
-TEST(PieceClear, OtherLayersAreLeftOut) { EXPECT_TRUE(pieceClear(kGrown, kOwn, {PaintRect{Paint::Met1, {0, 42, 100, 100}, "B"}}, Paint::Li, "A", 36)); }
+TEST(PieceClear, ANotchAtAWiresWidthIsFilledAndAStepNarrowerIsNot) {
+  EXPECT_TRUE(clearOf(oneLi("A", {66, 42, 200, 100})));
+  EXPECT_FALSE(clearOf(oneLi("A", {67, 42, 200, 100})));
+}
+
+// The fill runs from y 40 to 42; a shape of another net 34 above it is too close
+// to the fill while 36 above the grown piece.
+TEST(PieceClear, AFillTooCloseToAnotherNetIsNot) {
+  std::vector<PaintRect> paints = oneLi("A", {20, 42, 60, 100});
+  paints.push_back(PaintRect{Paint::Li, {70, 76, 90, 90}, "B"});
+  EXPECT_FALSE(clearOf(paints));
+  paints.back().rect = {70, 78, 90, 90};
+  EXPECT_TRUE(clearOf(paints));
+}
+
+TEST(PieceClear, AnOwnShapeCornerToCornerIsNot) { EXPECT_FALSE(clearOf(oneLi("A", {110, 50, 200, 100}))); }
+
+TEST(PieceClear, OtherLayersAreLeftOut) { EXPECT_TRUE(clearOf({PaintRect{Paint::Met1, {0, 42, 100, 100}, "B"}})); }
 
 }  // namespace
 }  // namespace sumplace

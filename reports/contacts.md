@@ -11,17 +11,14 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 | A | poly | 9.270 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | A | poly | 8.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | A | poly | 16.245 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 16.815 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | B | poly | 5.605 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | B | poly | 7.105 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | B | poly | 6.055 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 10.680 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | B | poly | 17.490 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | B | poly | 15.080 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | CIN | poly | 4.480 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | CIN | poly | 4.930 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | CIN | poly | 18.525 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 13.175 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | COUT | P diffusion | 1.605 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | COUT | N diffusion | 1.605 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | SUM | P diffusion | 0.275 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
@@ -65,9 +62,7 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 | ps1 | P diffusion | 6.055 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | ps1 | P diffusion | 4.255 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | ps2 | P diffusion | 10.230 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.010 um |
-| ps2 | P diffusion | 9.270 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
 | ps2 | P diffusion | 11.130 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| ps3 | P diffusion | 12.130 | 1.850 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
 | ps3 | P diffusion | 10.680 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
 | sumb | N diffusion | 2.155 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | sumb | poly | 0.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
