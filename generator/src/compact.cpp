@@ -236,13 +236,12 @@ CompactedCell routeAndCompact(const PlacedCell& cell, const DrawOptions& options
   xmin.resize(columns);
   const RoutingGrid grid = makeGrid(cell.tmpl);
 
-  // Route and compaction alternate: each round routes on the columns where the
-  // kept round packed them.
+  // Route and compaction alternate. runRounds asks for another round only after
+  // one that narrowed the cell, so the last round is the one to route on.
   std::vector<CompactedRoute> rounds;
-  int kept = 0;
-  auto round = [&](int index) -> std::optional<Coord> {
+  RoundsOutcome outcome = runRounds(options.drawRounds, [&](int index) -> std::optional<Coord> {
     std::vector<Coord> x = xmin;
-    if (index > 0) x.assign(rounds[kept].least.begin(), rounds[kept].least.begin() + columns);
+    if (index > 0) x.assign(rounds.back().least.begin(), rounds.back().least.begin() + columns);
     try {
       rounds.push_back(compactRound(cell, grid, x, options));
     } catch (const Error& e) {
@@ -252,14 +251,9 @@ CompactedCell routeAndCompact(const PlacedCell& cell, const DrawOptions& options
     }
     if (std::getenv("SUMPLACE_DEBUG")) std::cerr << "draw round " << index << ": " << formatUm(rounds.back().width()) << " um\n";
     return rounds.back().width();
-  };
-  RoundsOutcome outcome = runRounds(options.drawRounds, [&](int index) {
-    std::optional<Coord> width = round(index);
-    if (width && *width < rounds[kept].width()) kept = static_cast<int>(rounds.size()) - 1;
-    return width;
   });
   CompactedCell compacted;
-  compacted.best = std::move(rounds[kept]);
+  compacted.best = std::move(rounds.at(outcome.kept));
   compacted.rounds = outcome.run;
   compacted.countReached = outcome.countReached;
   return compacted;

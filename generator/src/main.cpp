@@ -111,6 +111,12 @@ SolverSettings settingsFor(const Options& o) {
   return settings;
 }
 
+void reportRoundCount(const std::string& solve, const CellLayout& layout) {
+  if (layout.roundCountReached)
+    std::cout << solve << ": route and compaction stopped at the count of " << layout.routeRounds
+              << " rounds while the width still fell; the narrowest round is kept\n";
+}
+
 int build(const Options& o) {
   RuleTable rules = RuleTable::load(o.rules);
   SolverSettings settings = settingsFor(o);
@@ -140,9 +146,7 @@ int build(const Options& o) {
     for (const auto& s : layout.solves)
       std::cout << cell << " table " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
     std::cout << cell << " table: " << layout.sites << " sites, route in " << layout.routeIterations << " rounds\n";
-    if (layout.roundCountReached)
-      std::cout << cell << " table: route and compaction stopped at the count of " << layout.routeRounds
-                << " rounds while the width still fell; the narrowest round is kept\n";
+    reportRoundCount(cell + " table", layout);
     if (!o.onlyTable) {
       CellLayout minima = generateCell(schematic, spec, rules.atKitMinimum(), settings, DrawOptions{});
       figures.minima = figuresOf(minima);
@@ -154,9 +158,7 @@ int build(const Options& o) {
       for (const auto& s : minima.solves)
         std::cout << cell << " minima " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
       std::cout << cell << " minima: " << minima.sites << " sites\n";
-      if (minima.roundCountReached)
-        std::cout << cell << " minima: route and compaction stopped at the count of " << minima.routeRounds
-                  << " rounds while the width still fell; the narrowest round is kept\n";
+      reportRoundCount(cell + " minima", minima);
     } else {
       figures.minima = figures.table;
     }

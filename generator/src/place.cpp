@@ -278,15 +278,6 @@ std::vector<std::pair<int, bool>> bestOrder(int count, const std::function<int(i
 
 namespace {
 
-std::vector<int> fingerCount(const Schematic& schematic, const Template& tmpl) {
-  std::vector<int> counts;
-  for (const auto& device : schematic.devices) {
-    Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
-    counts.push_back(static_cast<int>((device.width + limit - 1) / limit));
-  }
-  return counts;
-}
-
 int sharedColumns(const Schematic& schematic, const std::vector<int>& devices, const std::vector<int>& fingersOf) {
   std::map<std::string, int> balance[2];
   for (int d : devices) balance[rowIndex(schematic.devices[d].row)][schematic.devices[d].gate] += fingersOf[d];
@@ -412,7 +403,9 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
     for (size_t p = 0; p < pBranches.size(); ++p)
       if (!pTaken[p]) leftovers.push_back(pBranches[p]);
     auto fewJoins = [&](const std::vector<int>& devices) { return foldedInner(devices) <= 2; };
-    for (auto& group : groupBySharedColumns(schematic, leftovers, fingerCount(schematic, tmpl), fewJoins)) stageDevices.push_back(group);
+    std::vector<int> fingersOf(deviceCount, 0);
+    for (const auto& finger : fingers) ++fingersOf[finger.device];
+    for (auto& group : groupBySharedColumns(schematic, leftovers, fingersOf, fewJoins)) stageDevices.push_back(group);
   }
 
   std::vector<Stage> stages;

@@ -53,7 +53,6 @@ RoutingGrid makeGrid(const Template& tmpl) {
   return grid;
 }
 
-
 namespace {
 constexpr int kResourceKinds = 8;
 constexpr double kBlocked = 1e12;

@@ -88,7 +88,7 @@ A cell of at most 14 fingers is placed in one model. A larger one is split into 
 
 When the sixth round of route and compaction is still narrower than the fifth, the build says so (`route and compaction stopped at the count of 6 rounds while the width still fell`) and keeps the narrowest round. A cell whose first round finds no legal route fails.
 
-Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, the width of the cell's devices with every contact, the conflicts left after every routing round, and the width after each round of routing and compaction. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out /tmp/draw` shows why a cell came out wider than expected.
+Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, the width of the cell's devices with every contact, the conflicts left after every routing round, and the width after each round of routing and compaction. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out build/debug` shows why a cell came out wider than expected.
 
 `sumplace check-sizing cells/CELL` recomputes each device's series depth n and fails on a width that breaks the sizing rule of `doc/sizing.rst`.
 
