@@ -40,7 +40,8 @@ const std::vector<std::string>& RuleTable::requiredKeys() {
       "nsdm_enclose_diff", "psdm_enclose_diff", "poly_width", "poly_space", "poly_space_diff",
       "diff_extend_gate", "poly_extend_gate", "licon_size", "licon_space", "diff_enclose_licon", "diff_enclose_licon_one",
       "poly_enclose_licon", "poly_enclose_licon_one", "psdm_space_poly_licon", "licon_space_gate",
-      "diff_licon_space_npc", "poly_licon_space_diff", "npc_enclose_poly_licon", "npc_width", "npc_space", "npc_space_gate", "hvtp_width", "hvtp_space", "hvtp_enclose_gate", "hvtp_space_gate", "li_width", "li_space",
+      "diff_licon_space_npc", "poly_licon_space_diff", "npc_enclose_poly_licon", "npc_width", "npc_space", "npc_space_gate", "hvtp_width", "hvtp_space", "hvtp_enclose_gate", "hvtp_space_gate", "hvtp_area",
+      "lvtn_width", "lvtn_space", "lvtn_space_gate", "lvtn_space_pdiff", "lvtn_enclose_gate", "lvtn_space_hvtp", "lvtn_area", "li_width", "li_space",
       "li_enclose_licon", "li_enclose_licon_one", "li_area", "mcon_size", "mcon_space", "li_enclose_mcon",
       "m1_width", "m1_space", "m1_enclose_mcon", "m1_enclose_mcon_one", "m1_area",
       "via_size", "via_space", "m1_enclose_via", "m1_enclose_via_one", "m2_width", "m2_space", "m2_enclose_via", "m2_enclose_via_one", "m2_area"};
