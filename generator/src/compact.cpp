@@ -63,8 +63,8 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
     out.push_back({c, v.width(), tmpl.edgePoly + halfGate, "poly edge"});
   }
 
-  // A pfet_01v8 gate sits in a cut of the hvtp band: hvtp.4 from its own gate,
-  // hvtp.3 around the next hvt gate, and a piece of hvtp.1 left at each side.
+  // A pfet_01v8 gate sits in a hole of the hvtp band: hvtp.4 from its own gate,
+  // hvtp.3 around the next hvt gate, and hvtp.4 from a neighbour's band at the side edges.
   int previousPmos = -1;
   for (int c = 0; c < v.columns; ++c) {
     const Column& column = plan.columns[c];
@@ -73,8 +73,28 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
       out.push_back({previousPmos, c, 2 * halfGate + rules["hvtp_enclose_gate"] + rules["hvtp_space_gate"], "hvtp.3"});
     previousPmos = c;
     if (column.standardVt) {
-      out.push_back({v.zero(), c, rules["hvtp_width"] + rules["hvtp_space_gate"] + halfGate, "hvtp.1"});
-      out.push_back({c, v.width(), rules["hvtp_width"] + rules["hvtp_space_gate"] + halfGate, "hvtp.1"});
+      out.push_back({v.zero(), c, tmpl.pfetEdge, "hvtp.4"});
+      out.push_back({c, v.width(), tmpl.pfetEdge, "hvtp.4"});
+    }
+  }
+
+  // An nfet_01v8_lvt gate sits under an island of lvtn: lvtn.3a from the next N
+  // gates of the other flavour, lvtn.9 from a neighbour's band at the side edges,
+  // and a cut in the hvtp band over it that an hvt gate keeps hvtp.3 from.
+  int previousNmos = -1;
+  for (int c = 0; c < v.columns; ++c) {
+    const Column& column = plan.columns[c];
+    if (column.kind != ColumnKind::Gate || !column.nmos) continue;
+    if (previousNmos >= 0 && plan.columns[previousNmos].lowVt != column.lowVt) out.push_back({previousNmos, c, tmpl.lvtToGate, "lvtn.3a"});
+    previousNmos = c;
+    if (!column.lowVt) continue;
+    out.push_back({v.zero(), c, tmpl.lvtEdge, "lvtn.9"});
+    out.push_back({c, v.width(), tmpl.lvtEdge, "lvtn.9"});
+    for (int d = 0; d < v.columns; ++d) {
+      const Column& other = plan.columns[d];
+      if (other.kind != ColumnKind::Gate || !other.pmos || other.standardVt || !tmpl.lvtUnderHvt(column.nWidth, other.pWidth)) continue;
+      if (d == c) throw Error("an hvt gate shares a column with an nfet_01v8_lvt under the hvtp band's cut");
+      out.push_back(d > c ? Difference{c, d, tmpl.lvtToHvtGate, "hvtp.3"} : Difference{d, c, tmpl.lvtToHvtGate, "hvtp.3"});
     }
   }
 
@@ -88,8 +108,8 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
       Coord along = halfLicon + rules["diff_enclose_licon_one"];
       if (!heights || !heights->count(r)) return along;
       Coord y = heights->at(r).at(k);
-      Coord bottom = region.row == 0 ? tmpl.nDiffBottom : tmpl.pDiffTop - region.heightMin;
-      Coord top = region.row == 0 ? tmpl.nDiffBottom + region.heightMin : tmpl.pDiffTop;
+      Coord bottom = region.row == 0 ? tmpl.nBottom(region.lowVt) : tmpl.pDiffTop - region.heightMin;
+      Coord top = region.row == 0 ? tmpl.nBottom(region.lowVt) + region.heightMin : tmpl.pDiffTop;
       if (std::min(y - halfLicon - bottom, top - y - halfLicon) >= rules["diff_enclose_licon_one"]) along = halfLicon + rules["diff_enclose_licon"];
       return along;
     };

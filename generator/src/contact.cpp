@@ -126,7 +126,8 @@ void addSecondCuts(const PlacedCell& cell, const ColumnDraw& drawn, std::vector<
       const auto& pins = cell.spec.pins;
       bool ground = pins.count(region.node) && pins.at(region.node) == PinUse::Ground;
       bool power = pins.count(region.node) && pins.at(region.node) == PinUse::Power;
-      std::tie(space.yLow, space.yHigh) = tmpl.contactRange(row, region.heightMin, row == 0 ? ground : power, rules, cell.schematic.name, "contact");
+      std::tie(space.yLow, space.yHigh) =
+          tmpl.contactRange(row, region.heightMin, row == 0 ? ground : power, rules, cell.schematic.name, "contact", region.lowVt);
       // along the row: the gates on both sides, or the diffusion's own end
       Coord end = drawn.regionEnd[regionIndex];
       Coord inset = halfLicon + rules["diff_enclose_licon_one"];

@@ -25,9 +25,19 @@ PlacedCell placeColumns(const Schematic& schematic, const CellSpec& spec, const 
   cell.plan = buildColumns(placement, terminalNets);
   for (auto& column : cell.plan.columns) {
     if (column.kind != ColumnKind::Gate) continue;
-    int finger = placement.slots[column.slot].finger[1];
-    column.pmos = finger >= 0;
-    column.standardVt = finger >= 0 && schematic.devices[placement.fingers[finger].device].model == "sky130_fd_pr__pfet_01v8";
+    const Slot& slot = placement.slots[column.slot];
+    if (slot.finger[0] >= 0) {
+      const Finger& n = placement.fingers[slot.finger[0]];
+      column.nmos = true;
+      column.nWidth = n.width;
+      column.lowVt = n.lowVt;
+    }
+    if (slot.finger[1] >= 0) {
+      const Finger& p = placement.fingers[slot.finger[1]];
+      column.pmos = true;
+      column.pWidth = p.width;
+      column.standardVt = p.standardVt;
+    }
   }
   if (std::getenv("SUMPLACE_DEBUG")) {
     for (int row = 1; row >= 0; --row) {
@@ -54,7 +64,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   layout.pins = spec.pins;
   layout.switchRail = spec.switchRail;
   const bool standardVt = std::any_of(schematic.devices.begin(), schematic.devices.end(),
-                                      [](const Device& d) { return d.model == "sky130_fd_pr__pfet_01v8"; });
+                                      [](const Device& d) { return d.model == kStandardVtModel; });
   const Template tmpl = standardVt ? Template::withStandardVt(rules) : Template::compute(rules);
 
   // place
@@ -80,6 +90,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
   addSecondCuts(cell, drawn, &layout.landings, &layout.paints);
 
   layout.hvtpPieces = hvtpPieces(tmpl, rules, layout.paints, layout.width);
+  layout.lvtnIslands = lvtnIslands(rules, layout.paints);
 
   // The rails go in after the contact stage, whose clearance checks leave them
   // out. contactRange already keeps the cuts of other nets clear of them.

@@ -15,7 +15,7 @@
 namespace sumplace {
 
 // Magic's paint types for the layers that the generator draws.
-enum class Paint { NDiff, PDiff, NDiffC, PDiffC, NMos, PMosHvt, PMos, Poly, PolyCont, Li, Mcon, Met1, Via1, Met2, NWell, PWell };
+enum class Paint { NDiff, PDiff, NDiffC, PDiffC, NMos, NMosLvt, PMosHvt, PMos, Poly, PolyCont, Li, Mcon, Met1, Via1, Met2, NWell, PWell };
 
 struct PaintRect {
   Paint paint = Paint::Li;
@@ -48,6 +48,7 @@ struct CellLayout {
   bool roundCountReached = false;
   Coord npcBottom = 0, npcTop = 0;
   std::vector<Rect> hvtpPieces;   // the hvtp band, as mask hints
+  std::vector<Rect> lvtnIslands;  // the lvtn over nfet_01v8_lvt gates, as mask hints
 };
 
 struct DrawOptions {

@@ -17,6 +17,8 @@ struct Finger {
   std::string gate, a, b;
   Coord width = 0;
   int index = 0, count = 1;
+  bool lowVt = false;        // an nfet_01v8_lvt, under an lvtn island
+  bool standardVt = false;   // a pfet_01v8, in a hole of the hvtp band
 };
 
 // One gate column of the placement: at most one finger in each row.
@@ -39,8 +41,10 @@ struct Column {
   ColumnKind kind = ColumnKind::Gap;
   int slot = -1;                 // gate columns
   std::string gate;              // gate columns
-  bool pmos = false;             // gate columns with a PMOS finger
-  bool standardVt = false;       // that finger is a pfet_01v8, outside the hvtp band
+  bool nmos = false, pmos = false;   // gate columns with an NMOS or a PMOS finger
+  Coord nWidth = 0, pWidth = 0;      // their widths
+  bool standardVt = false;       // that PMOS finger is a pfet_01v8, outside the hvtp band
+  bool lowVt = false;            // that NMOS finger is an nfet_01v8_lvt, under an lvtn island
   int region[2] = {-1, -1};      // diffusion region under a gap column, per row
 };
 
@@ -51,6 +55,7 @@ struct Region {
   int first = 0, last = 0;       // column span of its diffusion
   int leftGate = -1, rightGate = -1;   // bounding gate columns in its row, -1 at strip ends
   Coord heightMin = 0, heightMax = 0;  // narrower and wider finger beside it
+  bool lowVt = false;                  // beside nfet_01v8_lvt gates, whose diffusion starts higher
   bool contacted = false;
   std::vector<int> contactColumns;     // gap columns where a contact may sit
 };

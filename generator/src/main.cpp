@@ -166,7 +166,7 @@ int build(const Options& o) {
     if (o.anySizing)
       checkLengths(schematic, rules.sizing());
     else
-      for (const auto& f : checkSizing(schematic, spec, rules.sizing(), Template::compute(rules).pFingerMax))
+      for (const auto& f : checkSizing(schematic, spec, rules.sizing(), Template::compute(rules)))
         if (!f.ok) throw Error(f.where + ": " + f.device + " breaks the sizing rule (run sumplace check-sizing)");
 
     Provenance source{schematicPath, specPath};
@@ -216,14 +216,18 @@ int checkSizingCommand(const Options& o) {
     std::string cell = cellName(dir);
     Schematic schematic = readSchematic(dir + "/" + cell + ".spice");
     CellSpec spec = readCellSpec(dir + "/cell.toml");
-    for (const auto& f : checkSizing(schematic, spec, rules.sizing(), Template::compute(rules).pFingerMax)) {
-      std::cout << cell << " " << f.device << " n=" << f.depth << " w=" << formatUm(f.drawn) << " rule=" << formatUm(f.expected)
-                << (f.ok ? " ok" : " FAIL") << std::endl;
-      if (!f.ok) {
+    for (const auto& f : checkSizing(schematic, spec, rules.sizing(), Template::compute(rules))) {
+      std::string allowed;
+      for (const auto& model : f.allowed) allowed += (allowed.empty() ? "" : ",") + flavourName(model);
+      std::cout << cell << " " << f.device << " n=" << f.depth << " w=" << formatUm(f.drawn) << " rule=" << formatUm(f.expected) << " role=" << roleName(f.role)
+                << " flavour=" << flavourName(f.model) << " allowed=" << allowed << (f.ok ? " ok" : " FAIL") << std::endl;
+      if (!f.widthOk)
         std::cerr << f.where << ": " << f.device << " is " << formatUm(f.drawn) << " um wide, the rule gives " << formatUm(f.expected) << " um for n="
                   << f.depth << "\n";
-        ++failures;
-      }
+      if (!f.modelOk)
+        std::cerr << f.where << ": " << f.device << " is " << flavourName(f.model) << ", and a " << roleName(f.role) << " device of "
+                  << formatUm(f.drawn) << " um may only be " << allowed << "\n";
+      if (!f.ok) ++failures;
     }
   }
   return failures ? 1 : 0;

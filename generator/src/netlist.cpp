@@ -18,11 +18,17 @@ bool knownModel(const std::string& model, Row* row) {
       {"sky130_fd_pr__nfet_01v8", Row::N},
       {"sky130_fd_pr__pfet_01v8_hvt", Row::P},
       {"sky130_fd_pr__pfet_01v8", Row::P},
+      {"sky130_fd_pr__nfet_01v8_lvt", Row::N},
   };
   auto found = models.find(model);
   if (found == models.end()) return false;
   if (row) *row = found->second;
   return true;
+}
+
+std::string flavourName(const std::string& model) {
+  const std::string prefix = "sky130_fd_pr__";
+  return model.rfind(prefix, 0) == 0 ? model.substr(prefix.size()) : model;
 }
 
 namespace {
@@ -298,18 +304,144 @@ Coord switchWidth(const SizingRule& sizing, double loadUa, Coord fingerLimit) {
   return fingers * ((least + fingers - 1) / fingers);
 }
 
-std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, Coord pFingerLimit) {
+const char* roleName(DeviceRole role) {
+  switch (role) {
+    case DeviceRole::Static: return "static";
+    case DeviceRole::Pass: return "pass";
+    case DeviceRole::Keeper: return "keeper";
+    case DeviceRole::Inverter: return "inverter";
+  }
+  return "?";
+}
+
+std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const CellSpec& spec) {
+  std::set<std::string> terminal, inputs;
+  std::map<std::string, PinUse> supplies;
+  for (const auto& [pin, use] : spec.pins) {
+    terminal.insert(pin);
+    if (use == PinUse::Power || use == PinUse::Ground) supplies[pin] = use;
+    if (use == PinUse::Input) inputs.insert(pin);
+  }
+  for (const auto& device : schematic.devices) terminal.insert(device.gate);
+
+  std::map<std::string, std::vector<size_t>> byNode;
+  for (size_t i = 0; i < schematic.devices.size(); ++i) {
+    byNode[schematic.devices[i].drain].push_back(i);
+    byNode[schematic.devices[i].source].push_back(i);
+  }
+  std::vector<bool> used(schematic.devices.size(), false);
+
+  // Gates of every path of one row's devices from `node` to a rail of `use`,
+  // through nodes that are no terminal. False where there is no such path.
+  std::function<bool(const std::string&, Row, PinUse, std::set<std::string>*)> railPaths = [&](const std::string& node, Row row, PinUse use,
+                                                                                              std::set<std::string>* gates) {
+    auto rail = supplies.find(node);
+    if (rail != supplies.end()) return rail->second == use;
+    bool found = false;
+    for (size_t j : byNode[node]) {
+      const Device& next = schematic.devices[j];
+      if (used[j] || next.row != row) continue;
+      const std::string& far = next.drain == node ? next.source : next.drain;
+      if (!supplies.count(far) && terminal.count(far)) continue;
+      used[j] = true;
+      std::set<std::string> below;
+      if (railPaths(far, row, use, &below)) {
+        found = true;
+        gates->insert(next.gate);
+        gates->insert(below.begin(), below.end());
+      }
+      used[j] = false;
+    }
+    return found;
+  };
+
+  // A restored net has a pull-up of PMOS and a pull-down of NMOS on the same
+  // gates, as a static gate's output has.
+  std::set<std::string> restored;
+  for (const auto& [net, devices] : byNode) {
+    if (supplies.count(net)) continue;
+    std::set<std::string> up, down;
+    if (railPaths(net, Row::P, PinUse::Power, &up) && railPaths(net, Row::N, PinUse::Ground, &down) && up == down) restored.insert(net);
+  }
+
+  // Ends of the paths through each device: terminals and restored nets.
+  std::function<void(const std::string&, std::set<std::string>*)> ends = [&](const std::string& node, std::set<std::string>* found) {
+    if (terminal.count(node) || restored.count(node)) {
+      found->insert(node);
+      return;
+    }
+    for (size_t j : byNode[node]) {
+      if (used[j]) continue;
+      const Device& next = schematic.devices[j];
+      used[j] = true;
+      ends(next.drain == node ? next.source : next.drain, found);
+      used[j] = false;
+    }
+  };
+  std::set<std::string> pass, passEnds;
+  std::map<std::string, std::set<std::string>> signalEnds;
+  for (size_t i = 0; i < schematic.devices.size(); ++i) {
+    const Device& device = schematic.devices[i];
+    std::set<std::string> up, down;
+    used[i] = true;
+    ends(device.drain, &up);
+    ends(device.source, &down);
+    used[i] = false;
+    for (const auto& a : up)
+      for (const auto& b : down) {
+        if (!supplies.count(a) && !supplies.count(b)) {
+          pass.insert(device.name);
+          passEnds.insert(a);
+          passEnds.insert(b);
+        }
+        for (const auto& end : {a, b})
+          if (!supplies.count(end)) signalEnds[device.name].insert(end);
+      }
+  }
+
+  // A net that only pass devices drive.
+  auto passDriven = [&](const std::string& net) { return passEnds.count(net) && !inputs.count(net) && !restored.count(net); };
+  std::map<std::string, DeviceRole> roles;
+  for (const auto& device : schematic.devices) {
+    DeviceRole role = DeviceRole::Static;
+    if (pass.count(device.name)) {
+      role = DeviceRole::Pass;
+    } else if (passDriven(device.gate)) {
+      role = DeviceRole::Inverter;
+      for (const auto& end : signalEnds[device.name])
+        if (passDriven(end)) role = DeviceRole::Keeper;
+    }
+    roles[device.name] = role;
+  }
+  return roles;
+}
+
+std::vector<std::string> allowedModels(const Device& device, DeviceRole role, const Template& tmpl) {
+  const bool n = device.row == Row::N;
+  std::vector<std::string> allowed{n ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"};
+  if (role == DeviceRole::Static) return allowed;
+  if (foldsLegally(device.width, n ? tmpl.lvtFingerMax : tmpl.pfetFingerMax, tmpl.fingerMin)) allowed.push_back(n ? kLowVtModel : kStandardVtModel);
+  return allowed;
+}
+
+std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, const Template& tmpl) {
   checkLengths(schematic, sizing);
   std::vector<SizingFinding> findings;
   auto depth = seriesDepth(schematic, spec);
+  auto roles = deviceRoles(schematic, spec);
   for (const auto& device : schematic.devices) {
     SizingFinding finding;
     finding.device = device.name;
     finding.depth = depth.at(device.name);
     finding.drawn = device.width;
-    finding.expected = spec.switchRail.empty() || device.row == Row::N ? ruleWidth(sizing, device.row, finding.depth) : switchWidth(sizing, spec.switchLoadUa, pFingerLimit);
+    finding.expected = spec.switchRail.empty() || device.row == Row::N ? ruleWidth(sizing, device.row, finding.depth) : switchWidth(sizing, spec.switchLoadUa, tmpl.pFingerMax);
+    finding.role = roles.at(device.name);
+    finding.model = device.model;
+    finding.allowed = allowedModels(device, finding.role, tmpl);
     finding.where = schematic.file + ":" + std::to_string(device.line);
-    finding.ok = device.width == finding.expected;
+    finding.widthOk = device.width == finding.expected;
+    finding.modelOk = std::find(finding.allowed.begin(), finding.allowed.end(), device.model) != finding.allowed.end();
+    finding.ok = finding.widthOk && finding.modelOk;
     findings.push_back(finding);
   }
   return findings;

@@ -5,6 +5,7 @@
 
 #include "common.h"
 #include "rules.h"
+#include "template.h"
 
 namespace sumplace {
 
@@ -28,8 +29,13 @@ struct Schematic {
   std::vector<Device> devices;
 };
 
-// Kit device models that the generator draws.
+// Kit device models that the generator draws. nfet_01v8 and pfet_01v8_hvt are
+// the defaults; the other two are flavours that only some devices may take.
 bool knownModel(const std::string& model, Row* row);
+inline const std::string kLowVtModel = "sky130_fd_pr__nfet_01v8_lvt";
+inline const std::string kStandardVtModel = "sky130_fd_pr__pfet_01v8";
+// A model's name without the kit's sky130_fd_pr__ prefix, as the documents give it.
+std::string flavourName(const std::string& model);
 
 Schematic readSchematic(const std::string& path);
 Schematic parseSchematic(const std::string& text, const std::string& file);
@@ -62,17 +68,33 @@ void checkLengths(const Schematic& schematic, const SizingRule& sizing);
 std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec);
 Coord ruleWidth(const SizingRule& sizing, Row row, int depth);
 
+// What a device does, as far as its flavour goes. A pass device lies on a path
+// of inner nodes between two signal nets; a keeper or an inverter has its gate
+// on a net that pass devices drive, the keeper feeding such a net back.
+enum class DeviceRole { Static, Pass, Keeper, Inverter };
+const char* roleName(DeviceRole role);
+std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const CellSpec& spec);
+
+// The flavours a device may take, its default first: a static device only its
+// default, the others also the kit's second 1.8 V flavour where the generator
+// draws that flavour at the device's width.
+std::vector<std::string> allowedModels(const Device& device, DeviceRole role, const Template& tmpl);
+
 struct SizingFinding {
   std::string device;
   int depth = 0;
   Coord drawn = 0;
   Coord expected = 0;
+  DeviceRole role = DeviceRole::Static;
+  std::string model;
+  std::vector<std::string> allowed;
+  bool widthOk = true, modelOk = true;
   bool ok = true;
   std::string where;
 };
 // A sleep switch's width: the least gate that holds the droop at the load
 // current, rounded up to equal fingers on the grid of at most `fingerLimit`.
 Coord switchWidth(const SizingRule& sizing, double loadUa, Coord fingerLimit);
-std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, Coord pFingerLimit);
+std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, const Template& tmpl);
 
 }  // namespace sumplace

@@ -13,6 +13,7 @@ const char* paintName(Paint paint) {
     case Paint::NDiffC: return "ndiffc";
     case Paint::PDiffC: return "pdiffc";
     case Paint::NMos: return "nmos";
+    case Paint::NMosLvt: return "nfetlvt";
     case Paint::PMosHvt: return "pmoshvt";
     case Paint::PMos: return "pmos";
     case Paint::Poly: return "poly";
@@ -62,8 +63,9 @@ void paintDevices(const PlacedCell& cell, const std::vector<ColumnShape>& shapes
     Coord x0 = region.leftGate >= 0 ? x[region.leftGate] + halfGate : drawn.regionEnd[r];
     Coord x1 = region.rightGate >= 0 ? x[region.rightGate] - halfGate : drawn.regionEnd[r];
     Paint p = region.row == 0 ? Paint::NDiff : Paint::PDiff;
+    const Coord nBottom = tmpl.nBottom(region.lowVt);
     auto band = [&](Coord h) -> std::pair<Coord, Coord> {
-      return region.row == 0 ? std::make_pair(tmpl.nDiffBottom, tmpl.nDiffBottom + h) : std::make_pair(tmpl.pDiffTop - h, tmpl.pDiffTop);
+      return region.row == 0 ? std::make_pair(nBottom, nBottom + h) : std::make_pair(tmpl.pDiffTop - h, tmpl.pDiffTop);
     };
     if (region.heightMin == region.heightMax || region.leftGate < 0 || region.rightGate < 0) {
       auto [y0, y1] = band(region.heightMax);
@@ -87,20 +89,19 @@ void paintDevices(const PlacedCell& cell, const std::vector<ColumnShape>& shapes
     const Slot& slot = placement.slots[column.slot];
     Coord ext = rules["poly_extend_gate"];
     bool n = slot.finger[0] >= 0, p = slot.finger[1] >= 0;
-    Coord bottom = n ? tmpl.nDiffBottom - ext : tmpl.padCentre - tmpl.padHalfY;
+    const Coord nBottom = tmpl.nBottom(column.lowVt);
+    Coord bottom = n ? nBottom - ext : tmpl.padCentre - tmpl.padHalfY;
     Coord top = p ? tmpl.pDiffTop + ext : tmpl.padCentre + tmpl.padHalfY;
     std::vector<std::pair<Coord, Coord>> gates;
     if (n) {
-      Coord w = placement.fingers[slot.finger[0]].width;
-      gates.push_back({tmpl.nDiffBottom, tmpl.nDiffBottom + w});
-      paint(Paint::NMos, {x[c] - halfGate, tmpl.nDiffBottom, x[c] + halfGate, tmpl.nDiffBottom + w}, column.gate);
+      Coord w = column.nWidth;
+      gates.push_back({nBottom, nBottom + w});
+      paint(column.lowVt ? Paint::NMosLvt : Paint::NMos, {x[c] - halfGate, nBottom, x[c] + halfGate, nBottom + w}, column.gate);
     }
     if (p) {
-      Coord w = placement.fingers[slot.finger[1]].width;
+      Coord w = column.pWidth;
       gates.push_back({tmpl.pDiffTop - w, tmpl.pDiffTop});
-      const Device& d = cell.schematic.devices[placement.fingers[slot.finger[1]].device];
-      Paint kind = d.model == "sky130_fd_pr__pfet_01v8" ? Paint::PMos : Paint::PMosHvt;
-      paint(kind, {x[c] - halfGate, tmpl.pDiffTop - w, x[c] + halfGate, tmpl.pDiffTop}, column.gate);
+      paint(column.standardVt ? Paint::PMos : Paint::PMosHvt, {x[c] - halfGate, tmpl.pDiffTop - w, x[c] + halfGate, tmpl.pDiffTop}, column.gate);
     }
     Coord y = bottom;
     for (const auto& g : gates) {
@@ -112,23 +113,75 @@ void paintDevices(const PlacedCell& cell, const std::vector<ColumnShape>& shapes
 }
 
 std::vector<Rect> hvtpPieces(const Template& tmpl, const RuleTable& rules, const std::vector<PaintRect>& paints, Coord width) {
-  std::vector<std::pair<Coord, Coord>> holes;
-  Coord holeTop = tmpl.hvtpBottom;
-  for (const auto& p : paints)
-    if (p.paint == Paint::PMos) {
-      holes.push_back({p.rect.x0 - rules["hvtp_space_gate"], p.rect.x1 + rules["hvtp_space_gate"]});
-      holeTop = std::max(holeTop, p.rect.y1 + rules["hvtp_space_gate"]);
-    }
-  if (holes.empty()) return {{0, tmpl.hvtpBottom, width, tmpl.hvtpTop}};
-  std::sort(holes.begin(), holes.end());
-  std::vector<Rect> pieces{{0, holeTop, width, tmpl.hvtpTop}};
-  Coord from = 0;
-  for (const auto& [x0, x1] : holes) {
-    if (x0 - from >= rules["hvtp_width"]) pieces.push_back({from, tmpl.hvtpBottom, x0, holeTop});
-    from = std::max(from, x1);
+  // holes, each open at the band's bottom
+  std::vector<Rect> holes;
+  const Coord overLvt = rules["lvtn_enclose_gate"] + rules["lvtn_space_hvtp"];
+  for (const auto& p : paints) {
+    if (p.paint == Paint::PMos)
+      holes.push_back({p.rect.x0 - rules["hvtp_space_gate"], tmpl.hvtpBottom, p.rect.x1 + rules["hvtp_space_gate"], p.rect.y1 + rules["hvtp_space_gate"]});
+    if (p.paint == Paint::NMosLvt) holes.push_back({p.rect.x0 - overLvt, tmpl.hvtpBottom, p.rect.x1 + overLvt, tmpl.lvtCutTop(p.rect.y1, rules)});
   }
-  if (width - from >= rules["hvtp_width"]) pieces.push_back({from, tmpl.hvtpBottom, width, holeTop});
+
+  // the band's bottom along the cell, one interval at a time
+  std::vector<Coord> cuts{0, width};
+  for (const auto& h : holes)
+    for (Coord x : {h.x0, h.x1}) cuts.push_back(std::clamp<Coord>(x, 0, width));
+  std::sort(cuts.begin(), cuts.end());
+  cuts.erase(std::unique(cuts.begin(), cuts.end()), cuts.end());
+  struct Interval {
+    Coord x0, x1, bottom;
+  };
+  std::vector<Interval> band;
+  for (size_t k = 0; k + 1 < cuts.size(); ++k) {
+    Coord bottom = tmpl.hvtpBottom;
+    for (const auto& h : holes)
+      if (h.x0 < cuts[k + 1] && h.x1 > cuts[k]) bottom = std::max(bottom, h.y1);
+    if (!band.empty() && band.back().bottom == bottom) band.back().x1 = cuts[k + 1];
+    else band.push_back({cuts[k], cuts[k + 1], bottom});
+  }
+
+  // A piece that reaches lower than its neighbours and is narrower than hvtp.1
+  // rises to the lower of them, so that holes closer than hvtp.1 merge. At a
+  // side edge the hole then reaches the edge, where the neighbour's band meets it.
+  for (bool changed = true; changed;) {
+    changed = false;
+    for (size_t k = 0; k < band.size() && !changed; ++k) {
+      Coord left = k > 0 ? band[k - 1].bottom : -1, right = k + 1 < band.size() ? band[k + 1].bottom : -1;
+      Coord higher = std::min(left < 0 ? right : left, right < 0 ? left : right);
+      if (higher <= band[k].bottom || band[k].x1 - band[k].x0 >= rules["hvtp_width"]) continue;
+      band[k].bottom = higher;
+      changed = true;
+    }
+    for (size_t k = 1; k < band.size(); ++k)
+      if (band[k - 1].bottom == band[k].bottom) {
+        band[k - 1].x1 = band[k].x1;
+        band.erase(band.begin() + static_cast<long>(k));
+        --k;
+      }
+  }
+
+  std::vector<Rect> pieces;
+  for (const auto& b : band) pieces.push_back({b.x0, b.bottom, b.x1, tmpl.hvtpTop});
   return pieces;
+}
+
+std::vector<Rect> lvtnIslands(const RuleTable& rules, const std::vector<PaintRect>& paints) {
+  std::vector<Rect> islands;
+  const Coord enclose = rules["lvtn_enclose_gate"];
+  for (const auto& p : paints)
+    if (p.paint == Paint::NMosLvt) islands.push_back({p.rect.x0 - enclose, p.rect.y0 - enclose, p.rect.x1 + enclose, p.rect.y1 + enclose});
+  std::sort(islands.begin(), islands.end(), [](const Rect& a, const Rect& b) { return a.x0 < b.x0; });
+
+  // Islands closer than lvtn.2 join across the gap. The draw stage keeps every
+  // other N gate lvtn.3a outside an island, so no gate lies in such a gap.
+  std::vector<Rect> bridges;
+  for (size_t k = 0; k + 1 < islands.size(); ++k) {
+    const Rect& a = islands[k];
+    const Rect& b = islands[k + 1];
+    if (b.x0 > a.x1 && b.x0 - a.x1 < rules["lvtn_space"]) bridges.push_back({a.x1, std::max(a.y0, b.y0), b.x0, std::min(a.y1, b.y1)});
+  }
+  islands.insert(islands.end(), bridges.begin(), bridges.end());
+  return islands;
 }
 
 void paintRails(const Template& tmpl, const RuleTable& rules, Coord width, std::vector<PaintRect>* paints) {

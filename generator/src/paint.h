@@ -16,10 +16,14 @@ void addPaint(std::vector<PaintRect>* paints, Paint paint, const Rect& rect, con
 // and the gate lines around them. Cuts come later, with the contact stage.
 void paintDevices(const PlacedCell& cell, const std::vector<ColumnShape>& shapes, const ColumnDraw& drawn, std::vector<PaintRect>* paints);
 
-// The hvtp band across the cell, less a hole around every pfet_01v8 gate that
-// opens at the band's bottom and leaves the full-width strip above it. Holes
-// closer than hvtp.1 merge.
+// The hvtp band across the cell, less a hole around every pfet_01v8 gate and a
+// cut over every nfet_01v8_lvt gate's island, each open at the band's bottom
+// and leaving the full-width strip at its top. Holes closer than hvtp.1 merge.
 std::vector<Rect> hvtpPieces(const Template& tmpl, const RuleTable& rules, const std::vector<PaintRect>& paints, Coord width);
+
+// The lvtn island over every nfet_01v8_lvt gate, at lvtn.4b around it, with
+// the gaps under lvtn.2 between neighbouring islands filled.
+std::vector<Rect> lvtnIslands(const RuleTable& rules, const std::vector<PaintRect>& paints);
 
 // The kit's rails with their mcons, and the wells, across a cell `width` wide.
 void paintRails(const Template& tmpl, const RuleTable& rules, Coord width, std::vector<PaintRect>* paints);

@@ -25,9 +25,9 @@ std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl
   std::vector<Finger> fingers;
   for (size_t i = 0; i < schematic.devices.size(); ++i) {
     const Device& device = schematic.devices[i];
-    Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
-    int count = static_cast<int>((device.width + limit - 1) / limit);
-    while (device.width % count != 0 && count < kMaxFingers) ++count;
+    const bool lowVt = device.model == kLowVtModel;
+    Coord limit = device.row == Row::P ? tmpl.pFingerMax : lowVt ? tmpl.lvtFingerMax : tmpl.nFingerMax;
+    int count = foldCount(device.width, limit);
     std::string where = schematic.name + ": fold stage: " + schematic.file + ":" + std::to_string(device.line) + ": " + device.name;
     if (count > kMaxFingers)
       throw Error(where + " is " + formatUm(device.width) + " um wide and needs " + std::to_string(count) + " fingers of at most " + formatUm(limit) +
@@ -48,10 +48,17 @@ std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl
       finger.width = device.width / count;
       finger.index = k;
       finger.count = count;
+      finger.lowVt = lowVt;
+      finger.standardVt = device.model == kStandardVtModel;
       fingers.push_back(finger);
     }
   }
   return fingers;
+}
+
+bool columnAllows(const Finger& n, const Finger& p, const Template& tmpl) {
+  if (n.gate != p.gate) return false;
+  return !n.lowVt || p.standardVt || !tmpl.lvtUnderHvt(n.width, p.width);
 }
 
 namespace {
@@ -70,6 +77,7 @@ std::string name(const std::string& prefix, int a, int b = -1) {
 
 // Right node of finger i (flip fi) equals left node of finger j (flip fj).
 bool joins(const Finger& i, bool fi, const Finger& j, bool fj) {
+  if (i.lowVt != j.lowVt) return false;
   const std::string& right = fi ? i.a : i.b;
   const std::string& left = fj ? j.b : j.a;
   return right == left;
@@ -90,7 +98,7 @@ std::string joinCondition(const Finger& fi, const std::string& flipI, const Fing
   return text + ")";
 }
 
-void solveStage(Stage& stage, const std::vector<Finger>& all, const std::string& cell, int index, const SolverSettings& settings,
+void solveStage(Stage& stage, const std::vector<Finger>& all, const Template& tmpl, const std::string& cell, int index, const SolverSettings& settings,
                 std::vector<SolveRecord>* records) {
   const int count = static_cast<int>(stage.fingers.size());
   int perRow[2] = {0, 0};
@@ -127,10 +135,10 @@ void solveStage(Stage& stage, const std::vector<Finger>& all, const std::string&
       for (int i : in) smt << " " << name("x", i, s);
       smt << "))\n";
     }
-  // a shared column carries one gate net
+  // a shared column carries one gate net, and no hvt gate over the hvtp band's cut
   for (int i = 0; i < count; ++i)
     for (int j = 0; j < count; ++j)
-      if (finger(i).row == Row::N && finger(j).row == Row::P && finger(i).gate != finger(j).gate)
+      if (finger(i).row == Row::N && finger(j).row == Row::P && !columnAllows(finger(i), finger(j), tmpl))
         for (int s = 0; s < slots; ++s) smt << "(assert (not (and " << name("x", i, s) << " " << name("x", j, s) << ")))\n";
   // the fingers of one device sit side by side and share their middle region
   for (int i = 0; i + 1 < count; ++i)
@@ -220,11 +228,15 @@ Slot stageEndSlot(const Stage& stage, bool flipped, bool rightSide) {
   return slot;
 }
 
-// Two slots, each with a finger in one row only, the rows apart and the gate the same.
-bool columnsJoin(const Slot& left, const Slot& right, const std::vector<Finger>& all) {
+// Two slots, each with a finger in one row only, the rows apart and the column
+// allowing both.
+bool columnsJoin(const Slot& left, const Slot& right, const std::vector<Finger>& all, const Template& tmpl) {
   for (int row = 0; row < 2; ++row)
-    if (left.finger[row] >= 0 && left.finger[1 - row] < 0 && right.finger[1 - row] >= 0 && right.finger[row] < 0)
-      return all[left.finger[row]].gate == all[right.finger[1 - row]].gate;
+    if (left.finger[row] >= 0 && left.finger[1 - row] < 0 && right.finger[1 - row] >= 0 && right.finger[row] < 0) {
+      const Finger& one = all[left.finger[row]];
+      const Finger& other = all[right.finger[1 - row]];
+      return row == 0 ? columnAllows(one, other, tmpl) : columnAllows(other, one, tmpl);
+    }
   return false;
 }
 
@@ -376,7 +388,7 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
     std::set<std::string> inner;
     for (int d : devices) {
       const Device& device = schematic.devices[d];
-      Coord limit = device.row == Row::N ? tmpl.nFingerMax : tmpl.pFingerMax;
+      Coord limit = device.row == Row::P ? tmpl.pFingerMax : device.model == kLowVtModel ? tmpl.lvtFingerMax : tmpl.nFingerMax;
       if (device.width <= limit) continue;
       for (const auto& node : {device.drain, device.source})
         if (!split.count(node)) inner.insert(node);
@@ -424,7 +436,7 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
   if (count > kMaxStages)
     throw Error(schematic.name + ": place stage: " + std::to_string(count) + " stages are more than the " + std::to_string(kMaxStages) +
                 " that the order search takes");
-  for (size_t i = 0; i < stages.size(); ++i) solveStage(stages[i], fingers, schematic.name, static_cast<int>(i), settings, records);
+  for (size_t i = 0; i < stages.size(); ++i) solveStage(stages[i], fingers, tmpl, schematic.name, static_cast<int>(i), settings, records);
 
   // Order and flip of the stages: an exact search over every order by dynamic
   // programming on the set of stages placed so far (the boundary costs add up).
@@ -437,7 +449,7 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
       else if (left != right) cost += 6;
     }
     if (stageEndGate(stages[t], fingers, ft, true) == stageEndGate(stages[u], fingers, fu, false)) cost -= 3;
-    if (columnsJoin(stageEndSlot(stages[t], ft, true), stageEndSlot(stages[u], fu, false), fingers)) cost -= 9;
+    if (columnsJoin(stageEndSlot(stages[t], ft, true), stageEndSlot(stages[u], fu, false), fingers, tmpl)) cost -= 9;
     cost *= 4;
     // stages that share a net are better side by side
     for (const auto& net : stages[t].nets)
@@ -467,7 +479,7 @@ Placement placeCell(const Schematic& schematic, const CellSpec& spec, const Temp
         for (int row = 0; row < 2; ++row) slot.flip[row] = !slot.flip[row];
       // A stage that ends with one row's finger and a stage that starts with the
       // other row's finger on the same gate share that column.
-      if (k == 0 && !placement.slots.empty() && columnsJoin(placement.slots.back(), slot, fingers)) {
+      if (k == 0 && !placement.slots.empty() && columnsJoin(placement.slots.back(), slot, fingers, tmpl)) {
         int row = slot.finger[0] >= 0 ? 0 : 1;
         placement.slots.back().finger[row] = slot.finger[row];
         placement.slots.back().flip[row] = slot.flip[row];

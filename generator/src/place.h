@@ -16,9 +16,6 @@ struct SolveRecord {
   double seconds = 0;
 };
 
-// Fingers that one device may fold into.
-constexpr int kMaxFingers = 16;
-
 // Stages that the exact order search takes; its table grows as 2 to the stage count.
 constexpr int kMaxStages = 16;
 
@@ -29,6 +26,10 @@ constexpr int kWholeCellFingers = 14;
 // Splits every device wider than its row allows into equal fingers. A device
 // that needs more than kMaxFingers fails, naming the cell and the fold stage.
 std::vector<Finger> foldDevices(const Schematic& schematic, const Template& tmpl);
+
+// Whether an N and a P finger may share a gate column: the same gate, and no
+// hvt gate where the hvtp band is cut back over an nfet_01v8_lvt.
+bool columnAllows(const Finger& n, const Finger& p, const Template& tmpl);
 
 // The order and flips of `count` stages with the least sum of boundary costs,
 // boundary(left, leftFlipped, right, rightFlipped); ties go to the first found.

@@ -148,7 +148,7 @@ void Router::buildResources() {
     const Slot& slot = placement_.slots[column.slot];
     bool n = slot.finger[0] >= 0, p = slot.finger[1] >= 0;
     Coord ext = rules_["poly_extend_gate"];
-    Coord y0 = n ? tmpl_.nDiffBottom - ext : tmpl_.padCentre - tmpl_.padHalfY;
+    Coord y0 = n ? tmpl_.nBottom(column.lowVt) - ext : tmpl_.padCentre - tmpl_.padHalfY;
     Coord y1 = p ? tmpl_.pDiffTop + ext : tmpl_.padCentre + tmpl_.padHalfY;
     int id = resourceId(ResourceKind::G, c, grid_.padLevel);
     Resource& r = resources_[id];
@@ -446,7 +446,7 @@ RouteResult Router::run(const std::string& cell, int maxIterations, NetOrder net
     t.index = static_cast<int>(r);
     bool ground = pins_.count(region.node) && pins_.at(region.node) == PinUse::Ground;
     bool power = pins_.count(region.node) && pins_.at(region.node) == PinUse::Power;
-    auto [lo, hi] = tmpl_.contactRange(region.row, region.heightMin, region.row == 0 ? ground : power, rules_, cell, "route");
+    auto [lo, hi] = tmpl_.contactRange(region.row, region.heightMin, region.row == 0 ? ground : power, rules_, cell, "route", region.lowVt);
     for (int c : region.contactColumns)
       for (int k = 0; k < levels_; ++k)
         if (grid_.level[k] >= lo && grid_.level[k] <= hi) t.options.push_back({c, k});

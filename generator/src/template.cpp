@@ -44,6 +44,18 @@ Template Template::compute(const RuleTable& rules) {
   t.nLiconTopMax = t.npcBottom - rules["diff_licon_space_npc"];
   t.pLiconBottomMin = t.npcTop + rules["diff_licon_space_npc"];
 
+  // nfet_01v8_lvt and pfet_01v8
+  const Coord halfGate = rules["poly_width"] / 2;
+  t.lvtGateBottom = half(rules["lvtn_space"]) + rules["lvtn_enclose_gate"];
+  t.lvtFingerMax = t.nDiffTopMax - t.lvtGateBottom;
+  t.lvtFingerMaxUnderBand = std::max<Coord>(0, t.hvtpBottom - rules["lvtn_space_hvtp"] - rules["lvtn_enclose_gate"] - t.lvtGateBottom);
+  t.lvtEdge = std::max(half(rules["lvtn_space"]), rules["lvtn_space_hvtp"]) + rules["lvtn_enclose_gate"] + halfGate;
+  t.lvtToGate = 2 * halfGate + rules["lvtn_enclose_gate"] + rules["lvtn_space_gate"];
+  t.lvtHvtClear = rules["lvtn_enclose_gate"] + rules["lvtn_space_hvtp"] + rules["hvtp_enclose_gate"];
+  t.lvtToHvtGate = 2 * halfGate + t.lvtHvtClear;
+  t.pfetEdge = rules["hvtp_space_gate"] + halfGate;
+  t.pfetFingerMax = t.hvtpTop - rules["hvtp_width"] - rules["hvtp_space_gate"] - t.pDiffBottomMin;
+
   t.gatePitch = rules["poly_width"] + rules["poly_space"];
   t.contactToGate = licon / 2 + rules["licon_space_gate"] + rules["poly_width"] / 2;
   t.contactedPitch = 2 * t.contactToGate;
@@ -68,19 +80,36 @@ Template Template::compute(const RuleTable& rules) {
 
 Template Template::withStandardVt(const RuleTable& rules) {
   Template t = compute(rules);
-  t.pDiffTop = t.hvtpTop - rules["hvtp_width"] - rules["hvtp_space_gate"];
-  t.pFingerMax = t.pDiffTop - t.pDiffBottomMin;
+  t.pDiffTop = t.pDiffBottomMin + t.pfetFingerMax;
+  t.pFingerMax = t.pfetFingerMax;
   return t;
 }
 
+int foldCount(Coord width, Coord limit) {
+  int count = static_cast<int>((width + limit - 1) / limit);
+  while (width % count != 0 && count < kMaxFingers) ++count;
+  return count;
+}
+
+bool foldsLegally(Coord width, Coord limit, Coord fingerMin) {
+  int count = foldCount(width, limit);
+  return count <= kMaxFingers && width % count == 0 && width / count <= limit && width / count >= fingerMin;
+}
+
+Coord Template::lvtCutTop(Coord gateTop, const RuleTable& rules) const {
+  return gateTop + rules["lvtn_enclose_gate"] + rules["lvtn_space_hvtp"];
+}
+
+bool Template::lvtUnderHvt(Coord nWidth, Coord pWidth) const { return pDiffTop - pWidth < lvtGateBottom + nWidth + lvtHvtClear; }
+
 std::pair<Coord, Coord> Template::contactRange(int row, Coord height, bool ownRail, const RuleTable& rules, const std::string& cell,
-                                               const std::string& stage) const {
+                                               const std::string& stage, bool lowVt) const {
   const Coord inset = rules["diff_enclose_licon"] + rules["licon_size"] / 2;
   const Coord railClear = railLiHalf + rules["li_space"] + contactLiHalfY;
   Coord low = 0, high = 0;
   if (row == 0) {
-    low = nDiffBottom + inset;
-    high = std::min(nDiffBottom + height - inset, nLiconTopMax - rules["licon_size"] / 2);
+    low = nBottom(lowVt) + inset;
+    high = std::min(nBottom(lowVt) + height - inset, nLiconTopMax - rules["licon_size"] / 2);
     if (!ownRail) low = std::max(low, railClear);
   } else {
     low = std::max(pDiffTop - height + inset, pLiconBottomMin + rules["licon_size"] / 2);
@@ -100,6 +129,12 @@ std::vector<std::string> Template::describe(const RuleTable& rules) const {
   lines.push_back("NMOS finger at most " + um(nFingerMax) + " um (diffusion " + um(nDiffBottom) + " to " + um(nDiffTopMax) + " um)");
   lines.push_back("every finger at least " + um(fingerMin) + " um (difftap.2)");
   lines.push_back("PMOS finger at most " + um(pFingerMax) + " um (diffusion " + um(pDiffBottomMin) + " to " + um(pDiffTop) + " um)");
+  lines.push_back("pfet_01v8 finger at most " + um(pfetFingerMax) + " um (diffusion " + um(pDiffBottomMin) + " to " + um(pDiffBottomMin + pfetFingerMax) +
+                  " um), in a hole of the hvtp band, its gate at least " + um(pfetEdge - rules["poly_width"] / 2) + " um from each side edge");
+  std::string underBand = lvtFingerMaxUnderBand < fingerMin ? ", narrower than difftap.2 allows" : "";
+  lines.push_back("nfet_01v8_lvt finger at most " + um(lvtFingerMax) + " um (gate " + um(lvtGateBottom) + " to " + um(lvtGateBottom + lvtFingerMax) +
+                  " um), with the hvtp band cut back to " + um(lvtCutTop(lvtGateBottom + lvtFingerMax, rules)) + " um over it; under the full band at most " +
+                  um(lvtFingerMaxUnderBand) + " um" + underBand);
   lines.push_back("poly contact row " + um(padLiconBottom) + " to " + um(padLiconTop) + " um, NPC band " + um(npcBottom) + " to " + um(npcTop) + " um");
   lines.push_back("gate pitch " + um(gatePitch) + " um, with a contact between " + um(contactedPitch) + " um");
   lines.push_back("edge distances: diffusion " + um(edgeDiff) + ", poly " + um(edgePoly) + ", li " + um(edgeLi) + ", met1 " + um(edgeMet1) + " um");

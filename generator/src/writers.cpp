@@ -65,7 +65,7 @@ std::string writeMag(const CellLayout& layout, const Provenance& source) {
   std::ostringstream out;
   out << "# " << generatedBy(source) << "\n";
   out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
-  const Paint order[] = {Paint::NWell, Paint::PWell, Paint::NDiff, Paint::PDiff, Paint::NMos, Paint::PMosHvt, Paint::PMos, Paint::NDiffC,
+  const Paint order[] = {Paint::NWell, Paint::PWell, Paint::NDiff, Paint::PDiff, Paint::NMos, Paint::NMosLvt, Paint::PMosHvt, Paint::PMos, Paint::NDiffC,
                          Paint::PDiffC, Paint::Poly, Paint::PolyCont, Paint::Li, Paint::Mcon, Paint::Met1, Paint::Via1, Paint::Met2};
   for (Paint p : order) {
     std::vector<Rect> rects;
@@ -114,6 +114,11 @@ std::string writeMag(const CellLayout& layout, const Provenance& source) {
   out << "string MASKHINTS_HVTP";
   for (const auto& r : layout.hvtpPieces) out << " " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1;
   out << "\n";
+  if (!layout.lvtnIslands.empty()) {
+    out << "string MASKHINTS_LVTN";
+    for (const auto& r : layout.lvtnIslands) out << " " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1;
+    out << "\n";
+  }
   out << "string MASKHINTS_NPC 0 " << layout.npcBottom << " " << layout.width << " " << layout.npcTop << "\n";
   out << "string MASKHINTS_NSDM 0 " << kRow.nsdmBottom << " " << layout.width << " " << kRow.nsdmTop << "\n";
   out << "string MASKHINTS_PSDM 0 " << kRow.psdmBottom << " " << layout.width << " " << kRow.psdmTop << "\n";

@@ -37,24 +37,25 @@ TEST_F(Hvtp, ACellWithoutStandardVtKeepsTheWholeBand) {
   EXPECT_EQ(pieces[0].y1, tmpl.hvtpTop);
 }
 
-// One gate: the full-width strip above the hole, and the band either side.
+// One gate: the band either side, and above the hole the strip of hvtp.1 along the top edge.
 TEST_F(Hvtp, AGateLeavesAHoleUnderTheTopStrip) {
   auto pieces = hvtpPieces(tmpl, rules, {gate(toCoord(2.0))}, width);
   ASSERT_EQ(pieces.size(), 3u);
   EXPECT_EQ(pieces[0].x0, 0);
-  EXPECT_EQ(pieces[0].x1, width);
-  EXPECT_EQ(pieces[0].y0, tmpl.pDiffTop + toCoord(0.19));
-  EXPECT_EQ(pieces[0].y1 - pieces[0].y0, toCoord(0.38));
-  EXPECT_EQ(pieces[1].x1, toCoord(2.0 - 0.19));
+  EXPECT_EQ(pieces[0].x1, toCoord(2.0 - 0.19));
+  EXPECT_EQ(pieces[0].y0, tmpl.hvtpBottom);
+  EXPECT_EQ(pieces[1].y0, tmpl.pDiffTop + toCoord(0.19));
+  EXPECT_EQ(pieces[1].y1 - pieces[1].y0, toCoord(0.38));
   EXPECT_EQ(pieces[2].x0, toCoord(2.15 + 0.19));
-  EXPECT_EQ(pieces[1].y0, tmpl.hvtpBottom);
+  EXPECT_EQ(pieces[2].x1, width);
+  for (const auto& piece : pieces) EXPECT_EQ(piece.y1, tmpl.hvtpTop);
 }
 
 // Band between two holes: kept at hvtp.1, merged into one hole a step under it, in either order.
 TEST_F(Hvtp, HolesCloserThanTheLeastWidthMerge) {
   const Coord gap = toCoord(0.38) + 2 * toCoord(0.19) + toCoord(0.15);
   auto kept = hvtpPieces(tmpl, rules, {gate(toCoord(1.0)), gate(toCoord(1.0) + gap)}, width);
-  EXPECT_EQ(kept.size(), 4u);
+  EXPECT_EQ(kept.size(), 5u);
   auto merged = hvtpPieces(tmpl, rules, {gate(toCoord(1.0) + gap - 1), gate(toCoord(1.0))}, width);
   EXPECT_EQ(merged.size(), 3u);
 }
@@ -75,10 +76,10 @@ ColumnPlan twoGates(bool firstStandard) {
 }
 
 // The draw stage keeps an hvt gate hvtp.3 and hvtp.4 from a pfet_01v8 gate, and
-// a pfet_01v8 gate a strip of hvtp.1 and hvtp.4 from the side of the cell.
+// a pfet_01v8 gate hvtp.4 from the side of the cell, where a neighbour's band may end.
 TEST_F(Hvtp, DeviceRulesSpaceTheTwoKindsOfGateInEitherOrder) {
   const Coord halfGate = rules["poly_width"] / 2;
-  const Coord fromSide = toCoord(0.38) + toCoord(0.19) + halfGate;
+  const Coord fromSide = toCoord(0.19) + halfGate;
   for (bool first : {true, false}) {
     DeviceModel model = deviceConstraints(twoGates(first), tmpl, rules, {}, nullptr);
     auto x = leastSolution(model.constraints, model.vars);

@@ -49,7 +49,7 @@ struct Sizing : ::testing::Test {
   RuleTable rules = RuleTable::load(sourcePath("rules/sky130.toml"));
   CellSpec inverter = readCellSpec(sourcePath("tests/cases/sumplace__testinv_1/cell.toml"));
   std::vector<SizingFinding> check(const std::string& relative) {
-    return checkSizing(readSchematic(sourcePath(relative)), inverter, rules.sizing(), Template::compute(rules).pFingerMax);
+    return checkSizing(readSchematic(sourcePath(relative)), inverter, rules.sizing(), Template::compute(rules));
   }
 };
 
@@ -63,7 +63,7 @@ TEST_F(Sizing, TheAdderFollowsTheRule) {
   EXPECT_EQ(depth.at("XMN11"), 3);
   EXPECT_EQ(depth.at("XMP12"), 3);
   EXPECT_EQ(depth.at("XMN13"), 1);
-  for (const auto& f : checkSizing(s, spec, rules.sizing(), Template::compute(rules).pFingerMax)) EXPECT_TRUE(f.ok) << f.device;
+  for (const auto& f : checkSizing(s, spec, rules.sizing(), Template::compute(rules))) EXPECT_TRUE(f.ok) << f.device;
 }
 
 TEST_F(Sizing, RuleWidths) {
@@ -94,7 +94,7 @@ TEST_F(Sizing, OneStepWiderFails) {
 // device a grid step off fails on that device alone.
 std::vector<SizingFinding> cellCheck(const RuleTable& rules, const std::string& cell, const std::string& schematic) {
   CellSpec spec = readCellSpec(sourcePath("cells/" + cell + "/cell.toml"));
-  return checkSizing(readSchematic(sourcePath(schematic)), spec, rules.sizing(), Template::compute(rules).pFingerMax);
+  return checkSizing(readSchematic(sourcePath(schematic)), spec, rules.sizing(), Template::compute(rules));
 }
 
 TEST_F(Sizing, EveryLibraryCellFollowsTheRule) {

@@ -231,7 +231,7 @@ struct GateLength : ::testing::Test {
   RuleTable rules = RuleTable::load(sourcePath("rules/sky130.toml"));
   CellSpec spec = readCellSpec(sourcePath("tests/cases/sumplace__testinv_1/cell.toml"));
   std::string why(const std::string& name) {
-    return failure([&] { checkSizing(readSchematic(casePath(name)), spec, rules.sizing(), Template::compute(rules).pFingerMax); });
+    return failure([&] { checkSizing(readSchematic(casePath(name)), spec, rules.sizing(), Template::compute(rules)); });
   }
 };
 

@@ -21,7 +21,7 @@ struct SwitchSizing : ::testing::Test {
   CellSpec header = readCellSpec(sourcePath(kHeader + "/cell.toml"));
   bool sized(const std::string& schematic) {
     bool ok = true;
-    for (const auto& f : checkSizing(readSchematic(sourcePath(schematic)), header, rules.sizing(), tmpl.pFingerMax)) ok = ok && f.ok;
+    for (const auto& f : checkSizing(readSchematic(sourcePath(schematic)), header, rules.sizing(), tmpl)) ok = ok && f.ok;
     return ok;
   }
 };
