@@ -2,7 +2,9 @@
 that exactly the expected rule reports. Each rule has a case at its table
 value, which must pass, and one a grid step past it, which must fail; a
 contact size fails a grid step either side of it. A rule without cases fails
-the run. With --oblong, the run holds only contacts a grid step longer one way."""
+the run. With --oblong, the run holds only contacts a grid step longer one way.
+With --flavour, the deck runs only its hvtp and lvtn rules, and every other
+case must pass."""
 import os
 import subprocess
 import sys
@@ -12,7 +14,8 @@ import xml.etree.ElementTree as ElementTree
 import klayout.db as db
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "hvtp": (78, 44), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20)}
+          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "hvtp": (78, 44), "lvtn": (125, 44), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
+          "npc": (95, 20)}
 STEP = 0.005
 
 
@@ -90,6 +93,19 @@ def cases(v):
     both("hvtp_space", "hvtp.2", lambda s: pair("hvtp", 0.5, s))
     both("hvtp_enclose_gate", "hvtp.3", lambda e: pfet([("hvtp", (0.5 - e, 1.0 - e, 0.65 + e, 1.6 + e))]))
     both("hvtp_space_gate", "hvtp.4", lambda s: pfet([("hvtp", (0.65 + s, 0.5, 1.65 + s, 2.1))]))
+    out.append(("hvtp_space_gate across the band's edge", "hvtp.4", pfet([("hvtp", (0.6, 0.5, 1.6, 2.1))])))
+    both("hvtp_area", "hvtp.5", lambda a: [("hvtp", (0, 0, 0.5, round(a / 0.5 + 0.0005, 3)))])
+    # an nfet_01v8_lvt gate is x = 0.5 to 0.65 by y = 1.0 to 1.6
+    lvt_gate = transistor(v["poly_extend_gate"], 0.5)
+    both("lvtn_width", "lvtn.1a", lambda w: [("lvtn", (0, 0, w, 1))])
+    both("lvtn_space", "lvtn.2", lambda s: pair("lvtn", 0.5, s))
+    both("lvtn_space_gate", "lvtn.3a", lambda s: lvt_gate + [("lvtn", (0.65 + s, 0.5, 1.65 + s, 2.1))])
+    out.append(("lvtn_space_gate across the island's edge", "lvtn.3a", lvt_gate + [("lvtn", (0.6, 0.5, 1.6, 2.1))]))
+    both("lvtn_space_pdiff", "lvtn.3b", lambda s: pfet([("lvtn", (1.15 + s, 0.5, 1.65 + s, 2.1))]))
+    both("lvtn_enclose_gate", "lvtn.4b", lambda e: lvt_gate + [("lvtn", (0.5 - e, 1.0 - e, 0.65 + e, 1.6 + e))])
+    both("lvtn_space_hvtp", "lvtn.9", lambda s: [("lvtn", (0, 1.0, 0.5, 2.0)), ("hvtp", (0.5 + s, 1.0, 1.0 + s, 2.0))])
+    out.append(("lvtn_space_hvtp overlapping", "lvtn.9", [("lvtn", (0, 1.0, 0.5, 2.0)), ("hvtp", (0.4, 1.0, 0.9, 2.0))]))
+    both("lvtn_area", "lvtn.13", lambda a: [("lvtn", (0, 0, 0.5, round(a / 0.5 + 0.0005, 3)))])
     both("diff_space", "difftap.3", lambda s: pair("diff", 0.5, s))
     both("poly_space", "poly.2", lambda s: pair("poly", 0.5, s))
     both("li_space", "li.3", lambda s: pair("li", 0.5, s))
@@ -170,19 +186,23 @@ PITCH = 5.0    # um between cases, far beyond any rule; up to 200 cases stay ins
 
 
 def main():
-    if len(sys.argv) not in (3, 4) or sys.argv[3:] not in ([], ["--oblong"]):
-        print("usage: deck_cases.py DECK VALUES [--oblong]")
+    if len(sys.argv) not in (3, 4) or sys.argv[3:] not in ([], ["--oblong"], ["--flavour"]):
+        print("usage: deck_cases.py DECK VALUES [--oblong | --flavour]")
         return 2
     deck, values_file = sys.argv[1], sys.argv[2]
+    option = sys.argv[3] if len(sys.argv) == 4 else ""
     values = {}
     with open(values_file) as handle:
         for line in handle:
             key, value = line.split()
             values[key] = float(value)
-    if sys.argv[3:] == ["--oblong"]:
+    if option == "--oblong":
         all_cases = oblong_cases(values)
     else:
         all_cases = cases(values)
+        if option == "--flavour":
+            # the flavour run reports the hvtp and lvtn rules and nothing else
+            all_cases = [(name, rule if rule and rule.startswith(("hvtp.", "lvtn.")) else None, shapes) for name, rule, shapes in all_cases]
         # every rule of the table has its cases, named by its key
         missing = sorted(set(values) - {name.split()[0] for name, _, _ in all_cases})
         if missing:
@@ -197,7 +217,9 @@ def main():
         gds = os.path.join(work, "cases.gds")
         report = os.path.join(work, "cases.lyrdb")
         layout(shapes).write(gds)
-        run = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"report={report}"], capture_output=True, text=True)
+        rules = "flavour" if option == "--flavour" else "all"
+        run = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"rules={rules}"],
+                             capture_output=True, text=True)
         if run.returncode != 0 or not os.path.exists(report):
             print(f"FAIL klayout did not finish: {run.stderr[-400:]}")
             return 1

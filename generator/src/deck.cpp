@@ -27,8 +27,16 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
     deck << "(" << expression << ").output(\"" << rule.name << " " << key << "\", \"" << rule.name << ": " << key << " " << um(rules, key) << unit << "\")\n";
   };
   deck << "source($input)\nreport(\"sumplace margins\", $report)\ndeep\n\n";
+  // A cell runs every rule. An array of cells beside the kit's, or a routed block,
+  // runs with -rd rules=flavour, since the kit's cells and the router's wires are
+  // drawn at the kit minima and would fail every other rule that they meet.
+  deck << "rules = $rules || \"all\"\n"
+          "[\"all\", \"flavour\"].include?(rules) || raise(\"rules=#{rules}: the deck runs all rules or the flavour rules\")\n\n";
   deck << "diff = input(65, 20)\npoly = input(66, 20)\nlicon = input(66, 44)\nli = input(67, 20)\nmcon = input(67, 44)\n"
-          "met1 = input(68, 20)\nvia = input(68, 44)\nmet2 = input(69, 20)\nnwell = input(64, 20)\nnsdm = input(93, 44)\npsdm = input(94, 20)\nnpc = input(95, 20)\nhvtp = input(78, 44)\n\n";
+          "met1 = input(68, 20)\nvia = input(68, 44)\nmet2 = input(69, 20)\nnwell = input(64, 20)\nnsdm = input(93, 44)\npsdm = input(94, 20)\nnpc = input(95, 20)\n"
+          "hvtp = input(78, 44)\nlvtn = input(125, 44)\n\n";
+  deck << "gate = diff & poly\npgate = gate & psdm\npfet_source_drain = (diff & nwell) - poly\n\n";
+  deck << "if rules == \"all\"\n\n";
   // The rails and their mcons are the kit's template and keep the kit's numbers;
   // the table's li enclosure of mcon holds for every other mcon.
   const Template row;
@@ -36,8 +44,8 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
     return "rail_band.insert(box(-1000.0, " + formatUm(y - row.railLiHalf, 3) + ", 1000.0, " + formatUm(y + row.railLiHalf, 3) + "))\n";
   };
   deck << "rail_band = polygon_layer\n" << railBand(0) << railBand(row.height) << "cell_mcon = mcon.not_inside(rail_band)\n";
-  deck << "gate = diff & poly\nndiff = diff & nsdm\npdiff = diff & psdm\nfield_poly = poly - diff\n"
-          "pgate = gate & psdm\ndiff_licon = licon & diff\npoly_licon = licon - diff\n\n";
+  deck << "ndiff = diff & nsdm\npdiff = diff & psdm\nfield_poly = poly - diff\n"
+          "diff_licon = licon & diff\npoly_licon = licon - diff\n\n";
   // A contact edge of any other length, shorter or longer, is flagged.
   deck << "# widths and sizes keep the kit values\n";
   check("diff_width", "diff.width(" + um(rules, "diff_width") + ")");
@@ -51,7 +59,6 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("via_size", "via.edges.without_length(" + um(rules, "via_size") + ")");
   check("m2_width", "met2.width(" + um(rules, "m2_width") + ")");
   check("npc_width", "npc.width(" + um(rules, "npc_width") + ")");
-  check("hvtp_width", "hvtp.width(" + um(rules, "hvtp_width") + ")");
   check("li_area", "li.with_area(nil, " + um(rules, "li_area") + ")");
   check("m1_area", "met1.with_area(nil, " + um(rules, "m1_area") + ")");
   check("m2_area", "met2.with_area(nil, " + um(rules, "m2_area") + ")");
@@ -72,8 +79,6 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("diff_licon_space_npc", "diff_licon.separation(npc, " + um(rules, "diff_licon_space_npc") + ")");
   check("npc_space", "npc.space(" + um(rules, "npc_space") + ")");
   check("npc_space_gate", "npc.separation(gate, " + um(rules, "npc_space_gate") + ")");
-  check("hvtp_space", "hvtp.space(" + um(rules, "hvtp_space") + ")");
-  check("hvtp_space_gate", "hvtp.separation(pgate, " + um(rules, "hvtp_space_gate") + ")");
   check("nwell_space_ndiff", "ndiff.separation(nwell, " + um(rules, "nwell_space_ndiff") + ")");
   deck << "\n# enclosures and extensions at the table's values\n";
   check("diff_enclose_licon", "diff.enclosing(diff_licon, " + um(rules, "diff_enclose_licon") + ")");
@@ -84,7 +89,6 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   check("m1_enclose_mcon", "met1.enclosing(mcon, " + um(rules, "m1_enclose_mcon") + ")");
   check("m1_enclose_via", "met1.enclosing(via, " + um(rules, "m1_enclose_via") + ")");
   check("m2_enclose_via", "met2.enclosing(via, " + um(rules, "m2_enclose_via") + ")");
-  check("hvtp_enclose_gate", "hvtp.enclosing(pgate, " + um(rules, "hvtp_enclose_gate") + ")");
   check("nwell_enclose_pdiff", "nwell.enclosing(pdiff, " + um(rules, "nwell_enclose_pdiff") + ")");
   check("nsdm_enclose_diff", "nsdm.enclosing(ndiff, " + um(rules, "nsdm_enclose_diff") + ")");
   check("psdm_enclose_diff", "psdm.enclosing(pdiff, " + um(rules, "psdm_enclose_diff") + ")");
@@ -101,6 +105,25 @@ std::string writeMarginDeck(const RuleTable& rules, const std::string& source) {
   oneDirection("m1_enclose_mcon_one", "met1", "mcon");
   oneDirection("m1_enclose_via_one", "met1", "via");
   oneDirection("m2_enclose_via_one", "met2", "via");
+  deck << "\nend\n";
+
+  deck << "\n# threshold-voltage implants: hvtp over hvt pfets, lvtn islands over lvt gates\n";
+  check("hvtp_width", "hvtp.width(" + um(rules, "hvtp_width") + ")");
+  check("hvtp_space", "hvtp.space(" + um(rules, "hvtp_space") + ")");
+  check("hvtp_enclose_gate", "hvtp.enclosing(pgate, " + um(rules, "hvtp_enclose_gate") + ")");
+  // A gate across an implant's edge is part of each flavour. Its outer part
+  // touches the implant and fails the spacing, as Magic's touching_illegal does.
+  check("hvtp_space_gate", "hvtp.separation(pgate - hvtp, " + um(rules, "hvtp_space_gate") + ")");
+  check("hvtp_area", "hvtp.with_area(nil, " + um(rules, "hvtp_area") + ")");
+  check("lvtn_width", "lvtn.width(" + um(rules, "lvtn_width") + ")");
+  check("lvtn_space", "lvtn.space(" + um(rules, "lvtn_space") + ")");
+  check("lvtn_space_gate", "lvtn.separation(gate - lvtn, " + um(rules, "lvtn_space_gate") + ")");
+  check("lvtn_space_pdiff", "lvtn.separation(pfet_source_drain, " + um(rules, "lvtn_space_pdiff") + ", projection)");
+  check("lvtn_enclose_gate", "lvtn.enclosing(gate.inside(lvtn), " + um(rules, "lvtn_enclose_gate") + ")");
+  // a separation ignores shapes that overlap, so an island over hvtp is flagged on its own
+  check("lvtn_space_hvtp", "lvtn.separation(hvtp, " + um(rules, "lvtn_space_hvtp") + ")");
+  check("lvtn_space_hvtp", "lvtn & hvtp");
+  check("lvtn_area", "lvtn.with_area(nil, " + um(rules, "lvtn_area") + ")");
   // KLayout's macro format wraps the script in XML.
   std::string script = deck.str(), escaped;
   for (char c : script) {

@@ -30,6 +30,9 @@ void runCases(const std::string& name, const std::string& option) {
 // Each rule of the deck: a case at the table's value passes, one a grid step past it fails.
 TEST(MarginDeck, EachRuleAtAndPastItsValue) { runCases("deck", ""); }
 
+// With rules=flavour the deck reports the hvtp and lvtn cases alone.
+TEST(MarginDeck, TheFlavourRulesAloneAtAndPastTheirValues) { runCases("flavour", "--flavour"); }
+
 // A contact of the right width but a grid step longer one way has the wrong size too.
 TEST(MarginDeck, AContactLongerOneWayFails) { runCases("oblong", "--oblong"); }
 

@@ -28,6 +28,7 @@ const char* kKitTech = "sky130A/libs.tech/magic/sky130A.tech";
 struct KitRule {
   std::set<double> values;
   std::vector<std::pair<std::string, double>> messages;
+  std::vector<std::string> checks;
   bool named = false;
 };
 
@@ -55,6 +56,7 @@ KitSource readKitDeck(const std::string& path) {
     for (std::sregex_iterator at(text.begin(), text.end(), output), end; at != end; ++at) {
       KitRule& rule = source.rules[(*at)[1]];
       rule.named = true;
+      rule.checks.push_back(text.substr(0, at->position()));
       std::smatch number;
       std::string message = (*at)[2];
       if (!std::regex_search(message, number, value)) continue;
@@ -107,6 +109,25 @@ KitSource readKitTech(const std::string& path) {
   }
   if (!inDrc) throw Error(path + ": no drc section");
   return source;
+}
+
+// The first grow of a layer in the cifoutput style gdsii, which Magic adds
+// around each device of the layer's types when it writes GDS.
+double magicGrowth(const std::string& path, const std::string& layer) {
+  std::istringstream lines(readFile(path));
+  std::string line, section, style;
+  bool inLayer = false;
+  while (std::getline(lines, line)) {
+    auto words = splitWords(trim(line.substr(0, line.find('#'))));
+    if (words.empty()) continue;
+    if (words.size() == 1 && (words[0] == "cifoutput" || words[0] == "cifinput" || words[0] == "drc")) section = words[0];
+    if (section != "cifoutput") continue;
+    if (words[0] == "style" && words.size() > 1) style = words[1];
+    if (words[0] == "layer" || words[0] == "templayer" || words[0] == "style" || words[0] == "end")
+      inLayer = style == "gdsii" && words[0] == "layer" && words.size() > 1 && words[1] == layer;
+    else if (inLayer && words[0] == "grow" && words.size() == 2) return std::stod(words[1]) / 1e3;
+  }
+  throw Error(path + ": the cifoutput style gdsii grows no layer " + layer);
 }
 
 // Magic spells some rule names its own way.
@@ -176,11 +197,73 @@ std::optional<double> wordedValue(const WordedRule& worded, const Rule& rule, co
   return std::nullopt;
 }
 
+// lvtn rules that the kit states under another name, with a number that the
+// message does not carry, or as Magic's distance between two devices. Each is
+// held to the deck and, where Magic states it, to Magic as well.
+struct SpelledRule {
+  std::string key;
+  std::string deckName;
+  bool fromCheck = false;                // the number of the check rather than of its message
+  std::vector<std::string> grownLayers;  // Magic's value holds the growth of these layers
+};
+
+const std::vector<SpelledRule>& spelledRules() {
+  static const std::vector<SpelledRule> rules{
+      // sky130A.lydrc names it lvtn.1, sky130A_mr.drc lvtn.1a
+      {"lvtn_width", "lvtn.1", false, {}},
+      // Magic: spacing of an lvt FET to other FETs, 360, with LVTN grown 180 around the first
+      {"lvtn_space_gate", "lvtn.3a", false, {"LVTN"}},
+      // the deck's check separates at 0.235 while its message says 0.18um;
+      // Magic: edge4way from a FET across its source and drain, 415, with LVTN grown 180
+      {"lvtn_space_pdiff", "lvtn.3b", true, {"LVTN"}},
+      // Magic: spacing of an lvt FET to an hvt FET, 740, with LVTN and HVTP grown 180 each
+      {"lvtn_space_hvtp", "lvtn.9", false, {"LVTN", "HVTP"}},
+  };
+  return rules;
+}
+
+std::string mismatch(const std::string& what, double minimum, double kitValue, const std::string& from) {
+  std::ostringstream line;
+  line << std::fixed << std::setprecision(3) << what << ": the table's minimum " << minimum << " is not the kit's " << kitValue << " (" << from << ")";
+  return line.str();
+}
+
+void spelledFindings(const SpelledRule& spelled, const Rule& rule, const Kit& kit, std::vector<std::string>* findings) {
+  std::string what = rule.key + " (" + rule.name + ")";
+  auto inDeck = kit.deck.rules.find(spelled.deckName);
+  std::set<double> values;
+  if (inDeck != kit.deck.rules.end() && spelled.fromCheck) {
+    static const std::regex number(R"re([(,]\s*([0-9]*\.[0-9]+)\s*[,)])re");
+    for (const auto& check : inDeck->second.checks)
+      for (std::sregex_iterator at(check.begin(), check.end(), number), end; at != end; ++at) values.insert(std::stod((*at)[1]));
+  } else if (inDeck != kit.deck.rules.end()) {
+    values = inDeck->second.values;
+  }
+  if (values.size() != 1)
+    findings->push_back(what + ": " + kit.deck.file + " states " + std::to_string(values.size()) + " values for " + spelled.deckName);
+  else if (std::fabs(*values.begin() - rule.minimumUm) > 1e-9)
+    findings->push_back(mismatch(what, rule.minimumUm, *values.begin(), kit.deck.file));
+  if (spelled.grownLayers.empty()) return;
+  auto inTech = kit.tech.rules.find(rule.name);
+  if (inTech == kit.tech.rules.end() || inTech->second.values.size() != 1) {
+    findings->push_back(what + ": " + kit.tech.file + " states no single value for " + rule.name);
+    return;
+  }
+  double value = *inTech->second.values.begin();
+  for (const auto& layer : spelled.grownLayers) value -= magicGrowth(kit.tech.file, layer);
+  if (std::fabs(value - rule.minimumUm) > 1e-9) findings->push_back(mismatch(what, rule.minimumUm, value, kit.tech.file));
+}
+
 // One line for every minimum of the table that the kit does not state the same.
 std::vector<std::string> kitMismatches(const RuleTable& rules, const Kit& kit) {
   std::vector<std::string> findings;
   for (const auto& rule : rules.rules()) {
     std::string what = rule.key + " (" + rule.name + ")";
+    auto spelled = std::find_if(spelledRules().begin(), spelledRules().end(), [&](const SpelledRule& r) { return r.key == rule.key; });
+    if (spelled != spelledRules().end()) {
+      spelledFindings(*spelled, rule, kit, &findings);
+      continue;
+    }
     auto worded = std::find_if(wordedRules().begin(), wordedRules().end(), [&](const WordedRule& w) { return w.key == rule.key; });
     if (worded != wordedRules().end()) {
       std::string why;
@@ -391,6 +474,70 @@ TEST(KitRules, ACoverWhoseWordsAreGoneFails) {
   writeFile(kit.deck.file, text);
   auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
   EXPECT_TRUE(names(findings, "li_enclose_mcon (ct.4): the kit deck no longer says")) << joined(findings);
+}
+
+// Magic's tech file copied to a temporary file with one piece of its text replaced.
+Kit withEditedTech(const Kit& kit, const std::string& name, const std::string& from, const std::string& to) {
+  std::string text = readFile(kit.tech.file);
+  size_t at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  std::string file = test::temporaryDirectory(name) + "/sky130A.tech";
+  writeFile(file, text);
+  Kit edited = kit;
+  edited.tech = readKitTech(file);
+  return edited;
+}
+
+TEST(KitRules, TheLvtnRulesAreReadFromBothSources) {
+  Kit kit;
+  EXPECT_EQ(kit.deck.rules.at("lvtn.1").values, std::set<double>{0.38});
+  EXPECT_EQ(kit.deck.rules.at("lvtn.3b").values, std::set<double>{0.18});
+  EXPECT_EQ(kit.tech.rules.at("lvtn.3a").values, std::set<double>{0.36});
+  EXPECT_EQ(kit.tech.rules.at("lvtn.3b").values, std::set<double>{0.415});
+  EXPECT_EQ(kit.tech.rules.at("lvtn.9").values, std::set<double>{0.74});
+  EXPECT_EQ(magicGrowth(kit.tech.file, "LVTN"), 0.18);
+  EXPECT_EQ(magicGrowth(kit.tech.file, "HVTP"), 0.18);
+  EXPECT_THROW(magicGrowth(kit.tech.file, "NOLAYER"), Error);
+}
+
+// lvtn.3b one step under fails against the deck's check and against Magic.
+TEST(KitRules, AnLvtnMinimumOneStepUnderFailsOnBothSources) {
+  Kit kit;
+  auto base = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  auto edited = kitMismatches(tableWithMinimum("lvtn_space_pdiff", "0.235", "0.230"), kit);
+  EXPECT_FALSE(names(base, "lvtn_space_pdiff (lvtn.3b)")) << joined(base);
+  EXPECT_TRUE(names(edited, "lvtn_space_pdiff (lvtn.3b): the table's minimum 0.230 is not the kit's 0.235 (" + kit.deck.file + ")")) << joined(edited);
+  EXPECT_TRUE(names(edited, "lvtn_space_pdiff (lvtn.3b): the table's minimum 0.230 is not the kit's 0.235 (" + kit.tech.file + ")")) << joined(edited);
+  EXPECT_EQ(edited.size(), base.size() + 2) << joined(edited);
+}
+
+// The deck's lvtn.3b check moves while its message keeps 0.18um.
+TEST(KitRules, TheLvtn3bCheckMovingFails) {
+  Kit kit;
+  kit.deck = editedDeck(kit, "kit_lvtn3b", "0.235, projection", "0.24, projection");
+  auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  EXPECT_TRUE(names(findings, "lvtn_space_pdiff (lvtn.3b): the table's minimum 0.235 is not the kit's 0.240 (" + kit.deck.file + ")")) << joined(findings);
+}
+
+TEST(KitRules, TheLvtnWidthUnderAnotherNameFails) {
+  Kit kit;
+  kit.deck = editedDeck(kit, "kit_lvtn1", ".output(\"lvtn.1\",", ".output(\"lvtn.0\",");
+  auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  EXPECT_TRUE(names(findings, "lvtn_width (lvtn.1a): " + kit.deck.file + " states 0 values for lvtn.1")) << joined(findings);
+}
+
+// Magic's distances between devices, and the growth that they hold, each moved a step.
+TEST(KitRules, AMagicLvtnDistanceOrGrowthMovingFails) {
+  Kit kit;
+  auto spacing = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), withEditedTech(kit, "kit_lvtn9", "740 touching_illegal", "745 touching_illegal"));
+  EXPECT_TRUE(names(spacing, "lvtn_space_hvtp (lvtn.9): the table's minimum 0.380 is not the kit's 0.385")) << joined(spacing);
+  Kit grown = withEditedTech(kit, "kit_lvtn_grow", "layer LVTN  pfetlvt,nfetlvt,mvvar,mvnnfet,nnfet,nsonos,*pdiodelvt,*ndiodelvt,*nndiode\n        grow 180",
+                             "layer LVTN  pfetlvt,nfetlvt,mvvar,mvnnfet,nnfet,nsonos,*pdiodelvt,*ndiodelvt,*nndiode\n        grow 185");
+  auto growth = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), grown);
+  EXPECT_TRUE(names(growth, "lvtn_space_gate (lvtn.3a): the table's minimum 0.180 is not the kit's 0.175")) << joined(growth);
+  EXPECT_TRUE(names(growth, "lvtn_space_pdiff (lvtn.3b): the table's minimum 0.235 is not the kit's 0.230")) << joined(growth);
+  EXPECT_TRUE(names(growth, "lvtn_space_hvtp (lvtn.9): the table's minimum 0.380 is not the kit's 0.375")) << joined(growth);
 }
 
 TEST(KitRules, AMissingKitFileFails) {
