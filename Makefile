@@ -41,6 +41,7 @@ EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extracted/$(c).spice)
 CELL_GDS := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 BLOCK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK)/results/sky130hd/ripple4/base
+ARRAY := $(BUILD)/margins/array.gds
 # The corners of signoff/sumplace.limits.toml, one Liberty file each.
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(foreach k,$(CORNERS),$(BUILD)/lib/sumplace__$(k).lib)
@@ -136,11 +137,22 @@ $(BUILD)/gds/%.gds: $(BUILD)/mag/%.mag
 	printf 'gds readonly true\nload %s\ngds write %s\nquit -noprompt\n' $< $@ | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > $(BUILD)/margins/$*.magic.txt 2>&1 && test -s $@
 
-# The margin deck on every cell.
-check-margins: $(CELL_GDS) deck
+# Every cell beside itself and the kit's inv_1 in each flip, in rows mirrored
+# about VPWR and VGND. The kit's cell is read from PDK_ROOT as the script runs.
+$(ARRAY): $(CELL_GDS) $(BUILD)/lef/sumplace.lef generator/abutment_array.py
+	@mkdir -p $(BUILD)/margins
+	$(PYTHON) generator/abutment_array.py $@ $(CELL_GDS) --lef $(BUILD)/lef/sumplace.lef
+
+# The whole margin deck on every cell, and its hvtp and lvtn rules alone on the
+# array and the routed block, where the kit's cells and the router's wires keep
+# the kit minima.
+check-margins: $(CELL_GDS) $(ARRAY) $(BLOCK_RESULTS)/6_final.gds deck
 	@status=0; for c in $(CELLS); do \
 	  $(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(BUILD)/gds/$$c.gds $(BUILD)/margins/$$c.lyrdb || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(ARRAY) $(BUILD)/margins/array.lyrdb --flavour || status=1; \
+	$(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(BLOCK_RESULTS)/6_final.gds $(BUILD)/margins/block.lyrdb --flavour || status=1; \
+	exit $$status
 
 # The 4-bit ripple block through OpenROAD-flow-scripts, in one run folder that
 # each run starts afresh, since the flow does not see changed cell views.

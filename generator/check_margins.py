@@ -1,5 +1,5 @@
 """Runs the margin deck on one GDS and fails on any violation or on a run that
-did not finish."""
+did not finish. With --flavour, only the hvtp and lvtn rules run."""
 import os
 import subprocess
 import sys
@@ -7,11 +7,14 @@ import xml.etree.ElementTree as ElementTree
 
 
 def main() -> int:
-    if len(sys.argv) != 4:
-        print("usage: check_margins.py DECK GDS REPORT")
+    if len(sys.argv) not in (4, 5) or sys.argv[4:] not in ([], ["--flavour"]):
+        print("usage: check_margins.py DECK GDS REPORT [--flavour]")
         return 2
-    deck, gds, report = (os.path.abspath(p) for p in sys.argv[1:])
-    run = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"report={report}"],
+    deck, gds, report = (os.path.abspath(p) for p in sys.argv[1:4])
+    rules = "flavour" if sys.argv[4:] else "all"
+    if os.path.exists(report):
+        os.remove(report)
+    run = subprocess.run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"rules={rules}"],
                          capture_output=True, text=True, timeout=600)
     if run.returncode != 0:
         print(f"{gds}: klayout failed\n{run.stdout}{run.stderr}")
@@ -26,6 +29,9 @@ def main() -> int:
     if categories is None or items is None:
         print(f"{gds}: the report {report} has no categories or items section")
         return 1
+    if not categories.findall("category"):
+        print(f"{gds}: the report {report} holds no check")
+        return 1
     counts = {}
     for item in items.findall("item"):
         category = (item.findtext("category") or "?").strip("'")
@@ -34,7 +40,7 @@ def main() -> int:
         for category, count in sorted(counts.items()):
             print(f"{gds}: {category}: {count} violation(s)")
         return 1
-    print(f"{gds}: {len(categories.findall('category'))} margin checks, no violation")
+    print(f"{gds}: {len(categories.findall('category'))} {'flavour' if rules == 'flavour' else 'margin'} checks, no violation")
     return 0
 
 
