@@ -199,11 +199,12 @@ std::optional<double> wordedValue(const WordedRule& worded, const Rule& rule, co
 
 // lvtn rules that the kit states under another name, with a number that the
 // message does not carry, or as Magic's distance between two devices. Each is
-// held to the deck and, where Magic states it, to Magic as well.
+// held to the number of the deck's check and its message, and where Magic
+// states it, to Magic as well.
 struct SpelledRule {
   std::string key;
   std::string deckName;
-  bool fromCheck = false;                // the number of the check rather than of its message
+  bool fromCheck = false;                // the check's number alone, since the message states another
   std::vector<std::string> grownLayers;  // Magic's value holds the growth of these layers
 };
 
@@ -232,12 +233,11 @@ void spelledFindings(const SpelledRule& spelled, const Rule& rule, const Kit& ki
   std::string what = rule.key + " (" + rule.name + ")";
   auto inDeck = kit.deck.rules.find(spelled.deckName);
   std::set<double> values;
-  if (inDeck != kit.deck.rules.end() && spelled.fromCheck) {
+  if (inDeck != kit.deck.rules.end()) {
     static const std::regex number(R"re([(,]\s*([0-9]*\.[0-9]+)\s*[,)])re");
     for (const auto& check : inDeck->second.checks)
       for (std::sregex_iterator at(check.begin(), check.end(), number), end; at != end; ++at) values.insert(std::stod((*at)[1]));
-  } else if (inDeck != kit.deck.rules.end()) {
-    values = inDeck->second.values;
+    if (!spelled.fromCheck) values.insert(inDeck->second.values.begin(), inDeck->second.values.end());
   }
   if (values.size() != 1)
     findings->push_back(what + ": " + kit.deck.file + " states " + std::to_string(values.size()) + " values for " + spelled.deckName);
@@ -518,6 +518,14 @@ TEST(KitRules, TheLvtn3bCheckMovingFails) {
   kit.deck = editedDeck(kit, "kit_lvtn3b", "0.235, projection", "0.24, projection");
   auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
   EXPECT_TRUE(names(findings, "lvtn_space_pdiff (lvtn.3b): the table's minimum 0.235 is not the kit's 0.240 (" + kit.deck.file + ")")) << joined(findings);
+}
+
+// lvtn.9's check moves while its message keeps 0.38um.
+TEST(KitRules, TheLvtn9CheckMovingFails) {
+  Kit kit;
+  kit.deck = editedDeck(kit, "kit_lvtn9_check", "lvtn.separation(hvtp, 0.38,", "lvtn.separation(hvtp, 0.385,");
+  auto findings = kitMismatches(RuleTable::load(sourcePath("rules/sky130.toml")), kit);
+  EXPECT_TRUE(names(findings, "lvtn_space_hvtp (lvtn.9): " + kit.deck.file + " states 2 values for lvtn.9")) << joined(findings);
 }
 
 TEST(KitRules, TheLvtnWidthUnderAnotherNameFails) {

@@ -69,8 +69,7 @@ A test case that the generator does not meet yet belongs to the `Miss` suite of 
 | `build/reports/density.md` | the benchmark's sites against the kit cells' and the library cells' sites |
 | `build/gds/CELL.gds` | each cell's GDS, written by Magic from its `.mag` |
 | `build/block/` | the ripple block's run of OpenROAD-flow-scripts; its final database and GDS are in `results/sky130hd/ripple4/base/` |
-| `build/margins.lydrc` | the KLayout deck that holds every cell to the rule table's values; run with `-rd rules=flavour`, it checks only the hvtp and lvtn rules |
-| `build/margins/array.gds` | every cell beside itself and beside the kit's `sky130_fd_sc_hd__inv_1` in each flip, in rows mirrored about VPWR and VGND, for `make check-margins` |
+| `build/margins.lydrc` | the KLayout deck that holds every cell to the rule table's values. With `-rd rules=flavour` it runs only the hvtp and lvtn rules |
 
 The committed `mag/`, `cdl/`, `lef/`, `verilog/`, `lib/` and `reports/` are copies of these, the benchmark's drawings aside; sign-off fails if they differ. After a change, `make update-views` refreshes them.
 
@@ -78,7 +77,7 @@ Other targets:
 
 | target | does |
 |---|---|
-| `make check-margins` | runs the whole margin deck on each cell's GDS, written by Magic, and only its hvtp and lvtn rules on the abutted array and on the routed block, whose kit cells and wires are drawn at the kit minima; any violation fails |
+| `make check-margins` | runs `build/margins.lydrc` on each cell's GDS, written by Magic. Its hvtp and lvtn rules alone then run on `build/margins/array.gds`, where every cell abuts itself and the kit's `inv_1` in each flip and in rows mirrored about VPWR and VGND, and on the routed block, since the kit's cells and the router's wires are drawn at the kit minima. Any violation fails |
 | `make unit` | the unit tests alone |
 | `make block` | the ripple block through OpenROAD-flow-scripts, as `make` runs it |
 | `make cascade` | `benches/cascade.sp` at both corners against OpenSTA on the routed block, as `make test` runs it |
