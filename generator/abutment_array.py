@@ -13,7 +13,7 @@ KIT_CELL = "sky130_fd_sc_hd__inv_1"
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
-# each flip with the corner that it moves to the origin, in cell widths and heights
+# each flip, and the shift in cell widths and row heights that keeps the flipped cell on its boundary
 FLIPS = {"R0": (db.DTrans.R0, 0, 0), "MX": (db.DTrans.M0, 0, 1), "MY": (db.DTrans.M90, 1, 0), "R180": (db.DTrans.R180, 1, 1)}
 FLIPPED_ROW = {"R0": "MX", "MY": "R180"}
 
