@@ -98,6 +98,7 @@ CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const 
 
   // rail
   if (!spec.switchRail.empty()) paintVirtualRail(tmpl, rules, layout.name, spec.switchRail, layout.width, &layout.paints);
+  fillNotches(rules, &layout.paints);
   return layout;
 }
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <optional>
 #include <utility>
 
 namespace sumplace {
@@ -182,6 +183,111 @@ std::vector<Rect> lvtnIslands(const RuleTable& rules, const std::vector<PaintRec
   }
   islands.insert(islands.end(), bridges.begin(), bridges.end());
   return islands;
+}
+
+void fillNotches(const RuleTable& rules, std::vector<PaintRect>* paints) {
+  struct LayerRules {
+    Paint paint;
+    Coord width, space;
+  };
+  const LayerRules layers[] = {{Paint::Li, rules["li_width"], rules["li_space"]}, {Paint::Met1, rules["m1_width"], rules["m1_space"]}};
+
+  // The gap between two pieces in one direction, over the stretch where they
+  // face each other, or nothing. `along` picks the axis of the gap: false for a
+  // gap in y, true for one in x. With `width`, the stretch grows to it.
+  auto bridge = [](const Rect& a, const Rect& b, bool along, Coord width, Coord space) -> std::optional<Rect> {
+    auto lo = [&](const Rect& r) { return along ? r.y0 : r.x0; };
+    auto hi = [&](const Rect& r) { return along ? r.y1 : r.x1; };
+    auto lo2 = [&](const Rect& r) { return along ? r.x0 : r.y0; };
+    auto hi2 = [&](const Rect& r) { return along ? r.x1 : r.y1; };
+    Coord from = std::max(lo(a), lo(b)), to = std::min(hi(a), hi(b));
+    if (to <= from) return std::nullopt;
+    const Rect& first = lo2(a) < lo2(b) ? a : b;
+    const Rect& second = lo2(a) < lo2(b) ? b : a;
+    Coord gap = lo2(second) - hi2(first);
+    if (gap <= 0 || gap >= space) return std::nullopt;
+    if (to - from < width) {
+      Coord low = std::min(lo(a), lo(b)), high = std::max(hi(a), hi(b));
+      from = std::max(low, (from + to - width) / 2);
+      to = std::min(high, from + width);
+      from = to - width;
+      if (from < low) return std::nullopt;
+    }
+    return along ? Rect{hi2(first), from, lo2(second), to} : Rect{from, hi2(first), to, lo2(second)};
+  };
+
+  // Whether the pieces of one net cover the whole of `area`.
+  auto covered = [](const Rect& area, const std::vector<Rect>& pieces) {
+    std::vector<Coord> xs{area.x0, area.x1}, ys{area.y0, area.y1};
+    for (const auto& r : pieces) {
+      if (r.x0 > area.x0 && r.x0 < area.x1) xs.push_back(r.x0);
+      if (r.x1 > area.x0 && r.x1 < area.x1) xs.push_back(r.x1);
+      if (r.y0 > area.y0 && r.y0 < area.y1) ys.push_back(r.y0);
+      if (r.y1 > area.y0 && r.y1 < area.y1) ys.push_back(r.y1);
+    }
+    std::sort(xs.begin(), xs.end());
+    std::sort(ys.begin(), ys.end());
+    for (size_t i = 0; i + 1 < xs.size(); ++i)
+      for (size_t j = 0; j + 1 < ys.size(); ++j) {
+        if (xs[i] == xs[i + 1] || ys[j] == ys[j + 1]) continue;
+        Coord mx = xs[i] + xs[i + 1], my = ys[j] + ys[j + 1];   // twice the cell's centre
+        bool in = false;
+        for (const auto& r : pieces) in = in || (2 * r.x0 <= mx && 2 * r.x1 >= mx && 2 * r.y0 <= my && 2 * r.y1 >= my);
+        if (!in) return false;
+      }
+    return true;
+  };
+
+  for (const auto& layer : layers) {
+    // Slivers: a piece thinner than the layer's width where no other piece of
+    // its net covers it, such as the join of two pieces that barely overlapped
+    // as routed, grows to the width where that clears every other net.
+    auto clearOfOthers = [&](const Rect& r, const std::string& net) {
+      for (const auto& p : *paints)
+        if (p.paint == layer.paint && !p.net.empty() && p.net != net && gapBetween(r, p.rect) < layer.space) return false;
+      return true;
+    };
+    for (size_t i = 0; i < paints->size(); ++i) {
+      PaintRect& piece = (*paints)[i];
+      if (piece.paint != layer.paint || piece.net.empty()) continue;
+      for (bool inX : {false, true}) {
+        Coord low = inX ? piece.rect.x0 : piece.rect.y0, high = inX ? piece.rect.x1 : piece.rect.y1;
+        if (high - low >= layer.width) continue;
+        std::vector<Rect> rest;
+        for (size_t k = 0; k < paints->size(); ++k)
+          if (k != i && (*paints)[k].paint == layer.paint && (*paints)[k].net == piece.net) rest.push_back((*paints)[k].rect);
+        if (covered(piece.rect, rest)) continue;
+        for (Coord from : {(low + high - layer.width) / 2, low, high - layer.width}) {
+          Rect grown = piece.rect;
+          (inX ? grown.x0 : grown.y0) = from;
+          (inX ? grown.x1 : grown.y1) = from + layer.width;
+          if (!clearOfOthers(grown, piece.net)) continue;
+          piece.rect = grown;
+          break;
+        }
+      }
+    }
+
+    std::map<std::string, std::vector<Rect>> byNet;
+    for (const auto& p : *paints)
+      if (p.paint == layer.paint && !p.net.empty()) byNet[p.net].push_back(p.rect);
+    std::vector<PaintRect> fills;
+    for (const auto& [net, pieces] : byNet)
+      for (size_t i = 0; i < pieces.size(); ++i)
+        for (size_t j = i + 1; j < pieces.size(); ++j)
+          for (bool along : {false, true}) {
+            auto gap = bridge(pieces[i], pieces[j], along, 0, layer.space);
+            if (!gap || covered(*gap, pieces)) continue;
+            auto fill = bridge(pieces[i], pieces[j], along, layer.width, layer.space);
+            if (!fill) continue;
+            bool clear = true;
+            for (const auto& [other, rects] : byNet)
+              if (other != net)
+                for (const auto& r : rects) clear = clear && gapBetween(*fill, r) >= layer.space;
+            if (clear) fills.push_back({layer.paint, *fill, net});
+          }
+    paints->insert(paints->end(), fills.begin(), fills.end());
+  }
 }
 
 void paintRails(const Template& tmpl, const RuleTable& rules, Coord width, std::vector<PaintRect>* paints) {

@@ -25,6 +25,12 @@ std::vector<Rect> hvtpPieces(const Template& tmpl, const RuleTable& rules, const
 // the gaps under lvtn.2 between neighbouring islands filled.
 std::vector<Rect> lvtnIslands(const RuleTable& rules, const std::vector<PaintRect>& paints);
 
+// The rule decks see a gap under the spacing between two pieces of one net as
+// a notch. Each such gap on li and met1 whose pieces face each other is filled
+// across the stretch where they face, at least the layer's width wide, where
+// the fill clears every other net by the spacing; a gap that no fill clears stays.
+void fillNotches(const RuleTable& rules, std::vector<PaintRect>* paints);
+
 // The kit's rails with their mcons, and the wells, across a cell `width` wide.
 void paintRails(const Template& tmpl, const RuleTable& rules, Coord width, std::vector<PaintRect>* paints);
 
