@@ -12,8 +12,10 @@ XMN2 hb B A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * XOR-XNOR module, feedback
 * Without these two, A = B = 1 leaves h floating and hb a threshold below VPWR,
 * and A = B = 0 leaves hb floating and h a threshold above ground.
+* XMP3 is pfet_01v8: as pfet_01v8_hvt it charged hb so slowly at ss that the
+* drawn cell gave wrong sums (doc/sizing.rst).
 XMN3 h hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP3 hb h VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
+XMP3 hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.60 l=0.15
 * sum stage, CIN inverter
 XMN4 cinb CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 XMP4 cinb CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.20 l=0.15
