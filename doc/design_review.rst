@@ -329,3 +329,80 @@ description of its ``plan:`` row.
        since the default 1e-12 S passed about as much as the switch leaks.
      - ``tests/switch_test.py``; ``signoff run``: the spec rows of the switch
        bench; the footer comes with ``plan:cell:sumplace__footer_1``
+
+Review of the third plan
+------------------------
+
+After the first release the plan gained device flavours for pass devices, the
+pass-device study, the generator's third version, a cost target for the
+characterisation, a rule that every ngspice run fails loudly, a new CI budget
+and a new order of work. Its review reported five findings, numbered W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - W1
+     - An nfet_01v8_lvt gate needs its lvtn island 0.195 um from the cell's
+       edge and 0.39 um (lvtn.9) clear of the hvtp band, which leaves 0.285 um
+       of gate under the full band, so SS16T's 0.60 um carry multiplexer NMOS
+       cannot be lvt.
+     - high
+     - ``sumplace template`` prints the widest finger of each flavour and the
+       band cut it needs: 0.470 um of lvt gate from 0.385 um, with the band
+       cut back to 1.435 um over it, and 0.285 um under the full band.
+       ``sumplace check-sizing`` offers a second flavour only where the
+       device's width folds into such fingers, and the pass-device study picks
+       only from what it offers.
+     - Unit tests ``FlavourLimits.*`` (the limits, the widest lvt finger and
+       one a grid step wider) and
+       ``CheckSizing.APassDeviceWiderThanAnyLvtFingerFails``
+   * - W2
+     - An output that settles at 57% to 64% of VDD never crosses the 20% and
+       80% slew thresholds, so the main library cannot characterise SERF and
+       MB12T.
+     - high
+     - Not built yet. Those cells come with a library of their own whose
+       thresholds lie inside their stated swing.
+     - ``plan:cell:sumplace__fa_mb12t_1``, ``plan:cell:sumplace__fa_serf10t_1``
+       and ``plan:characterise:stated_swing_library`` in ``signoff/pending``
+   * - W3
+     - The kit's manufacturing deck checks only hvtp.1, hvtp.2, lvtn.1a and
+       lvtn.2, and a pfet_01v8 gate 0.11 um from the side passes alone but
+       breaks hvtp.4 beside the kit's inv_1.
+     - medium to high
+     - hvtp.5 and lvtn.1a, lvtn.2, lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9 and
+       lvtn.13 join the rule table with the margin, beside hvtp.1 to hvtp.4.
+       The draw stage keeps a pfet_01v8 gate hvtp.4 from each side edge, an
+       lvtn island half of lvtn.2 from the bottom edge and lvtn.9 from each
+       side edge, every other N gate lvtn.3a from an island, and every hvt
+       gate hvtp.3 from the band's cut over an island. ``make check-margins``
+       runs the whole margin deck on each cell, and its hvtp and lvtn rules on
+       an array that abuts every cell with itself and with the kit's inv_1 in
+       every flip, in rows mirrored about VGND and VPWR, and on the routed
+       block.
+     - ``tests/deck_cases.py`` (each rule at its value and a step past, and
+       the flavour run); unit tests ``AbutmentArray.*``, ``DrawRules.*``,
+       ``Islands.*`` and ``KitRules.*``; ``make check-margins`` in CI
+   * - W4
+     - CI would pass 60 minutes with the fast corner, and the budget table did
+       not add up.
+     - medium
+     - The plan's budget has a two-corner and a three-corner column. The
+       characterisation is cut to a third of its cost per cell and corner
+       before the second release's cells, and the fast corner waits for it.
+     - The step times that ``.ci/run`` prints; ``plan:characterise:third_of_cost``
+       and ``plan:corner:ff_n40C_1v95``
+   * - W5
+     - In a train of ramps a disabled header's VVPWR floats at 1.67 V at ss,
+       so the next enable has no edge to time.
+     - medium
+     - Not built yet. The faster characterisation keeps one transient per
+       point for a three-state output and measures its disable into a stated
+       pull resistor.
+     - ``plan:characterise:third_of_cost``

@@ -41,7 +41,7 @@ node is an inner node of a chain. The n of a device is the largest number of
 devices on a path through it that starts and ends at such terminal nodes and
 passes only inner nodes in between. For pass-transistor paths this counts the
 devices between a driven node (a supply or an input) and the node that the path
-charges, as the plan asks.
+charges.
 
 For example, in the carry stage of the mirror adder the pull-down path from
 ``coutb`` through ``XMN3`` (CIN) to ``nc2`` and on through ``XMN4`` (A) to
@@ -52,6 +52,66 @@ between ``sumb`` and ``VGND`` and have n = 3.
 The check fails on any width or length that differs from the rule, by even one
 grid step either way (``tests/cases/schematics/narrow.spice`` and
 ``wide.spice`` are its test cases).
+
+Device flavours
+---------------
+
+Every static gate uses ``nfet_01v8`` and ``pfet_01v8_hvt``, as the kit's hd
+cells do. Three kinds of device may take the kit's other 1.8 V flavour of the
+same polarity, ``pfet_01v8`` or ``nfet_01v8_lvt``, at the same length and the
+width of the rule:
+
+* a pass device, which lies on a path of inner nodes between two signal nets
+  rather than between a signal and a supply, such as 26T's XMN5, which passes
+  CIN to ``sumb``;
+* a keeper, whose gate sits on a net that only pass devices drive and which
+  feeds another such net, such as 26T's XMP3, which pulls ``hb`` up while
+  ``h`` is low;
+* an inverter whose gate sits on a net that only pass devices drive, such as
+  SS16T's COUT inverter on ``coutb``.
+
+A net counts as restored, and its gates as static, where it has a pull-up of
+PMOS to a power pin and a pull-down of NMOS to a ground pin on the same gate
+nets, as the output of a static gate has. ``cinb`` of the 26T is restored by
+the CIN inverter, so the transmission gate that passes it (XMN6, XMP6) is a
+pass device, while ``sumb`` is not, so the SUM inverter may take a flavour.
+
+A device takes the second flavour only where the pass-device study
+(doc/results.rst) shows that the drawn cell is wrong or more than 10% from a
+rail at a binding corner without it, and only where the generator can draw it
+at its width. ``sumplace template`` prints the limits:
+
+* a ``pfet_01v8`` finger sits in a hole of the hvtp band, at most 0.655 um
+  wide, with its gate at least hvtp.4 (0.19 um) from each side edge, since a
+  kit neighbour's band reaches the shared edge;
+* an ``nfet_01v8_lvt`` finger sits under an island of lvtn that keeps half of
+  lvtn.2 (0.195 um) from the cell's bottom edge, so its gate starts at
+  0.385 um and is at most 0.470 um wide, with the hvtp band cut back to
+  1.435 um over it for lvtn.9. Under the full band it could be only 0.285 um,
+  narrower than any transistor may be. SS16T's 0.60 um carry multiplexer NMOS
+  cannot be lvt, since two fingers of 0.30 um would be narrower still.
+
+``sumplace check-sizing`` gives each device's role, its flavour and the
+flavours it may take, default first, and fails on a flavour outside that list
+as it fails on a width that breaks the rule::
+
+    sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8_lvt allowed=nfet_01v8,nfet_01v8_lvt ok
+
+``tests/cases/schematics/static_lvt.spice`` and ``static_pfet.spice`` give the
+test inverter a second flavour, and ``ss16t_lvt_wide.spice`` makes SS16T's
+carry multiplexer NMOS lvt; the check fails on each.
+
+The library's devices of a second flavour, each with the case that needs it:
+
+============================ ============== ========= ============== =====================================================
+cell                         device         role      flavour        case
+============================ ============== ========= ============== =====================================================
+sumplace__fa_hybrid26t_1     XMP3           keeper    pfet_01v8      CASE26
+sumplace__fa_ss16t_1         XMP_COUT_MUX   pass      pfet_01v8      CASE16
+sumplace__fa_ss16t_1         XMP_SUM_MUX    pass      pfet_01v8      CASE16
+sumplace__fa_ss16t_1         XMP_COUT_INV   inverter  pfet_01v8      CASE16
+sumplace__fa_ss16t_1         XMN_SUM_MUX    pass      nfet_01v8_lvt  CASE16
+============================ ============== ========= ============== =====================================================
 
 sumplace__fa_ccmos28t_1
 -----------------------

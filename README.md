@@ -7,7 +7,7 @@ The library holds four cells so far. `doc/topologies.rst` says where every trans
 | cell | what it is | transistors | sites |
 |---|---|---|---|
 | `sumplace__fa_ccmos28t_1` | conventional CMOS mirror adder | 28 | 43 |
-| `sumplace__fa_hybrid26t_1` | hybrid adder, full-swing XOR-XNOR with feedback, CMOS carry | 26 | 38 |
+| `sumplace__fa_hybrid26t_1` | hybrid adder, full-swing XOR-XNOR with feedback, CMOS carry | 26 | 41 |
 | `sumplace__fa_ss16t_1` | SS16T: one B xor CIN signal selecting two 2T multiplexers | 16 | 22 |
 | `sumplace__header_1` | header sleep switch, VPWR to the virtual rail VVPWR on met2 | 1 device in 11 fingers | 12 |
 
@@ -91,12 +91,12 @@ Other targets:
 | stage | does |
 |---|---|
 | read | parses the schematic, the cell description and the rule table; each reader fails with file and line |
-| fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table (`sumplace template` prints them) |
+| fold | splits a device wider than its row into equal fingers, and refuses by name a device whose fingers would be narrower than difftap.2 allows; the limits are computed from the rule table, one per flavour (`sumplace template` prints them) |
 | place | SMT orders and flips the fingers of both rows in one model, so that any N and P finger on the same gate net may share a gate column and each row runs as few diffusion chains as it can; a larger cell is placed in stages, as described below |
 | route | a negotiated-congestion router picks the track of every li and met1 strap on a grid of levels, and puts each poly contact on its gate or, as the kit's nand2_1 does, beside it over the neighbouring gap column with poly reaching sideways. It starts once with the nets of most terminals first and once with the fewest first, and turns every legal route it settles on into shapes (`routeshapes.cpp`) |
 | compact | finds the least width that each legal route's shapes allow and keeps the narrowest (a contact that has licon.5c's 0.06 um across its finger keeps only licon.5a's 0.04 um along the row to a diffusion end); rounds of route and compaction then alternate, each routing on the columns where the kept round packed them, until the width stops falling or six rounds have run (`compact.cpp`) |
 | draw | SMT sets the x of every column, minimising the width in whole sites and then packing left (`compact.cpp`) |
-| paint | diffusion, gates, poly, the routed shapes, and the kit's rails and wells (`paint.cpp`) |
+| paint | diffusion, gates, poly, the routed shapes, the kit's rails and wells, the hvtp band with its holes and cuts and the lvtn islands, and fills for same-net gaps under the spacing and for slivers thinner than their layer (`paint.cpp`) |
 | contact | a second cut on every landing where a pair fits without moving anything (`contact.cpp`) |
 | rail | for a sleep switch only, a via1 from the virtual rail's met1 up to a met2 line on the track grid, running the cell's height between the rails' bands (`paint.cpp`) |
 | write | `.mag`, CDL, LEF, Verilog, and the figures behind the reports |
@@ -111,7 +111,17 @@ When the sixth round of route and compaction is still narrower than the fifth, t
 
 Setting `SUMPLACE_DEBUG` in the environment prints what the generator decides as it goes: each solve with its rlimit count and seconds, the rows of the placement, the width of the cell's devices with every contact, the conflicts left after every routing round, and the width after each round of routing and compaction. For example, `SUMPLACE_DEBUG=1 build/cmake/sumplace build cells/sumplace__fa_ccmos28t_1 --out build/debug` shows why a cell came out wider than expected.
 
-`sumplace check-sizing cells/CELL` recomputes each device's series depth n and fails on a width that breaks the sizing rule of `doc/sizing.rst`.
+`sumplace check-sizing cells/CELL` recomputes each device's series depth n and fails on a width that breaks the sizing rule of `doc/sizing.rst`. It also finds each device's role (pass device, keeper, inverter fed by pass devices, or static) and fails on a flavour that the role or the generator does not allow:
+
+```
+sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8_lvt allowed=nfet_01v8,nfet_01v8_lvt ok
+```
+
+A `pfet_01v8` gate sits in a hole of the hvtp band, and an `nfet_01v8_lvt` gate under an island of lvtn whose finger starts higher, at 0.385 um, so that the island keeps half of lvtn.2 from the bottom edge. The band is cut back over each island for lvtn.9. Such a finger shares diffusion only with fingers of its own flavour and shares its column with no hvt gate that would meet the cut, and the draw stage keeps every other N gate lvtn.3a from the island, the island lvtn.9 from each side edge, and every hvt gate hvtp.3 from the cut. `sumplace template` prints the widest finger of each flavour, for example
+
+```
+nfet_01v8_lvt finger at most 0.470 um (gate 0.385 to 0.855 um), with the hvtp band cut back to 1.435 um over it; under the full band at most 0.285 um, narrower than difftap.2 allows
+```
 
 A sleep switch is a cell whose `cell.toml` has a `[switch]` table. It names the virtual rail, an output pin, and the load current that sizes the switch:
 
