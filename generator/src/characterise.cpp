@@ -132,10 +132,14 @@ std::vector<ArcPlan> planArcs(const CellSpec& spec, const std::vector<std::strin
   return arcs;
 }
 
+double edgeEnergy(double vdd, double supplyCharge, double settledCurrent, double window, double loadEnergy) {
+  return -vdd * supplyCharge + vdd * settledCurrent * window - loadEnergy;
+}
+
 DeckResults parseDeckOutput(const std::string& text, const std::string& log, int transients, int leakageStates,
                             const std::vector<std::string>& chargedOutputs) {
   static const std::vector<std::string> names{"tin1", "tin2", "a50", "alo", "ahi", "b50", "blo", "bhi", "qa", "qb",
-                                              "ea", "eb", "la", "lb", "ca", "cb"};
+                                              "ea", "eb", "sa", "sb", "la", "lb", "ca", "cb"};
   std::vector<std::map<std::string, double>> values(transients);
   std::map<int, double> leak;
   std::map<std::string, std::map<std::string, double>> charge;
@@ -192,6 +196,8 @@ DeckResults parseDeckOutput(const std::string& text, const std::string& log, int
     m.fallSupply = v.at("qb");
     m.riseWindow = v.at("ea");
     m.fallWindow = v.at("eb");
+    m.riseSettled = v.at("sa");
+    m.fallSettled = v.at("sb");
     m.riseLoad = v.at("la");
     m.fallLoad = v.at("lb");
     m.riseInputCharge = v.at("ca");
@@ -331,10 +337,11 @@ std::string writeDeck(const DeckCell& cell, const Corner& corner, const std::vec
       d << "meas tran " << tag << "hi when v(" << out << ")=" << number(high) << " " << sense << "=1 td=" << number(from * ns) << "\n";
     };
     // Energy of an edge: the supply charge from the input's edge until ten times
-    // the edge's delay and slew have passed, within its window, and the energy
-    // that the rising outputs' loads took over the same time.
+    // the edge's delay and slew have passed, within its window, the supply
+    // current over the last tenth of that time, and the energy that the rising
+    // outputs' loads took over the same time.
     auto energy = [&](const std::string& tag, double from, double to) {
-      std::string e = "e" + tag, q = "q" + tag, l = "l" + tag;
+      std::string e = "e" + tag, q = "q" + tag, l = "l" + tag, s = "s" + tag;
       d << "let " << e << " = 10 * ((" << tag << "50 - " << number(from * ns) << ") + abs(" << tag << "hi - " << tag << "lo))\n";
       // Stops a little short of the edge's window, so the last point lies inside the run.
       const double limit = 0.999 * (to - from) * ns;
@@ -343,6 +350,10 @@ std::string writeDeck(const DeckCell& cell, const Corner& corner, const std::vec
       d << "meas tran " << q << "p integ i(vpower) from=" << number(from * ns) << " to=$&" << tag << "end\n";
       d << "meas tran " << q << "n integ i(vnwell) from=" << number(from * ns) << " to=$&" << tag << "end\n";
       d << "let " << q << " = " << q << "p + " << q << "n\n";
+      d << "let " << tag << "tail = " << tag << "end - " << e << " / 10\n";
+      d << "meas tran " << s << "p avg i(vpower) from=$&" << tag << "tail to=$&" << tag << "end\n";
+      d << "meas tran " << s << "n avg i(vnwell) from=$&" << tag << "tail to=$&" << tag << "end\n";
+      d << "let " << s << " = " << s << "p + " << s << "n\n";
       d << "let " << l << " = 0\n";
       for (const auto& output : cell.outputs) {
         d << "meas tran " << tag << "_" << output << "0 find v(" << output << ") at=" << number(from * ns) << "\n";
@@ -354,7 +365,7 @@ std::string writeDeck(const DeckCell& cell, const Corner& corner, const std::vec
     };
     auto none = [&](const std::string& tag) {
       for (const char* suffix : {"50", "lo", "hi"}) d << "let " << tag << suffix << " = 0\n";
-      for (const char* prefix : {"q", "e", "l"}) d << "let " << prefix << tag << " = 0\n";
+      for (const char* prefix : {"q", "e", "s", "l"}) d << "let " << prefix << tag << " = 0\n";
     };
     auto inputCharge = [&](const std::string& name, double from, double to) {
       d << "meas tran " << name << " integ i(v_" << in << ") from=" << number(from * ns) << " to=" << number(to * ns) << "\n";
@@ -379,7 +390,7 @@ std::string writeDeck(const DeckCell& cell, const Corner& corner, const std::vec
       inputCharge("ca", t.t1, t.t2);
       inputCharge("cb", t.t2, t.stop);
     }
-    for (const char* name : {"tin1", "tin2", "a50", "alo", "ahi", "b50", "blo", "bhi", "qa", "qb", "ea", "eb", "la", "lb", "ca", "cb"})
+    for (const char* name : {"tin1", "tin2", "a50", "alo", "ahi", "b50", "blo", "bhi", "qa", "qb", "ea", "eb", "sa", "sb", "la", "lb", "ca", "cb"})
       d << "echo \"sumplace " << k << " " << name << " $&" << name << "\"\n";
     d << "destroy all\n";
   }
@@ -532,12 +543,6 @@ CellJob loadCell(const std::string& dir, const std::string& out) {
   return job;
 }
 
-int stateIndex(const std::vector<std::string>& inputs, const std::map<std::string, bool>& state) {
-  int index = 0;
-  for (const auto& input : inputs) index = index * 2 + (state.at(input) ? 1 : 0);
-  return index;
-}
-
 // One cell at one corner: its arcs, the windows the screen gave, and what the grid gave.
 struct Characterised {
   std::vector<double> windows = std::vector<double>(gridLoads().size(), kScreenWindowNs);
@@ -641,9 +646,11 @@ LibertyCell libertyCell(const CellJob& job, const Corner& corner, const Characte
       if (arc.type == "combinational") powerArcs[arc.input].push_back(index);
     }
 
-    // Energy per output edge: supply energy less leakage over the edge's energy
-    // window and less what the rising outputs' loads took, averaged over the
-    // arcs and side states of one input.
+    // Energy per output edge, averaged over the arcs and side states of one
+    // input. The supplies' settled current stands in for the state's leakage:
+    // a node that a pass device leaves at a weak level keeps an inverter
+    // drawing microamperes for tens of ns after the edge, which DC leakage does
+    // not see and a longer window would otherwise count as the edge's.
     for (const auto& [input, list] : powerArcs) {
       LibertyPower power;
       power.relatedPin = input;
@@ -652,19 +659,13 @@ LibertyCell libertyCell(const CellJob& job, const Corner& corner, const Characte
         table.values.assign(gridSlews().size(), std::vector<double>(gridLoads().size(), 0));
         std::vector<std::vector<int>> count(gridSlews().size(), std::vector<int>(gridLoads().size(), 0));
         for (int a : list) {
-          const ArcPlan& arc = c.arcs[a];
           for (size_t k = 0; k < c.transients.size(); ++k) {
             if (c.transients[k].arc != a) continue;
             const Transient& tr = c.transients[k];
             const Measured& m = c.results.transients[k];
-            // The state after the edge: the output rises on the input's first
-            // edge of a positive arc, and falls on its second.
-            auto after = tr.side;
-            after[arc.input] = arc.positive == rising;
-            double fromSupply = -vdd * (rising ? m.riseSupply : m.fallSupply);
-            double leak = c.results.leakage[stateIndex(inputs, after)] * (rising ? m.riseWindow : m.fallWindow);
-            double load = rising ? m.riseLoad : m.fallLoad;
-            table.values[tr.slew][tr.load] += (fromSupply - leak - load) * 1e12;
+            table.values[tr.slew][tr.load] += edgeEnergy(vdd, rising ? m.riseSupply : m.fallSupply, rising ? m.riseSettled : m.fallSettled,
+                                                         rising ? m.riseWindow : m.fallWindow, rising ? m.riseLoad : m.fallLoad) *
+                                              1e12;
             count[tr.slew][tr.load] += 1;
           }
         }

@@ -45,13 +45,15 @@ struct Transient {
 
 // What one transient gave: the delays and slews of the output's rise and fall;
 // for each edge the supply charge over its energy window (C, negative where the
-// supplies deliver it), that window (s) and the energy its loads took from the
+// supplies deliver it), that window (s), the supply current over the window's
+// last tenth (A, negative likewise) and the energy its loads took from the
 // supplies (J); and the charge the input's source gave over each edge's time
 // (C, negative where it charged the input).
 struct Measured {
   double riseDelay = 0, fallDelay = 0, riseSlew = 0, fallSlew = 0;
   double riseSupply = 0, fallSupply = 0;
   double riseWindow = 0, fallWindow = 0;
+  double riseSettled = 0, fallSettled = 0;
   double riseLoad = 0, fallLoad = 0;
   double riseInputCharge = 0, fallInputCharge = 0;
 };
@@ -67,6 +69,11 @@ struct DeckResults {
   std::vector<double> leakage;                         // W, one per state of everyState(inputs)
   std::map<std::string, std::pair<double, double>> outputCharge;   // C, rise and fall
 };
+// The internal energy of one output edge (J): what the supplies gave over its
+// window, less the current they have settled to by the window's end over the
+// whole window, and less what the loads took.
+double edgeEnergy(double vdd, double supplyCharge, double settledCurrent, double window, double loadEnergy);
+
 DeckResults parseDeckOutput(const std::string& text, const std::string& log, int transients, int leakageStates,
                             const std::vector<std::string>& chargedOutputs = {});
 

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <cstdio>
 #include <functional>
 
@@ -80,7 +82,7 @@ std::string transientLines(int k) {
   std::string text;
   const std::vector<std::pair<std::string, double>> values{
       {"tin1", 1e-9},  {"tin2", 31e-9}, {"a50", 1.2e-9}, {"alo", 1.15e-9}, {"ahi", 1.25e-9}, {"b50", 31.3e-9}, {"blo", 31.4e-9}, {"bhi", 31.2e-9},
-      {"qa", -2e-14},  {"qb", -1e-15},  {"ea", 3e-9},    {"eb", 4e-9},     {"la", 1e-15},    {"lb", 0},         {"ca", -3e-15},   {"cb", 3e-15}};
+      {"qa", -2e-14},  {"qb", -1e-15},  {"ea", 3e-9},    {"eb", 4e-9},     {"sa", -1e-9},    {"sb", -2e-7},    {"la", 1e-15},    {"lb", 0},         {"ca", -3e-15},   {"cb", 3e-15}};
   char number[32];
   for (const auto& [name, value] : values) {
     std::snprintf(number, sizeof number, "%.6e", value);
@@ -98,6 +100,7 @@ TEST(DeckOutput, ReadsDelaysSlewsAndLeakage) {
   EXPECT_NEAR(r.transients[0].riseSlew, 0.1e-9, 1e-15);
   EXPECT_NEAR(r.transients[0].fallSlew, 0.2e-9, 1e-15);
   EXPECT_DOUBLE_EQ(r.leakage[1], 2e-11);
+  EXPECT_DOUBLE_EQ(r.transients[0].fallSettled, -2e-7);
 }
 
 TEST(DeckOutput, AMissingMeasureFails) {
@@ -108,7 +111,8 @@ TEST(DeckOutput, AMissingMeasureFails) {
 
 TEST(DeckOutput, AFailedMeasureFails) {
   std::string text = transientLines(0) + " meas tran a50 when v(sum)=0.9 rise=1 failed!\n";
-  EXPECT_NE(failure([&] { parseDeckOutput(text, "deck.log", 1, 0); }).find("deck.log:17: ngspice:"), std::string::npos);
+  const std::string line = std::to_string(std::count(text.begin(), text.end(), '\n'));
+  EXPECT_NE(failure([&] { parseDeckOutput(text, "deck.log", 1, 0); }).find("deck.log:" + line + ": ngspice:"), std::string::npos);
 }
 
 TEST(DeckOutput, AGarbledNumberFails) {
@@ -190,6 +194,24 @@ TEST(Corners, AFileWithoutCornersFails) {
   std::string dir = test::temporaryDirectory("corners");
   writeFile(dir + "/limits.toml", "kind = \"cells\"\n");
   EXPECT_EQ(failure([&] { readCorners(dir + "/limits.toml"); }), dir + "/limits.toml: no [[corner]]");
+}
+
+// An edge of a static gate settles to no current; one behind a weak level
+// settles to the current of a half-on inverter, which the energy leaves out.
+TEST(EdgeEnergy, TheSettledCurrentComesOffOverTheWholeWindow) {
+  // 20 fC from 1.8 V over a 3 ns window, 1 fJ into the load
+  EXPECT_NEAR(edgeEnergy(1.8, -20e-15, 0, 3e-9, 1e-15), 35e-15, 1e-21);
+  // the same edge settling to 2 uA: 1.8 V x 2 uA x 3 ns = 10.8 fJ less
+  EXPECT_NEAR(edgeEnergy(1.8, -20e-15, -2e-6, 3e-9, 1e-15), 24.2e-15, 1e-21);
+  // a window twice as long on the settled current adds no energy
+  EXPECT_NEAR(edgeEnergy(1.8, -20e-15 - 2e-6 * 3e-9, -2e-6, 6e-9, 1e-15), 24.2e-15, 1e-21);
+}
+
+TEST(DeckOutput, AMissingSettledCurrentFails) {
+  std::string lines = transientLines(0);
+  size_t at = lines.find("sumplace 0 sb ");
+  lines.erase(at, lines.find('\n', at) - at + 1);
+  EXPECT_EQ(failure([&] { parseDeckOutput(lines, "deck.log", 1, 0); }), "deck.log: transient 0 has no value for sb");
 }
 
 }  // namespace
