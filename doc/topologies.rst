@@ -137,6 +137,9 @@ low through a PMOS or a high through an NMOS one threshold short of the rail.
 The feedback devices close both gaps. With A = B = 0, XMP1 and XMP2 pull ``h``
 down to about one PMOS threshold, which is enough to turn on XMP3, so ``hb``
 rises to VPWR and turns on XMN3, which takes ``h`` to ground.
+XMP3 is ``pfet_01v8``, the pass-device study's choice (doc/sizing.rst): as
+``pfet_01v8_hvt`` it turned on so late from that weak low that the drawn cell's
+``hb``, and with it SUM, was still moving 5 ns after an edge at ss.
 
 The sum stage selects ``sumb = h ? CIN : cinb``, which is ``!(A ^ B ^ CIN)``.
 XMN5 and XMP5 form the transmission gate that passes CIN while ``h`` is high,
@@ -285,16 +288,21 @@ paper intends. The output inverters restore the rails, but an inverter whose
 input sits near the threshold pulls its output to the rail slowly, so a
 rising COUT or SUM after a weak low is the slow edge of this cell.
 
-Multiplexer PMOS
-~~~~~~~~~~~~~~~~
+Device flavours
+~~~~~~~~~~~~~~~
 
-The two multiplexer PMOS, XMP_COUT_MUX and XMP_SUM_MUX, are ``pfet_01v8``,
-the one exception to the library's ``pfet_01v8_hvt`` that the second review
-of the plan allows SS16T (doc/design_review.rst, second review, case 1). With
-``pfet_01v8_hvt`` there, the weak low sat too close to the inverters'
-threshold. ``signoff run signoff/sumplace.toml --only logic`` at commit
-a45253c, on the extracted cell of 21 sites, failed both outputs at both
-corners:
+Four devices of the cell take the kit's second 1.8 V flavour, which the
+pass-device study chose (doc/sizing.rst lists them with their cases and
+doc/results.rst gives the study). Both multiplexer PMOS, XMP_COUT_MUX and
+XMP_SUM_MUX, and the COUT inverter's PMOS are ``pfet_01v8``, and the sum
+multiplexer's NMOS, XMN_SUM_MUX, is ``nfet_01v8_lvt``. The multiplexer PMOS
+pass a low one threshold above ground, and ``pfet_01v8`` lowers that
+threshold. The COUT inverter then turns its output on from that weak low
+sooner. The lvt NMOS passes A to ``sumb`` a smaller threshold below VPWR, so
+the SUM inverter's weak high is higher and SUM falls sooner. With
+``pfet_01v8_hvt`` in the multiplexers, as the first drawing had,
+``signoff run signoff/sumplace.toml --only logic`` at commit a45253c failed
+both outputs at both corners:
 
 ====== ======= ============================================ =========== ==========
 corner output  after                                        5.4 ns      needed
@@ -305,17 +313,15 @@ ss     COUT    A = 0, B = 1, CIN rises                      0.347 V     1.44 V
 ss     SUM     A rises, B = 1, CIN = 1                      0.936 V     1.44 V
 ====== ======= ============================================ =========== ==========
 
-With ``pfet_01v8`` in both multiplexers, the same check passes at tt and ss.
-Every other PMOS of the cell stays ``pfet_01v8_hvt``.
-
 A ``pfet_01v8`` gate must stay out of the hvtp band (hvtp.4), and the band
 must still run the full width along the cell's top edge, where the row above
 meets it. The generator therefore cuts a hole in the band around each such
-gate, open at the band's bottom and held by the rules hvtp.1 to hvtp.4, and
-lowers the top of the whole PMOS row by a strip of hvtp.1's 0.38 um and
-hvtp.4's 0.19 um. For SS16T that makes the PMOS row's top 2.15 um and the
-PMOS finger limit 0.655 um, which still takes every PMOS of the cell in the
-fingers it had, and the holes cost one site.
+gate, open at the band's bottom, and lowers the top of the whole PMOS row by a
+strip of hvtp.1's 0.38 um and hvtp.4's 0.19 um. For SS16T that makes the PMOS
+row's top 2.15 um and the PMOS finger limit 0.655 um, which still takes every
+PMOS of the cell in the fingers it had. The lvt NMOS starts 0.135 um higher
+than the other NMOS fingers, under its island of lvtn, with the band cut back
+above it.
 
 ``ab`` drives no gate, so the A inverter and the multiplexer devices that pass
 ``ab`` form chains of two and have n = 2. ``cinb`` drives the gate of
