@@ -338,8 +338,8 @@ std::string writeDeck(const DeckCell& cell, const Corner& corner, const std::vec
     };
     // Energy of an edge: the supply charge from the input's edge until ten times
     // the edge's delay and slew have passed, within its window, the supply
-    // current over the last tenth of that time, and the energy that the rising
-    // outputs' loads took over the same time.
+    // current at that time, and the energy that the rising outputs' loads took
+    // over the same time.
     auto energy = [&](const std::string& tag, double from, double to) {
       std::string e = "e" + tag, q = "q" + tag, l = "l" + tag, s = "s" + tag;
       d << "let " << e << " = 10 * ((" << tag << "50 - " << number(from * ns) << ") + abs(" << tag << "hi - " << tag << "lo))\n";
@@ -350,9 +350,8 @@ std::string writeDeck(const DeckCell& cell, const Corner& corner, const std::vec
       d << "meas tran " << q << "p integ i(vpower) from=" << number(from * ns) << " to=$&" << tag << "end\n";
       d << "meas tran " << q << "n integ i(vnwell) from=" << number(from * ns) << " to=$&" << tag << "end\n";
       d << "let " << q << " = " << q << "p + " << q << "n\n";
-      d << "let " << tag << "tail = " << tag << "end - " << e << " / 10\n";
-      d << "meas tran " << s << "p avg i(vpower) from=$&" << tag << "tail to=$&" << tag << "end\n";
-      d << "meas tran " << s << "n avg i(vnwell) from=$&" << tag << "tail to=$&" << tag << "end\n";
+      d << "meas tran " << s << "p find i(vpower) at=$&" << tag << "end\n";
+      d << "meas tran " << s << "n find i(vnwell) at=$&" << tag << "end\n";
       d << "let " << s << " = " << s << "p + " << s << "n\n";
       d << "let " << l << " = 0\n";
       for (const auto& output : cell.outputs) {

@@ -45,8 +45,8 @@ struct Transient {
 
 // What one transient gave: the delays and slews of the output's rise and fall;
 // for each edge the supply charge over its energy window (C, negative where the
-// supplies deliver it), that window (s), the supply current over the window's
-// last tenth (A, negative likewise) and the energy its loads took from the
+// supplies deliver it), that window (s), the supply current at the window's
+// end (A, negative likewise) and the energy its loads took from the
 // supplies (J); and the charge the input's source gave over each edge's time
 // (C, negative where it charged the input).
 struct Measured {
