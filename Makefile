@@ -55,7 +55,7 @@ DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
 DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
 DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v,$(DENSITY)/$(v)))
 
-.PHONY: all deps generator cells characterise block cascade kit-paper reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels clean
+.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef characterise reports deck density block
@@ -177,6 +177,42 @@ kit-paper: $(BUILD)/extracted/$(KIT_ADDER).spice
 	  $(PYTHON) benches/paper.py $(KIT_ADDER) --netlist $< --corner $$corner --out $$folder > $$folder/figures.txt || exit 1; \
 	  echo "$(KIT_ADDER) at $$corner:"; cat $$folder/figures.txt; \
 	done
+
+# The paper bench on every adder's schematic and on the kit's fa_1 as the kit's
+# library netlist gives it, at each corner, JOBS runs at once. Each run folder
+# is CELL/CORNER, so the pattern's stem holds both.
+KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PAPER_SCHEMATIC := $(BUILD)/paper-schematic
+SCHEMATIC_ADDERS := $(notdir $(wildcard cells/*fa_*)) $(KIT_ADDER)
+SCHEMATIC_FIGURES := $(foreach c,$(SCHEMATIC_ADDERS),$(foreach k,$(CORNERS),$(PAPER_SCHEMATIC)/$(c)/$(k)/figures.txt))
+schematic_of = $(if $(filter $(KIT_ADDER),$(1)),$(KIT_NETLIST),cells/$(1)/$(1).spice)
+
+paper-schematic:
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(SCHEMATIC_FIGURES); status=$$?; \
+	for c in $(SCHEMATIC_ADDERS); do for k in $(CORNERS); do \
+	  f=$(PAPER_SCHEMATIC)/$$c/$$k/figures.txt; [ -f $$f ] && { echo "$$c at $$k:"; cat $$f; }; \
+	done; done; exit $$status
+
+$(PAPER_SCHEMATIC)/%/figures.txt: $$(call schematic_of,$$(firstword $$(subst /, ,$$*))) benches/paper.py benches/paper.sp
+	@mkdir -p $(@D)
+	$(PYTHON) benches/paper.py $(firstword $(subst /, ,$*)) --netlist $< --corner $(lastword $(subst /, ,$*)) --out $(@D) > $@
+
+# The pass-device study of benches/pass_study.py on the two adders that fail
+# the paper bench at ss once extracted. The candidates come from the generator's
+# check-sizing, or from STUDY_SIZING/CELL.txt when that is set, and each cell's
+# extracted netlist from STUDY_EXTRACTED.
+STUDY_CELLS := sumplace__fa_hybrid26t_1 sumplace__fa_ss16t_1
+STUDY_GENERATOR ?= $(GENERATOR)
+STUDY_EXTRACTED ?= $(BUILD)/extracted
+STUDY_SIZING ?=
+STUDY_BOUND ?= 3
+
+pass-study: $(if $(STUDY_SIZING),,$(STUDY_GENERATOR)) $(foreach c,$(STUDY_CELLS),$(STUDY_EXTRACTED)/$(c).spice)
+	@mkdir -p $(BUILD)/study; set -o pipefail; status=0; for c in $(STUDY_CELLS); do \
+	  $(PYTHON) benches/pass_study.py $$c --extracted $(STUDY_EXTRACTED)/$$c.spice \
+	    $(if $(STUDY_SIZING),--sizing $(STUDY_SIZING)/$$c.txt,--generator $(STUDY_GENERATOR)) \
+	    --bound $(STUDY_BOUND) --jobs $(JOBS) --out $(BUILD)/study 2>&1 | tee $(BUILD)/study/$$c.txt || status=1; \
+	done; exit $$status
 
 unit: generator
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS) -E '^Miss\.'

@@ -7,13 +7,18 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import Callable, NamedTuple, Optional
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "paper.sp"
+CHAIN_BLOCK = ROOT / "benches" / "paper_chain.sp"
+BLOCK_START = "* Adder under test"
+BLOCK_END = "* End of the adder under test"
 
 INPUTS = ("a", "b", "cin")
 OUTPUTS = ("cout", "sum")
-COLUMNS = ("time",) + tuple(name + "_source" for name in INPUTS) + INPUTS + OUTPUTS
+SOURCES = tuple(name + "_source" for name in INPUTS)
+COLUMNS = ("time",) + SOURCES + INPUTS + OUTPUTS
 FREQUENCIES_MHZ = (100, 50, 25)
 PATTERNS = tuple(f"a{a}_b{b}_cin{cin}" for a, b, cin in itertools.product(FREQUENCIES_MHZ, repeat=3))
 PATTERN_S = 40e-9
@@ -24,15 +29,36 @@ SAME_EVENT_S = 1e-12
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$")
 FAILURE = re.compile(r"error|failed|abort|too small|singular", re.IGNORECASE)
+
+# ngspice 45 carries on without the line or parameter named in these:
+#   Warning: 'r3 y 0' is not a valid resistor instance line, ignored!
+#   warning, can't find model '1.2.3f' from line
+#   unrecognized parameter (levl) - ignored
+#   Warning : IC on non-existent node - nonode, ignored
+#   Warning: Could not set temperature to abc
+# An unknown subcircuit or model, or an unknown parameter of a primitive device,
+# stops the run with an error. An unknown parameter on a kit device's X line
+# passes without a word, so no log check can catch it.
+DROPPED = re.compile(r"\bignored\b|not a valid|can't find model|could not find|could not set|non-existent"
+                     r"|unrecognized parameter|unknown (?:subckt|model|parameter)", re.IGNORECASE)
+MESSAGE_START = re.compile(r"^\s*(warning|error)", re.IGNORECASE)
 POWER_LINE = re.compile(r"^power (\S+) = (\S+)$")
 
 USAGE = """\
 Under signoff, as a command bench (corner, models, netlist and folder come from SIGNOFF_*):
   python3 benches/paper.py sumplace__fa_ss16t_1
 
-On any extracted netlist, with the kit's models from $PDK_ROOT:
+On any netlist that defines the cell, extracted or not, with the kit's models from $PDK_ROOT:
   python3 benches/paper.py sky130_fd_sc_hd__fa_1 --netlist build/extracted/sky130_fd_sc_hd__fa_1.spice \\
       --corner tt_025C_1v80 --out build/paper/sky130_fd_sc_hd__fa_1/tt_025C_1v80
+  python3 benches/paper.py sky130_fd_sc_hd__fa_1 \\
+      --netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \\
+      --corner ss_100C_1v60 --out build/paper-schematic/sky130_fd_sc_hd__fa_1/ss_100C_1v60
+
+Four adders in a ripple chain (benches/paper_chain.sp):
+  python3 benches/paper.py sumplace__fa_ss16t_1 --chain \\
+      --netlist cells/sumplace__fa_ss16t_1/sumplace__fa_ss16t_1.spice \\
+      --corner tt_025C_1v80 --out build/paper-chain/sumplace__fa_ss16t_1/tt_025C_1v80
 
 Figures go to stdout as 'name = number', and delays.csv in the run folder lists every delay.
 """
@@ -42,36 +68,87 @@ class BenchError(Exception):
     pass
 
 
+# Single adder and chain
+
+def expected_outputs(a, b, cin):
+    return {"cout": a + b + cin >= 2, "sum": (a + b + cin) % 2 == 1}
+
+
+def chain_outputs(a, b, cin):
+    """A and B drive every bit of the chain, so it adds 15 a + 15 b + cin."""
+    total = 15 * a + 15 * b + cin
+    outputs = {f"sum{bit}": (total >> bit) & 1 == 1 for bit in range(4)}
+    outputs["cout"] = total >= 16
+    return outputs
+
+
+class Arrangement(NamedTuple):
+    block: Optional[Path]
+    instances: int
+    outputs: tuple
+    levels: tuple
+    expected: Callable
+
+    @property
+    def columns(self):
+        return ("time",) + SOURCES + INPUTS + self.outputs
+
+
+# levels pairs each figure's prefix with the output it is measured on.
+ADDER = Arrangement(None, 1, OUTPUTS, (("cout", "cout"), ("sum", "sum")), expected_outputs)
+CHAIN = Arrangement(CHAIN_BLOCK, 4, ("sum0", "sum1", "sum2", "sum3", "cout"),
+                    (("cout", "cout"), ("sum", "sum3")), chain_outputs)
+
+
 # Reading the run
 
-def read_waveform(path):
+def read_waveform(path, arrangement=ADDER):
+    columns = arrangement.columns
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise BenchError(f"{path}: empty waveform file")
     header = lines[0].split()
-    expected = ["time"] + [f"v({name})" for name in COLUMNS[1:]]
+    expected = ["time"] + [f"v({name})" for name in columns[1:]]
     if header != expected:
         raise BenchError(f"{path}:1: columns are '{' '.join(header)}', not '{' '.join(expected)}'")
 
-    record = {name: [] for name in COLUMNS}
+    record = {name: [] for name in columns}
     for number, line in enumerate(lines[1:], start=2):
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
-        for name, value in zip(COLUMNS, values):
+        for name, value in zip(columns, values):
             record[name].append(value)
     if len(record["time"]) < 2:
         raise BenchError(f"{path}: no waveform rows")
     return record
 
 
-def read_powers(log):
-    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+def quote(lines, k):
+    """The line at k, from the warning or error line that starts its message."""
+    start = k
+    while start > max(k - 3, 0) and not MESSAGE_START.match(lines[start]):
+        start -= 1
+    if not MESSAGE_START.match(lines[start]):
+        start = k
+    return " / ".join(line.strip() for line in lines[start:k + 1])
+
+
+def check_log(log):
+    lines = log.splitlines()
+    dropped = [quote(lines, k) for k, line in enumerate(lines) if DROPPED.search(line)]
+    if dropped:
+        raise BenchError("ngspice dropped a line or parameter: " + "; ".join(dropped[:5]))
+    failures = [line.strip() for line in lines if FAILURE.search(line)]
     if failures:
         raise BenchError("ngspice reports: " + "; ".join(failures[:5]))
+
+
+def read_powers(log):
+    check_log(log)
 
     powers = {}
     for line in log.splitlines():
@@ -145,11 +222,11 @@ def events(record, half):
     return list(zip(starts, first))
 
 
-def delays(record, half, switching):
+def delays(record, half, switching, outputs=OUTPUTS):
     """Each output crossing as (output, rising, event time at the cell, delay)."""
     at_cell = [t for _, t in switching]
     found = []
-    for name in OUTPUTS:
+    for name in outputs:
         for t, rising in crossings(record["time"], record[name], half):
             k = bisect.bisect_right(at_cell, t) - 1
             if k < 0:
@@ -160,21 +237,17 @@ def delays(record, half, switching):
 
 # Output levels
 
-def expected_outputs(a, b, cin):
-    return {"cout": a + b + cin >= 2, "sum": (a + b + cin) % 2 == 1}
-
-
-def check_outputs(record, half, switching):
+def check_outputs(record, half, switching, arrangement=ADDER):
     # Each event after the first is sampled as its sources cross, two inverter
     # delays before it reaches the cell, and the pattern's last event at its end.
     times = record["time"]
     samples = [start for start, _ in switching[1:]] + [times[-1]]
     wrong = []
-    lowest_one = {name: math.inf for name in OUTPUTS}
-    highest_zero = {name: -math.inf for name in OUTPUTS}
+    lowest_one = {name: math.inf for name in arrangement.outputs}
+    highest_zero = {name: -math.inf for name in arrangement.outputs}
     for when in samples:
         levels = [value_at(times, record[name], when) > half for name in INPUTS]
-        for name, one in expected_outputs(*levels).items():
+        for name, one in arrangement.expected(*levels).items():
             value = value_at(times, record[name], when)
             if one:
                 lowest_one[name] = min(lowest_one[name], value)
@@ -187,29 +260,29 @@ def check_outputs(record, half, switching):
 
 # Figures
 
-def summarise(records, powers, vdd):
+def summarise(records, powers, vdd, arrangement=ADDER):
     """Figures over all patterns, the worst delay as (delay, pattern, output, rising, event), wrong outputs and delay rows."""
     half = vdd / 2
     worst = None
     wrong = []
-    lowest_one = {name: math.inf for name in OUTPUTS}
-    highest_zero = {name: -math.inf for name in OUTPUTS}
+    lowest_one = {name: math.inf for name in arrangement.outputs}
+    highest_zero = {name: -math.inf for name in arrangement.outputs}
     rows = []
     for pattern, record in records.items():
         switching = events(record, half)
-        for name, rising, event, delay in delays(record, half, switching):
+        for name, rising, event, delay in delays(record, half, switching, arrangement.outputs):
             rows.append((pattern, name, rising, event, delay))
             if worst is None or delay > worst[0]:
                 worst = (delay, pattern, name, rising, event)
 
-        misses, lows, highs = check_outputs(record, half, switching)
+        misses, lows, highs = check_outputs(record, half, switching, arrangement)
         wrong += [(pattern,) + miss for miss in misses]
-        for name in OUTPUTS:
+        for name in arrangement.outputs:
             lowest_one[name] = min(lowest_one[name], lows[name])
             highest_zero[name] = max(highest_zero[name], highs[name])
     if worst is None:
         raise BenchError("no output crosses 50% in any pattern")
-    for name in OUTPUTS:
+    for _, name in arrangement.levels:
         if math.isinf(lowest_one[name]) or math.isinf(highest_zero[name]):
             raise BenchError(f"{name} is never sampled at both levels")
 
@@ -220,27 +293,27 @@ def summarise(records, powers, vdd):
         "average_power_uw": power * 1e6,
         "pdp_fj": power * worst[0] * 1e15,
     }
-    for name in OUTPUTS:
-        figures[f"{name}_lowest_one_v"] = lowest_one[name]
-        figures[f"{name}_highest_zero_v"] = highest_zero[name]
-    for name in OUTPUTS:
-        figures[f"{name}_lowest_one_pct"] = 100 * lowest_one[name] / vdd
-        figures[f"{name}_highest_zero_pct"] = 100 * highest_zero[name] / vdd
+    for figure, name in arrangement.levels:
+        figures[f"{figure}_lowest_one_v"] = lowest_one[name]
+        figures[f"{figure}_highest_zero_v"] = highest_zero[name]
+    for figure, name in arrangement.levels:
+        figures[f"{figure}_lowest_one_pct"] = 100 * lowest_one[name] / vdd
+        figures[f"{figure}_highest_zero_pct"] = 100 * highest_zero[name] / vdd
     return figures, worst, wrong, rows
 
 
-def measure(folder, powers, vdd):
+def measure(folder, powers, vdd, arrangement=ADDER):
     records = {}
     for pattern in PATTERNS:
         path = Path(folder) / f"{pattern}.txt"
         if not path.exists():
             raise BenchError(f"ngspice wrote no {path.name}")
-        record = read_waveform(path)
+        record = read_waveform(path, arrangement)
         if abs(record["time"][-1] - PATTERN_S) > 1e-12:
             raise BenchError(f"{path.name} ends at {record['time'][-1] * 1e9:.3f} ns, "
                              f"not {PATTERN_S * 1e9:.0f} ns")
         records[pattern] = record
-    figures, worst, wrong, rows = summarise(records, powers, vdd)
+    figures, worst, wrong, rows = summarise(records, powers, vdd, arrangement)
 
     lines = ["pattern,output,edge,event_ns,delay_ns\n"]
     for pattern, name, rising, event, delay in rows:
@@ -259,11 +332,24 @@ def corner_of(name):
     return process, (-1 if negative else 1) * int(temp), float(f"{volts}.{decimals}")
 
 
-def write_deck(cell, preamble, folder):
+def write_deck(cell, preamble, folder, arrangement=ADDER):
     title, *body = DECK.read_text().splitlines(keepends=True)
+    if arrangement.block is not None:
+        marks = [line.rstrip("\n") for line in body]
+        for mark in (BLOCK_START, BLOCK_END):
+            if marks.count(mark) != 1:
+                raise BenchError(f"{DECK} has the line '{mark}' {marks.count(mark)} times, not once")
+        start, end = marks.index(BLOCK_START), marks.index(BLOCK_END)
+        block = arrangement.block.read_text().splitlines(keepends=True)
+        body = body[:start + 1] + block + body[end:]
+
     text, count = re.subn(r"\bCELL\b", cell, "".join(body))
+    if count != arrangement.instances:
+        raise BenchError(f"the deck names CELL {count} times, not {arrangement.instances}")
+    vectors = " ".join(f"v({name})" for name in arrangement.outputs)
+    text, count = re.subn(r"\bOUTPUTS\b", vectors, text)
     if count != 1:
-        raise BenchError(f"{DECK} names CELL {count} times, not once")
+        raise BenchError(f"{DECK} names OUTPUTS {count} times, not once")
     deck = Path(folder) / "paper.sp"
     deck.write_text(title + "".join(line + "\n" for line in preamble) + text)
     return deck
@@ -294,10 +380,11 @@ def run_ngspice(deck, folder, ngspice="ngspice"):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(
-        description="The paper's test bench on one extracted full adder at one corner.",
+        description="The paper's test bench on one full adder, or a ripple chain of four, at one corner.",
         epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("cell", help="subcircuit name of the adder")
-    parser.add_argument("--netlist", help="extracted netlist of the cell, for a run outside signoff")
+    parser.add_argument("--chain", action="store_true", help="four adders in a ripple chain, benches/paper_chain.sp")
+    parser.add_argument("--netlist", help="netlist that defines the cell, for a run outside signoff")
     parser.add_argument("--corner", help="with --netlist: corner named like tt_025C_1v80 (process, temperature, VDD)")
     parser.add_argument("--models", help="with --netlist: the kit's sky130.lib.spice (default: under $PDK_ROOT)")
     parser.add_argument("--out", help="with --netlist: run folder")
@@ -336,12 +423,13 @@ def setup(options):
 
 def main(argv=None, ngspice="ngspice"):
     options = arguments(argv)
+    arrangement = CHAIN if options.chain else ADDER
     try:
         folder, vdd, preamble = setup(options)
-        deck = write_deck(options.cell, preamble, folder)
+        deck = write_deck(options.cell, preamble, folder, arrangement)
         log = run_ngspice(deck, folder, ngspice)
         powers = read_powers(log)
-        figures, worst, wrong = measure(folder, powers, vdd)
+        figures, worst, wrong = measure(folder, powers, vdd, arrangement)
     except (BenchError, OSError, ValueError) as error:
         print(f"paper.py: {options.cell}: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
-* Paper bench: one extracted full adder in the paper's test environment, all 27 input patterns
-* benches/paper.py adds the models and the netlist below this title and names the adder in xdut.
+* Paper bench: one full adder in the paper's test environment, all 27 input patterns
+* benches/paper.py adds the models and the netlist below this title, names the
+* adder under test and lists the outputs that each pattern writes.
 
 * KLU halves the run time on the extracted RC netlists and gives the same figures.
 .option klu
@@ -16,6 +17,11 @@ xup out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
 xdown out in vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 
+.subckt paper_driver in out vpwr vgnd
+xfirst in middle vpwr vgnd paper_inverter
+xsecond middle out vpwr vgnd paper_inverter
+.ends
+
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 
@@ -25,16 +31,17 @@ va a_source 0 pulse(0 {vdd} 0 {edge} {edge} {5n - edge} 10n)
 vb b_source 0 pulse(0 {vdd} 0 {edge} {edge} {5n - edge} 10n)
 vcin cin_source 0 pulse(0 {vdd} 0 {edge} {edge} {5n - edge} 10n)
 
-xa_first a_source a_middle vpwr vgnd paper_inverter
-xa_second a_middle a vpwr vgnd paper_inverter
-xb_first b_source b_middle vpwr vgnd paper_inverter
-xb_second b_middle b vpwr vgnd paper_inverter
-xcin_first cin_source cin_middle vpwr vgnd paper_inverter
-xcin_second cin_middle cin vpwr vgnd paper_inverter
+* Adder under test
+* For a chain, benches/paper.py puts benches/paper_chain.sp in place of the
+* lines up to the end of this block.
+xa_driver a_source a vpwr vgnd paper_driver
+xb_driver b_source b vpwr vgnd paper_driver
+xcin_driver cin_source cin vpwr vgnd paper_driver
 
 xdut a b cin vgnd vgnd vpwr vpwr cout sum CELL
 ccout cout 0 10f
 csum sum 0 10f
+* End of the adder under test
 
 .control
 set num_threads=1
@@ -61,7 +68,7 @@ foreach a_mhz 100 50 25
       meas tran supply_current avg i(vpwr) from=0 to=40n
       let power = -supply_current * supply
       echo "power a{$a_mhz}_b{$b_mhz}_cin{$cin_mhz} = $&power"
-      wrdata a{$a_mhz}_b{$b_mhz}_cin{$cin_mhz}.txt v(a_source) v(b_source) v(cin_source) v(a) v(b) v(cin) v(cout) v(sum)
+      wrdata a{$a_mhz}_b{$b_mhz}_cin{$cin_mhz}.txt v(a_source) v(b_source) v(cin_source) v(a) v(b) v(cin) OUTPUTS
     end
   end
 end

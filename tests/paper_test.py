@@ -1,12 +1,17 @@
 import contextlib
 import io
+import os
+import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import paper  # noqa: E402
+
+GARBLED_DECK = ROOT / "tests" / "cases" / "paper" / "garbled_line.sp"
 
 VDD = 1.8
 HALF = VDD / 2
@@ -34,7 +39,7 @@ def synthetic(sources, cell, outputs, end=20 * NS):
     for name in paper.INPUTS:
         record[name + "_source"] = [level(sources[name], t, EDGE) for t in times]
         record[name] = [level(cell[name], t, 0.1 * NS) for t in times]
-    for name in paper.OUTPUTS:
+    for name in outputs:
         record[name] = [level(outputs[name], t, 0.1 * NS) for t in times]
     return record
 
@@ -126,6 +131,133 @@ class DelayPicker(unittest.TestCase):
         self.assertAlmostEqual(figures["cout_lowest_one_pct"], 100.0, places=6)
 
 
+def chain_record(wrong_bit=None):
+    """A chain whose outputs follow 15 a + 15 b + cin through four events, 0.3 ns after each reaches the adders.
+
+    0.125 ns: A rises, 15. 5.125 ns: CIN rises, 16, a carry through all four.
+    10.125 ns: B rises, 31. 15.125 ns: A falls, 16. wrong_bit leaves that output where it was at 15 ns.
+    """
+    sources = {"a": [(0.125 * NS, True), (15.125 * NS, False)], "b": [(10.125 * NS, True)],
+               "cin": [(5.125 * NS, True)]}
+    cell = {"a": [(0.20 * NS, True), (15.20 * NS, False)], "b": [(10.20 * NS, True)], "cin": [(5.20 * NS, True)]}
+    totals = [(0.20 * NS, 15), (5.20 * NS, 16), (10.20 * NS, 31), (15.20 * NS, 16)]
+    names = ["sum0", "sum1", "sum2", "sum3", "cout"]
+    outputs = {name: [] for name in names}
+    for when, total in totals:
+        for bit, name in enumerate(names):
+            if name == wrong_bit and when > 15 * NS:
+                continue
+            one = (total >> bit) & 1 == 1
+            edges = outputs[name]
+            if one != (edges[-1][1] if edges else False):
+                edges.append((when + 0.3 * NS, one))
+    return synthetic(sources, cell, outputs)
+
+
+class Chain(unittest.TestCase):
+    def test_outputs_are_the_bits_of_the_sum(self):
+        for a, b, cin in ((0, 0, 0), (1, 0, 0), (0, 1, 1), (1, 1, 0), (1, 1, 1)):
+            with self.subTest(a=a, b=b, cin=cin):
+                total = 15 * a + 15 * b + cin
+                expected = {f"sum{bit}": bool(total >> bit & 1) for bit in range(4)}
+                expected["cout"] = total >= 16
+                self.assertEqual(paper.chain_outputs(bool(a), bool(b), bool(cin)), expected)
+
+    def test_a_carry_in_with_a_alone_ripples_through_all_four(self):
+        self.assertEqual(paper.chain_outputs(True, False, True),
+                         {"sum0": False, "sum1": False, "sum2": False, "sum3": False, "cout": True})
+
+    def test_the_first_adder_matches_the_single_adder(self):
+        for a in (False, True):
+            for b in (False, True):
+                for cin in (False, True):
+                    self.assertEqual(paper.chain_outputs(a, b, cin)["sum0"], paper.expected_outputs(a, b, cin)["sum"])
+
+    def test_a_chain_that_follows_the_arithmetic(self):
+        figures, worst, wrong, _ = paper.summarise({"a100_b100_cin100": chain_record()}, powers(), VDD, paper.CHAIN)
+        self.assertEqual(wrong, [])
+        self.assertAlmostEqual(figures["worst_delay_ns"], 0.3, places=3)
+        self.assertAlmostEqual(figures["sum_lowest_one_pct"], 100.0, places=6)
+        self.assertAlmostEqual(figures["cout_highest_zero_pct"], 0.0, places=6)
+
+    def test_a_wrong_middle_sum_counts_and_leaves_the_last_sum_level(self):
+        figures, _, wrong, _ = paper.summarise({"a100_b100_cin100": chain_record("sum2")}, powers(), VDD, paper.CHAIN)
+        self.assertEqual(figures["wrong_outputs"], 1)
+        self.assertEqual(wrong[0][:2], ("a100_b100_cin100", "sum2"))
+        self.assertAlmostEqual(figures["sum_highest_zero_pct"], 0.0, places=6)
+
+    def test_a_wrong_last_sum_moves_its_level(self):
+        figures, _, wrong, _ = paper.summarise({"a100_b100_cin100": chain_record("sum3")}, powers(), VDD, paper.CHAIN)
+        self.assertEqual([miss[1] for miss in wrong], ["sum3"])
+        self.assertAlmostEqual(figures["sum_highest_zero_pct"], 100.0, places=6)
+
+    def test_the_chain_deck(self):
+        folder = Path(tempfile.mkdtemp(prefix="paper_test_"))
+        text = paper.write_deck("nokit_fa_1", [".include cell.spice"], folder, paper.CHAIN).read_text()
+        self.assertEqual(text.count("nokit_fa_1"), 4)
+        self.assertEqual(text.count(" paper_driver\n"), 9)
+        self.assertNotIn("xdut a b cin", text)
+        self.assertIn("xadder3 a3 b3 carry3 vgnd vgnd vpwr vpwr cout sum3 nokit_fa_1", text)
+        self.assertIn("v(a) v(b) v(cin) v(sum0) v(sum1) v(sum2) v(sum3) v(cout)\n", text)
+        for name in ("sum0", "sum1", "sum2", "sum3", "cout"):
+            self.assertIn(f"c{name} {name} 0 10f", text)
+
+    def test_the_single_adder_deck_writes_its_two_outputs(self):
+        folder = Path(tempfile.mkdtemp(prefix="paper_test_"))
+        text = paper.write_deck("nokit_fa_1", [".include cell.spice"], folder).read_text()
+        self.assertEqual(text.count(" paper_driver\n"), 3)
+        self.assertIn("v(a) v(b) v(cin) v(cout) v(sum)\n", text)
+        self.assertNotIn("OUTPUTS", text)
+
+
+class DroppedLines(unittest.TestCase):
+    # Each as ngspice 45 prints it.
+    WARNINGS = (
+        "Warning: 'r.x1.r3 y 0 ' is not a valid resistor instance line, ignored!",
+        "Warning: 'c3 y' is not a valid capacitor instance line, ignored!",
+        "warning, can't find model '1.2.3f' from line",
+        "Warning: Model issue on line 6 :\n  .model x1:mm2 nmos level=1 levl=3 ...\nunrecognized parameter (levl) - ignored",
+        "Warning : IC on non-existent node - x1.nonode, ignored",
+        "Warning: Could not set temperature to abc",
+    )
+
+    def log(self, extra=""):
+        return "".join(f"power {pattern} = 1.5E-05\n" for pattern in paper.PATTERNS) + extra
+
+    def test_each_wording_fails_with_its_line(self):
+        for warning in self.WARNINGS:
+            with self.subTest(warning=warning):
+                with self.assertRaises(paper.BenchError) as caught:
+                    paper.read_powers(self.log("Doing analysis at TEMP = 25\n" + warning + "\n"))
+                self.assertIn("ngspice dropped a line or parameter", str(caught.exception))
+                self.assertIn(warning.splitlines()[-1].strip(), str(caught.exception))
+
+    def test_a_model_issue_is_quoted_from_its_first_line(self):
+        with self.assertRaisesRegex(paper.BenchError, r"Warning: Model issue on line 6 : / \.model x1:mm2"):
+            paper.check_log(self.WARNINGS[3])
+
+    def test_an_unknown_subcircuit_or_parameter_fails(self):
+        for line in ("Error: unknown subckt: x1.x3 y a 0 0 x1.sky130_fd_pr__nfet_01v8_nokit",
+                     "  unknown parameter (bogus) "):
+            with self.subTest(line=line):
+                with self.assertRaises(paper.BenchError):
+                    paper.check_log(line)
+
+    def test_a_clean_log_passes(self):
+        paper.check_log("Note: Compatibility modes selected: hs a\nUsing KLU as Direct Linear Solver\n"
+                        "supply_current      =  -8.150823e-06 from=  0.000000e+00 to=  4.000000e-08\n")
+
+    def test_a_garbled_netlist_line_fails_although_ngspice_exits_0(self):
+        folder = Path(tempfile.mkdtemp(prefix="paper_test_"))
+        (folder / ".spiceinit").write_text(paper.SPICE_INIT)
+        result = subprocess.run(["ngspice", "-b", str(GARBLED_DECK)], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=60)
+        self.assertEqual(result.returncode, 0)
+        self.assertRegex(result.stdout, r"middle_v = 0\.899")
+        with self.assertRaisesRegex(paper.BenchError, r"'r\.xdivider\.rw2 middle 0 ' is not a valid resistor"):
+            paper.check_log(result.stdout + result.stderr)
+
+
 class Failures(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="paper_test_"))
@@ -205,6 +337,14 @@ class Failures(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertEqual(stdout, "")
         self.assertIn("ngspice exited with 1", stderr)
+
+    def test_run_with_a_dropped_line_exits_non_zero(self):
+        lines = "".join(f"echo 'power {pattern} = 1.5E-05'\n" for pattern in paper.PATTERNS)
+        warning = "echo \"Warning: 'r.xdut.rw7 sum__t1 sum ' is not a valid resistor instance line, ignored!\" >&2\n"
+        status, stdout, stderr = self.run_main(self.fake_ngspice(lines + warning))
+        self.assertEqual(status, 1)
+        self.assertEqual(stdout, "")
+        self.assertIn("'r.xdut.rw7 sum__t1 sum ' is not a valid resistor instance line, ignored!", stderr)
 
     def test_run_without_waveforms_exits_non_zero(self):
         lines = "".join(f"echo 'power {pattern} = 1.5E-05'\n" for pattern in paper.PATTERNS)
