@@ -58,7 +58,7 @@ def real_schematic(cell):
 
 class SizingLines(unittest.TestCase):
     def test_a_good_line(self):
-        line = ("sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 "
+        line = ("sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8_lvt "
                 "allowed=nfet_01v8,nfet_01v8_lvt ok\n")
         others = "".join(other for other in (CASES / f"{SS16T}.txt").read_text().splitlines(keepends=True)
                          if " XMN_SUM_MUX " not in other)
