@@ -26,11 +26,11 @@ module sumplace__fa_hybrid26t_1 (A, B, CIN, COUT, SUM
 
   // delays from sumplace__tt_025C_1v80 at a 0.053 ns input slew into 0.0034 pF
   specify
-    (A => COUT) = (0.2193, 0.2656);
-    (B => COUT) = (0.2206, 0.3066);
-    (CIN => COUT) = (0.2271, 0.2665);
-    (A => SUM) = (2.8616, 3.1665);
-    (B => SUM) = (2.7536, 3.0410);
-    (CIN => SUM) = (0.2034, 0.2154);
+    (A => COUT) = (0.2243, 0.2658);
+    (B => COUT) = (0.2278, 0.2935);
+    (CIN => COUT) = (0.2120, 0.2432);
+    (A => SUM) = (1.5180, 1.5228);
+    (B => SUM) = (1.5952, 1.5796);
+    (CIN => SUM) = (0.1998, 0.2063);
   endspecify
 endmodule

@@ -26,11 +26,11 @@ module sumplace__fa_ss16t_1 (A, B, CIN, COUT, SUM
 
   // delays from sumplace__tt_025C_1v80 at a 0.053 ns input slew into 0.0034 pF
   specify
-    (A => COUT) = (0.1796, 0.3378);
-    (B => COUT) = (1.8673, 0.5424);
-    (CIN => COUT) = (1.9192, 0.4291);
-    (A => SUM) = (1.0713, 0.3830);
-    (B => SUM) = (1.2030, 0.5023);
-    (CIN => SUM) = (1.2757, 0.5609);
+    (A => COUT) = (0.1518, 0.3286);
+    (B => COUT) = (1.0202, 0.5553);
+    (CIN => COUT) = (1.0770, 0.5191);
+    (A => SUM) = (1.0816, 0.2333);
+    (B => SUM) = (1.2448, 0.3943);
+    (CIN => SUM) = (1.3247, 0.4459);
   endspecify
 endmodule

@@ -74,102 +74,98 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 2.085 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 1.085 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | P diffusion | 0.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 1.825 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
 | A | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| A | P diffusion | 0.275 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| A | poly | 5.570 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | P diffusion | 1.535 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| B | poly | 0.275 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | N diffusion | 1.535 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| B | poly | 3.895 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 6.985 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | P diffusion | 8.355 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| CIN | poly | 5.020 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 10.235 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | N diffusion | 14.155 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| CIN | poly | 11.805 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| COUT | P diffusion | 16.775 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 16.775 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | P diffusion | 15.445 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| SUM | N diffusion | 15.445 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VGND | N diffusion | 7.805 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 15.895 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
-| VGND | N diffusion | 2.985 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 11.065 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 15.895 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
-| VPWR | P diffusion | 14.155 | 2.250 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 3.435 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 2.535 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 7.355 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 11.065 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| cinb | P diffusion | 11.805 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| cinb | N diffusion | 10.235 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| cinb | P diffusion | 10.235 | 2.250 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| cinb | P diffusion | 13.605 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| coutb | N diffusion | 6.165 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| coutb | poly | 16.405 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 4.560 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | P diffusion | 6.165 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| h | poly | 14.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | poly | 13.605 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | N diffusion | 8.805 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| h | poly | 12.315 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | P diffusion | 1.085 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| hb | N diffusion | 1.085 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| hb | poly | 8.355 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| hb | P diffusion | 14.895 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| hb | poly | 9.725 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| nc2 | N diffusion | 3.895 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| nc2 | N diffusion | 2.535 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 6.760 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 5.570 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc1 | P diffusion | 7.805 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 2.985 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 2.085 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 3.895 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.225 um |
-| pc2 | P diffusion | 5.020 | 2.250 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| sumb | poly | 15.895 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | N diffusion | 14.895 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| sumb | P diffusion | 8.805 | 2.250 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | N diffusion | 9.355 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 2.375 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | P diffusion | 1.825 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | poly | 1.015 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | N diffusion | 1.825 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | poly | 4.685 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 8.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | P diffusion | 10.250 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| CIN | poly | 6.005 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 13.200 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | N diffusion | 15.590 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | P diffusion | 18.305 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | N diffusion | 18.305 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | P diffusion | 16.970 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | N diffusion | 16.970 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 13.200 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 17.710 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 9.700 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VGND | N diffusion | 3.945 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 15.590 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 4.685 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| VPWR | P diffusion | 3.205 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| VPWR | P diffusion | 17.710 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 13.200 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| VPWR | P diffusion | 8.870 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| cinb | P diffusion | 12.460 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| cinb | P diffusion | 13.845 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| cinb | P diffusion | 15.040 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.050 um |
+| coutb | P diffusion | 7.375 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 17.935 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | P diffusion | 5.780 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| h | poly | 15.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | N diffusion | 11.080 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| h | P diffusion | 1.015 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| hb | P diffusion | 16.420 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| hb | poly | 11.080 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| hb | poly | 12.000 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| hb | N diffusion | 1.015 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| nc2 | N diffusion | 5.185 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| nc2 | N diffusion | 3.205 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc1 | P diffusion | 8.040 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| pc1 | P diffusion | 6.925 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 9.700 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| pc2 | P diffusion | 3.945 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| pc2 | P diffusion | 2.375 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| pc2 | P diffusion | 5.185 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc2 | P diffusion | 6.375 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| sumb | N diffusion | 16.420 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| sumb | poly | 17.340 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| sumb | P diffusion | 14.490 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| sumb | P diffusion | 11.080 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| sumb | N diffusion | 11.630 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 
 ## sumplace__fa_ss16t_1
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | N diffusion | 3.545 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| B | P diffusion | 6.195 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| B | poly | 7.305 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | N diffusion | 5.645 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| CIN | P diffusion | 7.675 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| CIN | poly | 6.565 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 8.595 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| COUT | P diffusion | 9.560 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 9.560 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | N diffusion | 3.555 | 0.550 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | P diffusion | 6.395 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | poly | 7.505 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | N diffusion | 5.655 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| CIN | P diffusion | 7.875 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| CIN | poly | 6.765 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 8.795 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| COUT | P diffusion | 9.755 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| COUT | N diffusion | 9.755 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | SUM | P diffusion | 0.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | SUM | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VGND | N diffusion | 0.725 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 8.820 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 9.305 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
 | VPWR | P diffusion | 0.725 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 1.725 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 8.820 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ab | P diffusion | 2.320 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.080 um |
-| ab | P diffusion | 4.285 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ab | P diffusion | 1.275 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| cinb | P diffusion | 4.835 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| cinb | poly | 5.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| cinb | P diffusion | 8.225 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| coutb | P diffusion | 5.645 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| coutb | poly | 9.190 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | N diffusion | 2.995 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| h | poly | 4.285 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | poly | 2.625 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | poly | 4.835 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | P diffusion | 6.935 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| sumb | P diffusion | 3.545 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 1.725 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 9.305 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| ab | P diffusion | 2.175 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| ab | N diffusion | 2.175 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ab | P diffusion | 1.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ab | P diffusion | 4.295 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| cinb | P diffusion | 4.845 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| cinb | poly | 5.655 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| cinb | P diffusion | 8.425 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| coutb | P diffusion | 5.655 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| coutb | poly | 9.305 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | N diffusion | 3.005 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| h | poly | 3.555 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | poly | 3.005 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | poly | 4.845 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | poly | 4.295 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | N diffusion | 6.395 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| h | P diffusion | 7.135 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| sumb | N diffusion | 4.295 | 0.550 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | sumb | poly | 0.725 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | N diffusion | 4.285 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 
 ## sumplace__header_1
 
