@@ -15,6 +15,7 @@ from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 PAPER = ROOT / "benches" / "paper.py"
+BENCH_FILES = (PAPER, ROOT / "benches" / "paper.sp", ROOT / "benches" / "paper_chain.sp")
 SIGNOFF_CONFIG = ROOT / "signoff" / "sumplace.toml"
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -356,13 +357,38 @@ class Study:
         folder.mkdir(parents=True, exist_ok=True)
         flavours = self.flavours(each)
         paths = {"schematic": folder / "schematic.spice", "extracted": folder / "extracted.spice"}
-        paths["schematic"].write_text("\n".join(exchange(self.schematic_lines, self.schematic, flavours)) + "\n")
-        paths["extracted"].write_text("\n".join(exchange(self.extracted_lines, self.mapping, flavours)) + "\n")
+        texts = {"schematic": "\n".join(exchange(self.schematic_lines, self.schematic, flavours)) + "\n",
+                 "extracted": "\n".join(exchange(self.extracted_lines, self.mapping, flavours)) + "\n"}
+        # A netlist is written only where its text changed, so that its time tells --reuse whether a run is stale.
+        for kind, path in paths.items():
+            if not path.exists() or path.read_text() != texts[kind]:
+                path.write_text(texts[kind])
         return paths
+
+    def earlier(self, folder, netlist):
+        """The figures of an earlier run in `folder`, where they are newer than its netlist and the bench."""
+        figures = folder / "figures.txt"
+        if not self.options.reuse or not figures.exists():
+            return None
+        made = figures.stat().st_mtime
+        if any(path.stat().st_mtime > made for path in (Path(netlist), *BENCH_FILES)):
+            return None
+        try:
+            return read_figures(figures.read_text(), figures)
+        except StudyError:
+            return None
 
     def run_one(self, each, case, netlist):
         folder = self.folder / each.name / case.name
         folder.mkdir(parents=True, exist_ok=True)
+        figures = self.earlier(folder, netlist)
+        if figures is not None:
+            self.results[each.name, case.name] = figures
+            self.seconds[each.name, case.name] = 0.0
+            missed = failures(figures, self.limits)
+            print(f"  {each.name} {case.name}: {figures['worst_delay_ns']:.3f} ns, "
+                  f"{'passes' if not missed else 'fails ' + ', '.join(missed)} (earlier run)", flush=True)
+            return None
         command = [sys.executable, str(PAPER), self.cell, "--netlist", str(netlist),
                    "--corner", case.corner, "--out", str(folder)]
         if case.chain:
@@ -487,6 +513,8 @@ def arguments(argv):
     parser.add_argument("--bound", type=int, default=3, help="most changes tried (default: 3)")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (default: 1)")
     parser.add_argument("--out", default=str(ROOT / "build" / "study"), help="run folder (default: build/study)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the figures of an earlier run whose folder holds them, newer than its netlist and the bench")
     options = parser.parse_args(argv)
     if options.bound < 0 or options.jobs < 1:
         parser.error("--bound must be 0 or more and --jobs 1 or more")
