@@ -437,7 +437,7 @@ class Study:
         self.run([(HVT, case) for case in CASES])
         self.tried = [HVT]
         names = [candidate.device for candidate in self.candidates]
-        for changes in range(self.options.bound + 1):
+        for changes in range(self.options.least, self.options.bound + 1):
             variants = [HVT] if changes == 0 else [variant(each) for each in itertools.combinations(names, changes)]
             if changes:
                 print(f"{self.cell}: {len(variants)} variants of {changes} changes, {SCREEN.name}", flush=True)
@@ -511,6 +511,8 @@ def arguments(argv):
     parser.add_argument("--extracted", help="extracted netlist (default: build/extracted/CELL.spice)")
     parser.add_argument("--models", help="the kit's sky130.lib.spice (default: under $PDK_ROOT)")
     parser.add_argument("--bound", type=int, default=3, help="most changes tried (default: 3)")
+    parser.add_argument("--least", type=int, default=0,
+                        help="fewest changes tried, where an earlier run found none with fewer (default: 0)")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (default: 1)")
     parser.add_argument("--out", default=str(ROOT / "build" / "study"), help="run folder (default: build/study)")
     parser.add_argument("--reuse", action="store_true",
@@ -518,6 +520,8 @@ def arguments(argv):
     options = parser.parse_args(argv)
     if options.bound < 0 or options.jobs < 1:
         parser.error("--bound must be 0 or more and --jobs 1 or more")
+    if not 0 <= options.least <= options.bound:
+        parser.error("--least must lie between 0 and --bound")
     return options
 
 
@@ -567,7 +571,7 @@ def main(argv=None):
     print(f"{study.cell}: {runs} runs in {time.monotonic() - start:.0f} s, "
           f"{sum(study.seconds.values()):.0f} s of ngspice runs; {study.folder / 'study.csv'}")
     if chosen is None:
-        print(f"{study.cell}: no variant of at most {options.bound} changes passes every case; the closest:")
+        print(f"{study.cell}: no variant of {options.least} to {options.bound} changes passes every case; the closest:")
         for each in study.closest():
             for case in CASES:
                 figures = study.results.get((each.name, case.name))

@@ -312,6 +312,11 @@ class MissingInputs(unittest.TestCase):
         self.assertTrue(stdout.startswith("command: python3 benches/pass_study.py sumplace__fa_ss16t_1 --extracted"))
         self.assertIn(f"no netlist {folder / 'none.spice'}", stderr)
 
+    def test_least_past_the_bound_is_refused(self):
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+            pass_study.arguments([SS16T, "--least", "4", "--bound", "3"])
+        self.assertEqual(pass_study.arguments([SS16T, "--least", "3", "--bound", "3"]).least, 3)
+
     def test_a_missing_schematic_fails_by_name(self):
         folder = Path(tempfile.mkdtemp(prefix="study_test_"))
         status, _, stderr = self.run_main(["nokit_fa_1", "--extracted", str(CASES / f"{SS16T}.txt"),
