@@ -249,17 +249,30 @@ void checkLengths(const Schematic& schematic, const SizingRule& sizing) {
                   " um, and the generator draws every gate at the sizing rule's length of " + formatUm(sizing.length) + " um");
 }
 
-std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec) {
-  // Terminal nodes end a path: supplies and inputs drive it; gate nets and outputs are charged by it.
-  std::set<std::string> terminal;
-  for (const auto& [pin, use] : spec.pins) terminal.insert(pin);
-  for (const auto& device : schematic.devices) terminal.insert(device.gate);
+namespace {
 
-  std::map<std::string, std::vector<size_t>> byNode;
-  for (size_t i = 0; i < schematic.devices.size(); ++i) {
-    byNode[schematic.devices[i].drain].push_back(i);
-    byNode[schematic.devices[i].source].push_back(i);
+// The devices' channels as a graph. Terminal nodes end a path: supplies and
+// inputs drive it; gate nets and outputs are charged by it.
+struct Channels {
+  std::set<std::string> terminal;
+  std::map<std::string, std::vector<size_t>> byNode;   // node -> devices whose channel ends there
+
+  Channels(const Schematic& schematic, const CellSpec& spec) {
+    for (const auto& [pin, use] : spec.pins) terminal.insert(pin);
+    for (const auto& device : schematic.devices) terminal.insert(device.gate);
+    for (size_t i = 0; i < schematic.devices.size(); ++i) {
+      byNode[schematic.devices[i].drain].push_back(i);
+      byNode[schematic.devices[i].source].push_back(i);
+    }
   }
+};
+
+}  // namespace
+
+std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec) {
+  Channels channels(schematic, spec);
+  const auto& terminal = channels.terminal;
+  auto& byNode = channels.byNode;
   std::vector<bool> used(schematic.devices.size(), false);
 
   // Longest run of devices from `node` through inner nodes to a terminal node.
@@ -315,19 +328,14 @@ const char* roleName(DeviceRole role) {
 }
 
 std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const CellSpec& spec) {
-  std::set<std::string> terminal, inputs;
+  Channels channels(schematic, spec);
+  const auto& terminal = channels.terminal;
+  auto& byNode = channels.byNode;
+  std::set<std::string> inputs;
   std::map<std::string, PinUse> supplies;
   for (const auto& [pin, use] : spec.pins) {
-    terminal.insert(pin);
     if (use == PinUse::Power || use == PinUse::Ground) supplies[pin] = use;
     if (use == PinUse::Input) inputs.insert(pin);
-  }
-  for (const auto& device : schematic.devices) terminal.insert(device.gate);
-
-  std::map<std::string, std::vector<size_t>> byNode;
-  for (size_t i = 0; i < schematic.devices.size(); ++i) {
-    byNode[schematic.devices[i].drain].push_back(i);
-    byNode[schematic.devices[i].source].push_back(i);
   }
   std::vector<bool> used(schematic.devices.size(), false);
 
