@@ -131,7 +131,7 @@ def read_schematic(lines, cell, where):
         text = lines[k].strip()
         if not text or text.startswith("*"):
             continue
-        if not text[0] in "Xx":
+        if text[0] not in "Xx":
             raise StudyError(f"{where}:{k + 1}: cannot read '{text}' as a transistor of the kit's 1.8 V flavours")
         devices.append(read_device(text, k, where))
     if not devices:

@@ -277,6 +277,35 @@ class Limits(unittest.TestCase):
                 self.assertTrue(found[0].startswith(name))
 
 
+class NearMisses(unittest.TestCase):
+    def test_the_shortfall_adds_how_far_each_level_lies_past_its_limit(self):
+        self.assertEqual(pass_study.shortfall(figures(), LIMITS), 0.0)
+        self.assertAlmostEqual(pass_study.shortfall(figures(cout_lowest_one_pct=70.5, sum_highest_zero_pct=12.0),
+                                                    LIMITS), 21.5)
+
+    def study(self, tried):
+        options = pass_study.arguments(["nokit_fa_1", "--out", tempfile.mkdtemp(prefix="study_test_")])
+        study = pass_study.Study(options, "nokit_fa_1", [], [], [], {}, [], LIMITS)
+        study.tried = tried
+        return study
+
+    def test_the_nearer_miss_ranks_first_in_either_order(self):
+        near, far = pass_study.variant(("XMP1",)), pass_study.variant(("XMN1",))
+        for tried in ([near, far], [far, near]):
+            study = self.study(tried)
+            study.results = {(near.name, "extracted_ss"): figures(sum_highest_zero_pct=12.0),
+                             (far.name, "extracted_ss"): figures(cout_lowest_one_pct=70.5)}
+            self.assertEqual(study.closest(), [near, far])
+
+    def test_a_variant_that_passes_more_cases_ranks_first(self):
+        screened, failed = pass_study.variant(("XMP2",)), pass_study.variant(("XMN1",))
+        study = self.study([failed, screened])
+        study.results = {(screened.name, case.name): figures() for case in pass_study.CASES}
+        study.results[screened.name, "chain_ss"] = figures(sum_highest_zero_pct=40.0)
+        study.results[failed.name, "extracted_ss"] = figures(sum_highest_zero_pct=10.5)
+        self.assertEqual(study.closest(), [screened, failed])
+
+
 class Figures(unittest.TestCase):
     def output(self, skip=None, extra=""):
         lines = ["worst delay: sum rise in a25_b100_cin50, 2.284 ns after the event at 25.315 ns"]
