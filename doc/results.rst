@@ -86,6 +86,123 @@ which runs the bench on the CCMOS 28T at tt. At commit c0a2901:
   from the loads' C V^2, the Liberty's internal energies of its output edges
   and the input inverters' charge (within 30%).
 
+The paper bench on schematics
+-----------------------------
+
+``make paper-schematic`` runs the same bench on each adder's schematic, which
+has no wiring, and on the kit's ``fa_1`` as the kit's library netlist gives it.
+At commit 57fd752, four runs at once:
+
+================== ========= ========= ========= ========= ============= ============= =======
+cell               corner    delay     power     PDP       COUT swing    SUM swing     wrong
+================== ========= ========= ========= ========= ============= ============= =======
+kit fa_1           tt        0.443 ns  9.34 uW   4.14 fJ   100.0 / 0.0   100.0 / 0.0   0
+kit fa_1           ss        0.704 ns  7.28 uW   5.12 fJ   100.0 / 0.0   100.0 / 0.0   0
+CCMOS 28T          tt        0.361 ns  12.49 uW  4.52 fJ   100.0 / 0.0   100.0 / 0.0   0
+CCMOS 28T          ss        0.555 ns  9.81 uW   5.44 fJ   100.0 / 0.0   100.0 / 0.0   0
+26T hybrid         tt        1.243 ns  11.81 uW  14.68 fJ  100.0 / 0.0   100.0 / 0.0   0
+26T hybrid         ss        2.284 ns  9.38 uW   21.42 fJ  100.0 / 0.0   100.0 / 0.0   0
+SS16T              tt        1.705 ns  9.54 uW   16.26 fJ  98.7 / 0.0    99.2 / 0.0    0
+SS16T              ss        2.454 ns  6.78 uW   16.63 fJ  97.9 / 0.1    99.6 / 0.7    0
+================== ========= ========= ========= ========= ============= ============= =======
+
+On its schematic every adder is correct and within 10% of each rail at both
+corners. The wiring of the layouts is what fails the 26T and SS16T at ss. The
+26T's worst delay grows from 2.28 ns to 6.50 ns once extracted, and SS16T's
+from 2.45 ns to 3.79 ns. The extraction costs the kit's ``fa_1`` 55% in delay
+at tt and 66% at ss, and our CCMOS 28T, at 2.7 times its area, 98% and 100%.
+
+The pass-device study
+---------------------
+
+``benches/pass_study.py`` (README, section Benches) looks for the fewest
+devices of a cell to move from ``pfet_01v8_hvt`` to ``pfet_01v8`` or from
+``nfet_01v8`` to ``nfet_01v8_lvt`` so that the cell meets the paper bench's
+sign-off rows at tt and ss on its extracted netlist, on its schematic and in a
+chain of four schematics. The extracted netlists are those of the committed
+layouts, with the models exchanged on the devices that each schematic device
+became. Unchanged, they give the figures of the first table on this page, for
+example the 26T's 6.499 ns and 26 wrong outputs at ss. The candidates are the devices for which ``sumplace check-sizing``
+allows a second flavour, as ``tests/cases/study/`` holds them: eleven in each
+cell. The 0.60 um NMOS of the 26T's transmission gate, XMN6, and of SS16T's
+carry multiplexer, XMN_COUT_MUX, take no ``nfet_01v8_lvt``. The hvt version has
+every candidate at its default flavour, so SS16T's two multiplexer PMOS count as
+changes.
+
+``make pass-study JOBS=4`` ran both cells at commit e6b309e with the
+default bound of three changes, with ``STUDY_GENERATOR`` naming a generator
+that prints the flavour fields and ``STUDY_EXTRACTED`` a folder of those
+netlists. The 26T needs one change. Three single changes
+pass every case, XMP1, XMP2 and XMP3, with worst delays at ss on the extracted
+cell of 3.742, 3.703 and 2.720 ns, so the study chooses XMP3, the feedback PMOS
+that pulls ``hb`` up as ``h`` falls. The other eight single changes leave the
+26 wrong outputs or, for XMP6, 6.
+
+============= ========== ========= ========= ========= ============= ============= =======
+case          variant    delay     power     PDP       COUT swing    SUM swing     wrong
+============= ========== ========= ========= ========= ============= ============= =======
+extracted ss  hvt        6.499 ns  14.31 uW  93.03 fJ  100.0 / 0.0   -0.1 / 100.1  26
+extracted ss  XMP3       2.720 ns  16.16 uW  43.93 fJ  100.0 / 0.0   100.0 / 0.0   0
+extracted tt  hvt        3.335 ns  19.19 uW  63.98 fJ  100.0 / 0.0   100.0 / 0.0   0
+extracted tt  XMP3       1.662 ns  19.48 uW  32.37 fJ  100.0 / 0.0   100.0 / 0.0   0
+schematic tt  hvt        1.243 ns  11.81 uW  14.68 fJ  100.0 / 0.0   100.0 / 0.0   0
+schematic tt  XMP3       0.628 ns  12.06 uW  7.57 fJ   100.0 / 0.0   100.0 / 0.0   0
+schematic ss  hvt        2.284 ns  9.38 uW   21.42 fJ  100.0 / 0.0   100.0 / 0.0   0
+schematic ss  XMP3       1.019 ns  9.99 uW   10.18 fJ  100.0 / 0.0   100.0 / 0.0   0
+chain tt      hvt        1.243 ns  40.13 uW  49.89 fJ  100.0 / 0.0   100.0 / 0.0   0
+chain tt      XMP3       0.783 ns  39.78 uW  31.14 fJ  100.0 / 0.0   100.0 / 0.0   0
+chain ss      hvt        2.283 ns  31.06 uW  70.92 fJ  100.0 / 0.0   100.0 / 0.0   0
+chain ss      XMP3       1.234 ns  32.81 uW  40.49 fJ  100.0 / 0.0   100.0 / 0.0   0
+============= ========== ========= ========= ========= ============= ============= =======
+
+The chain's power covers four adders and eighteen inverters, and its swings are
+those of the last COUT and the last SUM.
+
+No variant of SS16T with three changes or fewer passes every case, and
+``make pass-study`` ends with exit code 1. Its nearest variant,
+XMP_COUT_INV+XMP_COUT_MUX+XMP_SUM_MUX, misses only on the extracted cell at ss,
+where SUM's highest 0 is 12.05% of VDD. The committed SS16T, XMP_COUT_MUX+XMP_SUM_MUX
+here, gives the 70.4% and 12.0% of the sign-off's table above. With
+``python3 benches/pass_study.py sumplace__fa_ss16t_1 --bound 4 --jobs 4`` on the
+same candidates and netlists, two variants of four changes pass the extracted
+cell and the schematic at both corners and the chain at tt. They are the three
+changes above with XMN_SUM_MUX or XMN_SUM_INV as ``nfet_01v8_lvt``. Both fail
+the chain at ss, whose last COUT still stands at 80.7% and 82.3% of VDD when a
+0 is due. Its slowest fall, when A and CIN fall together with B high, comes
+5.5 ns after the event and so after the next one, and the last COUT is wrong 11
+times. SS16T therefore needs at least five changes, and a run with
+``--bound 5`` decides which. The faster of the two, with XMN_SUM_MUX, beside
+the hvt version:
+
+============= ========== ========= ========= ========== ============= ============= =======
+case          variant    delay     power     PDP        COUT swing    SUM swing     wrong
+============= ========== ========= ========= ========== ============= ============= =======
+extracted ss  hvt        11.659 ns 8.80 uW   102.56 fJ  9.4 / 0.6     26.2 / 12.2   85
+extracted ss  four       2.897 ns  10.10 uW  29.25 fJ   99.5 / 8.8    93.7 / 0.1    0
+extracted tt  hvt        12.551 ns 13.52 uW  169.68 fJ  11.7 / 0.0    33.1 / 0.1    90
+extracted tt  four       2.003 ns  14.10 uW  28.24 fJ   98.3 / 0.6    98.6 / 0.0    0
+schematic tt  hvt        6.768 ns  10.89 uW  73.71 fJ   35.5 / 0.0    43.3 / 0.0    76
+schematic tt  four       1.512 ns  10.03 uW  15.17 fJ   99.5 / 0.3    99.2 / 0.0    0
+schematic ss  hvt        6.885 ns  6.40 uW   44.05 fJ   31.3 / 0.1    42.1 / 0.7    69
+schematic ss  four       2.049 ns  7.14 uW   14.63 fJ   99.9 / 1.7    99.6 / 0.0    0
+chain tt      hvt        11.550 ns 37.89 uW  437.63 fJ  0.0 / 0.0     41.4 / 100.0  222
+chain tt      four       2.674 ns  35.10 uW  93.86 fJ   98.8 / 0.4    98.9 / 0.0    0
+chain ss      hvt        10.714 ns 22.67 uW  242.93 fJ  0.0 / 39.8    34.0 / 100.0  205
+chain ss      four       5.505 ns  25.30 uW  139.26 fJ  98.3 / 80.7   97.4 / 0.1    11
+============= ========== ========= ========= ========== ============= ============= =======
+
+``four`` stands for XMN_SUM_MUX+XMP_COUT_INV+XMP_COUT_MUX+XMP_SUM_MUX. With
+every candidate at its default, SS16T gives wrong outputs in every case, as the
+logic check found before its multiplexer PMOS became ``pfet_01v8``
+(doc/topologies.rst). The COUT inverter's PMOS as ``pfet_01v8`` lifts COUT's
+lowest 1 on the extracted cell at ss from 70.4% to 99.5%, but its highest 0
+rises from 0.6% to about 9%, close to the 10% row.
+
+Each run has one thread, and four ran at once on a machine that other work
+shared. The 26T took 755 s for 32 runs of 80 s on average, SS16T 2327 s for
+237 runs of 38 s with a bound of three, and 6768 s for 577 runs of 46 s with a
+bound of four.
+
 The header
 ----------
 

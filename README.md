@@ -82,6 +82,8 @@ Other targets:
 | `make block` | the ripple block through OpenROAD-flow-scripts, as `make` runs it |
 | `make cascade` | `benches/cascade.sp` at both corners against OpenSTA on the routed block, as `make test` runs it |
 | `make kit-paper` | the paper bench on the kit's `fa_1`, extracted by `signoff extract signoff/kit.toml`, as `make test` runs it |
+| `make paper-schematic` | the paper bench on every adder's schematic and on the kit's `fa_1` from the kit's library netlist, at both corners and `JOBS` runs at once, into `build/paper-schematic/CELL/CORNER/`. `make test` leaves it out to save CI time |
+| `make pass-study` | the pass-device study of `benches/pass_study.py` on the 26T and SS16T, into `build/study/`. `make test` leaves it out to save CI time |
 | `make pass-levels` | the threshold-loss probe of `benches/pass_levels.sp` at ss |
 
 ## The generator
@@ -162,6 +164,41 @@ The sign-off runs two benches of ours at tt and ss on the extracted cells and ho
 | `benches/switch.sp` | the header's droop at 100 uA, its on-resistance, and its leakage with SLEEP high and VVPWR at VGND | droop at most 5% of VDD, and leakage under a limit set from the gated adders' own leakage (`benches/switch.sp` says how) |
 
 `make kit-paper` runs the paper bench on the kit's `fa_1` beside ours, and `doc/results.rst` sets the figures side by side. `tests/paper_test.py`, `tests/paper_second_test.py` and `tests/switch_test.py` run under ctest with the unit tests; the last two hold a delay, a power, the droop and the leakage to a second method each.
+
+Outside sign-off, `benches/paper.py CELL --netlist FILE --corner CORNER --out FOLDER` runs the paper bench on any netlist that defines the cell. That may be an extracted netlist, a schematic such as `cells/sumplace__fa_ss16t_1/sumplace__fa_ss16t_1.spice`, or the kit's library file `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, which `make paper-schematic` reads in place for the kit's `fa_1`. A run fails when ngspice reports an error or a failed measure, when a figure is missing, and when ngspice drops a netlist line or parameter with a warning and carries on. ngspice 45 does that with a resistor that has lost its value, for example, and prints `Warning: 'r.xdivider.rw2 middle 0 ' is not a valid resistor instance line, ignored!` for the garbled line of `tests/cases/paper/garbled_line.sp`.
+
+With `--chain` the bench runs four adders in a ripple chain. `benches/paper_chain.sp` takes the place of the single adder in `benches/paper.sp`, so both share the inverters, the sources and the loop over the 27 patterns. Every adder takes A and B from the one `a` and `b` source through a pair of inverters of its own. The first adder takes CIN from the `cin` source through two inverters, each later one takes the COUT of the one before, and every SUM and the last COUT drive 10 fF. A and B feed every bit, so the chain adds 15a + 15b + cin, and a = 1, b = 0, cin = 1 carries through all four. The figures have the single adder's names. Wrong outputs count all four SUMs and the last COUT against that sum, the worst delay runs from an event at the first adder's pins to any of those five outputs, and the levels are those of the last COUT and the last SUM.
+
+### Pass-device study
+
+Two adders pass the paper bench at ss on their schematics but fail it once extracted. `benches/pass_study.py CELL` finds the fewest devices that must move to a second 1.8 V flavour of the kit, at the same widths and L = 0.15 um, for the cell to meet the paper bench's sign-off rows at both corners. The exchanges are `pfet_01v8_hvt` to `pfet_01v8` and `nfet_01v8` to `nfet_01v8_lvt`.
+
+The candidates come from `sumplace check-sizing cells/CELL`, whose `allowed` field lists each device's flavours with the default first. It lists a second flavour only for a pass device, a keeper or an inverter fed by a pass device, and only where the generator can draw it at that width:
+
+```
+sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+```
+
+The study reads these lines strictly. A line of another form, a line that does not end in `ok`, and a device of the schematic without a line each stop it, so a generator that does not print the `role`, `flavour` and `allowed` fields fails at its first line.
+
+The hvt version of a cell has every candidate at its default, and a variant moves a set of candidates to their second flavour. Each variant is judged on six cases:
+
+| case | netlist | corner |
+|---|---|---|
+| `extracted_ss` | the cell's extracted netlist, with the variant's models | ss_100C_1v60 |
+| `extracted_tt` | the same | tt_025C_1v80 |
+| `schematic_ss`, `schematic_tt` | the variant's schematic | ss_100C_1v60, tt_025C_1v80 |
+| `chain_ss`, `chain_tt` | four of the variant's schematics in the chain bench | ss_100C_1v60, tt_025C_1v80 |
+
+The extracted cases keep the drawn cell's wiring and decide, since the schematics pass at ss where the layouts fail. The study finds the schematic device that each extracted device comes from by polarity, gate net and the pair of source and drain nets, where a net name is cut at its first `__` (`h__a_496_195t4` is `h`), and exchanges the model on those lines. A folded device has several extracted devices. A schematic device without one, an extracted device that matches none, and two schematic devices with the same key each stop the study, as does an extracted netlist whose flavours differ from the schematic's.
+
+For k = 0, 1, 2 and on up to `--bound` (3), the study runs every variant of k changes at `extracted_ss`, and the variants that pass there on the other five cases. Of the variants of the first k that pass all six, it chooses the one with the least worst delay at `extracted_ss`, and on a tie the first by name, and stops. The hvt version runs every case, for comparison. When nothing passes up to the bound, the study prints the closest variants, those that fail the fewest cases and then lie least outside the rows at `extracted_ss`, and exits with 1. Every run has its own folder, `build/study/CELL/VARIANT/CASE/`, and `--jobs` runs go at once with one thread each. `build/study/CELL/study.csv` holds every figure of every run, and the study prints its command, the hvt version and the chosen variant side by side.
+
+`make pass-study` runs it on `sumplace__fa_hybrid26t_1` and `sumplace__fa_ss16t_1`. `STUDY_GENERATOR` names another generator binary, `STUDY_SIZING` a folder of check-sizing outputs named `CELL.txt` to read instead, and `STUDY_EXTRACTED` another folder of extracted netlists. For example, with the check-sizing output of both cells that `tests/cases/study/` holds:
+
+```
+make pass-study JOBS=4 STUDY_SIZING=tests/cases/study
+```
 
 ## Density benchmark
 
