@@ -11,26 +11,28 @@ The answer
 
 No. In the paper's own test bench, on netlists extracted with wire
 resistance, none of the three adders reaches the kit's ``fa_1`` in area or
-PDP at either corner. Only the CCMOS 28T matches it in delay, 4% slower at tt
-and 5% faster at ss. The 16-transistor SS16T draws the least power
-of the three, about the kit's, but it is three to four times slower, and at
-ss its outputs have not settled when the next input arrives. The
-26-transistor hybrid is the slowest, and at ss it gives wrong sums. The
-28-transistor mirror adder is correct and full swing everywhere, and comes
-closest, at 1.6 times the kit's PDP at tt.
+PDP at either corner. All three are now correct and within 10% of each rail
+at tt and ss. The CCMOS 28T matches the kit in delay, 4% slower at tt and 5%
+faster at ss, at 1.6 times its PDP. The 26T hybrid and SS16T need a second
+device flavour to work at ss at all: the 26T one ``pfet_01v8`` in its
+feedback pair, SS16T four devices of its multiplexers and COUT inverter. With
+them the 26T is 2.6 times and SS16T 3.0 times slower than the kit at tt, and
+their PDP is 4.1 and 3.4 times the kit's. SS16T is the smallest of ours, at
+1.4 times the kit's area.
 
 The kit's ``fa_1`` is itself a mirror adder of 28 transistors. Our CCMOS 28T
-is the same circuit under the paper's sizing rule and our layout, so its 4%
-more delay and 51% more power at tt are what that rule and a layout 2.7 times
-the kit's area cost. The lower-count adders then lose more on top of that,
-through the threshold that their pass devices lose.
+is the same circuit under the paper's sizing rule and our layout. On their
+schematics the 28T is 18% faster than the kit at tt and draws 9% more PDP;
+extracted, it is 4% slower and draws 57% more, which is what our layout,
+2.7 times the kit's area, costs. The adders with fewer transistors lose on
+their schematics already: SS16T is 3.4 times slower than the kit at tt there,
+because each of its multiplexers passes one level a threshold short of the
+rail and its output inverters switch slowly from it.
 
 What the numbers do not answer: every cell here is sized by one rule, the
 paper's, with no tuning for PDP, while the kit's cell is sized by its own
 designers; and our layouts take 1.4 to 2.7 times the kit's area, which adds
-wire to every node. A tuned, tighter SS16T might narrow the gap in
-power, but its delay comes from the threshold that its multiplexers lose,
-which sizing and layout do not remove.
+wire to every node.
 
 The paper bench
 ---------------
@@ -44,7 +46,7 @@ the cell's own pins, of the event before an output's crossing. Power is the
 supply's, cell and input inverters together, over all patterns. Sign-off runs
 it on our adders (``signoff run signoff/sumplace.toml``, spec check) and
 ``make kit-paper`` runs it on the kit's ``fa_1``, extracted with resistance by
-``signoff extract signoff/kit.toml``. Both at commit c0a2901:
+``signoff extract signoff/kit.toml``. Both at commit 3ccce29:
 
 ================== ===== ======= ========= ========= ========= ========= ============= ============= =======
 cell               n     um2     corner    delay     power     PDP       COUT swing    SUM swing     wrong
@@ -53,28 +55,25 @@ kit fa_1           28    20.02   tt        0.688 ns  12.37 uW  8.52 fJ   100.0 /
 kit fa_1           28    20.02   ss        1.170 ns  9.74 uW   11.40 fJ  100.0 / 0.0   100.0 / 0.0   0
 CCMOS 28T          28    53.80   tt        0.714 ns  18.68 uW  13.35 fJ  100.0 / 0.0   100.0 / 0.0   0
 CCMOS 28T          28    53.80   ss        1.109 ns  14.74 uW  16.35 fJ  100.0 / 0.0   100.0 / 0.0   0
-26T hybrid         26    47.55   tt        3.335 ns  19.19 uW  63.98 fJ  100.0 / 0.0   100.0 / 0.0   0
-26T hybrid         26    47.55   ss        6.499 ns  14.31 uW  93.03 fJ  100.0 / 0.0   -0.1 / 100.1  26
-SS16T              16    27.53   tt        2.680 ns  13.23 uW  35.47 fJ  92.6 / 0.0    98.6 / 0.1    0
-SS16T              16    27.53   ss        3.789 ns  9.49 uW   35.97 fJ  70.4 / 0.6    95.7 / 12.0   0
+26T hybrid         26    51.30   tt        1.770 ns  19.86 uW  35.15 fJ  100.0 / 0.0   100.0 / 0.0   0
+26T hybrid         26    51.30   ss        2.903 ns  16.55 uW  48.03 fJ  100.0 / 0.0   100.0 / 0.0   0
+SS16T              16    27.53   tt        2.061 ns  14.21 uW  29.30 fJ  98.3 / 0.6    98.5 / 0.0    0
+SS16T              16    27.53   ss        2.986 ns  10.20 uW  30.45 fJ  99.5 / 6.4    92.4 / 0.1    0
 ================== ===== ======= ========= ========= ========= ========= ============= ============= =======
 
 ``n`` is the transistor count, the kit's from its netlist, and ``um2`` the
 cell's area from its LEF. Delay is the worst over all patterns, and PDP is the
 average power times it. Each swing is the output's lowest 1 and highest 0 over
 all patterns, sampled just before every event, as a percentage of VDD. The
-sign-off holds every
-adder to no wrong output and to 10% of each rail at both corners. Five of
-those rows fail at ss and stand in ``signoff/pending`` with their figures:
+sign-off holds every adder to no wrong output and to 10% of each rail at both
+corners, and all three meet it. SS16T comes closest to a limit, with COUT's
+highest 0 at 6.4% and SUM's lowest 1 at 92.4% at ss. The PDP rows are
+stretch rows against the kit's fa_1 at tt and gate nothing.
 
-* the 26T gives 26 wrong outputs at ss, because its SUM takes up to 6.5 ns to
-  fall after A falls with B and CIN low, longer than the 5 ns between edges,
-  while its XOR node waits for the feedback pair;
-* SS16T's COUT reaches only 70% of VDD, and its SUM's highest 0 is 12%, at the
-  instant the next event arrives at ss: slow edges from the weak levels that
-  its multiplexers pass, not a lasting loss of level.
-
-The PDP rows are stretch rows against the kit's fa_1 at tt and gate nothing.
+At the first release (commit c0a2901), before the second flavours, the 26T
+took 6.50 ns at ss and gave 26 wrong outputs, and SS16T's COUT reached only
+70.4% of VDD at ss. The pass-device study below found the devices that cure
+both.
 
 Two figures of the bench have a second method in ``tests/paper_second_test.py``,
 which runs the bench on the CCMOS 28T at tt. At commit c0a2901:
@@ -86,31 +85,35 @@ which runs the bench on the CCMOS 28T at tt. At commit c0a2901:
   from the loads' C V^2, the Liberty's internal energies of its output edges
   and the input inverters' charge (within 30%).
 
-The paper bench on schematics
------------------------------
+Schematic against extracted
+---------------------------
 
 ``make paper-schematic`` runs the same bench on each adder's schematic, which
-has no wiring, and on the kit's ``fa_1`` as the kit's library netlist gives it.
-At commit 57fd752, four runs at once:
+has no wiring, and on the kit's ``fa_1`` as the kit's library netlist gives it,
+read in place from ``$PDK_ROOT``. Beside the extracted figures of the table
+above, both at commit 3ccce29:
 
-================== ========= ========= ========= ========= ============= ============= =======
-cell               corner    delay     power     PDP       COUT swing    SUM swing     wrong
-================== ========= ========= ========= ========= ============= ============= =======
-kit fa_1           tt        0.443 ns  9.34 uW   4.14 fJ   100.0 / 0.0   100.0 / 0.0   0
-kit fa_1           ss        0.704 ns  7.28 uW   5.12 fJ   100.0 / 0.0   100.0 / 0.0   0
-CCMOS 28T          tt        0.361 ns  12.49 uW  4.52 fJ   100.0 / 0.0   100.0 / 0.0   0
-CCMOS 28T          ss        0.555 ns  9.81 uW   5.44 fJ   100.0 / 0.0   100.0 / 0.0   0
-26T hybrid         tt        1.243 ns  11.81 uW  14.68 fJ  100.0 / 0.0   100.0 / 0.0   0
-26T hybrid         ss        2.284 ns  9.38 uW   21.42 fJ  100.0 / 0.0   100.0 / 0.0   0
-SS16T              tt        1.705 ns  9.54 uW   16.26 fJ  98.7 / 0.0    99.2 / 0.0    0
-SS16T              ss        2.454 ns  6.78 uW   16.63 fJ  97.9 / 0.1    99.6 / 0.7    0
-================== ========= ========= ========= ========= ============= ============= =======
+============ ======= ============ ============ ======= ============ ============ =======
+cell         corner  delay,       delay,       ratio   PDP,         PDP,         ratio
+                     schematic    extracted            schematic    extracted
+============ ======= ============ ============ ======= ============ ============ =======
+kit fa_1     tt      0.443 ns     0.688 ns     1.55    4.14 fJ      8.52 fJ      2.06
+kit fa_1     ss      0.704 ns     1.170 ns     1.66    5.12 fJ      11.40 fJ     2.23
+CCMOS 28T    tt      0.361 ns     0.714 ns     1.98    4.52 fJ      13.35 fJ     2.95
+CCMOS 28T    ss      0.555 ns     1.109 ns     2.00    5.44 fJ      16.35 fJ     3.00
+26T hybrid   tt      0.628 ns     1.770 ns     2.82    7.57 fJ      35.15 fJ     4.64
+26T hybrid   ss      1.019 ns     2.903 ns     2.85    10.18 fJ     48.03 fJ     4.72
+SS16T        tt      1.512 ns     2.061 ns     1.36    15.17 fJ     29.30 fJ     1.93
+SS16T        ss      2.049 ns     2.986 ns     1.46    14.63 fJ     30.45 fJ     2.08
+============ ======= ============ ============ ======= ============ ============ =======
 
-On its schematic every adder is correct and within 10% of each rail at both
-corners. The wiring of the layouts is what fails the 26T and SS16T at ss. The
-26T's worst delay grows from 2.28 ns to 6.50 ns once extracted, and SS16T's
-from 2.45 ns to 3.79 ns. The extraction costs the kit's ``fa_1`` 55% in delay
-at tt and 66% at ss, and our CCMOS 28T, at 2.7 times its area, 98% and 100%.
+Every schematic is correct and within 10% of each rail at both corners. The
+layout costs the kit's cell 55% to 66% in delay, and our CCMOS 28T, at 2.7
+times its area, twice its schematic delay. The 26T's layout costs the most,
+2.8 times; which of its nodes carries that cost was not measured here.
+SS16T's layout costs the least in proportion, and its schematic is already
+the slowest, 3.4 times the kit's at tt. The schematic column is the
+topology's share of each figure, and the ratio the layout's.
 
 The pass-device study
 ---------------------
@@ -119,15 +122,17 @@ The pass-device study
 devices of a cell to move from ``pfet_01v8_hvt`` to ``pfet_01v8`` or from
 ``nfet_01v8`` to ``nfet_01v8_lvt`` so that the cell meets the paper bench's
 sign-off rows at tt and ss on its extracted netlist, on its schematic and in a
-chain of four schematics. The extracted netlists are those of the committed
-layouts, with the models exchanged on the devices that each schematic device
-became. Unchanged, they give the figures of the first table on this page, for
-example the 26T's 6.499 ns and 26 wrong outputs at ss. The candidates are the devices for which ``sumplace check-sizing``
-allows a second flavour, as ``tests/cases/study/`` holds them: eleven in each
-cell. The 0.60 um NMOS of the 26T's transmission gate, XMN6, and of SS16T's
-carry multiplexer, XMN_COUT_MUX, take no ``nfet_01v8_lvt``. The hvt version has
-every candidate at its default flavour, so SS16T's two multiplexer PMOS count as
-changes.
+chain of four schematics. The extracted netlists are those of the first
+release's layouts (commit 515ea32), with the models exchanged on the devices
+that each schematic device became. Unchanged, they give the first release's
+figures, for example the 26T's 6.499 ns and 26 wrong outputs at ss. The
+candidates are the devices for which ``sumplace check-sizing`` allows a second
+flavour: eleven in each cell. The 0.60 um NMOS of the 26T's transmission gate,
+XMN6, and of SS16T's carry multiplexer, XMN_COUT_MUX, take no
+``nfet_01v8_lvt``, because no lvt finger that wide can be drawn
+(doc/sizing.rst). The hvt version has every candidate at its default flavour,
+so SS16T's two multiplexer PMOS, ``pfet_01v8`` since the first release, count
+as changes.
 
 ``make pass-study JOBS=4`` ran both cells at commit e6b309e with the
 default bound of three changes, with ``STUDY_GENERATOR`` naming a generator
@@ -158,21 +163,31 @@ chain ss      XMP3       1.234 ns  32.81 uW  40.49 fJ  100.0 / 0.0   100.0 / 0.0
 The chain's power covers four adders and eighteen inverters, and its swings are
 those of the last COUT and the last SUM.
 
-No variant of SS16T with three changes or fewer passes every case, and
-``make pass-study`` ends with exit code 1. Its nearest variant,
-XMP_COUT_INV+XMP_COUT_MUX+XMP_SUM_MUX, misses only on the extracted cell at ss,
-where SUM's highest 0 is 12.05% of VDD. The committed SS16T, XMP_COUT_MUX+XMP_SUM_MUX
-here, gives the 70.4% and 12.0% of the sign-off's table above. With
-``python3 benches/pass_study.py sumplace__fa_ss16t_1 --bound 4 --jobs 4`` on the
-same candidates and netlists, two variants of four changes pass the extracted
-cell and the schematic at both corners and the chain at tt. They are the three
-changes above with XMN_SUM_MUX or XMN_SUM_INV as ``nfet_01v8_lvt``. Both fail
-the chain at ss, whose last COUT still stands at 80.7% and 82.3% of VDD when a
-0 is due. Its slowest fall, when A and CIN fall together with B high, comes
-5.5 ns after the event and so after the next one, and the last COUT is wrong 11
-times. SS16T therefore needs at least five changes, and a run with
-``--bound 5`` decides which. The faster of the two, with XMN_SUM_MUX, beside
-the hvt version:
+SS16T has no variant that passes all six cases. With three changes or fewer,
+nothing passes the extracted cell at ss, and ``make pass-study`` ends with exit
+code 1. The nearest, XMP_COUT_INV+XMP_COUT_MUX+XMP_SUM_MUX, misses only SUM's
+highest 0 there, at 12.05% of VDD. ``python3 benches/pass_study.py
+sumplace__fa_ss16t_1 --bound 4 --jobs 4`` on the same candidates and netlists
+(577 runs) found two variants of four changes that pass the extracted cell and
+the schematic at both corners and the chain at tt: those three changes with
+XMN_SUM_MUX or XMN_SUM_INV as ``nfet_01v8_lvt``, at 2.897 and 2.912 ns on the
+extracted cell at ss. Both fail the chain at ss. Its last COUT falls 5.5 ns
+after A and CIN fall together with B high, after the next event, and is wrong
+11 times, at 80.7% of VDD when a 0 is due. ``python3 benches/pass_study.py
+sumplace__fa_ss16t_1 --least 5 --bound 5 --jobs 6``, with the study of commit
+b3c3dc6 on the cells and netlists above (533 runs), then ran every variant of
+five changes. Thirteen pass
+the extracted cell at ss. The two that also pass the chain at ss add the COUT
+inverter's NMOS as ``nfet_01v8_lvt``, which pulls COUT down against the
+``pfet_01v8`` above it, but the same NMOS leaves the last COUT of the chain at
+89.93% and 89.86% of VDD at tt, a hair under the 90% row. Variants of six
+changes or more were not run.
+
+SS16T is therefore drawn with the fewest changes that make the cell itself
+correct and within 10% of each rail at both corners, which is what sign-off's
+rows hold: the four changes with XMN_SUM_MUX, the faster of the two. Its miss
+in the chain at ss stays in ``signoff/pending`` with these figures. Beside the
+hvt version:
 
 ============= ========== ========= ========= ========== ============= ============= =======
 case          variant    delay     power     PDP        COUT swing    SUM swing     wrong
@@ -196,12 +211,33 @@ every candidate at its default, SS16T gives wrong outputs in every case, as the
 logic check found before its multiplexer PMOS became ``pfet_01v8``
 (doc/topologies.rst). The COUT inverter's PMOS as ``pfet_01v8`` lifts COUT's
 lowest 1 on the extracted cell at ss from 70.4% to 99.5%, but its highest 0
-rises from 0.6% to about 9%, close to the 10% row.
+rises from 0.6% to about 9%, close to the 10% row, because the same PMOS is
+half on while the carry multiplexer's NMOS holds ``coutb`` at its weak high.
 
-Each run has one thread, and four ran at once on a machine that other work
-shared. The 26T took 755 s for 32 runs of 80 s on average, SS16T 2327 s for
-237 runs of 38 s with a bound of three, and 6768 s for 577 runs of 46 s with a
-bound of four.
+Each run has one thread. Four ran at once for the 26T and SS16T up to four
+changes, on a machine that other work shared: the 26T took 755 s for 32 runs,
+SS16T 2327 s for 237 runs with a bound of three and 6768 s for 577 runs with a
+bound of four. The run of five changes took 4227 s for 533 runs, six at once.
+
+The chosen versions, drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both cells were drawn with their chosen flavours, extracted by ``signoff
+extract`` and run through the paper bench by sign-off (first table of this
+page, commit 3ccce29). The study's figures on the first release's wiring
+predicted them closely:
+
+=========== ======= ==================== ======================
+cell        corner  study, old wiring    drawn and extracted
+=========== ======= ==================== ======================
+26T hybrid  tt      1.662 ns             1.770 ns
+26T hybrid  ss      2.720 ns             2.903 ns
+SS16T       tt      2.003 ns             2.061 ns
+SS16T       ss      2.897 ns             2.986 ns
+=========== ======= ==================== ======================
+
+The 26T grows from 38 to 41 sites, because a ``pfet_01v8`` sits in a hole of
+the hvtp band and lowers the cell's PMOS row. SS16T keeps its 22 sites.
 
 The header
 ----------
@@ -228,19 +264,19 @@ What the margins cost
 
 Every cell is drawn at the rule table's values, a 0.010 um margin above the
 kit's minima on spacing, enclosure and extension, and also at the plain
-minima. ``reports/margins.md`` gives both:
+minima. ``reports/margins.md`` gives both, at commit 3ccce29:
 
 ========================= ============ ============== ===================== ==================
 cell                      table values kit minima     doubled landings      sites the margins
                                                       (table, minima)       cost
 ========================= ============ ============== ===================== ==================
 sumplace__fa_ccmos28t_1   43 sites     42 sites       11 of 73, 14 of 72    1
-sumplace__fa_hybrid26t_1  38 sites     34 sites       1 of 60, 6 of 60      4
-sumplace__fa_ss16t_1      22 sites     20 sites       4 of 36, 9 of 37      2
+sumplace__fa_hybrid26t_1  41 sites     38 sites       4 of 58, 7 of 58      3
+sumplace__fa_ss16t_1      22 sites     21 sites       4 of 37, 8 of 37      1
 sumplace__header_1        12 sites     12 sites       13 of 13, 13 of 13    0
 ========================= ============ ============== ===================== ==================
 
-The margins cost the adders one to four sites each, 2% to 11% of their width,
+The margins cost the adders one to three sites each, 2% to 7% of their width,
 and keep more landings at one contact: ``reports/contacts.md`` lists each
 single one with the reason a second did not fit.
 
@@ -280,6 +316,34 @@ The 28T's deck is the slowest because its extracted netlist is the largest,
 since at ss its COUT rises from a weak low and the screen gives its largest
 load a window of 80 ns, yet it still runs fastest.
 
+Energy behind a weak level
+--------------------------
+
+With ``pfet_01v8`` in its COUT inverter, SS16T draws a current after some
+edges that neither Liberty's energy nor its leakage holds. At ss, after A
+falls with B high and CIN low, the carry multiplexer's NMOS leaves ``coutb``
+near 0.9 V, and the COUT inverter's PMOS stays half on against its NMOS. A
+probe deck on the extracted cell (``tran`` of A falling at 61 ns, 0.5 fF on
+each output) gave these supply currents and energies since the edge:
+
+============ ============ ================== =================
+time after   ``coutb``    supply current     supply energy
+the edge                                     since the edge
+============ ============ ================== =================
+2 ns         0.887 V      3.43 uA            30.4 fJ
+10 ns        0.976 V      1.60 uA            57.7 fJ
+59 ns        1.051 V      0.75 uA            136.7 fJ
+============ ============ ================== =================
+
+The DC leakage of that state, with ``coutb`` settled near VPWR, is 2.3 nA. An
+energy that counted the current as the edge's would grow with its window, and
+sign-off's arcs check, at 36.7 to 38.6 fJ for A's COUT edges at 10 ps into
+0.5 fF at ss, found 62.7 fJ in the Liberty when the window ran to ten times
+the edge's delay and slew. The characteriser therefore takes off the current
+that the supplies have settled to at the window's end (README, section
+Characterisation), and the arcs check passes. The paper bench's power, which
+integrates the supply over each 40 ns pattern, includes this current.
+
 Second methods
 --------------
 
@@ -312,43 +376,44 @@ whose every stage propagates, from the first carry-in to the last carry-out
 and sum, with the slower of the two settings of A and B at each edge. The
 second method is OpenSTA on the routed block, ``block/cascade_sta.tcl``, with
 the block's parasitics, the same Liberty, and the same paths from the first
-adder's CIN pin. ``make cascade`` ran both at commit b983f8f:
+adder's CIN pin. ``make cascade`` ran both at commit 3ccce29:
 
 ============================ ======== ========= ========= ========= =========
 figure                       corner   ngspice   OpenSTA   share     verdict
 ============================ ======== ========= ========= ========= =========
-CCMOS 28T, carry rising      tt       1.884 ns  1.707 ns  -9.4%     within
-CCMOS 28T, carry falling     tt       1.821 ns  1.676 ns  -8.0%     within
-CCMOS 28T, sum rising        tt       2.140 ns  1.921 ns  -10.3%    within
-CCMOS 28T, sum falling       tt       1.968 ns  1.912 ns  -2.9%     within
-26T, carry rising            tt       1.886 ns  1.735 ns  -8.0%     within
-26T, carry falling           tt       1.493 ns  1.502 ns  +0.6%     within
-26T, sum rising              tt       1.495 ns  1.401 ns  -6.3%     within
-26T, sum falling             tt       1.857 ns  1.694 ns  -8.7%     within
-SS16T, carry rising          tt       6.367 ns  10.43 ns  +64%      miss
-SS16T, carry falling         tt       2.538 ns  2.474 ns  -2.5%     within
-SS16T, sum rising            tt       2.419 ns  3.226 ns  +33%      miss
-SS16T, sum falling           tt       5.139 ns  10.09 ns  +96%      miss
-CCMOS 28T, carry rising      ss       2.816 ns  2.656 ns  -5.7%     within
-CCMOS 28T, carry falling     ss       2.827 ns  2.699 ns  -4.5%     within
-CCMOS 28T, sum rising        ss       3.315 ns  3.061 ns  -7.7%     within
-CCMOS 28T, sum falling       ss       3.210 ns  2.988 ns  -6.9%     within
-26T, carry rising            ss       2.842 ns  2.722 ns  -4.2%     within
-26T, carry falling           ss       2.607 ns  2.435 ns  -6.6%     within
-26T, sum rising              ss       2.365 ns  2.279 ns  -3.7%     within
-26T, sum falling             ss       2.699 ns  2.695 ns  -0.2%     within
-SS16T, carry rising          ss       11.42 ns  15.26 ns  +34%      miss
-SS16T, carry falling         ss       6.794 ns  7.403 ns  +9.0%     within
-SS16T, sum rising            ss       5.723 ns  7.792 ns  +36%      miss
-SS16T, sum falling           ss       9.405 ns  15.34 ns  +63%      miss
+CCMOS 28T, carry rising      tt       1.839 ns  1.713 ns  -6.9%     within
+CCMOS 28T, carry falling     tt       1.760 ns  1.679 ns  -4.6%     within
+CCMOS 28T, sum rising        tt       2.064 ns  1.925 ns  -6.7%     within
+CCMOS 28T, sum falling       tt       1.920 ns  1.918 ns  -0.1%     within
+26T, carry rising            tt       1.557 ns  1.656 ns  +6.3%     within
+26T, carry falling           tt       1.433 ns  1.397 ns  -2.5%     within
+26T, sum rising              tt       1.453 ns  1.323 ns  -9.0%     within
+26T, sum falling             tt       1.474 ns  1.606 ns  +8.9%     within
+SS16T, carry rising          tt       4.518 ns  6.380 ns  +41%      miss
+SS16T, carry falling         tt       2.513 ns  2.786 ns  +10.9%    within
+SS16T, sum rising            tt       2.325 ns  3.547 ns  +53%      miss
+SS16T, sum falling           tt       3.763 ns  6.185 ns  +64%      miss
+CCMOS 28T, carry rising      ss       2.811 ns  2.665 ns  -5.2%     within
+CCMOS 28T, carry falling     ss       2.777 ns  2.704 ns  -2.6%     within
+CCMOS 28T, sum rising        ss       3.264 ns  3.068 ns  -6.0%     within
+CCMOS 28T, sum falling       ss       3.091 ns  2.997 ns  -3.1%     within
+26T, carry rising            ss       2.700 ns  2.608 ns  -3.4%     within
+26T, carry falling           ss       2.275 ns  2.291 ns  +0.7%     within
+26T, sum rising              ss       2.300 ns  2.168 ns  -5.7%     within
+26T, sum falling             ss       2.595 ns  2.566 ns  -1.1%     within
+SS16T, carry rising          ss       5.978 ns  8.558 ns  +43%      miss
+SS16T, carry falling         ss       7.546 ns  9.696 ns  +28.5%    miss
+SS16T, sum rising            ss       6.255 ns  9.844 ns  +57%      miss
+SS16T, sum falling           ss       5.301 ns  8.637 ns  +63%      miss
 ============================ ======== ========= ========= ========= =========
 
 The tolerance is 15%. The mirror adder and the 26T come within it at both
-corners, OpenSTA a little faster than ngspice. SS16T's rising carry does not.
-Each stage's COUT rises from the weak low that its multiplexer's PMOS leaves on
-``coutb``, with a slew of about 2.3 ns at tt, beyond the 1.5 ns at which the
-kit's grid of slews ends, so OpenSTA extrapolates every later stage's delay
-and overstates the chain. The six figures are listed misses in
-``signoff/pending``. A block that ripples its carry through SS16T should be
-timed from the bench, not from the Liberty alone.
-
+corners. SS16T's chain is faster than at the first release, its rising carry
+at ss from 11.42 to 5.98 ns, but OpenSTA still overstates it by 28% to 64%.
+OpenSTA's path report gives each inner COUT of the chain a slew of 1.36 to
+1.46 ns rising and 1.65 to 1.80 ns falling at ss. Each Liberty entry takes the
+slowest side state for its delay and for its slew separately, and OpenSTA
+chains both over four stages; the share of each side state was not separated.
+The seven figures are listed misses in ``signoff/pending``. A block that
+ripples its carry through SS16T should be timed from the bench, not from the
+Liberty alone.

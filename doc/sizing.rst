@@ -101,17 +101,34 @@ as it fails on a width that breaks the rule::
 test inverter a second flavour, and ``ss16t_lvt_wide.spice`` makes SS16T's
 carry multiplexer NMOS lvt; the check fails on each.
 
-The library's devices of a second flavour, each with the case that needs it:
+The library's devices of a second flavour:
 
-============================ ============== ========= ============== =====================================================
-cell                         device         role      flavour        case
-============================ ============== ========= ============== =====================================================
-sumplace__fa_hybrid26t_1     XMP3           keeper    pfet_01v8      CASE26
-sumplace__fa_ss16t_1         XMP_COUT_MUX   pass      pfet_01v8      CASE16
-sumplace__fa_ss16t_1         XMP_SUM_MUX    pass      pfet_01v8      CASE16
-sumplace__fa_ss16t_1         XMP_COUT_INV   inverter  pfet_01v8      CASE16
-sumplace__fa_ss16t_1         XMN_SUM_MUX    pass      nfet_01v8_lvt  CASE16
-============================ ============== ========= ============== =====================================================
+========================= ============== ========= ==============
+cell                      device         role      flavour
+========================= ============== ========= ==============
+sumplace__fa_hybrid26t_1  XMP3           keeper    pfet_01v8
+sumplace__fa_ss16t_1      XMP_COUT_MUX   pass      pfet_01v8
+sumplace__fa_ss16t_1      XMP_SUM_MUX    pass      pfet_01v8
+sumplace__fa_ss16t_1      XMP_COUT_INV   inverter  pfet_01v8
+sumplace__fa_ss16t_1      XMN_SUM_MUX    pass      nfet_01v8_lvt
+========================= ============== ========= ==============
+
+The cases that need them, from the pass-device study on the first release's
+extracted layouts at ss (doc/results.rst):
+
+* The 26T with every device at its default gives 26 wrong outputs and a
+  worst delay of 6.50 ns, because ``hb`` waits for XMP3 to charge it. With
+  XMP3 as ``pfet_01v8`` it gives none, in 2.72 ns. XMP1 or XMP2 alone also
+  cure it, more slowly (3.74 and 3.70 ns).
+* SS16T with every device at its default gives 85 wrong outputs. No variant
+  of three changes or fewer is correct and within 10% of each rail; the
+  nearest, both multiplexer PMOS and the COUT inverter's PMOS as
+  ``pfet_01v8``, leaves SUM's highest 0 at 12.05% of VDD. The sum
+  multiplexer's NMOS as ``nfet_01v8_lvt`` then raises the weak high that it
+  passes to ``sumb``, and SUM falls within the limit: COUT's highest 0 is
+  8.8% and SUM's lowest 1 93.7%, in 2.90 ns. Four such cells in a chain
+  still miss at ss, and the study's variants of five changes that cure the
+  chain there miss it at tt, so the cell keeps these four (``signoff/pending``).
 
 sumplace__fa_ccmos28t_1
 -----------------------
@@ -161,66 +178,69 @@ sumplace__fa_hybrid26t_1
 
 Output of ``sumplace check-sizing cells/sumplace__fa_hybrid26t_1``::
 
-    sumplace__fa_hybrid26t_1 XMP1 n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMP2 n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN1 n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_hybrid26t_1 XMN2 n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_hybrid26t_1 XMN3 n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_hybrid26t_1 XMP3 n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN4 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMP4 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMN5 n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_hybrid26t_1 XMP5 n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN6 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMP6 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMN7 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN8 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN9 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN10 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN11 n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMP7 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMP8 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMP9 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMP10 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMP11 n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_hybrid26t_1 XMN12 n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_hybrid26t_1 XMP12 n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_hybrid26t_1 XMN13 n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_hybrid26t_1 XMP13 n=1 w=0.600 rule=0.600 ok
+    sumplace__fa_hybrid26t_1 XMP1 n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMP2 n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN1 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMN2 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMN3 n=1 w=0.420 rule=0.420 role=keeper flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMP3 n=1 w=0.600 rule=0.600 role=keeper flavour=pfet_01v8 allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN4 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMP4 n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMN5 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMP5 n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN6 n=2 w=0.600 rule=0.600 role=pass flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMP6 n=2 w=1.200 rule=1.200 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN7 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN8 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN9 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN10 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMN11 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMP7 n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMP8 n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMP9 n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMP10 n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMP11 n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMN12 n=1 w=0.420 rule=0.420 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_hybrid26t_1 XMP12 n=1 w=0.600 rule=0.600 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_hybrid26t_1 XMN13 n=1 w=0.420 rule=0.420 role=inverter flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMP13 n=1 w=0.600 rule=0.600 role=inverter flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
 
 Every NMOS fits in one finger. The seven 1.20 um PMOS fold into two fingers of
 0.60 um each, so the cell has 13 NMOS and 20 PMOS fingers.
+
+XMP3 is ``pfet_01v8``, so the cell's PMOS row comes down as SS16T's does, and
+its finger limit of 0.655 um still takes the 1.20 um PMOS in two fingers.
 
 sumplace__fa_ss16t_1
 --------------------
 
 Output of ``sumplace check-sizing cells/sumplace__fa_ss16t_1``::
 
-    sumplace__fa_ss16t_1 XMN_CIN_INV n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_ss16t_1 XMP_CIN_INV n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMN_XOR_PASS n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_ss16t_1 XMP_XOR_PASS n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMN_XOR_INV n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_ss16t_1 XMP_XOR_INV n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMN_A_INV n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMP_A_INV n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_ss16t_1 XMN_COUT_MUX n=2 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMP_COUT_MUX n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_ss16t_1 XMP_SUM_MUX n=2 w=1.200 rule=1.200 ok
-    sumplace__fa_ss16t_1 XMN_COUT_INV n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_ss16t_1 XMP_COUT_INV n=1 w=0.600 rule=0.600 ok
-    sumplace__fa_ss16t_1 XMN_SUM_INV n=1 w=0.420 rule=0.420 ok
-    sumplace__fa_ss16t_1 XMP_SUM_INV n=1 w=0.600 rule=0.600 ok
+    sumplace__fa_ss16t_1 XMN_CIN_INV n=1 w=0.420 rule=0.420 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_ss16t_1 XMP_CIN_INV n=1 w=0.600 rule=0.600 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_ss16t_1 XMN_XOR_PASS n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_ss16t_1 XMP_XOR_PASS n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_ss16t_1 XMN_XOR_INV n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_ss16t_1 XMP_XOR_INV n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_ss16t_1 XMN_A_INV n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_ss16t_1 XMP_A_INV n=2 w=1.200 rule=1.200 role=static flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt ok
+    sumplace__fa_ss16t_1 XMN_COUT_MUX n=2 w=0.600 rule=0.600 role=pass flavour=nfet_01v8 allowed=nfet_01v8 ok
+    sumplace__fa_ss16t_1 XMP_COUT_MUX n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8 allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_ss16t_1 XMN_SUM_MUX n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8_lvt allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_ss16t_1 XMP_SUM_MUX n=2 w=1.200 rule=1.200 role=pass flavour=pfet_01v8 allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_ss16t_1 XMN_COUT_INV n=1 w=0.420 rule=0.420 role=inverter flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_ss16t_1 XMP_COUT_INV n=1 w=0.600 rule=0.600 role=inverter flavour=pfet_01v8 allowed=pfet_01v8_hvt,pfet_01v8 ok
+    sumplace__fa_ss16t_1 XMN_SUM_INV n=1 w=0.420 rule=0.420 role=inverter flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_ss16t_1 XMP_SUM_INV n=1 w=0.600 rule=0.600 role=inverter flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
 
 Every NMOS fits in one finger. The two 1.20 um PMOS, XMP_A_INV and
 XMP_SUM_MUX, fold into two fingers of 0.60 um each, so the cell has 8 NMOS and
 10 PMOS fingers.
 
-The two multiplexer PMOS are ``pfet_01v8`` (doc/topologies.rst), which the
-rule sizes as any other PMOS. They lower the cell's PMOS row, and with it the
-PMOS finger limit, to 0.655 um, so the two 1.20 um PMOS still take two
-fingers.
+The three ``pfet_01v8`` (doc/topologies.rst) are sized as any other PMOS.
+They lower the cell's PMOS row, and with it the PMOS finger limit, to
+0.655 um, so the two 1.20 um PMOS still take two fingers. The 0.42 um
+``nfet_01v8_lvt`` fits in one lvt finger, whose limit is 0.470 um.
 
 Sleep switches
 --------------
