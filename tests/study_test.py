@@ -1,5 +1,6 @@
 import contextlib
 import io
+import os
 import sys
 import tempfile
 import unittest
@@ -304,6 +305,41 @@ class NearMisses(unittest.TestCase):
         study.results[screened.name, "chain_ss"] = figures(sum_highest_zero_pct=40.0)
         study.results[failed.name, "extracted_ss"] = figures(sum_highest_zero_pct=10.5)
         self.assertEqual(study.closest(), [screened, failed])
+
+
+class EarlierRuns(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="study_test_"))
+        self.netlist = self.folder / "extracted.spice"
+        self.netlist.write_text(EXTRACTED)
+        self.figures = self.folder / "figures.txt"
+        self.figures.write_text("".join(f"{name} = 1.5\n" for name in pass_study.FIGURES))
+        # the figures an hour newer than the bench and the netlist
+        later = max(path.stat().st_mtime for path in pass_study.BENCH_FILES) + 3600
+        os.utime(self.netlist, (later - 60, later - 60))
+        os.utime(self.figures, (later, later))
+
+    def study(self, *flags):
+        options = pass_study.arguments(["nokit_fa_1", "--out", str(self.folder), *flags])
+        return pass_study.Study(options, "nokit_fa_1", [], [], [], {}, [], LIMITS)
+
+    def test_figures_newer_than_the_netlist_and_the_bench_are_taken(self):
+        figures = self.study("--reuse").earlier(self.folder, self.netlist)
+        self.assertEqual(figures["pdp_fj"], 1.5)
+
+    def test_without_reuse_nothing_is_taken(self):
+        self.assertIsNone(self.study().earlier(self.folder, self.netlist))
+
+    def test_a_netlist_newer_than_the_figures_runs_again(self):
+        made = self.figures.stat().st_mtime
+        os.utime(self.netlist, (made + 1, made + 1))
+        self.assertIsNone(self.study("--reuse").earlier(self.folder, self.netlist))
+
+    def test_garbled_figures_run_again(self):
+        made = self.figures.stat().st_mtime
+        self.figures.write_text("pdp_fj = 3.1.2\n")
+        os.utime(self.figures, (made, made))
+        self.assertIsNone(self.study("--reuse").earlier(self.folder, self.netlist))
 
 
 class Figures(unittest.TestCase):

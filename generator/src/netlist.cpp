@@ -265,21 +265,26 @@ struct Channels {
       byNode[schematic.devices[i].source].push_back(i);
     }
   }
+
+  const std::vector<size_t>& at(const std::string& node) const {
+    static const std::vector<size_t> none;
+    auto found = byNode.find(node);
+    return found == byNode.end() ? none : found->second;
+  }
 };
 
 }  // namespace
 
 std::map<std::string, int> seriesDepth(const Schematic& schematic, const CellSpec& spec) {
-  Channels channels(schematic, spec);
+  const Channels channels(schematic, spec);
   const auto& terminal = channels.terminal;
-  auto& byNode = channels.byNode;
   std::vector<bool> used(schematic.devices.size(), false);
 
   // Longest run of devices from `node` through inner nodes to a terminal node.
   std::function<int(const std::string&)> reach = [&](const std::string& node) -> int {
     if (terminal.count(node)) return 0;
     int best = -1;
-    for (size_t j : byNode[node]) {
+    for (size_t j : channels.at(node)) {
       if (used[j]) continue;
       const Device& next = schematic.devices[j];
       const std::string& far = next.drain == node ? next.source : next.drain;
@@ -328,9 +333,8 @@ const char* roleName(DeviceRole role) {
 }
 
 std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const CellSpec& spec) {
-  Channels channels(schematic, spec);
+  const Channels channels(schematic, spec);
   const auto& terminal = channels.terminal;
-  auto& byNode = channels.byNode;
   std::set<std::string> inputs;
   std::map<std::string, PinUse> supplies;
   for (const auto& [pin, use] : spec.pins) {
@@ -346,7 +350,7 @@ std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const 
     auto rail = supplies.find(node);
     if (rail != supplies.end()) return rail->second == use;
     bool found = false;
-    for (size_t j : byNode[node]) {
+    for (size_t j : channels.at(node)) {
       const Device& next = schematic.devices[j];
       if (used[j] || next.row != row) continue;
       const std::string& far = next.drain == node ? next.source : next.drain;
@@ -366,7 +370,7 @@ std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const 
   // A restored net has a pull-up of PMOS and a pull-down of NMOS on the same
   // gates, as a static gate's output has.
   std::set<std::string> restored;
-  for (const auto& [net, devices] : byNode) {
+  for (const auto& [net, devices] : channels.byNode) {
     if (supplies.count(net)) continue;
     std::set<std::string> up, down;
     if (railPaths(net, Row::P, PinUse::Power, &up) && railPaths(net, Row::N, PinUse::Ground, &down) && up == down) restored.insert(net);
@@ -378,7 +382,7 @@ std::map<std::string, DeviceRole> deviceRoles(const Schematic& schematic, const 
       found->insert(node);
       return;
     }
-    for (size_t j : byNode[node]) {
+    for (size_t j : channels.at(node)) {
       if (used[j]) continue;
       const Device& next = schematic.devices[j];
       used[j] = true;
