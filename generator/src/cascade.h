@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise.h"
+#include "characterise/corner.h"
 
 namespace sumplace {
 

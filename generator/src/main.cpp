@@ -7,7 +7,8 @@
 #include <vector>
 
 #include "cascade.h"
-#include "characterise.h"
+#include "characterise/characterise.h"
+#include "characterise/verilog_writer.h"
 #include "deck.h"
 #include "draw.h"
 #include "netlist.h"

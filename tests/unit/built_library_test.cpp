@@ -7,7 +7,7 @@
 #include <sstream>
 
 #include "cascade.h"
-#include "characterise.h"
+#include "characterise/characterise.h"
 #include "common.h"
 #include "support.h"
 

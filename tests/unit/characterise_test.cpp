@@ -1,11 +1,13 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
-
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <functional>
 
-#include "characterise.h"
+#include "characterise/characterise.h"
+#include "characterise/tables.h"
 #include "logic.h"
 #include "support.h"
 
@@ -115,6 +117,57 @@ TEST(DeckOutput, AFailedMeasureFails) {
   EXPECT_NE(failure([&] { parseDeckOutput(text, "deck.log", 1, 0); }).find("deck.log:" + line + ": ngspice:"), std::string::npos);
 }
 
+// ngspice names the measure in its error line and again in the line that
+// follows; the failure keeps the transient that the last marker opened.
+TEST(DeckOutput, AFailedMeasureNamesItsTransientAndMeasure) {
+  for (const char* line : {"Error: measure  b50  when(WHEN) : out of interval", " meas tran b50 when v(VVPWR)=0.9 fall=1 td=1e-09 failed!"}) {
+    std::string text = "sumplace 0 begin\n" + transientLines(0) + "sumplace 1 begin\n" + line + "\n";
+    try {
+      parseDeckOutput(text, "deck.log", 2, 0);
+      ADD_FAILURE() << line;
+    } catch (const DeckFailure& e) {
+      EXPECT_EQ(e.transient, 1) << line;
+      EXPECT_EQ(e.measure, "b50") << line;
+    }
+  }
+}
+
+TEST(DeckOutput, AnErrorBeforeTheFirstTransientBelongsToNone) {
+  try {
+    parseDeckOutput("Error: unknown model\n" + transientLines(0), "deck.log", 1, 0);
+    ADD_FAILURE();
+  } catch (const DeckFailure& e) {
+    EXPECT_EQ(e.transient, -1);
+  }
+}
+
+TEST(DeckOutput, AMarkerOutOfRangeFails) {
+  EXPECT_EQ(failure([&] { parseDeckOutput("sumplace 3 begin\n", "deck.log", 1, 0); }), "deck.log:1: transient 3 is out of range");
+}
+
+DeckStage oneTransient(int arc) {
+  DeckStage stage;
+  stage.transients = {{arc, {}, 0, 0}};
+  stage.windowsNs.assign(gridLoads().size(), 10);
+  return stage;
+}
+
+// A disable arc's output that stays on its level against the pull resistor
+// fails as an output that holds; an enable arc's failed measure does not.
+TEST(DeckLog, ADisabledOutputThatHoldsFailsByName) {
+  auto arcs = planArcs(spec("sumplace__header_1"), {"SLEEP", "VGND", "VNB", "VPB", "VPWR", "VVPWR"});
+  const std::string held = "sumplace 0 begin\nError: measure  b50  when(WHEN) : out of interval\n";
+  std::string message = failure([&] { readDeckLog(held, "deck.log", "sumplace__header_1", arcs, oneTransient(1), 0, {}); });
+  EXPECT_NE(message.find("sumplace__header_1: VVPWR holds after SLEEP rises"), std::string::npos) << message;
+  EXPECT_NE(message.find("does not cross 50% of VDD into the 10 kOhm pull resistor"), std::string::npos) << message;
+  EXPECT_NE(message.find("deck.log:2"), std::string::npos) << message;
+
+  const std::string late = "sumplace 0 begin\nError: measure  a50  when(WHEN) : out of interval\n";
+  message = failure([&] { readDeckLog(late, "deck.log", "sumplace__header_1", arcs, oneTransient(0), 0, {}); });
+  EXPECT_EQ(message.find("holds"), std::string::npos) << message;
+  EXPECT_NE(message.find("transient 0, the three_state_enable arc from SLEEP to VVPWR at 0.01 ns into 0.0005 pF"), std::string::npos) << message;
+}
+
 TEST(DeckOutput, AGarbledNumberFails) {
   std::string text = transientLines(0);
   text.replace(text.find("sumplace 0 a50 ") + 15, 3, "1.2x");
@@ -212,6 +265,86 @@ TEST(DeckOutput, AMissingSettledCurrentFails) {
   size_t at = lines.find("sumplace 0 sb ");
   lines.erase(at, lines.find('\n', at) - at + 1);
   EXPECT_EQ(failure([&] { parseDeckOutput(lines, "deck.log", 1, 0); }), "deck.log: transient 0 has no value for sb");
+}
+
+DeckCell headerDeck() {
+  DeckCell cell;
+  cell.name = "sumplace__header_1";
+  cell.netlist = "header.spice";
+  cell.ports = {"SLEEP", "VGND", "VNB", "VPB", "VPWR", "VVPWR"};
+  cell.inputs = {"SLEEP"};
+  cell.outputs = {"VVPWR"};
+  cell.functions = {{"VVPWR", "SLEEP ? 1'bz : 1'b1"}};
+  cell.threeState = {"VVPWR"};
+  return cell;
+}
+
+// The text of transient k: from its marker up to the next one.
+std::string transientText(const std::string& deck, int k) {
+  size_t from = deck.find("echo \"sumplace " + std::to_string(k) + " begin\"");
+  if (from == std::string::npos) return "";
+  return deck.substr(from, deck.find("destroy all", from) - from);
+}
+
+TEST(DeckText, EachTransientOpensWithItsMarkerAndEchoesEveryMeasure) {
+  auto arcs = planArcs(spec("sumplace__header_1"), headerDeck().ports);
+  DeckStage stage = oneTransient(0);
+  stage.transients.push_back({1, {}, 6, 6});
+  const std::string deck = writeDeck(headerDeck(), readCorners(sourcePath("signoff/sumplace.limits.toml")).at(1), arcs, stage, "models.spice");
+  for (int k : {0, 1}) {
+    const std::string text = transientText(deck, k);
+    ASSERT_FALSE(text.empty()) << k;
+    EXPECT_LT(text.find("begin"), text.find("\ntran ")) << k;
+    for (const auto& name : measureNames()) EXPECT_NE(text.find("echo \"sumplace " + std::to_string(k) + " " + name + " $&" + name + "\""), std::string::npos) << name;
+  }
+  EXPECT_EQ(transientText(deck, 2), "");
+}
+
+TEST(DeckText, OnlyTheMeasuredVectorsAreSaved) {
+  auto arcs = planArcs(spec("sumplace__header_1"), headerDeck().ports);
+  const std::string deck = writeDeck(headerDeck(), readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0), arcs, oneTransient(0), "m");
+  EXPECT_NE(deck.find("\nsave i(vpower) i(vnwell) v(SLEEP) i(v_SLEEP) v(VVPWR) i(vdrive_VVPWR)\n"), std::string::npos);
+  EXPECT_LT(deck.find("\nsave "), deck.find("\ntran "));
+}
+
+// The pull resistor loads the disabled output alone, and the enable arc's
+// output is held at ground until 0.1 ns before its edge.
+TEST(DeckText, TheDisableArcPullsItsOutputThroughTheStatedResistor) {
+  auto arcs = planArcs(spec("sumplace__header_1"), headerDeck().ports);
+  DeckStage stage = oneTransient(0);
+  stage.transients.push_back({1, {}, 0, 0});
+  const std::string deck = writeDeck(headerDeck(), readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0), arcs, stage, "m");
+  EXPECT_NE(transientText(deck, 0).find("alter rpull_VVPWR = 1e18\n"), std::string::npos);
+  EXPECT_NE(transientText(deck, 0).find("alter @vhold_VVPWR[pwl] = [ 0 1 8e-10 1 9e-10 0 ]"), std::string::npos);
+  EXPECT_NE(transientText(deck, 1).find("alter rpull_VVPWR = 10000\n"), std::string::npos);
+  EXPECT_NE(transientText(deck, 1).find("meas tran b50 when v(VVPWR)=0.9 fall=1"), std::string::npos);
+}
+
+// The command as `make` runs it, on a header whose virtual rail a bus keeper
+// holds up once the switch is off. The screen's first disable transient stops it.
+TEST(CharacteriseCommand, AHeaderWhoseRailHoldsFailsByName) {
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+  const std::string cell = "sumplace__testholder_1", cellDir = sourcePath("tests/cases/characterise/" + cell);
+  const std::string out = test::temporaryDirectory("holder");
+  writeFile(out + "/extracted/" + cell + ".spice", readFile(cellDir + "/" + cell + ".spice"));
+  writeFile(out + "/lef/" + cell + ".lef", "MACRO " + cell + "\n  SIZE 5.52 BY 2.72 ;\nEND " + cell + "\n");
+  const std::string command = "cd \"" + sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" characterise \"" + cellDir + "\" --out \"" + out +
+                              "\" --kit-models " + root + "/sky130A/libs.tech/combined/sky130.lib.spice 2> \"" + out + "/errors\"";
+  EXPECT_NE(std::system(command.c_str()), 0);
+  const std::string errors = readFile(out + "/errors");
+  EXPECT_NE(errors.find(cell + ": VVPWR holds after SLEEP rises, in transient 4, the three_state_disable arc from SLEEP to VVPWR at 0.01 ns"),
+            std::string::npos)
+      << errors;
+  EXPECT_FALSE(std::filesystem::exists(out + "/lib/sumplace__tt_025C_1v80.lib"));
+}
+
+TEST(CharacteriseCommand, AMissingExtractedNetlistFails) {
+  const std::string out = test::temporaryDirectory("unextracted");
+  const std::string command = "cd \"" + sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" characterise cells/sumplace__header_1 --out \"" + out +
+                              "\" --kit-models rules/sky130.toml 2> \"" + out + "/errors\"";
+  EXPECT_NE(std::system(command.c_str()), 0);
+  EXPECT_NE(readFile(out + "/errors").find(out + "/extracted/sumplace__header_1.spice"), std::string::npos) << readFile(out + "/errors");
 }
 
 }  // namespace

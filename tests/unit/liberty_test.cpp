@@ -2,7 +2,7 @@
 
 #include <cmath>
 
-#include "liberty.h"
+#include "characterise/liberty_writer.h"
 #include "support.h"
 
 namespace sumplace {

@@ -1,4 +1,4 @@
-#include "liberty.h"
+#include "characterise/liberty_writer.h"
 
 #include <algorithm>
 #include <cmath>
