@@ -10,7 +10,7 @@ GENERATOR := $(BUILD)/cmake/sumplace
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-APT_PACKAGES := cmake g++ libgtest-dev libtomlplusplus-dev
+APT_PACKAGES := cmake g++ ccache libgtest-dev libtomlplusplus-dev
 Z3_PIN := $(shell sed -n 's/^z3-solver==//p' requirements.txt)
 TOOLS := magic netgen klayout ngspice signoff openroad yosys sta
 
@@ -75,8 +75,16 @@ deps:
 	"$$python" -c "import z3, sys; sys.exit(z3.get_full_version() != '$(Z3_PIN)')" 2>/dev/null || \
 	  $$sudo "$$python" -m pip install --quiet --no-cache-dir -r requirements.txt
 
+# Objects go through ccache, whose cache sits in the build folder with paths
+# taken from the project's root. A planted fault's build, in a copy of the
+# project and its build folder, then compiles only what its patch changed.
+export CCACHE_DIR := $(abspath $(BUILD))/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+COMPILER_CACHE = $$(command -v ccache >/dev/null && echo -DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+
 generator: deps
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release $(COMPILER_CACHE) >/dev/null
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
 cells: $(VIEWS)
@@ -95,7 +103,7 @@ $(DENSITY)/mag/%.mag $(DENSITY)/cdl/%.cdl $(DENSITY)/lef/%.lef $(DENSITY)/verilo
     tests/cases/density/$$*/$$*.spice tests/cases/density/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
 	$(GENERATOR) build tests/cases/density/$* --out $(DENSITY) --any-sizing
 
-$(GENERATOR): $(wildcard generator/src/*) CMakeLists.txt
+$(GENERATOR): $(wildcard generator/src/*.* generator/src/characterise/*) CMakeLists.txt
 	$(MAKE) generator
 
 # Characterisation simulates the netlist that signoff extracts, as signoff's
@@ -254,12 +262,13 @@ test: all
 	@start=$$SECONDS; $(MAKE) --no-print-directory cascade || exit 1; echo "the cascade comparison took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory kit-paper || exit 1; echo "the kit's paper bench took $$((SECONDS - start)) s"
 
-# Remakes one cell's layout, for a planted fault: CELL=name.
+# Remakes one cell's layout, the one view that the checks of a planted fault
+# read: CELL=name.
 fault-cell:
 	rm -rf $(BUILD)/fault
-	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release $(COMPILER_CACHE) >/dev/null
 	cmake --build $(BUILD)/fault -j $(JOBS) --target sumplace
-	$(BUILD)/fault/sumplace build cells/$(CELL) --out $(BUILD) --only-table
+	$(BUILD)/fault/sumplace build cells/$(CELL) --out $(BUILD) --only-layout
 
 clean:
 	rm -rf $(BUILD)
@@ -269,3 +278,4 @@ pass-levels:
 	@mkdir -p $(BUILD)/probes
 	sed 's#KIT_MODELS#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#' benches/pass_levels.sp > $(BUILD)/probes/pass_levels.sp
 	cd $(BUILD)/probes && ngspice -b pass_levels.sp 2>&1 | grep -E '^[a-z_]+ = '
+

@@ -46,6 +46,7 @@ const char* kUsage =
     "  --keep-smt              leave every model's SMT-LIB2 text in OUT/smt\n"
     "  --kit-lef FILE          the kit's LEF, for the reports\n"
     "  --only-table            skip the solve at the kit minima\n"
+    "  --only-layout           write the .mag alone, as a planted fault's build does\n"
     "  --any-sizing            build without the sizing rule, for the density benchmark; gate lengths still hold\n"
     "  --library FIGURES       a library cell's figures, for density-report (repeatable)\n"
     "  --minima-out DIR        also write the layout and LEF of the solve at the kit minima\n"
@@ -67,6 +68,7 @@ struct Options {
   uint64_t rlimit = 0;
   bool keepSmt = false;
   bool onlyTable = false;
+  bool onlyLayout = false;
   bool anySizing = false;
   std::string minimaOut;
   std::vector<std::string> library;
@@ -118,6 +120,7 @@ Options parse(int argc, char** argv) {
     else if (a == "--rlimit") o.rlimit = rlimitOption(value());
     else if (a == "--keep-smt") o.keepSmt = true;
     else if (a == "--only-table") o.onlyTable = true;
+    else if (a == "--only-layout") o.onlyLayout = true;
     else if (a == "--any-sizing") o.anySizing = true;
     else if (a == "--library") o.library.push_back(value());
     else if (a == "--minima-out") o.minimaOut = value();
@@ -182,6 +185,10 @@ int build(const Options& o) {
       std::cout << cell << " table " << s.stage << ": rlimit " << s.rlimitUsed << ", " << s.seconds << " s\n";
     std::cout << cell << " table: " << layout.sites << " sites, route in " << layout.routeIterations << " rounds\n";
     reportRoundCount(cell + " table", layout);
+    if (o.onlyLayout) {
+      writeFile(o.out + "/mag/" + cell + ".mag", writeMag(layout, source));
+      continue;
+    }
     if (!o.onlyTable) {
       CellLayout minima = generateCell(schematic, spec, rules.atKitMinimum(), settings, DrawOptions{});
       figures.minima = figuresOf(minima);
