@@ -56,7 +56,7 @@ DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
 DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
 DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v,$(DENSITY)/$(v)))
 
-.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels clean
+.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels history-probe clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef characterise reports deck density block
@@ -279,3 +279,13 @@ pass-levels:
 	sed 's#KIT_MODELS#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#' benches/pass_levels.sp > $(BUILD)/probes/pass_levels.sp
 	cd $(BUILD)/probes && ngspice -b pass_levels.sp 2>&1 | grep -E '^[a-z_]+ = '
 
+# The history probe of benches/history_probe.sp on the extracted 28T, at ss.
+# Every measure and print of the deck must give its figure.
+history-probe: $(BUILD)/extracted/sumplace__fa_ccmos28t_1.spice $(GENERATOR)
+	@mkdir -p $(BUILD)/probes
+	$(GENERATOR) bench-deck benches/history_probe.sp $(abspath $<) --corner ss_100C_1v60 --kit-models $(KIT_MODELS) --deck $(BUILD)/probes/history_probe.sp
+	@cd $(BUILD)/probes && ngspice -b history_probe.sp > history_probe.txt 2>&1; \
+	if grep -inE '^error|failed|ignored' history_probe.txt; then echo "history probe: ngspice reported the lines above"; exit 1; fi; \
+	grep -E '^[a-z_0-9()]+ *= ' history_probe.txt > history_probe.figures; \
+	[ $$(wc -l < history_probe.figures) = $$(grep -cE '^(meas|print) ' history_probe.sp) ] || { echo "history probe: a figure is missing from build/probes/history_probe.txt"; exit 1; }; \
+	cat history_probe.figures
