@@ -113,11 +113,12 @@ First review
    * - 11
      - A fault build that redrew every cell did not fit the sign-off budget.
      - serious
-     - ``make fault-cell`` compiles the generator in a fresh folder and redraws
-       one cell at the table's values only.
-     - ``signoff run``: faults. The build's two steps, run by hand under
-       ``taskset -c 0,1`` at commit 80724a4, took 26 s to compile and 1.5 s
-       to draw.
+     - ``make fault-cell`` compiles the generator in a fresh folder through
+       ccache, whose cache ``make`` keeps in the build folder, so that only the
+       patched source and ``smt.cpp`` compile again, and redraws one cell's
+       layout at the table's values, the one view that the fault's check reads.
+     - ``signoff run``: faults; unit test ``Build.OnlyLayoutWritesTheMagAlone``.
+       The build times are in doc/results.rst, section Characterisation budget.
    * - 12
      - With the margins a 0.60 um finger has no room for a stacked pair of cuts.
      - serious for the study
@@ -393,16 +394,25 @@ and a new order of work. Its review reported five findings, numbered W1 to W5.
      - CI would pass 60 minutes with the fast corner, and the budget table did
        not add up.
      - medium
-     - The plan's budget has a two-corner and a three-corner column. The
-       characterisation is cut to a third of its cost per cell and corner
-       before the second release's cells, and the fast corner waits for it.
+     - The plan's budget has a two-corner and a three-corner column, and the
+       fast corner waits for a cut of the characterisation to a third of its
+       cost per cell and corner. That cut is not reached: 97% of a transient
+       is the solver's steps through its two edges, and the remedies that
+       would cut them change table entries by more than 1% (doc/results.rst,
+       section Characterisation budget). The decks now keep only the measured
+       vectors, which takes 17% off, and each fault's build compiles only what
+       its patch changes.
      - The step times that ``.ci/run`` prints; ``plan:characterise:third_of_cost``
        and ``plan:corner:ff_n40C_1v95``
    * - W5
      - In a train of ramps a disabled header's VVPWR floats at 1.67 V at ss,
        so the next enable has no edge to time.
      - medium
-     - Not built yet. The faster characterisation keeps one transient per
-       point for a three-state output and measures its disable into a stated
-       pull resistor.
-     - ``plan:characterise:third_of_cost``
+     - A three-state output keeps one transient per point, and its disable is
+       timed into a 10 kOhm resistor to ground. An output that holds its level
+       fails with the cell, the arc and the grid point. No arc runs as a train
+       of ramps, since a train changes the history of each edge (doc/results.rst,
+       section Characterisation budget).
+     - Unit tests ``CharacteriseCommand.AHeaderWhoseRailHoldsFailsByName``,
+       ``DeckLog.ADisabledOutputThatHoldsFailsByName`` and
+       ``DeckText.TheDisableArcPullsItsOutputThroughTheStatedResistor``

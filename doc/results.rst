@@ -286,35 +286,118 @@ Characterisation budget
 ``make`` characterises every cell at tt and ss with ``sumplace characterise``
 (README, section Characterisation). An adder runs 72 screen transients and
 882 grid transients per corner, nine arcs in two side states at 49 points. The
-header runs 8 and 98, and one more transient for its VVPWR capacitance. The
-seconds below are those of one ngspice deck, each run with one thread, taken
-from the times of each deck and its log in ``build/characterise/`` after
-``make`` at commit 3be78fc, on this machine with eight decks at once on eight
-cores.
+header runs 8 and 98, and one more transient for its VVPWR capacitance.
 
-=========================== ======= ================ ============== ===============
-cell                        corner  screen (s, 72)   grid (s, 882)  per transient
-=========================== ======= ================ ============== ===============
-sumplace__fa_ccmos28t_1     tt      57               433            0.49 s
-sumplace__fa_ccmos28t_1     ss      52               424            0.48 s
-sumplace__fa_hybrid26t_1    tt      33               273            0.31 s
-sumplace__fa_hybrid26t_1    ss      33               288            0.33 s
-sumplace__fa_ss16t_1        tt      19               113            0.13 s
-sumplace__fa_ss16t_1        ss      18               128            0.15 s
-sumplace__header_1          tt      5 (8)            8 (99)         0.08 s
-sumplace__header_1          ss      6 (8)            8 (99)         0.08 s
-=========================== ======= ================ ============== ===============
+Where the time of a deck goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The decks add up to 1898 s, 31.6 minutes of one core. ``make`` reported
-"characterisation took 491 s", 8.2 minutes on eight cores. Each deck spends
-about 6 s loading the kit's models before its first transient. On two cores
-the two longest grids, the 28T's, run side by side and the others follow, so
-the estimate is about 16 minutes.
+``benches/deck_split.py`` cuts the first seven transients out of the 28T's grid
+deck at ss (A to COUT with B low and CIN high, the smallest slew into each
+load) and counts the instructions of each cut under callgrind, which gives the
+same count on every run. The deck is the one that ``make`` writes at commit
+9e1f501, and the run was ``benches/deck_split.py
+build/characterise/sumplace__fa_ccmos28t_1/ss_100C_1v60/grid/deck.sp
+--transients 7 --out build/split``:
 
-The 28T's deck is the slowest because its extracted netlist is the largest,
-866 lines against 391 for SS16T. SS16T's deck has the longest transients,
-since at ss its COUT rises from a weak low and the screen gives its largest
-load a window of 80 ns, yet it still runs fastest.
+================================================ ============= ==================
+part                                             instructions  share of a
+                                                               transient
+================================================ ============= ==================
+model loading, once per deck                     18.78 G       (5.6 transients)
+operating point and set-up of each transient     0.082 G       2.4%
+measures                                         0.008 G       0.2%
+vectors that no measure reads, no longer stored  0.049 G       1.5%
+time steps                                       3.253 G       97.3%
+================================================ ============= ==================
+
+A transient costs 3.34 G instructions, and almost all of it is the solver's
+steps through the two output edges. Only fewer edges, or edges solved in
+fewer steps, would cut the cost by much, and the table entries rule out
+both.
+
+What was cut, and what was not
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck now keeps only the vectors that its measures read. That saves 1.5%
+of the instructions but 17% of the seconds (table below), which suggests that
+storing some 470 vectors at every time point costs more in memory traffic than
+in instructions. The Liberty it writes is the same, number for number, as
+before.
+
+A train of ramps, one transient per arc, side state and load that runs all
+seven slews, saves the operating point and set-up of six transients in seven
+(2.4% of each, from the table above) and their quiet first nanosecond. It
+also changes what each edge follows. Every transient's first edge now starts
+from its operating point, and its second follows the first by one window. In a train, the first edge of
+every later point follows the last point's edges instead. The CCMOS 28T's sum
+stage has series nodes that no device connects to a rail in some states, and
+they keep whatever charge the last edge left. ``make history-probe`` runs one
+edge of the extracted 28T at ss twice, from its operating point and again
+after one pulse of A (``benches/history_probe.sp``, commit 9e1f501):
+
+=============================== ================ ==================
+A rising, B low and CIN high     from the         after a pulse
+                                 operating point
+=============================== ================ ==================
+COUT rising, delay              285.1 ps         276.2 ps (-3.1%)
+SUM falling, delay              633.2 ps         608.3 ps (-3.9%)
+node ns2, 0.1 ns before A       0.000 V          0.768 V
+node ps3, 0.1 ns before A       0.405 V          0.686 V
+=============================== ================ ==================
+
+A train would therefore move the 28T's delay tables by 3% to 4%. Running the
+positive arc from an input to COUT and the negative arc from it to SUM, which
+share their side states, in one transient would save a third of the
+transients, but one of the two arcs would then time its first edge after the
+other's, with the same effect. Neither is built.
+
+Fewer steps per edge means a coarser error control. The same probe run at the
+sign-off's coarse setting, ``trtol`` 0.5 in place of 0.15, takes 598 time
+points against 884 (-32%), and moves the COUT rise's slew from 80.61 to
+81.22 ps (+0.8%) and the input's charge over the next 10 ns from 18.90 to
+18.65 fC (-1.3%). A scratch script that ran 49 of the 28T's grid transients
+at ss at that setting moved several edges' energies by more than 1%, so it is
+not used. A screen that crossed its long windows in steps of up to 10 ns,
+tried on a scratch copy, moved SS16T's windows by up to 0.2% and with them
+some of its COUT fall energies, which are differences of larger charges, by
+more than 1%, so the screen keeps its 1 ns steps.
+
+One side state per arc, the plan's first design, halves the grid but leaves
+entries that sign-off's arcs check found 6% to 68% short of the slowest state
+(doc/design_review.rst, finding 10).
+
+Deck times
+~~~~~~~~~~
+
+The seconds of each ngspice deck, from the times of the deck and its log,
+with eight decks at once on eight cores of this machine and nothing else
+running. Commit e6cbcd7 is the characteriser before this change, and both ran
+on the same extracted netlists. The figures at commit 3be78fc, from the first
+release, are those this section gave then. The 28T's layout is the same at
+all three commits, and its decks took 1.5 times as long here at commit
+e6cbcd7 as they did then, so this machine runs the same decks slower.
+
+=========================== ======= ================ ================ ================
+cell                        corner  3be78fc          e6cbcd7          9e1f501
+                                    screen + grid    screen + grid    screen + grid
+=========================== ======= ================ ================ ================
+sumplace__fa_ccmos28t_1     tt      57 + 433         104 + 657        86 + 562
+sumplace__fa_ccmos28t_1     ss      52 + 424         82 + 648         84 + 545
+sumplace__fa_hybrid26t_1    tt      33 + 273         61 + 458         58 + 375
+sumplace__fa_hybrid26t_1    ss      33 + 288         61 + 495         58 + 363
+sumplace__fa_ss16t_1        tt      19 + 113         31 + 200         26 + 163
+sumplace__fa_ss16t_1        ss      18 + 128         34 + 208         25 + 172
+sumplace__header_1          tt      5 + 8            10 + 15          10 + 13
+sumplace__header_1          ss      6 + 8            11 + 14          8 + 14
+all                                 1898             3089             2562
+=========================== ======= ================ ================ ================
+
+The decks of commit 9e1f501 take 17% less than those of commit e6cbcd7 on the
+same machine, the 28T at ss 14% less. That is far from the third of commit
+3be78fc's figures that the plan asks for (159 s for the 28T at ss, 633 s for
+all), and ``plan:characterise:third_of_cost`` stays open in ``signoff/pending``.
+``sumplace characterise --jobs 8`` took 649 s at commit 9e1f501, against
+762 s at commit e6cbcd7.
 
 Energy behind a weak level
 --------------------------

@@ -44,13 +44,15 @@ make        # installs what is missing, builds the generator, draws and characte
 make test   # unit tests (ctest), the sign-off, the density benchmark's sign-off, the cascade comparison and the kit's paper bench
 ```
 
-The apt packages are `cmake`, `g++`, `libgtest-dev` and `libtomlplusplus-dev`. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
+The apt packages are `cmake`, `g++`, `ccache`, `libgtest-dev` and `libtomlplusplus-dev`. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
 
 One run of the generator writes all five files of a cell: the `.mag`, CDL, LEF, Verilog and the figures. `make` redraws the cell when any of them is missing or older than the schematic, `cell.toml`, `rules/sky130.toml`, `generator/solver.toml` or the generator. Each file is written under a hidden temporary name in its folder and then renamed, and the `.mag` comes last. A build that stops part way therefore leaves an older `.mag`, and the next `make` draws the cell again, so `build/` never holds views of two different runs.
 
 ## Sign-off
 
 The project needs the `signoff` command on the PATH. `make test` runs `signoff run signoff/sumplace.toml`, and **only a last line of `SIGNOFF PASS` is signed off**. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason; nothing on that list is released. The limits come from `signoff/sumplace.limits.toml`, a locked copy of the specification's file that `signoff run` compares with the original.
+
+Sign-off plants each fault of `signoff/sumplace.toml` in a copy of the project and its build folder, and builds it with `make fault-cell CELL=NAME`. That compiles the generator in a fresh folder and redraws the one cell's layout with `sumplace build --only-layout`, the one view that the fault's check reads. The compiler runs through ccache, whose cache `make` keeps in `build/ccache` with paths taken from the project's root, so the copy compiles only the sources that the patch changed.
 
 A test case that the generator does not meet yet belongs to the `Miss` suite of the unit tests. `make test` leaves that suite out, and `make misses` runs it and prints the result without failing. CI runs it after `make test`. Every such case is named in its row of `signoff/pending`, so it stays in view until the generator meets it.
 
@@ -85,6 +87,7 @@ Other targets:
 | `make paper-schematic` | the paper bench on every adder's schematic and on the kit's `fa_1` from the kit's library netlist, at both corners and `JOBS` runs at once, into `build/paper-schematic/CELL/CORNER/`. `make test` leaves it out to save CI time |
 | `make pass-study` | the pass-device study of `benches/pass_study.py` on the 26T and SS16T, into `build/study/`. `make test` leaves it out to save CI time |
 | `make pass-levels` | the threshold-loss probe of `benches/pass_levels.sp` at ss |
+| `make history-probe` | one edge of the extracted CCMOS 28T at ss, from its operating point and after an earlier pulse (`benches/history_probe.sp`) |
 
 ## The generator
 
@@ -140,7 +143,20 @@ The rail's function is three-state, which the function grammar allows through th
 
 ## Characterisation
 
-`sumplace characterise cells/CELL... --kit-models FILE` simulates the netlists that `signoff extract` wrote into `build/extracted/`, the same ones that sign-off's own checks simulate, and writes one Liberty file per corner of `signoff/sumplace.limits.toml`. It uses the kit's `libs.tech/combined` models and the sign-off's transient options. Each cell and corner gets one ngspice deck, run in its own folder under `build/characterise/` with one thread, and as many decks run at once as the process has cores.
+`sumplace characterise cells/CELL... --kit-models FILE` simulates the netlists that `signoff extract` wrote into `build/extracted/`, the same ones that sign-off's own checks simulate, and writes one Liberty file per corner of `signoff/sumplace.limits.toml`. It uses the kit's `libs.tech/combined` models and the sign-off's transient options. Each cell and corner gets one ngspice deck, run in its own folder under `build/characterise/` with one thread, and as many decks run at once as the process has cores. A deck keeps only the vectors that its measures read.
+
+The characteriser lives in `generator/src/characterise/`, apart from the layout stages:
+
+| file | holds |
+|---|---|
+| `corner.cpp` | the corners of the limits file |
+| `plan.cpp` | the grid, the arcs of each output's function, their side states and the transients of the screen and the grid |
+| `deck_writer.cpp` | the ngspice deck of one cell and corner |
+| `job_pool.cpp` | the runs of the decks, one thread each |
+| `output_parser.cpp` | the figures of a deck's log |
+| `tables.cpp` | the Liberty cell built from the figures |
+| `liberty_writer.cpp`, `verilog_writer.cpp` | the Liberty text and the Verilog model with its specify block |
+| `characterise.cpp` | the run from cells to files |
 
 | item | value |
 |---|---|
@@ -150,7 +166,17 @@ The rail's function is three-state, which the function grammar allows through th
 | slew thresholds | 20% and 80% |
 | input waveform | a straight ramp |
 
-The arcs follow each output's function in `cell.toml`. An adder's SUM has one positive and one negative arc per input and COUT one positive arc per input, nine in all, as the kit's `fa_1` has. The header's VVPWR has an enable and a disable arc from SLEEP. A side state is a setting of the other inputs under which the arc has its sense, for example B = 1 and CIN = 0 for the positive arc from A to COUT. Each transient moves the arc's input up and back down at one grid point, with every output loaded alike, so it gives both output edges.
+The arcs follow each output's function in `cell.toml`. An adder's SUM has one positive and one negative arc per input and COUT one positive arc per input, nine in all, as the kit's `fa_1` has. The header's VVPWR has an enable and a disable arc from SLEEP. A side state is a setting of the other inputs under which the arc has its sense, for example B = 1 and CIN = 0 for the positive arc from A to COUT. Each transient moves the arc's input up and back down at one grid point, with every output loaded alike, so it gives both output edges. It starts from its own operating point, and its second edge follows the first by one window. The points are not run as a train of ramps in one transient: the CCMOS 28T's sum stage has series nodes that keep their charge between edges, so a train would change the delays by a few percent (`doc/results.rst`, section Characterisation budget).
+
+A three-state arc moves its input once, and keeps one transient per point. Its disable edge is timed as a 10 kOhm resistor to ground pulls the output off its level. An output that stays where it was fails by name, as a bus keeper on a header's rail makes it (`tests/cases/characterise/sumplace__testholder_1`):
+
+```
+sumplace: sumplace__testholder_1: VVPWR holds after SLEEP rises, in transient 4, the three_state_disable arc from SLEEP to VVPWR at 0.01 ns into 0.0005 pF: it does not cross 50% of VDD into the 10 kOhm pull resistor (...)
+```
+
+Any other measure that ngspice cannot take fails with the cell, the transient, its arc and grid point, and the line of the log.
+
+`benches/deck_split.py DECK --transients N --out FOLDER` counts, under callgrind, where the instructions of a deck's first N transients go: model loading, operating points, measures, vector storage and time steps.
 
 The run has two passes. The screen runs every arc in every side state at the grid's four corner points with a 150 ns window, and sets from the slowest edges how long each load's transients last. The grid then runs every arc in every side state at all 49 points, and each table entry takes the slowest side state at that point, since sign-off's arcs check compares each entry with the slowest state it allows. An adder thus runs 72 screen and 882 grid transients per corner.
 
