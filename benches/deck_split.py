@@ -59,7 +59,7 @@ def cuts(text, count, path):
 
 def instructions(out, name, lines):
     """The instructions of one cut, run in a folder of its own."""
-    folder = os.path.join(out, name.replace(" ", "_"))
+    folder = os.path.abspath(os.path.join(out, name.replace(" ", "_")))
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as f:

@@ -49,8 +49,9 @@ class DeckSplit(unittest.TestCase):
     def run_split(self, deck_text, transients=2):
         deck = self.dir / "deck.sp"
         deck.write_text(deck_text)
-        return subprocess.run([sys.executable, str(SCRIPT), str(deck), "--transients", str(transients), "--out", str(self.dir / "out")],
-                              capture_output=True, text=True, env=self.env)
+        # the folders are given as a user gives them, relative to the working folder
+        return subprocess.run([sys.executable, str(SCRIPT), "deck.sp", "--transients", str(transients), "--out", "out"],
+                              cwd=self.dir, capture_output=True, text=True, env=self.env)
 
     def test_the_shares_follow_the_cuts(self):
         run = self.run_split(DECK)
@@ -69,7 +70,7 @@ class DeckSplit(unittest.TestCase):
     def test_a_deck_with_too_few_transients_fails(self):
         run = self.run_split(DECK, transients=4)
         self.assertNotEqual(run.returncode, 0)
-        self.assertIn("the deck holds 3 transients, fewer than 4", run.stderr)
+        self.assertIn("deck.sp: the deck holds 3 transients, fewer than 4", run.stderr)
 
     def test_an_ngspice_error_fails(self):
         run = self.run_split(DECK.replace("tin1 when", "tin1 FAIL when", 1))
