@@ -397,8 +397,8 @@ and a new order of work. Its review reported five findings, numbered W1 to W5.
      - The plan's budget has a two-corner and a three-corner column, and the
        fast corner waits for a cut of the characterisation to a third of its
        cost per cell and corner. That cut is not reached: 97% of a transient
-       is the solver's steps through its two edges, and the remedies that
-       would cut them change table entries by more than 1% (doc/results.rst,
+       is the solver's time steps, and the remedies that would cut them
+       change table entries by more than 1% (doc/results.rst,
        section Characterisation budget). The decks now keep only the measured
        vectors, which takes 17% off, and each fault's build compiles only what
        its patch changes.

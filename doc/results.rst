@@ -295,43 +295,44 @@ Where the time of a deck goes
 deck at ss (A to COUT with B low and CIN high, the smallest slew into each
 load) and counts the instructions of each cut under callgrind, which gives the
 same count on every run. The deck is the one that ``make`` writes at commit
-9e1f501, and the run was ``benches/deck_split.py
+95b249f, and the run was ``benches/deck_split.py
 build/characterise/sumplace__fa_ccmos28t_1/ss_100C_1v60/grid/deck.sp
---transients 7 --out build/split``:
+--transients 7 --out build/split`` at commit 61bc8c2:
 
 ================================================ ============= ==================
 part                                             instructions  share of a
                                                                transient
 ================================================ ============= ==================
 model loading, once per deck                     18.78 G       (5.6 transients)
-operating point and set-up of each transient     0.082 G       2.4%
-measures                                         0.008 G       0.2%
-vectors that no measure reads, no longer stored  0.049 G       1.5%
-time steps                                       3.253 G       97.3%
+operating point and set-up of each transient     0.083 G       2.5%
+measures                                         0.010 G       0.3%
+vectors that no measure reads, no longer stored  0.047 G       1.4%
+time steps                                       3.251 G       97.2%
 ================================================ ============= ==================
 
 A transient costs 3.34 G instructions, and almost all of it is the solver's
-steps through the two output edges. Only fewer edges, or edges solved in
-fewer steps, would cut the cost by much, and the table entries rule out
-both.
+time steps. Only fewer transients, or fewer steps in each, would cut the cost
+by much, and the table entries rule out both.
 
 What was cut, and what was not
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deck now keeps only the vectors that its measures read. That saves 1.5%
+The deck now keeps only the vectors that its measures read. That saves 1.4%
 of the instructions but 17% of the seconds (table below), which suggests that
 storing some 470 vectors at every time point costs more in memory traffic than
 in instructions. The Liberty it writes is the same, number for number, as
-before.
+before: both corners' libraries of the two runs in the table below differ only
+in their first line, which names the folder of the netlists, and sign-off's
+``rebuilt`` check holds the built libraries to the committed ones.
 
 A train of ramps, one transient per arc, side state and load that runs all
 seven slews, saves the operating point and set-up of six transients in seven
-(2.4% of each, from the table above) and their quiet first nanosecond. It
+(2.5% of each, from the table above) and their quiet first nanosecond. It
 also changes what each edge follows. Every transient's first edge now starts
-from its operating point, and its second follows the first by one window. In a train, the first edge of
-every later point follows the last point's edges instead. The CCMOS 28T's sum
-stage has series nodes that no device connects to a rail in some states, and
-they keep whatever charge the last edge left. ``make history-probe`` runs one
+from its operating point, and its second follows the first by one window. In
+a train, the first edge of every later point follows the last point's edges
+instead. The CCMOS 28T's sum stage has series nodes that no device connects to
+a rail in some states, and they keep whatever charge the last edge left. ``make history-probe`` runs one
 edge of the extracted 28T at ss twice, from its operating point and again
 after one pulse of A (``benches/history_probe.sp``, commit 9e1f501):
 
@@ -397,7 +398,36 @@ same machine, the 28T at ss 14% less. That is far from the third of commit
 3be78fc's figures that the plan asks for (159 s for the 28T at ss, 633 s for
 all), and ``plan:characterise:third_of_cost`` stays open in ``signoff/pending``.
 ``sumplace characterise --jobs 8`` took 649 s at commit 9e1f501, against
-762 s at commit e6cbcd7.
+762 s at commit e6cbcd7. On two cores the gain is smaller: the two
+characterisers run side by side, each under ``taskset`` on two cores of its
+own, where it runs two decks at once, took 1622 s and 1760 s (-8%).
+
+CI step times
+~~~~~~~~~~~~~
+
+A clean clone of commit 95b249f beside the shared folder, run as
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` with nothing else on the
+machine, was green in 46.5 minutes:
+
+========== ======= =====================================================================
+step       minutes within it
+========== ======= =====================================================================
+installs   0.1     every package present
+build      30.9    characterisation 1447 s, the block's flow 133 s
+margins    0.4
+test       15.0    unit tests 157 s, sign-off 493 s with the faults' 117 s, density
+                   sign-off 23 s, cascade 108 s, the kit's paper bench 117 s
+misses     0.1
+========== ======= =====================================================================
+
+That is over the 25 minutes that the present cells were to take, because the
+characterisation alone takes 24 minutes on two cores. The sign-off plants its
+four faults two at a time, and each fault's build, from the start of ``make
+fault-cell`` to its end in the fault's folder under ``build/signoff/``, took
+56 s (drop_node_contacts), 44 s (smt_drop_spacing), 20 s (ss16t_cut_bxc) and
+15 s (ss16t_swap_mux). At commit e6cbcd7, in a clean clone under ``/tmp``
+run with the same command but with other work on the remaining cores, they
+took 160, 143, 120 and 119 s, since each compiled the whole generator.
 
 Energy behind a weak level
 --------------------------
