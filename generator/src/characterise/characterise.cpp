@@ -2,7 +2,6 @@
 
 #include <cstdio>
 #include <filesystem>
-#include <functional>
 #include <sstream>
 
 #include "characterise/job_pool.h"
@@ -76,17 +75,32 @@ std::string deckFolder(const std::string& out, const std::string& cell, const st
   return folder;
 }
 
-// One deck for each cell and corner: writes them, runs them, and reads each log.
-struct Decks {
-  std::vector<std::string> folders;
-  std::vector<std::pair<size_t, size_t>> owners;   // cell and corner
-  std::vector<DeckStage> stages;
+// One deck of a stage: its cell and corner, what it runs, and its log once run.
+struct DeckRun {
+  size_t cell = 0, corner = 0;
+  DeckStage stage;
+  std::string folder, log;
 };
+
+// Writes each run's deck into its folder for the stage, runs them all, and
+// keeps each log.
+void runStage(const std::string& name, std::vector<DeckRun>& runs, const std::vector<CellJob>& cells, const std::vector<Corner>& corners,
+              const std::vector<std::vector<Characterised>>& found, const CharacteriseOptions& options, int jobs) {
+  std::vector<std::string> folders;
+  for (auto& run : runs) {
+    run.folder = deckFolder(options.out, cells[run.cell].deck.name, corners[run.corner].name, name);
+    writeFile(run.folder + "/deck.sp", writeDeck(cells[run.cell].deck, corners[run.corner], found[run.cell][run.corner].arcs, run.stage,
+                                                 options.kitModels));
+    folders.push_back(run.folder);
+  }
+  auto logs = runDecks(folders, jobs);
+  for (size_t k = 0; k < runs.size(); ++k) runs[k].log = logs[k];
+}
 
 // One library per corner, and at the typical corner each cell's Verilog model
 // with the delays of its tables.
 void writeCorner(const std::vector<std::string>& cellDirs, const std::vector<CellJob>& cells, const Corner& corner,
-                 const std::vector<Characterised>& found, const std::string& out) {
+                 const std::vector<std::vector<Characterised>>& found, size_t j, const std::string& out) {
   LibertyLibrary library;
   library.name = "sumplace__" + corner.name;
   library.corner = corner.name;
@@ -96,7 +110,7 @@ void writeCorner(const std::vector<std::string>& cellDirs, const std::vector<Cel
   library.loads = gridLoads();
   std::string sources;
   for (size_t i = 0; i < cells.size(); ++i) {
-    library.cells.push_back(libertyCell(cells[i].deck, cells[i].area, corner, found[i]));
+    library.cells.push_back(libertyCell(cells[i].deck, cells[i].area, corner, found[i][j]));
     sources += (i ? ", " : "") + projectPath(cells[i].deck.netlist);
   }
   writeFile(out + "/lib/" + library.name + ".lib",
@@ -123,7 +137,7 @@ DeckResults readDeckLog(const std::string& text, const std::string& log, const s
     if (failure.transient < 0) throw;
     const Transient& tr = stage.transients[failure.transient];
     const ArcPlan& arc = arcs[tr.arc];
-    const std::string edge = arc.drivenHigh ? "b" : "a";
+    const std::string edge = timesOutputRise(arc) ? "a" : "b";
     const std::string& m = failure.measure;
     if (arc.type == "three_state_disable" && (m == edge + "50" || m == edge + "lo" || m == edge + "hi")) {
       char pull[32];
@@ -145,56 +159,36 @@ void characterise(const std::vector<std::string>& cellDirs, const CharacteriseOp
   for (const auto& dir : cellDirs) cells.push_back(loadCell(dir, options.out));
   std::vector<std::vector<Characterised>> found(cells.size(), std::vector<Characterised>(corners.size()));
 
-  // Writes one deck per cell and corner for `stageOf`, runs them all, and hands
-  // each log to `read`.
-  auto runStage = [&](const std::string& name, const std::function<DeckStage(size_t, size_t)>& stageOf,
-                      const std::function<void(size_t, size_t, const DeckStage&, const std::string&, const std::string&)>& read) {
-    Decks decks;
-    for (size_t i = 0; i < cells.size(); ++i)
-      for (size_t j = 0; j < corners.size(); ++j) {
-        DeckStage stage = stageOf(i, j);
-        if (stage.transients.empty() && !stage.leakage) continue;
-        std::string folder = deckFolder(options.out, cells[i].deck.name, corners[j].name, name);
-        writeFile(folder + "/deck.sp", writeDeck(cells[i].deck, corners[j], found[i][j].arcs, stage, options.kitModels));
-        decks.folders.push_back(folder);
-        decks.owners.push_back({i, j});
-        decks.stages.push_back(stage);
-      }
-    auto logs = runDecks(decks.folders, jobs);
-    for (size_t k = 0; k < decks.folders.size(); ++k)
-      read(decks.owners[k].first, decks.owners[k].second, decks.stages[k], logs[k], decks.folders[k] + "/ngspice.log");
-  };
-
   // the screen, which sets each load's window
+  std::vector<DeckRun> screens;
   for (size_t i = 0; i < cells.size(); ++i)
     for (size_t j = 0; j < corners.size(); ++j) {
       found[i][j].arcs = planArcs(cells[i].spec, cells[i].deck.ports);
       found[i][j].windows.assign(gridLoads().size(), kScreenWindowNs);
+      auto screen = screenTransients(found[i][j].arcs);
+      if (!screen.empty()) screens.push_back({i, j, DeckStage{screen, found[i][j].windows, false}, "", ""});
     }
-  runStage(
-      "screen", [&](size_t i, size_t j) { return DeckStage{screenTransients(found[i][j].arcs), found[i][j].windows, false}; },
-      [&](size_t i, size_t j, const DeckStage& stage, const std::string& text, const std::string& log) {
-        DeckResults screened = readDeckLog(text, log, cells[i].deck.name, found[i][j].arcs, stage, 0, {});
-        found[i][j].windows = loadWindows(stage.transients, screened.transients);
-      });
+  runStage("screen", screens, cells, corners, found, options, jobs);
+  for (const auto& run : screens) {
+    DeckResults screened = readDeckLog(run.log, run.folder + "/ngspice.log", cells[run.cell].deck.name, found[run.cell][run.corner].arcs, run.stage, 0, {});
+    found[run.cell][run.corner].windows = loadWindows(run.stage.transients, screened.transients);
+  }
 
   // the full grid, with leakage and the charge of three-state outputs
-  runStage(
-      "grid",
-      [&](size_t i, size_t j) {
-        found[i][j].transients = gridTransients(found[i][j].arcs);
-        return DeckStage{found[i][j].transients, found[i][j].windows, true};
-      },
-      [&](size_t i, size_t j, const DeckStage& stage, const std::string& text, const std::string& log) {
-        found[i][j].results = readDeckLog(text, log, cells[i].deck.name, found[i][j].arcs, stage, 1 << cells[i].deck.inputs.size(),
-                                          cells[i].deck.threeState);
-      });
-
-  for (size_t j = 0; j < corners.size(); ++j) {
-    std::vector<Characterised> corner;
-    for (size_t i = 0; i < cells.size(); ++i) corner.push_back(found[i][j]);
-    writeCorner(cellDirs, cells, corners[j], corner, options.out);
+  std::vector<DeckRun> grids;
+  for (size_t i = 0; i < cells.size(); ++i)
+    for (size_t j = 0; j < corners.size(); ++j) {
+      found[i][j].transients = gridTransients(found[i][j].arcs);
+      grids.push_back({i, j, DeckStage{found[i][j].transients, found[i][j].windows, true}, "", ""});
+    }
+  runStage("grid", grids, cells, corners, found, options, jobs);
+  for (const auto& run : grids) {
+    const DeckCell& deck = cells[run.cell].deck;
+    found[run.cell][run.corner].results = readDeckLog(run.log, run.folder + "/ngspice.log", deck.name, found[run.cell][run.corner].arcs, run.stage,
+                                                      1 << deck.inputs.size(), deck.threeState);
   }
+
+  for (size_t j = 0; j < corners.size(); ++j) writeCorner(cellDirs, cells, corners[j], found, j, options.out);
 }
 
 }  // namespace sumplace

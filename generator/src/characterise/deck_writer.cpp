@@ -189,7 +189,7 @@ class DeckWriter {
   // A three-state arc has one edge: the output moves to the driven level, or
   // leaves it through the pull resistor.
   void oneEdgeMeasures(const ArcPlan& arc, const Timing& t, double load) {
-    const bool rising = arc.type == "three_state_enable" ? arc.drivenHigh : !arc.drivenHigh;
+    const bool rising = timesOutputRise(arc);
     const std::string tag = rising ? "a" : "b";
     edgeMeasures(arc.output, tag, rising, t.t1);
     energyMeasures(tag, t.t1, t.t2, load);

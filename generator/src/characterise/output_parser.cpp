@@ -70,7 +70,7 @@ DeckResults parseDeckOutput(const std::string& text, const std::string& log, int
                             const std::vector<std::string>& chargedOutputs) {
   const auto& names = measureNames();
   Collected found;
-  found.values.resize(static_cast<size_t>(transients));
+  found.values.resize(transients);
   std::istringstream lines(text);
   std::string line;
   int number = 0, current = -1;
@@ -101,14 +101,14 @@ DeckResults parseDeckOutput(const std::string& text, const std::string& log, int
     int k = static_cast<int>(numberIn(words[1], where));
     if (k < 0 || k >= transients) throw Error(where + ": transient " + words[1] + " is out of range");
     if (std::find(names.begin(), names.end(), words[2]) == names.end()) throw Error(where + ": unknown measure " + words[2]);
-    found.values[static_cast<size_t>(k)][words[2]] = numberIn(words[3], where);
+    found.values[k][words[2]] = numberIn(words[3], where);
   }
 
   DeckResults results;
   for (int k = 0; k < transients; ++k) {
     for (const auto& name : names)
-      if (!found.values[static_cast<size_t>(k)].count(name)) throw Error(log + ": transient " + std::to_string(k) + " has no value for " + name);
-    results.transients.push_back(measuredFrom(found.values[static_cast<size_t>(k)]));
+      if (!found.values[k].count(name)) throw Error(log + ": transient " + std::to_string(k) + " has no value for " + name);
+    results.transients.push_back(measuredFrom(found.values[k]));
   }
   for (int s = 0; s < leakageStates; ++s) {
     if (!found.leak.count(s)) throw Error(log + ": leakage state " + std::to_string(s) + " has no value");

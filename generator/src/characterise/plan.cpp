@@ -66,6 +66,8 @@ std::vector<ArcPlan> planArcs(const CellSpec& spec, const std::vector<std::strin
   return arcs;
 }
 
+bool timesOutputRise(const ArcPlan& arc) { return arc.type == "three_state_enable" ? arc.drivenHigh : !arc.drivenHigh; }
+
 std::string describeTransient(const ArcPlan& arc, const Transient& transient) {
   std::string side;
   for (const auto& [pin, high] : transient.side) side += (side.empty() ? "" : " ") + pin + "=" + (high ? "1" : "0");

@@ -27,6 +27,10 @@ struct ArcPlan {
 // The arcs of a cell, from the functions of its cell.toml.
 std::vector<ArcPlan> planArcs(const CellSpec& spec, const std::vector<std::string>& ports);
 
+// Whether the one edge of a three-state arc is a rise of its output: an enable
+// towards 1, or a disable from 0 through the pull resistor.
+bool timesOutputRise(const ArcPlan& arc);
+
 // One transient: the arc's input goes through both edges at one grid point.
 struct Transient {
   int arc = 0;
