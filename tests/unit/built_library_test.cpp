@@ -109,6 +109,87 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
   EXPECT_NEAR(charged, capacitance, 0.30 * capacitance);
 }
 
+// The lines of an ngspice log that show a dropped or ignored line, a failed
+// measure or an error.
+std::vector<std::string> troubleLines(const std::string& log) {
+  static const char* const signs[] = {"warning", "error", "ignored", "failed", "not a valid", "can't find", "could not",
+                                      "unrecognized", "unknown", "too small", "aborted"};
+  std::vector<std::string> found;
+  std::istringstream lines(log);
+  std::string line;
+  while (std::getline(lines, line)) {
+    const std::string text = lower(line);
+    for (const char* sign : signs)
+      if (text.find(sign) != std::string::npos) {
+        found.push_back(line);
+        break;
+      }
+  }
+  return found;
+}
+
+TEST(SecondRun, ALogWithADroppedLineOrAFailedMeasureIsTrouble) {
+  const std::string dir = test::temporaryDirectory("garbled");
+  ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b " + sourcePath("tests/cases/paper/garbled_line.sp") + " > ngspice.log 2>&1").c_str()), 0);
+  const auto garbled = troubleLines(readFile(dir + "/ngspice.log"));
+  ASSERT_EQ(garbled.size(), 1u) << readFile(dir + "/ngspice.log");
+  EXPECT_NE(garbled[0].find("is not a valid resistor instance line, ignored"), std::string::npos) << garbled[0];
+  EXPECT_EQ(troubleLines("disable_delay = 1e-10\n meas tran disable_slew failed!\n").size(), 1u);
+  EXPECT_TRUE(troubleLines("Note: No compatibility mode selected!\ndisable delay 1.00549E-10\n").empty());
+}
+
+// The built tt library's disable arc against a second ngspice run of the
+// header, written apart from the characteriser's decks, at the grid point of
+// 0.122 ns and 8.8 fF. The output falls into the stated 10 kOhm pull-down. The
+// enable arc's rise there is 0.65 times the disable arc's fall and its slew
+// 0.17 times, so 10% catches a factor of two or the enable edge taken for the
+// disable edge.
+TEST(SecondRun, TheHeadersDisableArcAtOneGridPoint) {
+  const size_t slewIndex = 3, loadIndex = 3;
+  ASSERT_DOUBLE_EQ(gridSlews()[slewIndex], 0.122);
+  ASSERT_DOUBLE_EQ(gridLoads()[loadIndex], 0.0088);
+  const std::string lib = readFile(sourcePath("build/lib/sumplace__tt_025C_1v80.lib"));
+  const std::string cell = group(lib, "cell (\"sumplace__header_1\")");
+  const std::string rail = group(cell, "pin (\"VVPWR\")");
+  const std::string timing = group(rail, "timing ()", rail.find("timing_type : \"three_state_disable\"") - 200);
+  ASSERT_NE(timing.find("three_state_disable"), std::string::npos);
+  ASSERT_NE(timing.find("related_pin : \"SLEEP\""), std::string::npos);
+  const double tableDelay = values(group(timing, "cell_fall")).at(slewIndex).at(loadIndex);
+  const double tableSlew = values(group(timing, "fall_transition")).at(slewIndex).at(loadIndex);
+
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+  const Corner typical = readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0);
+  ASSERT_EQ(typical.name, "tt_025C_1v80");
+  const std::string bench = sourcePath("tests/cases/characterise/header_disable.sp");
+  const std::string dir = test::temporaryDirectory("header_disable");
+  writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
+                                        {sourcePath("build/extracted/sumplace__header_1.spice")}));
+  ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
+  const std::string log = readFile(dir + "/ngspice.log");
+  for (const auto& line : troubleLines(log)) ADD_FAILURE() << dir << "/ngspice.log: " << line;
+
+  std::map<std::string, double> run;
+  std::istringstream lines(log);
+  std::string line;
+  while (std::getline(lines, line)) {
+    auto words = splitWords(line);
+    if (words.size() != 3 || words[0] != "disable") continue;
+    ASSERT_EQ(run.count(words[1]), 0u) << words[1] << " is given twice";
+    char* stop = nullptr;
+    double value = std::strtod(words[2].c_str(), &stop);
+    ASSERT_TRUE(stop != words[2].c_str() && *stop == '\0' && std::isfinite(value)) << line;
+    run[words[1]] = value;
+  }
+  for (const char* name : {"start_v", "delay", "slew", "end_v"}) ASSERT_EQ(run.count(name), 1u) << name << " is missing from " << dir << "/ngspice.log";
+
+  // The switch drives VVPWR before SLEEP rises and lets it go afterwards.
+  EXPECT_GT(run["start_v"], 0.9 * typical.vdd);
+  EXPECT_LT(run["end_v"], 0.01 * typical.vdd);
+  EXPECT_NEAR(run["delay"] * 1e9, tableDelay, 0.10 * tableDelay) << "cell_fall";
+  EXPECT_NEAR(run["slew"] * 1e9, tableSlew, 0.10 * tableSlew) << "fall_transition";
+}
+
 // A header that is on leaves VVPWR floating at VPWR, so nothing flows. This
 // stands in for the arcs check at ss, where both figures are solver noise of
 // opposite sign (signoff/pending).
