@@ -2,33 +2,47 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import paper  # noqa: E402
+
 BENCH = ROOT / "benches" / "switch.sp"
+FINGER_BENCH = ROOT / "tests" / "cases" / "switch" / "header_finger.sp"
 NETLIST = ROOT / "build" / "extracted" / "sumplace__header_1.spice"
 LIBERTY = ROOT / "lib" / "sumplace__tt_025C_1v80.lib"
 CELL = "sumplace__header_1"
+SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
+CELL_TOML = ROOT / "cells" / CELL / "cell.toml"
 
 LOAD_AMPERES = 100e-6
+VDD_TYPICAL = 1.8
 DROOP_TOLERANCE = 0.10
 LEAKAGE_FACTOR = 1.25
 
 FIGURES = ("droop_mv", "droop_pct", "on_resistance_ohm", "droop_from_resistance_mv", "leakage_off_nw")
+FINGER_FIGURES = ("finger_drop_mv", "off_current_pa_per_um")
+
+# The extracted header's droop over one bare finger's drop at its share of the
+# load. Its straps only add resistance, about a third at tt and a quarter at ss.
+DROOP_OVER_FINGER = (1.0, 1.5)
 
 
 class FigureError(Exception):
     pass
 
 
-def read_figures(log):
+def read_figures(log, names=FIGURES):
     """The bench's figures from an ngspice log, each printed once as a finite number."""
     printed = {}
     for line in log.splitlines():
         match = re.match(r"^(\w+) = ?(.*)$", line.strip())
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in names:
             continue
         name, text = match.groups()
         if name in printed:
@@ -40,7 +54,7 @@ def read_figures(log):
         if not math.isfinite(value):
             raise FigureError(f"{name} is not a number: {text!r}")
         printed[name] = value
-    missing = [name for name in FIGURES if name not in printed]
+    missing = [name for name in names if name not in printed]
     if missing:
         raise FigureError("not printed: " + ", ".join(missing))
     return printed
@@ -108,6 +122,60 @@ def run_bench(folder):
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or errors:
         raise FigureError(f"ngspice exited with {done.returncode}: " + "; ".join(errors or log.splitlines()[-5:]))
+    return log
+
+
+def header_width_um(schematic):
+    """The summed width of the schematic's hvt PMOS."""
+    widths = re.findall(r"^X\S+ .* sky130_fd_pr__pfet_01v8_hvt .*\bw=([0-9.]+)", schematic, re.MULTILINE | re.IGNORECASE)
+    if not widths:
+        raise FigureError(f"{CELL}'s schematic has no pfet_01v8_hvt")
+    return sum(float(width) for width in widths)
+
+
+def deck_parameters(deck):
+    """The values of the deck's .param lines."""
+    parameters = {}
+    for line in deck.splitlines():
+        if line.lower().startswith(".param "):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                parameters[name] = value
+    return parameters
+
+
+def droop_within_finger(droop_mv, finger_drop_mv, bounds=DROOP_OVER_FINGER):
+    low, high = bounds
+    return droop_mv > 0 and finger_drop_mv > 0 and low <= droop_mv / finger_drop_mv <= high
+
+
+def hand_leakage_nw(off_current_pa_per_um, width_um, vdd):
+    return vdd * off_current_pa_per_um * width_um * 1e-3
+
+
+def run_finger(folder):
+    """The bare-finger deck at tt, as its ngspice log, failing on a dropped line or a failed measure."""
+    pdk = os.environ.get("PDK_ROOT")
+    generator = os.environ.get("SUMPLACE")
+    if not pdk or not generator:
+        raise FigureError("PDK_ROOT and SUMPLACE, the generator that ctest names, must be set")
+    models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = Path(folder) / "finger_tt.sp"
+    made = subprocess.run([generator, "bench-deck", str(FINGER_BENCH), "--corner", "tt_025C_1v80",
+                           "--kit-models", str(models), "--deck", str(deck),
+                           "--limits", str(ROOT / "signoff" / "sumplace.limits.toml")],
+                          capture_output=True, text=True)
+    if made.returncode != 0:
+        raise FigureError(f"bench-deck failed: {made.stderr.strip()}")
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise FigureError(f"ngspice exited with {done.returncode}: " + "; ".join(log.splitlines()[-5:]))
+    try:
+        paper.check_log(log)
+    except paper.BenchError as error:
+        raise FigureError(str(error)) from None
     return log
 
 
@@ -225,6 +293,9 @@ class BenchAtTypical(unittest.TestCase):
         with tempfile.TemporaryDirectory(prefix="switch_test_") as folder:
             cls.figures = read_figures(run_bench(folder))
         cls.liberty_nw = sleep_leakage_nw(LIBERTY.read_text())
+        with tempfile.TemporaryDirectory(prefix="switch_finger_") as folder:
+            cls.finger = read_figures(run_finger(folder), FINGER_FIGURES)
+        cls.width_um = header_width_um(SCHEMATIC.read_text())
 
     def test_droop_is_the_on_resistance_times_the_load(self):
         droop_mv, resistance_ohm = self.figures["droop_mv"], self.figures["on_resistance_ohm"]
@@ -235,6 +306,91 @@ class BenchAtTypical(unittest.TestCase):
         bench_nw = self.figures["leakage_off_nw"]
         self.assertTrue(leakage_agrees(bench_nw, self.liberty_nw),
                         f"bench {bench_nw} nW against the Liberty's {self.liberty_nw} nW, beyond a factor of {LEAKAGE_FACTOR}")
+
+    def test_the_finger_deck_states_the_header_and_its_load(self):
+        parameters = deck_parameters(FINGER_BENCH.read_text())
+        self.assertAlmostEqual(float(parameters["header_w"]), self.width_um)
+        load_ua = tomllib.loads(CELL_TOML.read_text())["switch"]["load_current_ua"]
+        self.assertEqual(parameters["load"], f"{load_ua}u")
+        self.assertAlmostEqual(load_ua * 1e-6, LOAD_AMPERES)
+
+    def test_droop_is_one_fingers_drop_and_the_straps(self):
+        droop_mv, finger_mv = self.figures["droop_mv"], self.finger["finger_drop_mv"]
+        self.assertTrue(droop_within_finger(droop_mv, finger_mv),
+                        f"droop {droop_mv} mV against one finger's {finger_mv} mV, "
+                        f"outside {DROOP_OVER_FINGER[0]} to {DROOP_OVER_FINGER[1]} times")
+
+    def test_leakage_is_the_off_current_per_micron_times_the_width(self):
+        bench_nw = self.figures["leakage_off_nw"]
+        hand_nw = hand_leakage_nw(self.finger["off_current_pa_per_um"], self.width_um, VDD_TYPICAL)
+        self.assertTrue(leakage_agrees(bench_nw, hand_nw),
+                        f"bench {bench_nw} nW against {hand_nw} nW by hand, beyond a factor of {LEAKAGE_FACTOR}")
+
+
+class DroopAgainstFinger(unittest.TestCase):
+    # A finger dropping 40 mV admits a droop from 40 to 60 mV.
+    def test_just_inside_either_end(self):
+        for droop_mv in (40.01, 59.99):
+            with self.subTest(droop_mv=droop_mv):
+                self.assertTrue(droop_within_finger(droop_mv, 40))
+
+    def test_just_outside_either_end(self):
+        for droop_mv in (39.99, 60.01):
+            with self.subTest(droop_mv=droop_mv):
+                self.assertFalse(droop_within_finger(droop_mv, 40))
+
+    def test_factor_of_two_fails(self):
+        self.assertFalse(droop_within_finger(80, 40))
+        self.assertFalse(droop_within_finger(52, 104))
+
+    def test_swapped_sense_fails(self):
+        self.assertFalse(droop_within_finger(-52, 40))
+        self.assertFalse(droop_within_finger(52, -40))
+
+
+class HandLeakage(unittest.TestCase):
+    # 1.5 pA per micron over 10 um at 1.8 V is 27 pW.
+    def test_the_product(self):
+        self.assertAlmostEqual(hand_leakage_nw(1.5, 10, 1.8), 0.027)
+
+    def test_a_factor_of_two_in_either_direction_disagrees(self):
+        hand_nw = hand_leakage_nw(1.5, 10, 1.8)
+        self.assertFalse(leakage_agrees(2 * hand_nw, hand_nw))
+        self.assertFalse(leakage_agrees(hand_nw / 2, hand_nw))
+        self.assertFalse(leakage_agrees(-hand_nw, hand_nw))
+
+    def test_width_from_the_schematic(self):
+        schematic = (".subckt nokit_header SLEEP VGND VNB VPB VPWR VVPWR\n"
+                     "XMP1 VVPWR SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.5 l=0.15\n"
+                     "XMP2 VVPWR SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=3.25 l=0.15\n.ends\n")
+        self.assertAlmostEqual(header_width_um(schematic), 7.75)
+        with self.assertRaisesRegex(FigureError, "no pfet_01v8_hvt"):
+            header_width_um(".subckt nokit_header A Y\n.ends\n")
+
+
+FINGER_LOG = """
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+drop                =  3.983064e-02
+finger_drop_mv = 39.8306
+off_current_pa_per_um = 1.53889
+"""
+
+
+class FingerLog(unittest.TestCase):
+    def test_both_figures_read(self):
+        self.assertEqual(read_figures(FINGER_LOG, FINGER_FIGURES),
+                         {"finger_drop_mv": 39.8306, "off_current_pa_per_um": 1.53889})
+
+    def test_missing_or_garbled_figure_fails(self):
+        with self.assertRaisesRegex(FigureError, "not printed: finger_drop_mv"):
+            read_figures(FINGER_LOG.replace("finger_drop_mv = 39.8306\n", ""), FINGER_FIGURES)
+        with self.assertRaisesRegex(FigureError, "off_current_pa_per_um is not a number"):
+            read_figures(FINGER_LOG.replace("= 1.53889", "= $&off_current_pa_per_um"), FINGER_FIGURES)
+
+    def test_failed_measure_fails(self):
+        failed = "Error: measure  drop  (WHEN) : out of interval\n meas dc drop when current=9.09091e-06 failed!\n"
+        with self.assertRaises(paper.BenchError):
+            paper.check_log(FINGER_LOG + failed)
 
 
 if __name__ == "__main__":
