@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <functional>
+#include <sstream>
 
 #include "cascade.h"
 #include "support.h"
@@ -60,6 +62,64 @@ TEST(Cascade, ABenchGetsTheCornerAfterItsTitle) {
   std::string deck = benchDeck("* title\nx1 a b cell\n.end\n", "bench.sp", ss, "/kit/models.spice", {"n1.spice"});
   EXPECT_EQ(deck, "* title\n.lib \"/kit/models.spice\" ss\n.temp 100\n.param vdd=1.6\n.include \"n1.spice\"\nx1 a b cell\n.end\n");
   EXPECT_NE(failure([&] { benchDeck("x1 a b cell\n", "bench.sp", ss, "m", {}); }).find("bench.sp:1:"), std::string::npos);
+}
+
+struct CommandRun {
+  bool failed = false;
+  std::string output;
+};
+
+// compare-cascade as signoff runs it, on figure logs and a pending list written here.
+CommandRun compareCascadeCommand(const std::string& name, const std::string& bench, const std::string& sta, const std::string& pending) {
+  const std::string dir = test::temporaryDirectory("compare_cascade_" + name);
+  writeFile(dir + "/bench.log", bench);
+  writeFile(dir + "/sta.log", sta);
+  writeFile(dir + "/pending", pending);
+  const std::string command = "cd \"" + test::sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" compare-cascade \"" + dir + "/bench.log\" \"" + dir +
+                              "/sta.log\" --corner tt_025C_1v80 --pending \"" + dir + "/pending\" > \"" + dir + "/output\" 2>&1";
+  CommandRun run;
+  run.failed = std::system(command.c_str()) != 0;
+  run.output = readFile(dir + "/output");
+  return run;
+}
+
+// The verdict at the end of a figure's row.
+std::string verdictOf(const std::string& output, const std::string& figure) {
+  std::istringstream lines(output);
+  std::string line;
+  while (std::getline(lines, line))
+    if (line.rfind("  " + figure + " ", 0) == 0) return line.substr(line.rfind("  ") + 2);
+  return "no row for " + figure;
+}
+
+// Misses with OpenSTA above the bench and below it, listed and unlisted, and
+// a listed figure back within the tolerance.
+TEST(CascadeCommand, EachRowGetsItsVerdictAndOnlyListedMissesPass) {
+  const std::string bench = "a_ns = 1.0\nb_ns = 1.0\nc_ns = 1.3\nd_ns = 1.0\ne_ns = 2.0\nf_ns = 1.0\n";
+  const std::string sta = "a_ns = 1.05\nb_ns = 1.3\nc_ns = 1.0\nd_ns = 1.02\ne_ns = 1.0\nf_ns = 2.0\n";
+  const std::string pending = "cascade:tt_025C_1v80/d_ns  measured miss\ncascade:tt_025C_1v80/e_ns  measured miss\n"
+                              "cascade:tt_025C_1v80/f_ns  measured miss\ncascade:ss_100C_1v60/b_ns  measured miss\n";
+  CommandRun all = compareCascadeCommand("all", bench, sta, pending);
+  EXPECT_TRUE(all.failed) << all.output;
+  const std::map<std::string, std::string> verdicts{{"a_ns", "ok"},         {"b_ns", "FAIL"},        {"c_ns", "FAIL"},
+                                                    {"d_ns", "STALE ROW"},  {"e_ns", "listed miss"}, {"f_ns", "listed miss"}};
+  for (const auto& [figure, verdict] : verdicts) EXPECT_EQ(verdictOf(all.output, figure), verdict) << all.output;
+  EXPECT_NE(all.output.find("3 figure(s) fail"), std::string::npos) << all.output;
+
+  CommandRun known = compareCascadeCommand("known", "a_ns = 1.0\ne_ns = 2.0\nf_ns = 1.0\n", "a_ns = 0.9\ne_ns = 1.0\nf_ns = 2.0\n", pending);
+  EXPECT_FALSE(known.failed) << known.output;
+  EXPECT_EQ(known.output.find("fail"), std::string::npos) << known.output;
+
+  struct Alone {
+    std::string bench, sta, verdict;
+  };
+  for (const auto& [figure, alone] : std::map<std::string, Alone>{{"b_ns", {"1.0", "1.3", "FAIL"}}, {"c_ns", {"1.3", "1.0", "FAIL"}},
+                                                                  {"d_ns", {"1.0", "1.02", "STALE ROW"}}}) {
+    CommandRun run = compareCascadeCommand(figure, figure + " = " + alone.bench + "\n", figure + " = " + alone.sta + "\n", pending);
+    EXPECT_TRUE(run.failed) << run.output;
+    EXPECT_EQ(verdictOf(run.output, figure), alone.verdict) << run.output;
+    EXPECT_NE(run.output.find("1 figure(s) fail"), std::string::npos) << run.output;
+  }
 }
 
 }  // namespace
