@@ -217,6 +217,32 @@ TEST(Screen, TheWindowsFollowTheSlowestEdgeAtEachEndOfTheLoads) {
   for (size_t j = 1; j < windows.size(); ++j) EXPECT_GE(windows[j], windows[j - 1]);
 }
 
+// The longest edge at each end of the loads, listed before the shorter one
+// and after it, and each transient's longer edge, a fall at the smallest load
+// and a rise at the largest.
+TEST(Screen, TheLongestEdgeSetsEachEndInEitherOrder) {
+  std::vector<Transient> screen{{0, {}, 0, 0}, {0, {}, 6, 0}, {0, {}, 0, 6}, {0, {}, 6, 6}};
+  for (bool longestFirst : {true, false}) {
+    std::vector<Measured> measured(4);
+    Measured& smallLong = measured[longestFirst ? 0 : 1];
+    Measured& smallShort = measured[longestFirst ? 1 : 0];
+    Measured& largeLong = measured[longestFirst ? 2 : 3];
+    Measured& largeShort = measured[longestFirst ? 3 : 2];
+    smallLong.riseDelay = 2e-9;
+    smallLong.fallDelay = 6e-9;
+    smallLong.fallSlew = 1e-9;
+    smallShort.riseDelay = 1e-9;
+    largeLong.riseDelay = 15e-9;
+    largeLong.riseSlew = 10e-9;
+    largeLong.fallDelay = 20e-9;
+    largeShort.riseDelay = 20e-9;
+    largeShort.fallDelay = 3e-9;
+    auto windows = loadWindows(screen, measured);
+    EXPECT_NEAR(windows.front(), 14.0, 1e-9) << longestFirst;
+    EXPECT_NEAR(windows.back(), 50.0, 1e-9) << longestFirst;
+  }
+}
+
 TEST(Screen, ShortEdgesStillGetTenNanoseconds) {
   std::vector<Transient> screen{{0, {}, 0, 0}, {0, {}, 0, 6}};
   std::vector<Measured> measured(2);
