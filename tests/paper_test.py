@@ -131,6 +131,60 @@ class DelayPicker(unittest.TestCase):
         self.assertAlmostEqual(figures["cout_lowest_one_pct"], 100.0, places=6)
 
 
+def scaled(record, name, start, end, low, high):
+    """The record with output name moved, from start to end, onto low and high in place of the rails."""
+    record[name] = [low + (high - low) * value / VDD if start <= when < end else value
+                    for when, value in zip(record["time"], record[name])]
+    return record
+
+
+def uneven_record(first, second):
+    """The adder record with SUM's levels as (low, high) before 12.5 ns and after it.
+
+    SUM's ones are sampled at 5.125 and 20 ns and its zeros at 10.125 and 15.125 ns,
+    one of each on either side. SUM lies low at 12.5 ns, and each pair of levels
+    has its middle at 0.9 V, so its crossings stay where they were.
+    """
+    record = adder_record(0.40 * NS, 0.70 * NS)
+    scaled(record, "sum", 0.0, 12.5 * NS, *first)
+    return scaled(record, "sum", 12.5 * NS, 21 * NS, *second)
+
+
+class LevelsAndPower(unittest.TestCase):
+    LOWER = (0.10, 1.70)
+    HIGHER = (0.05, 1.75)
+
+    def test_the_lowest_one_and_highest_zero_of_a_pattern_in_either_order(self):
+        for first, second in ((self.LOWER, self.HIGHER), (self.HIGHER, self.LOWER)):
+            with self.subTest(first=first, second=second):
+                figures, _, wrong, _ = paper.summarise({"a100_b50_cin25": uneven_record(first, second)}, powers(), VDD)
+                self.assertEqual(wrong, [])
+                self.assertAlmostEqual(figures["sum_lowest_one_v"], 1.70, places=6)
+                self.assertAlmostEqual(figures["sum_highest_zero_v"], 0.10, places=6)
+
+    def test_the_lowest_one_and_highest_zero_over_patterns_in_either_order(self):
+        low = uneven_record(self.LOWER, self.LOWER)
+        high = uneven_record(self.HIGHER, self.HIGHER)
+        for order in (("a100_b100_cin100", "a25_b25_cin25"), ("a25_b25_cin25", "a100_b100_cin100")):
+            for records in ({order[0]: low, order[1]: high}, {order[0]: high, order[1]: low}):
+                with self.subTest(order=list(records)):
+                    figures, _, _, _ = paper.summarise(records, powers(), VDD)
+                    self.assertAlmostEqual(figures["sum_lowest_one_v"], 1.70, places=6)
+                    self.assertAlmostEqual(figures["sum_highest_zero_v"], 0.10, places=6)
+                    self.assertAlmostEqual(figures["sum_lowest_one_pct"], 100 * 1.70 / VDD, places=6)
+
+    def test_average_power_is_the_mean_over_patterns_in_either_order(self):
+        record = adder_record(0.40 * NS, 0.70 * NS)
+        for first, second in ((10e-6, 40e-6), (40e-6, 10e-6)):
+            with self.subTest(first=first, second=second):
+                records = {"a100_b100_cin100": record, "a25_b25_cin25": record}
+                measured = powers(99e-6)
+                measured.update({"a100_b100_cin100": first, "a25_b25_cin25": second})
+                figures, _, _, _ = paper.summarise(records, measured, VDD)
+                self.assertAlmostEqual(figures["average_power_uw"], 25.0, places=6)
+                self.assertAlmostEqual(figures["pdp_fj"], 25.0 * 0.70, places=3)
+
+
 def chain_record(wrong_bit=None):
     """A chain whose outputs follow 15 a + 15 b + cin through four events, 0.3 ns after each reaches the adders.
 
