@@ -44,8 +44,9 @@ First review
        nsdm band.
      - Unit tests ``Template.*`` and ``Fold.*`` (the limits, a finger at each
        limit and one a grid step past it), ``SwitchSizing.*`` (the header's
-       eight fingers of 0.94 um, and a load just past eight fingers at the
-       0.975 um limit taking nine); ``signoff run``: drc and abutment.
+       eleven fingers of 0.975 um at 100 uA, and a load just past eight
+       fingers at the 0.975 um limit taking nine); ``signoff run``: drc and
+       abutment.
    * - 4
      - Without an NPC band a poly contact near the side left a 0.06 um NPC gap
        to the kit's nand2_1.
@@ -75,7 +76,9 @@ First review
        copies equal, and each fault's build compiles the patched generator and
        redraws the one cell. The spacing fault drops licon.11, which binds
        between many contacts and their gates in the 28T.
-     - ``signoff run``: faults, 2 of 2 caught (lvs and drc).
+     - ``signoff run``: faults, 4 of 4 caught, two by lvs, one by drc and
+       one by logic (``signoff run signoff/sumplace.toml --only faults`` at
+       commit 91b5341).
    * - 8
      - The build could pick up the system's older z3++.h, and the API and a
        parsed model could differ.
@@ -199,7 +202,11 @@ Found in the review of the first cell
        28T's worst delay rose from 0.651 ns to 0.735 ns (13%) once wire
        resistance was extracted, and the kit's fa_1 only from 0.645 ns to
        0.688 ns (7%). At ss the 28T went from 1.070 ns to 1.142 ns and fa_1
-       from 1.119 ns to 1.169 ns. This project has not rerun that bench yet.
+       from 1.119 ns to 1.169 ns. The project has since run the bench on its
+       own extraction with resistance (doc/results.rst, section The paper
+       bench), where the 28T takes 0.714 ns at tt and 1.109 ns at ss against
+       the kit's 0.688 ns and 1.170 ns. It has not run the extraction with
+       capacitance alone again.
      - serious for the study
      - Every cell is extracted with ``parasitics = "rc"`` in the ``[library]``
        of ``signoff/sumplace.toml``, and the kit's fa_1 is extracted the same
@@ -315,10 +322,13 @@ description of its ``plan:`` row.
        at each corner (``make cascade``). The first-release adders drive both
        outputs through inverters, so neither the block nor the bench needs a
        kit buffer after them. The mirror adder and the 26T hold at both
-       corners. SS16T's rising carry does not: OpenSTA overstates it by 33%
-       to 96%, because each stage's COUT slew passes the grid's largest slew
-       (doc/results.rst).
-     - Unit tests ``Cascade.*``; ``make cascade`` in ``make test``; six
+       corners. SS16T's chain does not: OpenSTA overstates its rising carry
+       by 41% at tt and 43% at ss, and its sums at both corners and its
+       falling carry at ss by 28.5% to 64%, because each Liberty entry takes
+       the slowest side state for its delay and for its slew apart, and
+       OpenSTA chains both over four stages (doc/results.rst, section Ripple
+       carry).
+     - Unit tests ``Cascade.*``; ``make cascade`` in ``make test``; seven
        ``cascade:`` rows of ``signoff/pending``
    * - 4
      - Off-state leakage measured with the virtual rail floating is close to

@@ -522,7 +522,8 @@ SS16T, sum falling           ss       5.301 ns  8.637 ns  +63%      miss
 
 The tolerance is 15%. The mirror adder and the 26T come within it at both
 corners. SS16T's chain is faster than at the first release, its rising carry
-at ss from 11.42 to 5.98 ns, but OpenSTA still overstates it by 28% to 64%.
+at ss from 11.42 to 5.98 ns, but OpenSTA still overstates that carry by 41% at
+tt and 43% at ss, and five more of its figures by 28.5% to 64%.
 OpenSTA's path report gives each inner COUT of the chain a slew of 1.36 to
 1.46 ns rising and 1.65 to 1.80 ns falling at ss. Each Liberty entry takes the
 slowest side state for its delay and for its slew separately, and OpenSTA
