@@ -1,8 +1,10 @@
 current_design ripple4
 
-# The longest path, ci to co_ss16t through the SS16T carry chain, took 11.8 ns
-# port to port after routing at tt. The period keeps at least 2 ns of setup
-# slack beyond that and the two port delays.
+# The longest path, ci to sum_ss16t[3] through the SS16T carry chain, takes
+# 6.99 ns port to port after routing at tt, in the max path of
+# reports/sky130hd/ripple4/base/6_finish.rpt that `make block` wrote at commit
+# 91b5341. The period keeps at least 2 ns of setup slack beyond that and the
+# two port delays.
 set clock_period 16.0
 set input_delay 1.0
 set output_delay 1.0

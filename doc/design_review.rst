@@ -106,8 +106,9 @@ First review
      - serious
      - Every side state is characterised, at every point of the grid, since
        sign-off's arcs check holds each entry to the slowest state it allows
-       and found other states slower than a screened one by 6% to 68% inside
-       the grid. A screen at the grid's four corner points sets how long each
+       and found other states slower than a screened one inside the grid.
+       That run was not recorded, and how much slower was not measured
+       again. A screen at the grid's four corner points sets how long each
        load's transients run, so the short edges of most cells do not pay for
        SS16T's slow ones. The four cells cost 31.6 minutes of one core at
        commit 3be78fc (doc/results.rst).
@@ -211,8 +212,9 @@ Found in the review of the first cell
      - Every cell is extracted with ``parasitics = "rc"`` in the ``[library]``
        of ``signoff/sumplace.toml``, and the kit's fa_1 is extracted the same
        way wherever it runs beside our cells.
-     - ``signoff run``: pex reports the resistors of each cell's wiring (337
-       for sumplace__fa_ccmos28t_1).
+     - ``signoff run``: pex reports the resistors of each cell's wiring (336
+       for sumplace__fa_ccmos28t_1 in ``signoff run signoff/sumplace.toml
+       --only pex`` at commit 91b5341).
 
 Review of the second version
 ----------------------------

@@ -264,7 +264,10 @@ What the margins cost
 
 Every cell is drawn at the rule table's values, a 0.010 um margin above the
 kit's minima on spacing, enclosure and extension, and also at the plain
-minima. ``reports/margins.md`` gives both, at commit 3ccce29:
+minima. ``reports/margins.md``, which ``make reports`` writes, gives both. The
+table below is that report at commit 3ccce29. ``sumplace reports``, the
+command of ``make reports``, run again on the figures of the build of commit
+91b5341 into a scratch folder, wrote the same report:
 
 ========================= ============ ============== ===================== ==================
 cell                      table values kit minima     doubled landings      sites the margins
@@ -364,8 +367,10 @@ some of its COUT fall energies, which are differences of larger charges, by
 more than 1%, so the screen keeps its 1 ns steps.
 
 One side state per arc, the plan's first design, halves the grid but leaves
-entries that sign-off's arcs check found 6% to 68% short of the slowest state
-(doc/design_review.rst, finding 10).
+entries that sign-off's arcs check found short of the slowest state
+(doc/design_review.rst, finding 10). The run that measured by how much was
+not recorded, and the characteriser that screened one state no longer exists
+to run it again.
 
 Deck times
 ~~~~~~~~~~
