@@ -85,6 +85,10 @@ which runs the bench on the CCMOS 28T at tt. At commit c0a2901:
   from the loads' C V^2, the Liberty's internal energies of its output edges
   and the input inverters' charge (within 30%).
 
+The test holds the power of all 27 patterns to that estimate. On the build of
+commit 91b5341 the bench lies 13% to 21% under the estimate in every pattern,
+and pattern a100_b25_cin25 still gives 17.7 uW against 21.0 uW.
+
 Schematic against extracted
 ---------------------------
 

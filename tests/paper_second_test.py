@@ -25,9 +25,10 @@ DELAY_EDGE = ("sum", "rise", 15.0)
 DELAY_ARC = ("A", "SUM", "negative_unate", "cell_rise")
 DELAY_TOLERANCE = 0.10
 
-# The estimate runs 13% to 21% above the bench across the 27 patterns. An edge
-# that moves both outputs adds two internal energies, and each of them was
-# characterised with the other output switching as well.
+# Every pattern's power is held to the estimate. The bench ran 13% to 21% of
+# the estimate under it across the 27 patterns on the build of commit 91b5341.
+# An edge that moves both outputs adds two internal energies, and each of them
+# was characterised with the other output switching as well.
 POWER_PATTERN = "a100_b25_cin25"
 POWER_TOLERANCE = 0.30
 
@@ -301,11 +302,14 @@ class BenchAgainstLiberty(unittest.TestCase):
                         f"bench {delay:.4f} ns against Liberty {estimate:.4f} ns")
 
     def test_power_matches_the_energy_estimate(self):
-        power = bench_power((Path(self.folder.name) / "paper.log").read_text(), POWER_PATTERN)
-        estimate = power_estimate(self.library, self.record(POWER_PATTERN), POWER_PATTERN)
-        print(f"\n{POWER_PATTERN}: bench {power * 1e6:.3f} uW, estimate {estimate * 1e6:.3f} uW", file=sys.stderr)
-        self.assertTrue(agrees(power, estimate, POWER_TOLERANCE),
-                        f"bench {power * 1e6:.3f} uW against estimate {estimate * 1e6:.3f} uW")
+        log = (Path(self.folder.name) / "paper.log").read_text()
+        for pattern in paper.PATTERNS:
+            with self.subTest(pattern=pattern):
+                power = bench_power(log, pattern)
+                estimate = power_estimate(self.library, self.record(pattern), pattern)
+                print(f"\n{pattern}: bench {power * 1e6:.3f} uW, estimate {estimate * 1e6:.3f} uW", file=sys.stderr)
+                self.assertTrue(agrees(power, estimate, POWER_TOLERANCE),
+                                f"bench {power * 1e6:.3f} uW against estimate {estimate * 1e6:.3f} uW")
 
 
 class MadeUpFigures(unittest.TestCase):
