@@ -10,7 +10,10 @@ GENERATOR := $(BUILD)/cmake/sumplace
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-APT_PACKAGES := cmake g++ ccache libgtest-dev libtomlplusplus-dev
+APT_PACKAGES := $(shell cat apt-packages.txt)
+ifeq ($(APT_PACKAGES),)
+  $(error apt-packages.txt lists no package)
+endif
 Z3_PIN := $(shell sed -n 's/^z3-solver==//p' requirements.txt)
 TOOLS := magic netgen klayout ngspice signoff openroad yosys sta
 
@@ -61,7 +64,8 @@ DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,
 
 all: deps generator cells lef characterise reports deck density block
 
-# Installs what a fresh machine lacks: the apt packages and the pinned z3-solver.
+# Installs what a fresh machine lacks: the apt packages of apt-packages.txt and
+# the pinned z3-solver.
 # apt and pip both run under sudo when make is not root. pip gets the interpreter's
 # own path, since sudo resets the PATH that found $(PYTHON).
 deps:

@@ -44,7 +44,7 @@ make        # installs what is missing, builds the generator, draws and characte
 make test   # unit tests (ctest), the sign-off, the density benchmark's sign-off, the cascade comparison and the kit's paper bench
 ```
 
-The apt packages are `cmake`, `g++`, `ccache`, `libgtest-dev` and `libtomlplusplus-dev`. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
+The apt packages are listed in `apt-packages.txt`, one a line, which both `make` and `.ci/run` read. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
 
 One run of the generator writes all five files of a cell: the `.mag`, CDL, LEF, Verilog and the figures. `make` redraws the cell when any of them is missing or older than the schematic, `cell.toml`, `rules/sky130.toml`, `generator/solver.toml` or the generator. Each file is written under a hidden temporary name in its folder and then renamed, and the `.mag` comes last. A build that stops part way therefore leaves an older `.mag`, and the next `make` draws the cell again, so `build/` never holds views of two different runs.
 
