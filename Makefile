@@ -45,8 +45,12 @@ CELL_GDS := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 BLOCK := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK)/results/sky130hd/ripple4/base
 ARRAY := $(BUILD)/margins/array.gds
-# The corners of signoff/sumplace.limits.toml, one Liberty file each.
-CORNERS := tt_025C_1v80 ss_100C_1v60
+# The corners of signoff/sumplace.limits.toml, one Liberty file each, by the
+# name of every [[corner]] table.
+CORNERS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/sumplace.limits.toml)
+ifeq ($(CORNERS),)
+  $(error signoff/sumplace.limits.toml names no corner)
+endif
 LIBS := $(foreach k,$(CORNERS),$(BUILD)/lib/sumplace__$(k).lib)
 KIT_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 CASCADE := $(BUILD)/cascade
