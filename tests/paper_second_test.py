@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -15,7 +16,8 @@ CELL = "sumplace__fa_ccmos28t_1"
 CORNER = "tt_025C_1v80"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY = ROOT / "lib" / f"sumplace__{CORNER}.lib"
-VDD = 1.8
+LIMITS = ROOT / "signoff" / "sumplace.limits.toml"
+VDD = next(corner["vdd"] for corner in tomllib.loads(LIMITS.read_text())["corner"] if corner["name"] == CORNER)
 LOAD_PF = 0.010
 PATTERN_NS = 40.0
 

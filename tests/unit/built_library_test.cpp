@@ -68,7 +68,9 @@ double attribute(const std::string& text, const std::string& name) {
 // allow Liberty's straight-line interpolation and catch a factor of two or a
 // rise taken for a fall, which differ here by more than a third.
 TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
-  const std::string lib = readFile(sourcePath("build/lib/sumplace__tt_025C_1v80.lib"));
+  const Corner typical = readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0);
+  ASSERT_EQ(typical.process, "tt");
+  const std::string lib = readFile(sourcePath("build/lib/sumplace__" + typical.name + ".lib"));
   const std::string cell = group(lib, "cell (\"sumplace__fa_ccmos28t_1\")");
   const std::string cout = group(cell, "pin (\"COUT\")");
   const std::string timing = group(cout, "timing ()", cout.find("related_pin : \"A\"") - 200);
@@ -82,8 +84,6 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
 
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
-  const Corner typical = readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0);
-  ASSERT_EQ(typical.name, "tt_025C_1v80");
   const std::string bench = sourcePath("tests/cases/characterise/offgrid.sp");
   std::string dir = test::temporaryDirectory("offgrid");
   writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
@@ -105,7 +105,7 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
     EXPECT_NEAR(runs[slow][side] * 1e9, table[slow], 0.10 * table[slow]) << slow;
     EXPECT_NEAR(runs[edge + "_slew"][side] * 1e9, table[edge + "_slew"], 0.10 * table[edge + "_slew"]) << edge << " slew";
   }
-  double charged = -(runs["rise_charge"][1] + runs["rise_charge"][2]) / 2 / 1.8 * 1e12;
+  double charged = -(runs["rise_charge"][1] + runs["rise_charge"][2]) / 2 / typical.vdd * 1e12;
   EXPECT_NEAR(charged, capacitance, 0.30 * capacitance);
 }
 
@@ -113,8 +113,9 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
 // stands in for the arcs check at ss, where both figures are solver noise of
 // opposite sign (signoff/pending).
 TEST(Leakage, AnOnHeaderDrawsNothing) {
-  for (const char* corner : {"tt_025C_1v80", "ss_100C_1v60"}) {
-    const std::string lib = readFile(sourcePath(std::string("build/lib/sumplace__") + corner + ".lib"));
+  for (const Corner& each : readCorners(sourcePath("signoff/sumplace.limits.toml"))) {
+    const std::string& corner = each.name;
+    const std::string lib = readFile(sourcePath("build/lib/sumplace__" + corner + ".lib"));
     const std::string cell = group(lib, "cell (\"sumplace__header_1\")");
     const std::string on = group(cell, "leakage_power ()", cell.find("when : \"!SLEEP\"") - 60);
     ASSERT_NE(on.find("when : \"!SLEEP\""), std::string::npos) << corner;
