@@ -5,7 +5,7 @@
 * The load is the ripple block's twelve adders, four of each first-release kind,
 * each in its worst input state in the Liberty. That is 4 x (0.0164 + 0.0283 +
 * 0.3368) = 1.53 nW at tt and 11.2 nW at ss, so the tt figure sets the limit,
-* 0.076 nW.
+* the max of the header_leakage row in signoff/sumplace.toml.
 
 .param load=100u
 .csparam supply={vdd}

@@ -251,14 +251,16 @@ leakage from VPWR with SLEEP high and VVPWR held at VGND (second review,
 case 4). Sign-off holds the droop to 5% of VDD at each corner and the leakage
 to a limit set beforehand as 5% of the leakage of the ripple block's twelve
 adders at tt, so that the switch gives back at most a twentieth of what
-gating saves. At commit c0a2901:
+gating saves. The limit is the ``header_leakage`` row of
+``signoff/sumplace.toml``, and the bench's first lines show how it was set.
+At commit c0a2901:
 
-========= ============ =============== ============= ==================
-corner    droop        from resistance leakage off   limit on leakage
-========= ============ =============== ============= ==================
-tt        52.3 mV 2.9% 53.5 mV         0.030 nW      0.076 nW
-ss        67.3 mV 4.2% 70.0 mV         0.021 nW      0.076 nW
-========= ============ =============== ============= ==================
+========= ============ =============== =============
+corner    droop        from resistance leakage off
+========= ============ =============== =============
+tt        52.3 mV 2.9% 53.5 mV         0.030 nW
+ss        67.3 mV 4.2% 70.0 mV         0.021 nW
+========= ============ =============== =============
 
 The droop agrees with the on-resistance of a DC sweep times 100 uA, and the
 leakage with the Liberty's SLEEP-high state (``tests/switch_test.py``).
