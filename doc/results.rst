@@ -85,6 +85,10 @@ which runs the bench on the CCMOS 28T at tt. At commit c0a2901:
   from the loads' C V^2, the Liberty's internal energies of its output edges
   and the input inverters' charge (within 30%).
 
+The test holds the power of all 27 patterns to that estimate. On the build of
+commit 91b5341 the bench lies 13% to 21% under the estimate in every pattern,
+and pattern a100_b25_cin25 still gives 17.7 uW against 21.0 uW.
+
 Schematic against extracted
 ---------------------------
 
@@ -247,14 +251,16 @@ leakage from VPWR with SLEEP high and VVPWR held at VGND (second review,
 case 4). Sign-off holds the droop to 5% of VDD at each corner and the leakage
 to a limit set beforehand as 5% of the leakage of the ripple block's twelve
 adders at tt, so that the switch gives back at most a twentieth of what
-gating saves. At commit c0a2901:
+gating saves. The limit is the ``header_leakage`` row of
+``signoff/sumplace.toml``, and the bench's first lines show how it was set.
+At commit c0a2901:
 
-========= ============ =============== ============= ==================
-corner    droop        from resistance leakage off   limit on leakage
-========= ============ =============== ============= ==================
-tt        52.3 mV 2.9% 53.5 mV         0.030 nW      0.076 nW
-ss        67.3 mV 4.2% 70.0 mV         0.021 nW      0.076 nW
-========= ============ =============== ============= ==================
+========= ============ =============== =============
+corner    droop        from resistance leakage off
+========= ============ =============== =============
+tt        52.3 mV 2.9% 53.5 mV         0.030 nW
+ss        67.3 mV 4.2% 70.0 mV         0.021 nW
+========= ============ =============== =============
 
 The droop agrees with the on-resistance of a DC sweep times 100 uA, and the
 leakage with the Liberty's SLEEP-high state (``tests/switch_test.py``).
@@ -264,7 +270,10 @@ What the margins cost
 
 Every cell is drawn at the rule table's values, a 0.010 um margin above the
 kit's minima on spacing, enclosure and extension, and also at the plain
-minima. ``reports/margins.md`` gives both, at commit 3ccce29:
+minima. ``reports/margins.md``, which ``make reports`` writes, gives both. The
+table below is that report at commit 3ccce29. ``sumplace reports``, the
+command of ``make reports``, run again on the figures of the build of commit
+91b5341 into a scratch folder, wrote the same report:
 
 ========================= ============ ============== ===================== ==================
 cell                      table values kit minima     doubled landings      sites the margins
@@ -364,8 +373,10 @@ some of its COUT fall energies, which are differences of larger charges, by
 more than 1%, so the screen keeps its 1 ns steps.
 
 One side state per arc, the plan's first design, halves the grid but leaves
-entries that sign-off's arcs check found 6% to 68% short of the slowest state
-(doc/design_review.rst, finding 10).
+entries that sign-off's arcs check found short of the slowest state
+(doc/design_review.rst, finding 10). The run that measured by how much was
+not recorded, and the characteriser that screened one state no longer exists
+to run it again.
 
 Deck times
 ~~~~~~~~~~
@@ -522,7 +533,8 @@ SS16T, sum falling           ss       5.301 ns  8.637 ns  +63%      miss
 
 The tolerance is 15%. The mirror adder and the 26T come within it at both
 corners. SS16T's chain is faster than at the first release, its rising carry
-at ss from 11.42 to 5.98 ns, but OpenSTA still overstates it by 28% to 64%.
+at ss from 11.42 to 5.98 ns, but OpenSTA still overstates that carry by 41% at
+tt and 43% at ss, and five more of its figures by 28.5% to 64%.
 OpenSTA's path report gives each inner COUT of the chain a slew of 1.36 to
 1.46 ns rising and 1.65 to 1.80 ns falling at ss. Each Liberty entry takes the
 slowest side state for its delay and for its slew separately, and OpenSTA
