@@ -265,6 +265,24 @@ ss        67.3 mV 4.2% 70.0 mV         0.021 nW
 The droop agrees with the on-resistance of a DC sweep times 100 uA, and the
 leakage with the Liberty's SLEEP-high state (``tests/switch_test.py``).
 
+Two further methods share no deck with the bench.
+``tests/cases/switch/header_finger.sp`` simulates one bare pfet_01v8_hvt
+finger of 0.975 um. Its drop at one finger's share of the load is the droop
+without the cell's straps, so the extracted droop must lie between one and 1.5
+times it. Its off current per micron, times the schematic's 10.725 um and
+VDD, is the leakage by hand. ``tests/switch_test.py`` holds both at tt, and
+the leakage within a factor of 1.25. The ss column comes from the same deck
+written by ``sumplace bench-deck --corner ss_100C_1v60`` and run by hand.
+At commit cb4a57c:
+
+========= ============ ============ ======= ============ ============ =======
+corner    droop,       droop, one   ratio   leakage,     leakage,     ratio
+          bench        finger               bench        by hand
+========= ============ ============ ======= ============ ============ =======
+tt        52.26 mV     39.83 mV     1.31    0.02971 nW   0.02971 nW   1.00
+ss        67.33 mV     54.65 mV     1.23    0.02050 nW   0.01830 nW   1.12
+========= ============ ============ ======= ============ ============ =======
+
 What the margins cost
 ---------------------
 
@@ -489,8 +507,18 @@ capacitance of A, rising                  13.08 fF      12.03 fF
 
 The test allows 10% on delays and slews and 30% on the capacitance. A factor
 of two fails it, and so does a rising edge taken for a falling one, since the
-two delays differ by 23%. Sign-off's arcs check simulates every other kind of
-figure again at both corners.
+two delays differ by 23%.
+
+Sign-off's arcs check does not simulate a three-state disable arc, so
+``SecondRun.TheHeadersDisableArcAtOneGridPoint`` runs the header's
+``tests/cases/characterise/header_disable.sp``, a deck written apart from the
+characteriser's, at tt. SLEEP rises in 0.122 ns and VVPWR falls into 8.8 fF
+and the stated 10 kOhm pull resistor. At commit cb4a57c the Liberty gives
+0.10059 ns for the delay and 0.20602 ns for the fall transition, and the
+second run 0.10055 ns and 0.20595 ns. The test allows 10%. The enable arc's
+figures at that point are 0.65 and 0.17 times these, so an enable edge taken
+for the disable edge fails it. Sign-off's arcs check simulates every other
+kind of figure again at both corners.
 
 Ripple carry
 ------------
