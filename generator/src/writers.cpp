@@ -25,7 +25,25 @@ const Template kRow;
 
 Rect labelAt(Coord cx, Coord cy) { return {cx - kRow.labelHalf, cy - kRow.labelHalf, cx + kRow.labelHalf, cy + kRow.labelHalf}; }
 
+bool holds(const Rect& outer, const Rect& inner) {
+  return outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && inner.x1 <= outer.x1 && inner.y1 <= outer.y1;
+}
+
 }  // namespace
+
+// The paints of a net may hold one shape twice, or one inside another, and the
+// LEF keeps only the outermost.
+std::vector<Rect> outermostRects(std::vector<Rect> list) {
+  std::sort(list.begin(), list.end(), [](const Rect& a, const Rect& b) { return std::tie(a.y0, a.x0, a.y1, a.x1) < std::tie(b.y0, b.x0, b.y1, b.x1); });
+  list.erase(std::unique(list.begin(), list.end(), [](const Rect& a, const Rect& b) { return holds(a, b) && holds(b, a); }), list.end());
+  std::vector<Rect> kept;
+  for (size_t i = 0; i < list.size(); ++i) {
+    bool inside = false;
+    for (size_t j = 0; j < list.size() && !inside; ++j) inside = j != i && holds(list[j], list[i]);
+    if (!inside) kept.push_back(list[i]);
+  }
+  return kept;
+}
 
 Rect railLabelRect(const CellLayout& layout) {
   for (const auto& p : layout.paints)
@@ -160,8 +178,7 @@ std::string writeLef(const CellLayout& layout, const Provenance& source, bool wr
     std::vector<Rect> list;
     for (const auto& r : layout.paints)
       if (r.paint == p && r.net == net) list.push_back(r.rect);
-    std::sort(list.begin(), list.end(), [](const Rect& a, const Rect& b) { return std::tie(a.y0, a.x0, a.y1, a.x1) < std::tie(b.y0, b.x0, b.y1, b.x1); });
-    return list;
+    return outermostRects(list);
   };
   auto rectLine = [&](const Rect& r) { return "        RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;\n"; };
   std::set<std::string> pinNets;
@@ -208,7 +225,7 @@ std::string writeLef(const CellLayout& layout, const Provenance& source, bool wr
       if (railMet1) continue;
       list.push_back(r.rect);
     }
-    std::sort(list.begin(), list.end(), [](const Rect& a, const Rect& b) { return std::tie(a.y0, a.x0, a.y1, a.x1) < std::tie(b.y0, b.x0, b.y1, b.x1); });
+    list = outermostRects(list);
     if (list.empty()) continue;
     out << "      LAYER " << (p == Paint::Li ? "li1" : "met1") << " ;\n";
     for (const auto& r : list) out << rectLine(r);

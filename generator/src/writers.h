@@ -17,6 +17,8 @@ std::string generatedBy(const Provenance& source);
 std::string writeMag(const CellLayout& layout, const Provenance& source);
 std::string writeCdl(const Schematic& schematic, const CellSpec& spec, const Provenance& source);
 std::string writeLef(const CellLayout& layout, const Provenance& source, bool wrap = true);
+// Each rectangle once, less those inside another, ordered by bottom edge then left.
+std::vector<Rect> outermostRects(std::vector<Rect> list);
 // Where the label of a signal pin goes: on the largest li piece of its net.
 Rect pinLabelRect(const CellLayout& layout, const std::string& net);
 // Where the label of a virtual rail goes: on its met2, over the via.
