@@ -54,7 +54,7 @@ KIT_ADDER := sky130_fd_sc_hd__fa_1
 DENSITY := $(BUILD)/density
 DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
 DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
-DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v,$(DENSITY)/$(v)))
+DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v minima/mag/$(c).mag minima/lef/$(c).lef,$(DENSITY)/$(v)))
 
 .PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels history-probe clean
 .DELETE_ON_ERROR:
@@ -99,9 +99,11 @@ $(BUILD)/mag/%.mag $(BUILD)/cdl/%.cdl $(BUILD)/lef/%.lef $(BUILD)/verilog/%.v $(
 	$(GENERATOR) build cells/$* --out $(BUILD)
 
 # The benchmark keeps the kit's widths, so it is drawn without the sizing rule.
-$(DENSITY)/mag/%.mag $(DENSITY)/cdl/%.cdl $(DENSITY)/lef/%.lef $(DENSITY)/verilog/%.v $(DENSITY)/figures/%.txt: \
+# The report's ratio comes from the drawing at the kit minima, which goes to
+# minima/ for its own sign-off.
+$(DENSITY)/mag/%.mag $(DENSITY)/cdl/%.cdl $(DENSITY)/lef/%.lef $(DENSITY)/verilog/%.v $(DENSITY)/figures/%.txt $(DENSITY)/minima/mag/%.mag $(DENSITY)/minima/lef/%.lef: \
     tests/cases/density/$$*/$$*.spice tests/cases/density/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
-	$(GENERATOR) build tests/cases/density/$* --out $(DENSITY) --any-sizing
+	$(GENERATOR) build tests/cases/density/$* --out $(DENSITY) --any-sizing --minima-out $(DENSITY)/minima
 
 $(GENERATOR): $(wildcard generator/src/*.* generator/src/characterise/*) CMakeLists.txt
 	$(MAKE) generator
@@ -246,14 +248,17 @@ misses: generator
 signoff: all
 	signoff run signoff/sumplace.toml
 
-# The benchmark's drawings against the drawn checks alone. An --only run whose
-# checks pass ends in SIGNOFF PARTIAL. The last line decides, and any line but
-# PASS, OPEN or PARTIAL fails, so a run that stops with no verdict fails too.
+# The benchmark's drawings at the table's values and at the kit minima, against
+# the drawn checks alone. An --only run whose checks pass ends in SIGNOFF PARTIAL.
+# The last line decides, and any line but PASS, OPEN or PARTIAL fails, so a run
+# that stops with no verdict fails too.
 signoff-density: density
-	@signoff run signoff/density.toml --only drc,lvs,abutment,original | tee $(DENSITY)/signoff.txt; \
-	verdict=$$(tail -n 1 $(DENSITY)/signoff.txt); \
-	case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*|"SIGNOFF PARTIAL "*) ;; \
-	  *) echo "density sign-off ended with '$$verdict'"; exit 1 ;; esac
+	@status=0; for config in density density_minima; do \
+	  signoff run signoff/$$config.toml --only drc,lvs,abutment,original | tee $(DENSITY)/$$config.txt; \
+	  verdict=$$(tail -n 1 $(DENSITY)/$$config.txt); \
+	  case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*|"SIGNOFF PARTIAL "*) ;; \
+	    *) echo "signoff/$$config.toml ended with '$$verdict'"; status=1 ;; esac; \
+	done; exit $$status
 
 test: all
 	@start=$$SECONDS; $(MAKE) --no-print-directory unit || exit 1; echo "unit tests took $$((SECONDS - start)) s"

@@ -233,7 +233,9 @@ V4.
        device one finger no wider than the kit's. Kit netlists are drawn only
        in a scratch copy and are never committed.
      - ``make test``: ``signoff run signoff/density.toml --only
-       drc,lvs,abutment,original`` on every drawing.
+       drc,lvs,abutment,original`` on every drawing at the table's values,
+       and the same with ``signoff/density_minima.toml`` on every drawing at
+       the kit minima.
    * - V2
      - Every kit netlist holds a 0.65 um NMOS, which folds into two fingers of
        0.325 um, under difftap.2.

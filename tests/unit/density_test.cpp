@@ -1,10 +1,16 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
 
 #include "netlist.h"
 #include "reports.h"
 #include "support.h"
+#include "toml.h"
 
 namespace sumplace {
 namespace {
@@ -155,6 +161,36 @@ TEST_F(AnySizing, StillHoldsTheGateLength) {
   writeFile(cell + "/cell.toml", readFile(test::sourcePath("tests/cases/sumplace__testinv_1/cell.toml")));
   EXPECT_NE(build(cell, "--any-sizing", root), 0);
   EXPECT_NE(readFile(root + "/build.log").find("XMP has l=0.155 um"), std::string::npos) << readFile(root + "/build.log");
+}
+
+// The report divides each drawing's width at the kit minima by its kit cell's,
+// so make test signs off those drawings with signoff/density_minima.toml. The
+// configuration must name every netlist of the benchmark, and each LEF that it
+// names must be the minima drawing's, as wide as the figures say.
+TEST(DensitySignoff, JudgesTheDrawingsWhoseWidthsTheReportDivides) {
+  TomlDocument config = TomlDocument::load(test::sourcePath("signoff/density_minima.toml"));
+  std::set<std::string> named, netlists;
+  for (const auto& item : config.table("library").at("cells").items) named.insert(item.text);
+  for (const auto& entry : std::filesystem::directory_iterator(test::sourcePath("tests/cases/density")))
+    if (entry.path().filename().string().rfind("density__", 0) == 0) netlists.insert(entry.path().filename().string());
+  ASSERT_FALSE(netlists.empty());
+  EXPECT_EQ(named, netlists);
+
+  const std::string layout = tomlString(config, "library", "layout");
+  const auto& lefs = config.table("library").at("lef").items;
+  ASSERT_EQ(lefs.size(), 1u);
+  auto pathOf = [](std::string pattern, const std::string& cell) { return test::sourcePath(pattern.replace(pattern.find("{cell}"), 6, cell)); };
+  for (const auto& cell : named) {
+    EXPECT_TRUE(std::filesystem::exists(pathOf(layout, cell))) << pathOf(layout, cell);
+    std::istringstream lef(readFile(pathOf(lefs[0].text, cell)));
+    std::string word;
+    double width = 0;
+    while (lef >> word)
+      if (word == "SIZE") lef >> width;
+    const std::string figuresPath = test::sourcePath("build/density/figures/" + cell + ".txt");
+    CellFigures figures = readFigures(readFile(figuresPath), figuresPath);
+    EXPECT_EQ(std::lround(width / 0.46), figures.minima.sites) << cell;
+  }
 }
 
 }  // namespace

@@ -116,12 +116,12 @@ TEST(LefRects, TheReaderFindsARepeatedAndAContainedShape) {
 // Every LEF that the build writes, and the committed copies.
 TEST(LefRects, NoBuiltLefKeepsAnEqualOrContainedShape) {
   std::vector<std::string> files;
-  for (const auto& folder : {"build/lef", "build/density/lef", "lef"}) {
+  for (const auto& folder : {"build/lef", "build/density/lef", "build/density/minima/lef", "lef"}) {
     if (!fs::is_directory(sourcePath(folder))) continue;
     for (const auto& entry : fs::directory_iterator(sourcePath(folder)))
       if (entry.path().extension() == ".lef") files.push_back(entry.path().string());
   }
-  for (const auto& cell : {"build/lef/sumplace__fa_ss16t_1.lef", "build/lef/sumplace.lef", "build/density/lef/density__fa.lef", "lef/sumplace.lef"})
+  for (const auto& cell : {"build/lef/sumplace__fa_ss16t_1.lef", "build/lef/sumplace.lef", "build/density/lef/density__fa.lef", "build/density/minima/lef/density__fa.lef", "lef/sumplace.lef"})
     ASSERT_TRUE(fs::exists(sourcePath(cell))) << cell << " is missing; run make";
   for (const auto& file : files)
     for (const auto& line : coveredRects(readFile(file), file)) ADD_FAILURE() << line;

@@ -68,6 +68,7 @@ A test case that the generator does not meet yet belongs to the `Miss` suite of 
 | `build/lib/sumplace__tt_025C_1v80.lib`, `build/lib/sumplace__ss_100C_1v60.lib` | timing, power and leakage at the two corners |
 | `build/reports/margins.md`, `build/reports/contacts.md` | what the margins cost, and the landings left with one contact |
 | `build/density/mag/`, `cdl/`, `lef/`, `verilog/`, `figures/` | the drawings of the density benchmark, `tests/cases/density/NAME` |
+| `build/density/minima/mag/`, `minima/lef/` | the same netlists drawn at the plain kit minima, whose widths the density report divides |
 | `build/reports/density.md` | the benchmark's sites against the kit cells' and the library cells' sites |
 | `build/gds/CELL.gds` | each cell's GDS, written by Magic from its `.mag` |
 | `build/block/` | the ripple block's run of OpenROAD-flow-scripts; its final database and GDS are in `results/sky130hd/ripple4/base/` |
@@ -238,7 +239,7 @@ make pass-study JOBS=4 STUDY_SIZING=tests/cases/study
 
 ## Density benchmark
 
-The density benchmark measures how tightly the generator draws. Each netlist in `tests/cases/density/` has the function and topology of one kit cell, with the kit's widths where the rule table allows them, so `density__nand3` stands for `sky130_fd_sc_hd__nand3_1`. `make` draws each with `sumplace build tests/cases/density/NAME --out build/density --any-sizing`, where `--any-sizing` skips the sizing rule but still holds every gate to its length, and no library cell is built with it. `sumplace density-report` then divides each drawing's sites at the kit minima by its kit cell's sites in the kit's LEF and writes `build/reports/density.md`. `make test` ends with `signoff run signoff/density.toml --only drc,lvs,abutment,original` on these drawings. An `--only` run whose checks all pass ends in `SIGNOFF PARTIAL`, which `make test` accepts, and a last line of `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
+The density benchmark measures how tightly the generator draws. Each netlist in `tests/cases/density/` has the function and topology of one kit cell, with the kit's widths where the rule table allows them, so `density__nand3` stands for `sky130_fd_sc_hd__nand3_1`. `make` draws each with `sumplace build tests/cases/density/NAME --out build/density --any-sizing --minima-out build/density/minima`, where `--any-sizing` skips the sizing rule but still holds every gate to its length, and no library cell is built with it. `sumplace density-report` then divides each drawing's sites at the kit minima by its kit cell's sites in the kit's LEF and writes `build/reports/density.md`. `--minima-out` also writes the layout and LEF of the drawing at the kit minima. `make test` runs `signoff run signoff/density.toml --only drc,lvs,abutment,original` on the drawings at the table's values and the same with `signoff/density_minima.toml` on those at the kit minima, so the drawings whose widths give the ratio are signed off too. An `--only` run whose checks all pass ends in `SIGNOFF PARTIAL`, which `make test` accepts, and a last line of `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
 
 ## Documents
 
