@@ -56,7 +56,7 @@ DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
 DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
 DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v minima/mag/$(c).mag minima/lef/$(c).lef,$(DENSITY)/$(v)))
 
-.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels history-probe clean
+.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density block-antennas block-density check-margins update-views misses fault-cell pass-levels history-probe clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef characterise reports deck density block
@@ -176,6 +176,18 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: block/ripple4.v blo
 	  NUM_CORES=$(JOBS) > $(BLOCK)/flow.txt 2>&1 || { tail -n 40 $(BLOCK)/flow.txt; echo "the block's flow failed; build/block/flow.txt has its output"; exit 1; }; \
 	echo "the block's flow took $$((SECONDS - start)) s"
 
+# The flow's last antenna check on the routed block, and the kit's density deck
+# on its final GDS. Each fails on any violation.
+BLOCK_REPORTS := $(BLOCK)/reports/sky130hd/ripple4/base
+BLOCK_LOGS := $(BLOCK)/logs/sky130hd/ripple4/base
+KIT_DENSITY_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/met_min_ca_density.lydrc
+
+block-antennas: $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) generator/check_antennas.py $(BLOCK_REPORTS)/drt_antennas.log $(BLOCK_LOGS)/5_2_route.log
+
+block-density: $(BLOCK_RESULTS)/6_final.gds
+	$(PYTHON) generator/check_density.py $(KIT_DENSITY_DECK) $< $(BLOCK)/density
+
 # benches/cascade.sp on the extracted adders at each corner, against OpenSTA's
 # delays for the same paths on the routed block with its parasitics.
 cascade: $(BLOCK_RESULTS)/6_final.odb $(EXTRACTED) $(LIBS)
@@ -264,6 +276,7 @@ test: all
 	@start=$$SECONDS; $(MAKE) --no-print-directory unit || exit 1; echo "unit tests took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff || exit 1; echo "signoff took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff-density || exit 1; echo "density sign-off took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory block-antennas block-density || exit 1; echo "the block's antenna and density checks took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory cascade || exit 1; echo "the cascade comparison took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory kit-paper || exit 1; echo "the kit's paper bench took $$((SECONDS - start)) s"
 

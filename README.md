@@ -41,7 +41,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 ```
 make        # installs what is missing, builds the generator, draws and characterises every cell, and routes the block, in build/
-make test   # unit tests (ctest), the sign-off, the density benchmark's sign-off, the cascade comparison and the kit's paper bench
+make test   # unit tests (ctest), the sign-off, the density benchmark's sign-off, the routed block's antenna and density checks, the cascade comparison and the kit's paper bench
 ```
 
 The apt packages are `cmake`, `g++`, `ccache`, `libgtest-dev` and `libtomlplusplus-dev`. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
@@ -81,6 +81,8 @@ Other targets:
 | target | does |
 |---|---|
 | `make check-margins` | runs `build/margins.lydrc` on each cell's GDS, written by Magic. Its hvtp and lvtn rules alone then run on `build/margins/array.gds`, where every cell abuts itself and the kit's `inv_1` in each flip and in rows mirrored about VPWR and VGND, and on the routed block, since the kit's cells and the router's wires are drawn at the kit minima. Any violation fails |
+| `make block-antennas` | reads the flow's last antenna check on the routed block, `drt_antennas.log` in its reports and the count in `5_2_route.log`, as `make test` runs it. Any violation, or a report or count that is missing or does not read, fails |
+| `make block-density` | runs the kit's KLayout density deck, `met_min_ca_density.lydrc`, on the block's `6_final.gds` into `build/block/density/`, as `make test` runs it. It prints each metal's share of the block's area and fails on any violation or on a share that the deck does not log between 0 and 1 |
 | `make unit` | the unit tests alone |
 | `make block` | the ripple block through OpenROAD-flow-scripts, as `make` runs it |
 | `make cascade` | `benches/cascade.sp` at both corners against OpenSTA on the routed block, as `make test` runs it |
