@@ -28,3 +28,7 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 export OR_SEED = 1
 
+# Metal fill
+# USE_FILL stays at the flow's default of 0. The platform's fill writes its
+# met2 to met5 shapes to GDS layers 7/28 to 13/28, which are not the kit's
+# fill layers, since the platform's layer map lacks them.
