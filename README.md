@@ -52,7 +52,7 @@ One run of the generator writes all five files of a cell: the `.mag`, CDL, LEF, 
 
 The project needs the `signoff` command on the PATH. `make test` runs `signoff run signoff/sumplace.toml`, and **only a last line of `SIGNOFF PASS` is signed off**. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason; nothing on that list is released. The limits come from `signoff/sumplace.limits.toml`, a locked copy of the specification's file that `signoff run` compares with the original.
 
-Sign-off plants each fault of `signoff/sumplace.toml` in a copy of the project and its build folder, and builds it with `make fault-cell CELL=NAME`. That compiles the generator in a fresh folder and redraws the one cell's layout with `sumplace build --only-layout`, the one view that the fault's check reads. The compiler runs through ccache, whose cache `make` keeps in `build/ccache` with paths taken from the project's root, so the copy compiles only the sources that the patch changed.
+Sign-off plants each fault of `signoff/sumplace.toml` in a copy of the project and its build folder, and builds it with `make fault-cell CELL=NAME`. That compiles the generator in a fresh folder and redraws the one cell's layout with `sumplace build --only-layout`, the one view that the fault's check reads. The compiler runs through ccache, whose cache `make` keeps in `build/ccache` with paths taken from the project's root, so the copy compiles only the sources that the patch changed. Sign-off applies each patch with `patch -p1`, which would still apply a hunk whose text has moved. The ctest `FaultPatches.ApplyExactly`, which `make unit` runs, runs `generator/check_patches.py tests/faults`, which fails on any patch that needs an offset or fuzz, so a patch is refreshed when the code under it changes.
 
 A test case that the generator does not meet yet belongs to the `Miss` suite of the unit tests. `make test` leaves that suite out, and `make misses` runs it and prints the result without failing. CI runs it after `make test`. Every such case is named in its row of `signoff/pending`, so it stays in view until the generator meets it.
 
