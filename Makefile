@@ -61,9 +61,9 @@ KIT_ADDER := sky130_fd_sc_hd__fa_1
 DENSITY := $(BUILD)/density
 DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
 DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
-DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v,$(DENSITY)/$(v)))
+DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v minima/mag/$(c).mag minima/lef/$(c).lef,$(DENSITY)/$(v)))
 
-.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density check-margins update-views misses fault-cell pass-levels history-probe clean
+.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density block-antennas block-density check-margins update-views misses fault-cell pass-levels history-probe clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef characterise reports deck density block
@@ -107,9 +107,11 @@ $(BUILD)/mag/%.mag $(BUILD)/cdl/%.cdl $(BUILD)/lef/%.lef $(BUILD)/verilog/%.v $(
 	$(GENERATOR) build cells/$* --out $(BUILD)
 
 # The benchmark keeps the kit's widths, so it is drawn without the sizing rule.
-$(DENSITY)/mag/%.mag $(DENSITY)/cdl/%.cdl $(DENSITY)/lef/%.lef $(DENSITY)/verilog/%.v $(DENSITY)/figures/%.txt: \
+# The report's ratio comes from the drawing at the kit minima, which goes to
+# minima/ for its own sign-off.
+$(DENSITY)/mag/%.mag $(DENSITY)/cdl/%.cdl $(DENSITY)/lef/%.lef $(DENSITY)/verilog/%.v $(DENSITY)/figures/%.txt $(DENSITY)/minima/mag/%.mag $(DENSITY)/minima/lef/%.lef: \
     tests/cases/density/$$*/$$*.spice tests/cases/density/$$*/cell.toml rules/sky130.toml generator/solver.toml $(GENERATOR)
-	$(GENERATOR) build tests/cases/density/$* --out $(DENSITY) --any-sizing
+	$(GENERATOR) build tests/cases/density/$* --out $(DENSITY) --any-sizing --minima-out $(DENSITY)/minima
 
 $(GENERATOR): $(wildcard generator/src/*.* generator/src/characterise/*) CMakeLists.txt
 	$(MAKE) generator
@@ -181,6 +183,18 @@ $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: block/ripple4.v blo
 	$(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) WORK_HOME=$(abspath $(BLOCK)) \
 	  NUM_CORES=$(JOBS) > $(BLOCK)/flow.txt 2>&1 || { tail -n 40 $(BLOCK)/flow.txt; echo "the block's flow failed; build/block/flow.txt has its output"; exit 1; }; \
 	echo "the block's flow took $$((SECONDS - start)) s"
+
+# The flow's last antenna check on the routed block, and the kit's density deck
+# on its final GDS. Each fails on any violation.
+BLOCK_REPORTS := $(BLOCK)/reports/sky130hd/ripple4/base
+BLOCK_LOGS := $(BLOCK)/logs/sky130hd/ripple4/base
+KIT_DENSITY_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/met_min_ca_density.lydrc
+
+block-antennas: $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) generator/check_antennas.py $(BLOCK_REPORTS)/drt_antennas.log $(BLOCK_LOGS)/5_2_route.log
+
+block-density: $(BLOCK_RESULTS)/6_final.gds
+	$(PYTHON) generator/check_density.py $(KIT_DENSITY_DECK) $< $(BLOCK)/density
 
 # benches/cascade.sp on the extracted adders at each corner, against OpenSTA's
 # delays for the same paths on the routed block with its parasitics.
@@ -254,19 +268,23 @@ misses: generator
 signoff: all
 	signoff run signoff/sumplace.toml
 
-# The benchmark's drawings against the drawn checks alone. An --only run whose
-# checks pass ends in SIGNOFF PARTIAL. The last line decides, and any line but
-# PASS, OPEN or PARTIAL fails, so a run that stops with no verdict fails too.
+# The benchmark's drawings at the table's values and at the kit minima, against
+# the drawn checks alone. An --only run whose checks pass ends in SIGNOFF PARTIAL.
+# The last line decides, and any line but PASS, OPEN or PARTIAL fails, so a run
+# that stops with no verdict fails too.
 signoff-density: density
-	@signoff run signoff/density.toml --only drc,lvs,abutment,original | tee $(DENSITY)/signoff.txt; \
-	verdict=$$(tail -n 1 $(DENSITY)/signoff.txt); \
-	case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*|"SIGNOFF PARTIAL "*) ;; \
-	  *) echo "density sign-off ended with '$$verdict'"; exit 1 ;; esac
+	@status=0; for config in density density_minima; do \
+	  signoff run signoff/$$config.toml --only drc,lvs,abutment,original | tee $(DENSITY)/$$config.txt; \
+	  verdict=$$(tail -n 1 $(DENSITY)/$$config.txt); \
+	  case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*|"SIGNOFF PARTIAL "*) ;; \
+	    *) echo "signoff/$$config.toml ended with '$$verdict'"; status=1 ;; esac; \
+	done; exit $$status
 
 test: all
 	@start=$$SECONDS; $(MAKE) --no-print-directory unit || exit 1; echo "unit tests took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff || exit 1; echo "signoff took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff-density || exit 1; echo "density sign-off took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory block-antennas block-density || exit 1; echo "the block's antenna and density checks took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory cascade || exit 1; echo "the cascade comparison took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory kit-paper || exit 1; echo "the kit's paper bench took $$((SECONDS - start)) s"
 

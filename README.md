@@ -41,7 +41,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 ```
 make        # installs what is missing, builds the generator, draws and characterises every cell, and routes the block, in build/
-make test   # unit tests (ctest), the sign-off, the density benchmark's sign-off, the cascade comparison and the kit's paper bench
+make test   # unit tests (ctest), the sign-off, the density benchmark's sign-off, the routed block's antenna and density checks, the cascade comparison and the kit's paper bench
 ```
 
 The apt packages are listed in `apt-packages.txt`, one a line, which both `make` and `.ci/run` read. When `make` does not run as root, it runs both `apt-get` and `pip` under `sudo`, and `.ci/run` does the same. The z3 that the generator links is the one of the `z3-solver` package pinned in `requirements.txt`, never the system's.
@@ -52,7 +52,7 @@ One run of the generator writes all five files of a cell: the `.mag`, CDL, LEF, 
 
 The project needs the `signoff` command on the PATH. `make test` runs `signoff run signoff/sumplace.toml`, and **only a last line of `SIGNOFF PASS` is signed off**. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason; nothing on that list is released. The limits come from `signoff/sumplace.limits.toml`, a locked copy of the specification's file that `signoff run` compares with the original.
 
-Sign-off plants each fault of `signoff/sumplace.toml` in a copy of the project and its build folder, and builds it with `make fault-cell CELL=NAME`. That compiles the generator in a fresh folder and redraws the one cell's layout with `sumplace build --only-layout`, the one view that the fault's check reads. The compiler runs through ccache, whose cache `make` keeps in `build/ccache` with paths taken from the project's root, so the copy compiles only the sources that the patch changed.
+Sign-off plants each fault of `signoff/sumplace.toml` in a copy of the project and its build folder, and builds it with `make fault-cell CELL=NAME`. That compiles the generator in a fresh folder and redraws the one cell's layout with `sumplace build --only-layout`, the one view that the fault's check reads. The compiler runs through ccache, whose cache `make` keeps in `build/ccache` with paths taken from the project's root, so the copy compiles only the sources that the patch changed. Sign-off applies each patch with `patch -p1`, which would still apply a hunk whose text has moved. The ctest `FaultPatches.ApplyExactly`, which `make unit` runs, runs `generator/check_patches.py tests/faults`, which fails on any patch that needs an offset or fuzz, so a patch is refreshed when the code under it changes.
 
 A test case that the generator does not meet yet belongs to the `Miss` suite of the unit tests. `make test` leaves that suite out, and `make misses` runs it and prints the result without failing. CI runs it after `make test`. Every such case is named in its row of `signoff/pending`, so it stays in view until the generator meets it.
 
@@ -68,6 +68,7 @@ A test case that the generator does not meet yet belongs to the `Miss` suite of 
 | `build/lib/sumplace__tt_025C_1v80.lib`, `build/lib/sumplace__ss_100C_1v60.lib` | timing, power and leakage at the two corners |
 | `build/reports/margins.md`, `build/reports/contacts.md` | what the margins cost, and the landings left with one contact |
 | `build/density/mag/`, `cdl/`, `lef/`, `verilog/`, `figures/` | the drawings of the density benchmark, `tests/cases/density/NAME` |
+| `build/density/minima/mag/`, `minima/lef/` | the same netlists drawn at the plain kit minima, whose widths the density report divides |
 | `build/reports/density.md` | the benchmark's sites against the kit cells' and the library cells' sites |
 | `build/gds/CELL.gds` | each cell's GDS, written by Magic from its `.mag` |
 | `build/block/` | the ripple block's run of OpenROAD-flow-scripts; its final database and GDS are in `results/sky130hd/ripple4/base/` |
@@ -80,6 +81,8 @@ Other targets:
 | target | does |
 |---|---|
 | `make check-margins` | runs `build/margins.lydrc` on each cell's GDS, written by Magic. Its hvtp and lvtn rules alone then run on `build/margins/array.gds`, where every cell abuts itself and the kit's `inv_1` in each flip and in rows mirrored about VPWR and VGND, and on the routed block, since the kit's cells and the router's wires are drawn at the kit minima. Any violation fails |
+| `make block-antennas` | reads the flow's last antenna check on the routed block, `drt_antennas.log` in its reports and the count in `5_2_route.log`, as `make test` runs it. Any violation, or a report or count that is missing or does not read, fails |
+| `make block-density` | runs the kit's KLayout density deck, `met_min_ca_density.lydrc`, on the block's `6_final.gds` into `build/block/density/`, as `make test` runs it. It prints each metal's share of the block's area and fails on any violation or on a share that the deck does not log between 0 and 1 |
 | `make unit` | the unit tests alone |
 | `make block` | the ripple block through OpenROAD-flow-scripts, as `make` runs it |
 | `make cascade` | `benches/cascade.sp` at both corners against OpenSTA on the routed block, as `make test` runs it |
@@ -238,7 +241,7 @@ make pass-study JOBS=4 STUDY_SIZING=tests/cases/study
 
 ## Density benchmark
 
-The density benchmark measures how tightly the generator draws. Each netlist in `tests/cases/density/` has the function and topology of one kit cell, with the kit's widths where the rule table allows them, so `density__nand3` stands for `sky130_fd_sc_hd__nand3_1`. `make` draws each with `sumplace build tests/cases/density/NAME --out build/density --any-sizing`, where `--any-sizing` skips the sizing rule but still holds every gate to its length, and no library cell is built with it. `sumplace density-report` then divides each drawing's sites at the kit minima by its kit cell's sites in the kit's LEF and writes `build/reports/density.md`. `make test` ends with `signoff run signoff/density.toml --only drc,lvs,abutment,original` on these drawings. An `--only` run whose checks all pass ends in `SIGNOFF PARTIAL`, which `make test` accepts, and a last line of `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
+The density benchmark measures how tightly the generator draws. Each netlist in `tests/cases/density/` has the function and topology of one kit cell, with the kit's widths where the rule table allows them, so `density__nand3` stands for `sky130_fd_sc_hd__nand3_1`. `make` draws each with `sumplace build tests/cases/density/NAME --out build/density --any-sizing --minima-out build/density/minima`, where `--any-sizing` skips the sizing rule but still holds every gate to its length, and no library cell is built with it. `sumplace density-report` then divides each drawing's sites at the kit minima by its kit cell's sites in the kit's LEF and writes `build/reports/density.md`. `--minima-out` also writes the layout and LEF of the drawing at the kit minima. `make test` runs `signoff run signoff/density.toml --only drc,lvs,abutment,original` on the drawings at the table's values and the same with `signoff/density_minima.toml` on those at the kit minima, so the drawings whose widths give the ratio are signed off too. An `--only` run whose checks all pass ends in `SIGNOFF PARTIAL`, which `make test` accepts, and a last line of `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
 
 ## Documents
 
