@@ -9,6 +9,7 @@
 #include "cascade.h"
 #include "characterise/characterise.h"
 #include "common.h"
+#include "ngspice_log.h"
 #include "support.h"
 
 namespace sumplace {
@@ -89,6 +90,7 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
   writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
                                         {sourcePath("build/extracted/sumplace__fa_ccmos28t_1.spice")}));
   ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
+  ASSERT_EQ(test::errorOf([&] { checkNgspiceLog(readFile(dir + "/ngspice.log"), dir + "/ngspice.log"); }), "");
 
   // The slower of the two side states sets each edge, as in the tables.
   std::map<std::string, std::map<int, double>> runs;

@@ -5,6 +5,8 @@
 #include <cstdlib>
 #include <sstream>
 
+#include "ngspice_log.h"
+
 namespace sumplace {
 namespace {
 
@@ -13,11 +15,6 @@ double numberIn(const std::string& word, const std::string& where) {
   double v = std::strtod(word.c_str(), &end);
   if (end == word.c_str() || *end != '\0' || !std::isfinite(v)) throw Error(where + ": '" + word + "' is not a number");
   return v;
-}
-
-bool reportsFailure(const std::string& line) {
-  std::string lowered = lower(line);
-  return lowered.find("failed") != std::string::npos || lowered.rfind("error", 0) == 0 || lowered.find(" error") != std::string::npos;
 }
 
 // The measure that a failure line names: `Error: measure  a50  when(WHEN) ...`
@@ -77,7 +74,8 @@ DeckResults parseDeckOutput(const std::string& text, const std::string& log, int
   while (std::getline(lines, line)) {
     ++number;
     std::string where = log + ":" + std::to_string(number);
-    if (reportsFailure(line)) throw DeckFailure(where + ": ngspice: " + trim(line), current, failedMeasure(line));
+    LogVerdict verdict = judgeLogLine(line);
+    if (verdict != LogVerdict::Clean) throw DeckFailure(where + ": " + verdictWords(verdict) + ": " + trim(line), current, failedMeasure(line));
     auto words = splitWords(line);
     if (words.empty() || words[0] != "sumplace") continue;
     if (words.size() == 5 && words[1] == "cap") {

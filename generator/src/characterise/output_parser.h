@@ -46,9 +46,10 @@ class DeckFailure : public Error {
 // `sumplace K begin` and gives one line `sumplace K NAME VALUE` for each
 // measure; leakage state S gives `sumplace leak S VALUE`, and a three-state
 // output `sumplace cap OUTPUT rise|fall VALUE`, the charge that a ramp on the
-// output draws while it is off. A failed measure or an ngspice error throws
-// DeckFailure; a line that does not parse, a value that is not a finite
-// number or a missing value throws Error. Each names the log and its line.
+// output draws while it is off. A failed measure, an ngspice error or a
+// netlist line that ngspice dropped throws DeckFailure; a line that does not
+// parse, a value that is not a finite number or a missing value throws Error.
+// Each names the log and its line.
 DeckResults parseDeckOutput(const std::string& text, const std::string& log, int transients, int leakageStates,
                             const std::vector<std::string>& chargedOutputs = {});
 
