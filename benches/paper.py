@@ -6,8 +6,11 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 from typing import Callable, NamedTuple, Optional
+
+import ngspice_log
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "paper.sp"
@@ -27,21 +30,7 @@ PATTERN_S = 40e-9
 SAME_EVENT_S = 1e-12
 
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$")
-FAILURE = re.compile(r"error|failed|abort|too small|singular", re.IGNORECASE)
-
-# ngspice 45 carries on without the line or parameter named in these:
-#   Warning: 'r3 y 0' is not a valid resistor instance line, ignored!
-#   warning, can't find model '1.2.3f' from line
-#   unrecognized parameter (levl) - ignored
-#   Warning : IC on non-existent node - nonode, ignored
-#   Warning: Could not set temperature to abc
-# An unknown subcircuit or model, or an unknown parameter of a primitive device,
-# stops the run with an error. An unknown parameter on a kit device's X line
-# passes without a word, so no log check can catch it.
-DROPPED = re.compile(r"\bignored\b|not a valid|can't find model|could not find|could not set|non-existent"
-                     r"|unrecognized parameter|unknown (?:subckt|model|parameter)", re.IGNORECASE)
-MESSAGE_START = re.compile(r"^\s*(warning|error)", re.IGNORECASE)
+LIMITS = ROOT / "signoff" / "sumplace.limits.toml"
 POWER_LINE = re.compile(r"^power (\S+) = (\S+)$")
 
 USAGE = """\
@@ -127,24 +116,11 @@ def read_waveform(path, arrangement=ADDER):
     return record
 
 
-def quote(lines, k):
-    """The line at k, from the warning or error line that starts its message."""
-    start = k
-    while start > max(k - 3, 0) and not MESSAGE_START.match(lines[start]):
-        start -= 1
-    if not MESSAGE_START.match(lines[start]):
-        start = k
-    return " / ".join(line.strip() for line in lines[start:k + 1])
-
-
 def check_log(log):
-    lines = log.splitlines()
-    dropped = [quote(lines, k) for k, line in enumerate(lines) if DROPPED.search(line)]
-    if dropped:
-        raise BenchError("ngspice dropped a line or parameter: " + "; ".join(dropped[:5]))
-    failures = [line.strip() for line in lines if FAILURE.search(line)]
-    if failures:
-        raise BenchError("ngspice reports: " + "; ".join(failures[:5]))
+    try:
+        ngspice_log.check(log, "paper.log")
+    except ngspice_log.LogError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_powers(log):
@@ -324,12 +300,22 @@ def measure(folder, powers, vdd, arrangement=ADDER):
 
 # Running ngspice
 
-def corner_of(name):
-    match = CORNER_NAME.match(name)
-    if not match:
-        raise BenchError(f"corner '{name}' is not named like tt_025C_1v80")
-    process, negative, temp, volts, decimals = match.groups()
-    return process, (-1 if negative else 1) * int(temp), float(f"{volts}.{decimals}")
+def corner_of(name, limits=LIMITS):
+    """The process, temperature and VDD of a corner of the limits file."""
+    try:
+        with open(limits, "rb") as source:
+            corners = tomllib.load(source).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{limits}: {error}") from None
+    for corner in corners:
+        if corner.get("name") != name:
+            continue
+        process, temp, vdd = corner.get("process"), corner.get("temp"), corner.get("vdd")
+        if not isinstance(process, str) or isinstance(temp, bool) or not isinstance(temp, (int, float)) \
+                or isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
+            raise BenchError(f"{limits}: corner {name} needs a process, a temp and a positive vdd")
+        return process, temp, float(vdd)
+    raise BenchError(f"corner '{name}' is not a corner of {limits}")
 
 
 def write_deck(cell, preamble, folder, arrangement=ADDER):
@@ -385,7 +371,8 @@ def arguments(argv):
     parser.add_argument("cell", help="subcircuit name of the adder")
     parser.add_argument("--chain", action="store_true", help="four adders in a ripple chain, benches/paper_chain.sp")
     parser.add_argument("--netlist", help="netlist that defines the cell, for a run outside signoff")
-    parser.add_argument("--corner", help="with --netlist: corner named like tt_025C_1v80 (process, temperature, VDD)")
+    parser.add_argument("--corner", help="with --netlist: a corner of the limits file, such as tt_025C_1v80")
+    parser.add_argument("--limits", default=str(LIMITS), help="with --netlist: the corners (default: signoff/sumplace.limits.toml)")
     parser.add_argument("--models", help="with --netlist: the kit's sky130.lib.spice (default: under $PDK_ROOT)")
     parser.add_argument("--out", help="with --netlist: run folder")
     return parser.parse_args(argv)
@@ -405,7 +392,7 @@ def setup(options):
 
     if not options.corner or not options.out:
         raise BenchError("--netlist needs --corner and --out")
-    process, temp, vdd = corner_of(options.corner)
+    process, temp, vdd = corner_of(options.corner, options.limits)
     models = options.models
     if models is None:
         if not os.environ.get("PDK_ROOT"):

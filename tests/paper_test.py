@@ -361,11 +361,34 @@ class Failures(unittest.TestCase):
         self.assertEqual(text.count("nokit_fa_1"), 1)
         self.assertNotIn("CELL", text)
 
-    def test_corner_names(self):
+    def test_corners_come_from_the_limits_file(self):
         self.assertEqual(paper.corner_of("tt_025C_1v80"), ("tt", 25, 1.8))
-        self.assertEqual(paper.corner_of("ff_n40C_1v95"), ("ff", -40, 1.95))
-        with self.assertRaises(paper.BenchError):
-            paper.corner_of("nokit_typical")
+        self.assertEqual(paper.corner_of("ss_100C_1v60"), ("ss", 100, 1.6))
+        for name in ("ff_100C_1v60", "ff_n40C_1v95", "nokit_typical"):
+            with self.subTest(corner=name):
+                with self.assertRaisesRegex(paper.BenchError, f"'{name}' is not a corner of .*sumplace.limits.toml"):
+                    paper.corner_of(name)
+
+    def test_a_corner_that_is_not_in_the_limits_file_runs_nothing(self):
+        ngspice = self.fake_ngspice("echo ran > ran.txt\nexit 1\n")
+        netlist = self.folder / "cell.spice"
+        netlist.write_text(".subckt nokit_fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n")
+        argv = ["nokit_fa_1", "--netlist", str(netlist), "--corner", "ff_100C_1v60", "--models", str(netlist),
+                "--out", str(self.folder / "run")]
+        stderr = io.StringIO()
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(stderr):
+            self.assertEqual(paper.main(argv, ngspice=ngspice), 1)
+        self.assertIn("'ff_100C_1v60' is not a corner of", stderr.getvalue())
+        self.assertFalse((self.folder / "run" / "ran.txt").exists())
+
+    def test_a_missing_or_garbled_limits_file_fails(self):
+        cases = ROOT / "tests" / "cases" / "paper"
+        for limits, message in ((self.folder / "absent.toml", "absent.toml"),
+                                (cases / "garbled.limits.toml", "garbled.limits.toml"),
+                                (cases / "corner_without_vdd.limits.toml", "needs a process, a temp and a positive vdd")):
+            with self.subTest(limits=limits.name):
+                with self.assertRaisesRegex(paper.BenchError, message):
+                    paper.corner_of("tt_025C_1v80", limits)
 
 
 if __name__ == "__main__":
