@@ -18,8 +18,10 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import ngspice_log
+
 MEASURE = re.compile(r"^(meas |let |if |end$|echo |  let )")
-FAILURE = re.compile(r"^\s*error|failed|ignored", re.I)
+VALGRIND_LINE = re.compile(r"^==\d+==")
 
 
 def blocks(lines):
@@ -69,9 +71,14 @@ def instructions(out, name, lines):
                          cwd=folder, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     if run.returncode != 0:
         sys.exit(f"{deck}: ngspice under callgrind exited with {run.returncode}")
-    for line in run.stdout.splitlines():
-        if FAILURE.search(line):
-            sys.exit(f"{deck}: ngspice: {line.strip()}")
+    # ngspice's warnings go to stderr, beside valgrind's own lines.
+    log = run.stdout + "".join(line for line in run.stderr.splitlines(keepends=True) if not VALGRIND_LINE.match(line))
+    with open(os.path.join(folder, "ngspice.log"), "w") as f:
+        f.write(log)
+    try:
+        ngspice_log.check(log, os.path.join(folder, "ngspice.log"))
+    except ngspice_log.LogError as error:
+        sys.exit(f"{deck}: {error}")
     for line in open(counts):
         if line.startswith("summary:"):
             return int(line.split()[1])

@@ -32,6 +32,9 @@ count = 10e9 + 0.2e9 * sum(line == "op" for line in deck) + 3e9 * trans
 count += 0.05e9 * sum(line.startswith("meas ") for line in deck)
 count += 0 if any(line.startswith("save ") for line in deck) else 0.1e9 * trans
 open(out, "w").write("summary: %d\\n" % count)
+print("==4242== Callgrind, a call-graph generating cache profiler", file=sys.stderr)
+if "GARBLED" in open(sys.argv[-1]).read():
+    print("Warning: 'r.xdut.rw5 xdut.a__t1 a ' is not a valid resistor instance line, ignored!", file=sys.stderr)
 print(open(sys.argv[-1]).read().count("FAIL") and "Error: measure  tin1  when(WHEN) : out of interval" or "done")
 """
 
@@ -76,6 +79,12 @@ class DeckSplit(unittest.TestCase):
         run = self.run_split(DECK.replace("tin1 when", "tin1 FAIL when", 1))
         self.assertNotEqual(run.returncode, 0)
         self.assertIn("ngspice: Error: measure  tin1", run.stderr)
+
+    # ngspice prints a dropped line's warning on stderr, where valgrind writes too.
+    def test_a_dropped_netlist_line_fails(self):
+        run = self.run_split(DECK.replace("* sumplace characterise: nokit_cell at tt", "* sumplace characterise: nokit_cell at tt\n* GARBLED"))
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("ngspice.log:2: ngspice dropped a line or parameter: Warning: 'r.xdut.rw5 xdut.a__t1 a ' is not a valid", run.stderr)
 
     def test_a_deck_without_its_control_block_fails(self):
         run = self.run_split(DECK.replace("set num_threads=1\n", ""))

@@ -2,11 +2,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import ngspice_log  # noqa: E402
+
 BENCH = ROOT / "benches" / "switch.sp"
 NETLIST = ROOT / "build" / "extracted" / "sumplace__header_1.spice"
 LIBERTY = ROOT / "lib" / "sumplace__tt_025C_1v80.lib"
@@ -79,9 +83,9 @@ def leakage_agrees(bench_nw, liberty_nw, factor=LEAKAGE_FACTOR):
     return bench_nw > 0 and liberty_nw > 0 and 1 / factor <= bench_nw / liberty_nw <= factor
 
 
-def run_bench(folder):
+def run_bench(folder, netlist=NETLIST):
     """The bench at tt on the extracted header, as its ngspice log."""
-    for needed in (BENCH, NETLIST):
+    for needed in (BENCH, netlist):
         if not needed.is_file():
             raise FigureError(f"{needed} is missing; make builds the extracted netlist")
     pdk = os.environ.get("PDK_ROOT")
@@ -94,7 +98,7 @@ def run_bench(folder):
     if not generator:
         raise FigureError("SUMPLACE, the generator that ctest names, is not set")
     deck = Path(folder) / "switch_tt.sp"
-    made = subprocess.run([generator, "bench-deck", str(BENCH), str(NETLIST), "--corner", "tt_025C_1v80",
+    made = subprocess.run([generator, "bench-deck", str(BENCH), str(netlist), "--corner", "tt_025C_1v80",
                            "--kit-models", str(models), "--deck", str(deck),
                            "--limits", str(ROOT / "signoff" / "sumplace.limits.toml")],
                           capture_output=True, text=True)
@@ -105,9 +109,13 @@ def run_bench(folder):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise FigureError(f"ngspice exited with {done.returncode}: " + "; ".join(errors or log.splitlines()[-5:]))
+    (Path(folder) / "switch_tt.log").write_text(log)
+    try:
+        ngspice_log.check(log, "switch_tt.log")
+    except ngspice_log.LogError as error:
+        raise FigureError(str(error)) from None
+    if done.returncode != 0:
+        raise FigureError(f"ngspice exited with {done.returncode}: " + "; ".join(log.splitlines()[-5:]))
     return log
 
 
@@ -235,6 +243,17 @@ class BenchAtTypical(unittest.TestCase):
         bench_nw = self.figures["leakage_off_nw"]
         self.assertTrue(leakage_agrees(bench_nw, self.liberty_nw),
                         f"bench {bench_nw} nW against the Liberty's {self.liberty_nw} nW, beyond a factor of {LEAKAGE_FACTOR}")
+
+
+class GarbledNetlist(unittest.TestCase):
+    # The header with a wire resistor whose value is lost, which ngspice drops
+    # with a warning before it runs on to the end.
+    def test_a_dropped_line_fails_the_bench_by_name(self):
+        garbled = ROOT / "tests" / "cases" / "characterise" / "garbled_header.spice"
+        with tempfile.TemporaryDirectory(prefix="switch_test_") as folder:
+            with self.assertRaisesRegex(FigureError, r"switch_tt\.log:\d+: ngspice dropped a line or parameter: "
+                                                     r"Warning: 'r\.xon\.rw0 .*' is not a valid resistor instance line"):
+                run_bench(folder, garbled)
 
 
 if __name__ == "__main__":
