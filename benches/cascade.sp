@@ -3,9 +3,10 @@
 * first stage reaches the carry-out and the sum of the last. The first carry-in
 * is a straight ramp of 0.18 ns from 20% to 80%, and the last COUT and SUM
 * each drive 2.3 fF: OpenSTA gives about these at the same pins of the routed
-* block, where a kit buf_2 drives the carry-in and takes each output. Both
-* settings of A and B run, and each delay is the slower one's, from the
-* carry-in's 50% to the output's 50%.
+* block, where a kit buf_2 drives the carry-in and takes each output. Each
+* delay runs from the carry-in's 50% to the output's 50%. Both settings of A
+* and B run, each prints every delay straight from its own measure, and
+* `sumplace compare-cascade` takes the slower setting's.
 
 .param ramp=0.3n
 
@@ -45,81 +46,79 @@ let middle = supply / 2
 set supply = "$&supply"
 set half = "$&middle"
 meas tran ccmos28t_cout_rise trig v(cin) val=$half rise=1 targ v(c28t3) val=$half rise=1
-set ccmos28t_cout_rise_1 = "$&ccmos28t_cout_rise"
+let ccmos28t_cout_rise_ns = ccmos28t_cout_rise * 1e9
+print ccmos28t_cout_rise_ns
 meas tran ccmos28t_cout_fall trig v(cin) val=$half fall=1 targ v(c28t3) val=$half fall=1
-set ccmos28t_cout_fall_1 = "$&ccmos28t_cout_fall"
+let ccmos28t_cout_fall_ns = ccmos28t_cout_fall * 1e9
+print ccmos28t_cout_fall_ns
 meas tran ccmos28t_sum_fall trig v(cin) val=$half rise=1 targ v(s28t3) val=$half fall=1
-set ccmos28t_sum_fall_1 = "$&ccmos28t_sum_fall"
+let ccmos28t_sum_fall_ns = ccmos28t_sum_fall * 1e9
+print ccmos28t_sum_fall_ns
 meas tran ccmos28t_sum_rise trig v(cin) val=$half fall=1 targ v(s28t3) val=$half rise=1
-set ccmos28t_sum_rise_1 = "$&ccmos28t_sum_rise"
+let ccmos28t_sum_rise_ns = ccmos28t_sum_rise * 1e9
+print ccmos28t_sum_rise_ns
 meas tran hybrid26t_cout_rise trig v(cin) val=$half rise=1 targ v(c26t3) val=$half rise=1
-set hybrid26t_cout_rise_1 = "$&hybrid26t_cout_rise"
+let hybrid26t_cout_rise_ns = hybrid26t_cout_rise * 1e9
+print hybrid26t_cout_rise_ns
 meas tran hybrid26t_cout_fall trig v(cin) val=$half fall=1 targ v(c26t3) val=$half fall=1
-set hybrid26t_cout_fall_1 = "$&hybrid26t_cout_fall"
+let hybrid26t_cout_fall_ns = hybrid26t_cout_fall * 1e9
+print hybrid26t_cout_fall_ns
 meas tran hybrid26t_sum_fall trig v(cin) val=$half rise=1 targ v(s26t3) val=$half fall=1
-set hybrid26t_sum_fall_1 = "$&hybrid26t_sum_fall"
+let hybrid26t_sum_fall_ns = hybrid26t_sum_fall * 1e9
+print hybrid26t_sum_fall_ns
 meas tran hybrid26t_sum_rise trig v(cin) val=$half fall=1 targ v(s26t3) val=$half rise=1
-set hybrid26t_sum_rise_1 = "$&hybrid26t_sum_rise"
+let hybrid26t_sum_rise_ns = hybrid26t_sum_rise * 1e9
+print hybrid26t_sum_rise_ns
 meas tran ss16t_cout_rise trig v(cin) val=$half rise=1 targ v(c16t3) val=$half rise=1
-set ss16t_cout_rise_1 = "$&ss16t_cout_rise"
+let ss16t_cout_rise_ns = ss16t_cout_rise * 1e9
+print ss16t_cout_rise_ns
 meas tran ss16t_cout_fall trig v(cin) val=$half fall=1 targ v(c16t3) val=$half fall=1
-set ss16t_cout_fall_1 = "$&ss16t_cout_fall"
+let ss16t_cout_fall_ns = ss16t_cout_fall * 1e9
+print ss16t_cout_fall_ns
 meas tran ss16t_sum_fall trig v(cin) val=$half rise=1 targ v(s16t3) val=$half fall=1
-set ss16t_sum_fall_1 = "$&ss16t_sum_fall"
+let ss16t_sum_fall_ns = ss16t_sum_fall * 1e9
+print ss16t_sum_fall_ns
 meas tran ss16t_sum_rise trig v(cin) val=$half fall=1 targ v(s16t3) val=$half rise=1
-set ss16t_sum_rise_1 = "$&ss16t_sum_rise"
+let ss16t_sum_rise_ns = ss16t_sum_rise * 1e9
+print ss16t_sum_rise_ns
 alter va dc = 0
 alter vb dc = $supply
 tran 5p 121n 0 0.5n
 meas tran ccmos28t_cout_rise trig v(cin) val=$half rise=1 targ v(c28t3) val=$half rise=1
-set ccmos28t_cout_rise_2 = "$&ccmos28t_cout_rise"
+let ccmos28t_cout_rise_ns = ccmos28t_cout_rise * 1e9
+print ccmos28t_cout_rise_ns
 meas tran ccmos28t_cout_fall trig v(cin) val=$half fall=1 targ v(c28t3) val=$half fall=1
-set ccmos28t_cout_fall_2 = "$&ccmos28t_cout_fall"
+let ccmos28t_cout_fall_ns = ccmos28t_cout_fall * 1e9
+print ccmos28t_cout_fall_ns
 meas tran ccmos28t_sum_fall trig v(cin) val=$half rise=1 targ v(s28t3) val=$half fall=1
-set ccmos28t_sum_fall_2 = "$&ccmos28t_sum_fall"
+let ccmos28t_sum_fall_ns = ccmos28t_sum_fall * 1e9
+print ccmos28t_sum_fall_ns
 meas tran ccmos28t_sum_rise trig v(cin) val=$half fall=1 targ v(s28t3) val=$half rise=1
-set ccmos28t_sum_rise_2 = "$&ccmos28t_sum_rise"
+let ccmos28t_sum_rise_ns = ccmos28t_sum_rise * 1e9
+print ccmos28t_sum_rise_ns
 meas tran hybrid26t_cout_rise trig v(cin) val=$half rise=1 targ v(c26t3) val=$half rise=1
-set hybrid26t_cout_rise_2 = "$&hybrid26t_cout_rise"
+let hybrid26t_cout_rise_ns = hybrid26t_cout_rise * 1e9
+print hybrid26t_cout_rise_ns
 meas tran hybrid26t_cout_fall trig v(cin) val=$half fall=1 targ v(c26t3) val=$half fall=1
-set hybrid26t_cout_fall_2 = "$&hybrid26t_cout_fall"
+let hybrid26t_cout_fall_ns = hybrid26t_cout_fall * 1e9
+print hybrid26t_cout_fall_ns
 meas tran hybrid26t_sum_fall trig v(cin) val=$half rise=1 targ v(s26t3) val=$half fall=1
-set hybrid26t_sum_fall_2 = "$&hybrid26t_sum_fall"
+let hybrid26t_sum_fall_ns = hybrid26t_sum_fall * 1e9
+print hybrid26t_sum_fall_ns
 meas tran hybrid26t_sum_rise trig v(cin) val=$half fall=1 targ v(s26t3) val=$half rise=1
-set hybrid26t_sum_rise_2 = "$&hybrid26t_sum_rise"
+let hybrid26t_sum_rise_ns = hybrid26t_sum_rise * 1e9
+print hybrid26t_sum_rise_ns
 meas tran ss16t_cout_rise trig v(cin) val=$half rise=1 targ v(c16t3) val=$half rise=1
-set ss16t_cout_rise_2 = "$&ss16t_cout_rise"
+let ss16t_cout_rise_ns = ss16t_cout_rise * 1e9
+print ss16t_cout_rise_ns
 meas tran ss16t_cout_fall trig v(cin) val=$half fall=1 targ v(c16t3) val=$half fall=1
-set ss16t_cout_fall_2 = "$&ss16t_cout_fall"
+let ss16t_cout_fall_ns = ss16t_cout_fall * 1e9
+print ss16t_cout_fall_ns
 meas tran ss16t_sum_fall trig v(cin) val=$half rise=1 targ v(s16t3) val=$half fall=1
-set ss16t_sum_fall_2 = "$&ss16t_sum_fall"
+let ss16t_sum_fall_ns = ss16t_sum_fall * 1e9
+print ss16t_sum_fall_ns
 meas tran ss16t_sum_rise trig v(cin) val=$half fall=1 targ v(s16t3) val=$half rise=1
-set ss16t_sum_rise_2 = "$&ss16t_sum_rise"
-
-* the slower of the two settings of A and B
-let worst = ($ccmos28t_cout_rise_1 + $ccmos28t_cout_rise_2 + abs($ccmos28t_cout_rise_1 - $ccmos28t_cout_rise_2)) / 2 * 1e9
-echo "ccmos28t_cout_rise_ns = $&worst"
-let worst = ($ccmos28t_cout_fall_1 + $ccmos28t_cout_fall_2 + abs($ccmos28t_cout_fall_1 - $ccmos28t_cout_fall_2)) / 2 * 1e9
-echo "ccmos28t_cout_fall_ns = $&worst"
-let worst = ($ccmos28t_sum_rise_1 + $ccmos28t_sum_rise_2 + abs($ccmos28t_sum_rise_1 - $ccmos28t_sum_rise_2)) / 2 * 1e9
-echo "ccmos28t_sum_rise_ns = $&worst"
-let worst = ($ccmos28t_sum_fall_1 + $ccmos28t_sum_fall_2 + abs($ccmos28t_sum_fall_1 - $ccmos28t_sum_fall_2)) / 2 * 1e9
-echo "ccmos28t_sum_fall_ns = $&worst"
-let worst = ($hybrid26t_cout_rise_1 + $hybrid26t_cout_rise_2 + abs($hybrid26t_cout_rise_1 - $hybrid26t_cout_rise_2)) / 2 * 1e9
-echo "hybrid26t_cout_rise_ns = $&worst"
-let worst = ($hybrid26t_cout_fall_1 + $hybrid26t_cout_fall_2 + abs($hybrid26t_cout_fall_1 - $hybrid26t_cout_fall_2)) / 2 * 1e9
-echo "hybrid26t_cout_fall_ns = $&worst"
-let worst = ($hybrid26t_sum_rise_1 + $hybrid26t_sum_rise_2 + abs($hybrid26t_sum_rise_1 - $hybrid26t_sum_rise_2)) / 2 * 1e9
-echo "hybrid26t_sum_rise_ns = $&worst"
-let worst = ($hybrid26t_sum_fall_1 + $hybrid26t_sum_fall_2 + abs($hybrid26t_sum_fall_1 - $hybrid26t_sum_fall_2)) / 2 * 1e9
-echo "hybrid26t_sum_fall_ns = $&worst"
-let worst = ($ss16t_cout_rise_1 + $ss16t_cout_rise_2 + abs($ss16t_cout_rise_1 - $ss16t_cout_rise_2)) / 2 * 1e9
-echo "ss16t_cout_rise_ns = $&worst"
-let worst = ($ss16t_cout_fall_1 + $ss16t_cout_fall_2 + abs($ss16t_cout_fall_1 - $ss16t_cout_fall_2)) / 2 * 1e9
-echo "ss16t_cout_fall_ns = $&worst"
-let worst = ($ss16t_sum_rise_1 + $ss16t_sum_rise_2 + abs($ss16t_sum_rise_1 - $ss16t_sum_rise_2)) / 2 * 1e9
-echo "ss16t_sum_rise_ns = $&worst"
-let worst = ($ss16t_sum_fall_1 + $ss16t_sum_fall_2 + abs($ss16t_sum_fall_1 - $ss16t_sum_fall_2)) / 2 * 1e9
-echo "ss16t_sum_fall_ns = $&worst"
+let ss16t_sum_rise_ns = ss16t_sum_rise * 1e9
+print ss16t_sum_rise_ns
 .endc
 .end

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "common.h"
+#include "ngspice_log.h"
 
 namespace sumplace {
 
@@ -25,8 +26,15 @@ std::string benchDeck(const std::string& bench, const std::string& benchPath, co
   return deck.str();
 }
 
-std::map<std::string, double> readFigureLines(const std::string& text, const std::string& log) {
-  std::map<std::string, double> figures;
+namespace {
+
+struct FigureLine {
+  std::string name, where;
+  double value = 0;
+};
+
+std::vector<FigureLine> figureLines(const std::string& text, const std::string& log) {
+  std::vector<FigureLine> found;
   std::istringstream lines(text);
   std::string line;
   int number = 0;
@@ -38,15 +46,48 @@ std::map<std::string, double> readFigureLines(const std::string& text, const std
     char* stop = nullptr;
     double value = std::strtod(words[2].c_str(), &stop);
     if (stop == words[2].c_str() || *stop != '\0' || !std::isfinite(value)) throw Error(where + ": '" + words[2] + "' is not a number");
-    if (figures.count(words[0])) throw Error(where + ": " + words[0] + " is given twice");
-    figures[words[0]] = value;
+    found.push_back({words[0], where, value});
   }
-  if (figures.empty()) throw Error(log + ": no figure");
+  if (found.empty()) throw Error(log + ": no figure");
+  return found;
+}
+
+}  // namespace
+
+std::map<std::string, double> readFigureLines(const std::string& text, const std::string& log) {
+  std::map<std::string, double> figures;
+  for (const auto& figure : figureLines(text, log)) {
+    if (figures.count(figure.name)) throw Error(figure.where + ": " + figure.name + " is given twice");
+    figures[figure.name] = figure.value;
+  }
   return figures;
 }
 
+std::map<std::string, double> readBenchFigures(const std::string& text, const std::string& log) {
+  checkNgspiceLog(text, log);
+  std::map<std::string, std::vector<double>> settings;
+  for (const auto& figure : figureLines(text, log)) settings[figure.name].push_back(figure.value);
+  std::map<std::string, double> slower;
+  for (const auto& [name, values] : settings) {
+    if (values.size() != kCascadeSettings)
+      throw Error(log + ": " + name + " is given " + std::to_string(values.size()) + " time(s), not once for each of the " +
+                  std::to_string(kCascadeSettings) + " settings of A and B");
+    slower[name] = *std::max_element(values.begin(), values.end());
+  }
+  return slower;
+}
+
 std::vector<CascadeRow> compareCascade(const std::map<std::string, double>& bench, const std::map<std::string, double>& sta,
-                                       const std::string& corner, const std::vector<std::string>& listed) {
+                                       const std::string& corner, const std::vector<std::string>& listed, const std::vector<std::string>& corners) {
+  const std::string prefix = "cascade:";
+  for (const auto& key : listed) {
+    size_t slash = key.rfind(prefix, 0) == 0 ? key.find('/') : std::string::npos;
+    std::string rowCorner = slash == std::string::npos ? "" : key.substr(prefix.size(), slash - prefix.size());
+    if (std::find(corners.begin(), corners.end(), rowCorner) == corners.end())
+      throw Error(corner + ": the pending row " + key + " names no corner of the limits file");
+    if (rowCorner == corner && !bench.count(key.substr(slash + 1)))
+      throw Error(corner + ": the pending row " + key + " names no figure of the bench");
+  }
   for (const auto& [figure, value] : bench)
     if (!sta.count(figure)) throw Error(corner + ": OpenSTA gives no " + figure);
   for (const auto& [figure, value] : sta)

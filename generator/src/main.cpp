@@ -259,8 +259,10 @@ int benchDeckCommand(const Options& o) {
 int compareCascadeCommand(const Options& o) {
   if (o.args.size() != 2) throw Error(kUsage);
   const Corner corner = cornerNamed(o);
-  auto rows = compareCascade(readFigureLines(readFile(o.args[0]), o.args[0]), readFigureLines(readFile(o.args[1]), o.args[1]), corner.name,
-                             pendingKeys(o.pending, "cascade:"));
+  std::vector<std::string> corners;
+  for (const auto& each : readCorners(o.limits)) corners.push_back(each.name);
+  auto rows = compareCascade(readBenchFigures(readFile(o.args[0]), o.args[0]), readFigureLines(readFile(o.args[1]), o.args[1]), corner.name,
+                             pendingKeys(o.pending, "cascade:"), corners);
   int failures = 0;
   std::printf("%s: the cascade bench against OpenSTA on the routed block, within %.0f%%\n", corner.name.c_str(), kCascadeTolerance * 100);
   for (const auto& row : rows) {

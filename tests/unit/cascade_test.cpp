@@ -10,8 +10,10 @@ namespace {
 
 std::string failure(const std::function<void()>& run) { return test::errorOf(run); }
 
+const std::vector<std::string> kCorners{"tt_025C_1v80", "ss_100C_1v60"};
+
 CascadeRow compared(double bench, double sta, const std::vector<std::string>& listed = {}) {
-  auto rows = compareCascade({{"ss16t_cout_rise_ns", bench}}, {{"ss16t_cout_rise_ns", sta}}, "tt_025C_1v80", listed);
+  auto rows = compareCascade({{"ss16t_cout_rise_ns", bench}}, {{"ss16t_cout_rise_ns", sta}}, "tt_025C_1v80", listed, kCorners);
   EXPECT_EQ(rows.size(), 1u);
   return rows.at(0);
 }
@@ -39,8 +41,8 @@ TEST(Cascade, AListedMissIsKnownAndAListedPassIsStale) {
 }
 
 TEST(Cascade, AFigureThatOneSideLacksFails) {
-  EXPECT_EQ(failure([] { compareCascade({{"a_ns", 1}}, {}, "tt", {}); }), "tt: OpenSTA gives no a_ns");
-  EXPECT_EQ(failure([] { compareCascade({}, {{"a_ns", 1}}, "tt", {}); }), "tt: the bench gives no a_ns");
+  EXPECT_EQ(failure([] { compareCascade({{"a_ns", 1}}, {}, "tt", {}, {"tt"}); }), "tt: OpenSTA gives no a_ns");
+  EXPECT_EQ(failure([] { compareCascade({}, {{"a_ns", 1}}, "tt", {}, {"tt"}); }), "tt: the bench gives no a_ns");
 }
 
 TEST(Cascade, FiguresAreReadFromTheirLinesOnly) {
@@ -53,6 +55,51 @@ TEST(Cascade, AGarbledOrMissingReportFails) {
   EXPECT_EQ(failure([] { readFigureLines("a_ns = 1.2x\n", "sta.txt"); }), "sta.txt:1: '1.2x' is not a number");
   EXPECT_EQ(failure([] { readFigureLines("a_ns = 1\na_ns = 2\n", "sta.txt"); }), "sta.txt:2: a_ns is given twice");
   EXPECT_EQ(failure([] { readFigureLines("Error: no such pin\n", "sta.txt"); }), "sta.txt: no figure");
+}
+
+// A row for a figure that the bench does not print, or for a corner that the
+// limits file does not hold, would never be judged.
+TEST(Cascade, APendingRowThatNamesNoFigureFails) {
+  EXPECT_EQ(failure([] { compared(1.0, 2.0, {"cascade:tt_025C_1v80/ss16t_cout_rice_ns"}); }),
+            "tt_025C_1v80: the pending row cascade:tt_025C_1v80/ss16t_cout_rice_ns names no figure of the bench");
+  EXPECT_EQ(failure([] { compared(1.0, 2.0, {"cascade:ff_100C_1v60/ss16t_cout_rise_ns"}); }),
+            "tt_025C_1v80: the pending row cascade:ff_100C_1v60/ss16t_cout_rise_ns names no corner of the limits file");
+  EXPECT_EQ(failure([] { compared(1.0, 2.0, {"cascade:tt_025C_1v80"}); }),
+            "tt_025C_1v80: the pending row cascade:tt_025C_1v80 names no corner of the limits file");
+  EXPECT_EQ(failure([] { compared(1.0, 2.0, {"cascade:tt_025C_1v80/ss16t_cout_rise_ns", "cascade:ss_100C_1v60/ss16t_cout_rise_ns"}); }), "");
+}
+
+// Each setting prints every figure once, straight from its measure.
+std::string benchLog(const std::string& first, const std::string& second) {
+  return "Note: No compatibility mode selected!\nccmos28t_cout_rise = 1.8e-09 targ= 2e-09 trig= 1e-09\nccmos28t_cout_rise_ns = " + first +
+         "\nccmos28t_sum_fall_ns = 1.0\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\nccmos28t_cout_rise_ns = " + second +
+         "\nccmos28t_sum_fall_ns = 1.0\n";
+}
+
+TEST(Cascade, EachBenchFigureIsTheSlowerSetting) {
+  EXPECT_DOUBLE_EQ(readBenchFigures(benchLog("1.8", "2.1"), "bench.txt").at("ccmos28t_cout_rise_ns"), 2.1);
+  EXPECT_DOUBLE_EQ(readBenchFigures(benchLog("2.1", "1.8"), "bench.txt").at("ccmos28t_cout_rise_ns"), 2.1);
+}
+
+TEST(Cascade, ABenchFigureOfOneSettingAloneFails) {
+  std::string log = benchLog("1.8", "2.1");
+  log.erase(log.rfind("ccmos28t_sum_fall_ns"));
+  EXPECT_EQ(failure([&] { readBenchFigures(log, "bench.txt"); }),
+            "bench.txt: ccmos28t_sum_fall_ns is given 1 time(s), not once for each of the 2 settings of A and B");
+  EXPECT_NE(failure([&] { readBenchFigures(log + "ccmos28t_sum_fall_ns = 1\nccmos28t_sum_fall_ns = 1\n", "bench.txt"); }).find("given 3 time(s)"),
+            std::string::npos);
+}
+
+// When a measure fails, ngspice prints the error and carries on, and the
+// figure's print finds no vector.
+TEST(Cascade, AFailedMeasureOrDroppedLineInTheBenchFails) {
+  const std::string log = benchLog("1.8", "2.1");
+  const std::string failed = "Error: measure  ss16t_cout_rise  trig(TARG) : out of interval\n";
+  EXPECT_EQ(failure([&] { readBenchFigures(log + failed, "bench.txt"); }),
+            "bench.txt:8: ngspice: Error: measure  ss16t_cout_rise  trig(TARG) : out of interval");
+  const std::string dropped = "Warning: 'r.x16t0.rw5 x16t0.a__t1 x16t0.a ' is not a valid resistor instance line, ignored!\n";
+  EXPECT_EQ(failure([&] { readBenchFigures(dropped + log, "bench.txt"); }),
+            "bench.txt:1: ngspice dropped a line or parameter: " + trim(dropped));
 }
 
 TEST(Cascade, ABenchGetsTheCornerAfterItsTitle) {
