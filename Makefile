@@ -277,15 +277,16 @@ clean:
 pass-levels:
 	@mkdir -p $(BUILD)/probes
 	sed 's#KIT_MODELS#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#' benches/pass_levels.sp > $(BUILD)/probes/pass_levels.sp
-	cd $(BUILD)/probes && ngspice -b pass_levels.sp 2>&1 | grep -E '^[a-z_]+ = '
+	@cd $(BUILD)/probes && OMP_NUM_THREADS=1 ngspice -b pass_levels.sp > pass_levels.txt 2>&1; status=$$?; \
+	$(PYTHON) $(CURDIR)/benches/ngspice_log.py pass_levels.txt --deck pass_levels.sp && \
+	if [ $$status != 0 ]; then echo "pass-levels: ngspice exited with $$status; build/probes/pass_levels.txt has its output"; exit 1; fi
 
 # The history probe of benches/history_probe.sp on the extracted 28T, at ss.
 # Every measure and print of the deck must give its figure.
 history-probe: $(BUILD)/extracted/sumplace__fa_ccmos28t_1.spice $(GENERATOR)
 	@mkdir -p $(BUILD)/probes
 	$(GENERATOR) bench-deck benches/history_probe.sp $(abspath $<) --corner ss_100C_1v60 --kit-models $(KIT_MODELS) --deck $(BUILD)/probes/history_probe.sp
-	@cd $(BUILD)/probes && ngspice -b history_probe.sp > history_probe.txt 2>&1; \
-	if grep -inE '^error|failed|ignored' history_probe.txt; then echo "history probe: ngspice reported the lines above"; exit 1; fi; \
-	grep -E '^[a-z_0-9()]+ *= ' history_probe.txt > history_probe.figures; \
-	[ $$(wc -l < history_probe.figures) = $$(grep -cE '^(meas|print) ' history_probe.sp) ] || { echo "history probe: a figure is missing from build/probes/history_probe.txt"; exit 1; }; \
+	@cd $(BUILD)/probes && OMP_NUM_THREADS=1 ngspice -b history_probe.sp > history_probe.txt 2>&1; status=$$?; \
+	$(PYTHON) $(CURDIR)/benches/ngspice_log.py history_probe.txt --deck history_probe.sp > history_probe.figures || exit 1; \
+	if [ $$status != 0 ]; then echo "history probe: ngspice exited with $$status; build/probes/history_probe.txt has its output"; exit 1; fi; \
 	cat history_probe.figures
