@@ -67,23 +67,22 @@ def check(text, log="ngspice log"):
 
 
 def figures(text, names, log="ngspice log"):
-    """The figures of a checked log, each a list of the values printed under its name, in order.
-    names counts how often each must be printed; a name printed more or less often fails,
-    and so does a value that is no finite number."""
+    """The values printed under each name, in order, from a log that passes check.
+    A name must be printed as often as it stands in names, each time as a finite number."""
     check(text, log)
     printed = {name: [] for name in names}
     for number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) not in printed:
             continue
-        name, value = match.groups()
+        name, text = match.groups()
         try:
-            number_value = float(value)
+            value = float(text)
         except ValueError:
-            number_value = math.nan
-        if not math.isfinite(number_value):
-            raise LogError(f"{log}:{number}: {name} is not a number: {value!r}")
-        printed[name].append(number_value)
+            value = math.nan
+        if not math.isfinite(value):
+            raise LogError(f"{log}:{number}: {name} is not a number: {text!r}")
+        printed[name].append(value)
     wrong = [f"{name} printed {len(printed[name])} time(s), not {count}" for name, count in Counter(names).items()
              if len(printed[name]) != count]
     if wrong:
