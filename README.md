@@ -176,6 +176,14 @@ sumplace: sumplace__testholder_1: VVPWR holds after SLEEP rises, in transient 4,
 
 Any other measure that ngspice cannot take fails with the cell, the transient, its arc and grid point, and the line of the log.
 
+The characteriser reads its logs through `generator/src/ngspice_log.cpp`, and the Python benches, the switch bench's test and the Makefile's probes through `benches/ngspice_log.py`. Both judge each line alike, as `tests/cases/ngspice/messages.txt` lists. A netlist line or parameter that ngspice drops and carries on without, an error, a failed measure or a vector that is not there fails the run and names the line of the log. For example, a resistor that has lost its value in an extracted netlist stops `sumplace characterise` with
+
+```
+sumplace: build/characterise/sumplace__header_1/tt_025C_1v80/screen/ngspice.log:2: ngspice dropped a line or parameter: Warning: 'r.xdut.rw0 xdut.vvpwr__t1 vvpwr ' is not a valid resistor instance line, ignored!
+```
+
+and no Liberty is written. `python3 benches/ngspice_log.py LOG --deck DECK` checks a log in the same way and prints the figures that the deck's `meas`, `print` and `echo` lines name, each as often as the deck prints it.
+
 `benches/deck_split.py DECK --transients N --out FOLDER` counts, under callgrind, where the instructions of a deck's first N transients go: model loading, operating points, measures, vector storage and time steps.
 
 The run has two passes. The screen runs every arc in every side state at the grid's four corner points with a 150 ns window, and sets from the slowest edges how long each load's transients last. The grid then runs every arc in every side state at all 49 points, and each table entry takes the slowest side state at that point, since sign-off's arcs check compares each entry with the slowest state it allows. An adder thus runs 72 screen and 882 grid transients per corner.
@@ -188,7 +196,7 @@ Pin capacitance is the charge that the input's source gives over one edge at the
 
 `block/ripple4.v` holds three chains of four adders, one chain for each adder cell, that share the inputs `a[3:0]`, `b[3:0]` and `ci` and have their own sum and carry outputs, and one header whose SLEEP is the input `sleep` and whose VVPWR is the output `vvpwr`, routed as a signal. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform, with the library's LEF, tt Liberty and GDS from `build/` added through `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS` and `ADDITIONAL_GDS` (`block/config.mk`). `block/constraint.sdc` times the block from port to port against a virtual clock. The run starts afresh in `build/block/` each time a cell view changes, since the flow does not see such changes itself. The flow's own `make lvs` fails as installed, so sign-off's routed check judges the block's DRC and LVS on its final GDS.
 
-`benches/cascade.sp` runs four extracted adders of each kind in a ripple chain, from the first carry-in to the last carry-out and sum. `make cascade` runs it at each corner with `sumplace bench-deck`, which adds the kit's models, the corner and the extracted netlists, and runs `block/cascade_sta.tcl` in OpenSTA on the routed block with its parasitics for the same paths. `sumplace compare-cascade` then holds every delay of the bench to OpenSTA's within 15%. A figure outside it fails `make test` unless `signoff/pending` lists it as `cascade:CORNER/FIGURE`, and a listed figure that comes within it fails too, so the list stays true.
+`benches/cascade.sp` runs four extracted adders of each kind in a ripple chain, from the first carry-in to the last carry-out and sum. `make cascade` runs it at each corner with `sumplace bench-deck`, which adds the kit's models, the corner and the extracted netlists, and runs `block/cascade_sta.tcl` in OpenSTA on the routed block with its parasitics for the same paths. The bench runs both settings of A and B and prints each delay straight from its measure, once for each setting. `sumplace compare-cascade` then holds the slower setting's delay to OpenSTA's within 15%. A figure outside it fails `make test` unless `signoff/pending` lists it as `cascade:CORNER/FIGURE`, and a listed figure that comes within it fails too, so the list stays true. A row that names no corner of the limits file or no figure of the bench fails, and so does a bench log with an error, a failed measure or a dropped netlist line.
 
 ## Benches
 
@@ -201,7 +209,7 @@ The sign-off runs two benches of ours at tt and ss on the extracted cells and ho
 
 `make kit-paper` runs the paper bench on the kit's `fa_1` beside ours, and `doc/results.rst` sets the figures side by side. `tests/paper_test.py`, `tests/paper_second_test.py` and `tests/switch_test.py` run under ctest with the unit tests; the last two hold a delay, a power, the droop and the leakage to a second method each.
 
-Outside sign-off, `benches/paper.py CELL --netlist FILE --corner CORNER --out FOLDER` runs the paper bench on any netlist that defines the cell. That may be an extracted netlist, a schematic such as `cells/sumplace__fa_ss16t_1/sumplace__fa_ss16t_1.spice`, or the kit's library file `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, which `make paper-schematic` reads in place for the kit's `fa_1`. A run fails when ngspice reports an error or a failed measure, when a figure is missing, and when ngspice drops a netlist line or parameter with a warning and carries on. ngspice 45 does that with a resistor that has lost its value, for example, and prints `Warning: 'r.xdivider.rw2 middle 0 ' is not a valid resistor instance line, ignored!` for the garbled line of `tests/cases/paper/garbled_line.sp`.
+Outside sign-off, `benches/paper.py CELL --netlist FILE --corner CORNER --out FOLDER` runs the paper bench on any netlist that defines the cell, at a corner of `signoff/sumplace.limits.toml`. That may be an extracted netlist, a schematic such as `cells/sumplace__fa_ss16t_1/sumplace__fa_ss16t_1.spice`, or the kit's library file `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, which `make paper-schematic` reads in place for the kit's `fa_1`. A run fails when ngspice reports an error or a failed measure, when a figure is missing, and when ngspice drops a netlist line or parameter with a warning and carries on. ngspice 45 does that with a resistor that has lost its value, for example, and prints `Warning: 'r.xdivider.rw2 middle 0 ' is not a valid resistor instance line, ignored!` for the garbled line of `tests/cases/paper/garbled_line.sp`.
 
 With `--chain` the bench runs four adders in a ripple chain. `benches/paper_chain.sp` takes the place of the single adder in `benches/paper.sp`, so both share the inverters, the sources and the loop over the 27 patterns. Every adder takes A and B from the one `a` and `b` source through a pair of inverters of its own. The first adder takes CIN from the `cin` source through two inverters, each later one takes the COUT of the one before, and every SUM and the last COUT drive 10 fF. A and B feed every bit, so the chain adds 15a + 15b + cin, and a = 1, b = 0, cin = 1 carries through all four. The figures have the single adder's names. Wrong outputs count all four SUMs and the last COUT against that sum, the worst delay runs from an event at the first adder's pins to any of those five outputs, and the levels are those of the last COUT and the last SUM.
 
