@@ -111,33 +111,13 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
   EXPECT_NEAR(charged, capacitance, 0.30 * capacitance);
 }
 
-// The lines of an ngspice log that show a dropped or ignored line, a failed
-// measure or an error.
-std::vector<std::string> troubleLines(const std::string& log) {
-  static const char* const signs[] = {"warning", "error", "ignored", "failed", "not a valid", "can't find", "could not",
-                                      "unrecognized", "unknown", "too small", "aborted"};
-  std::vector<std::string> found;
-  std::istringstream lines(log);
-  std::string line;
-  while (std::getline(lines, line)) {
-    const std::string text = lower(line);
-    for (const char* sign : signs)
-      if (text.find(sign) != std::string::npos) {
-        found.push_back(line);
-        break;
-      }
-  }
-  return found;
-}
-
-TEST(SecondRun, ALogWithADroppedLineOrAFailedMeasureIsTrouble) {
+TEST(SecondRun, ALogWithADroppedLineOrAFailedMeasureFails) {
   const std::string dir = test::temporaryDirectory("garbled");
   ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b " + sourcePath("tests/cases/paper/garbled_line.sp") + " > ngspice.log 2>&1").c_str()), 0);
-  const auto garbled = troubleLines(readFile(dir + "/ngspice.log"));
-  ASSERT_EQ(garbled.size(), 1u) << readFile(dir + "/ngspice.log");
-  EXPECT_NE(garbled[0].find("is not a valid resistor instance line, ignored"), std::string::npos) << garbled[0];
-  EXPECT_EQ(troubleLines("disable_delay = 1e-10\n meas tran disable_slew failed!\n").size(), 1u);
-  EXPECT_TRUE(troubleLines("Note: No compatibility mode selected!\ndisable delay 1.00549E-10\n").empty());
+  const std::string error = test::errorOf([&] { checkNgspiceLog(readFile(dir + "/ngspice.log"), "ngspice.log"); });
+  EXPECT_NE(error.find("is not a valid resistor instance line, ignored"), std::string::npos) << error;
+  EXPECT_NE(test::errorOf([] { checkNgspiceLog("disable_delay = 1e-10\n meas tran disable_slew failed!\n", "ngspice.log"); }), "");
+  EXPECT_EQ(test::errorOf([] { checkNgspiceLog("Note: No compatibility mode selected!\ndisable delay 1.00549E-10\n", "ngspice.log"); }), "");
 }
 
 // The built tt library's disable arc against a second ngspice run of the
@@ -169,7 +149,7 @@ TEST(SecondRun, TheHeadersDisableArcAtOneGridPoint) {
                                         {sourcePath("build/extracted/sumplace__header_1.spice")}));
   ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
   const std::string log = readFile(dir + "/ngspice.log");
-  for (const auto& line : troubleLines(log)) ADD_FAILURE() << dir << "/ngspice.log: " << line;
+  ASSERT_EQ(test::errorOf([&] { checkNgspiceLog(log, dir + "/ngspice.log"); }), "");
 
   std::map<std::string, double> run;
   std::istringstream lines(log);

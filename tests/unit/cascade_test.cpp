@@ -116,8 +116,17 @@ struct CommandRun {
   std::string output;
 };
 
-// compare-cascade as signoff runs it, on figure logs and a pending list written here.
-CommandRun compareCascadeCommand(const std::string& name, const std::string& bench, const std::string& sta, const std::string& pending) {
+// compare-cascade as signoff runs it, on figure logs and a pending list written
+// here. The bench gives each figure once for each setting of A and B, the
+// given value and a faster one, so the given value is the one compared.
+CommandRun compareCascadeCommand(const std::string& name, const std::string& figures, const std::string& sta, const std::string& pending) {
+  std::string bench;
+  std::istringstream lines(figures);
+  std::string line;
+  while (std::getline(lines, line)) {
+    const auto words = splitWords(line);
+    bench += line + "\n" + words.at(0) + " = " + std::to_string(0.9 * std::stod(words.at(2))) + "\n";
+  }
   const std::string dir = test::temporaryDirectory("compare_cascade_" + name);
   writeFile(dir + "/bench.log", bench);
   writeFile(dir + "/sta.log", sta);
@@ -128,6 +137,17 @@ CommandRun compareCascadeCommand(const std::string& name, const std::string& ben
   run.failed = std::system(command.c_str()) != 0;
   run.output = readFile(dir + "/output");
   return run;
+}
+
+// The rows of a pending list that name one of the given figures, at any corner.
+std::string rowsFor(const std::string& pending, const std::vector<std::string>& figures) {
+  std::string kept;
+  std::istringstream lines(pending);
+  std::string line;
+  while (std::getline(lines, line))
+    for (const auto& figure : figures)
+      if (line.find("/" + figure + " ") != std::string::npos) kept += line + "\n";
+  return kept;
 }
 
 // The verdict at the end of a figure's row.
@@ -153,7 +173,8 @@ TEST(CascadeCommand, EachRowGetsItsVerdictAndOnlyListedMissesPass) {
   for (const auto& [figure, verdict] : verdicts) EXPECT_EQ(verdictOf(all.output, figure), verdict) << all.output;
   EXPECT_NE(all.output.find("3 figure(s) fail"), std::string::npos) << all.output;
 
-  CommandRun known = compareCascadeCommand("known", "a_ns = 1.0\ne_ns = 2.0\nf_ns = 1.0\n", "a_ns = 0.9\ne_ns = 1.0\nf_ns = 2.0\n", pending);
+  CommandRun known = compareCascadeCommand("known", "a_ns = 1.0\ne_ns = 2.0\nf_ns = 1.0\n", "a_ns = 0.9\ne_ns = 1.0\nf_ns = 2.0\n",
+                                           rowsFor(pending, {"e_ns", "f_ns"}));
   EXPECT_FALSE(known.failed) << known.output;
   EXPECT_EQ(known.output.find("fail"), std::string::npos) << known.output;
 
@@ -162,7 +183,7 @@ TEST(CascadeCommand, EachRowGetsItsVerdictAndOnlyListedMissesPass) {
   };
   for (const auto& [figure, alone] : std::map<std::string, Alone>{{"b_ns", {"1.0", "1.3", "FAIL"}}, {"c_ns", {"1.3", "1.0", "FAIL"}},
                                                                   {"d_ns", {"1.0", "1.02", "STALE ROW"}}}) {
-    CommandRun run = compareCascadeCommand(figure, figure + " = " + alone.bench + "\n", figure + " = " + alone.sta + "\n", pending);
+    CommandRun run = compareCascadeCommand(figure, figure + " = " + alone.bench + "\n", figure + " = " + alone.sta + "\n", rowsFor(pending, {figure}));
     EXPECT_TRUE(run.failed) << run.output;
     EXPECT_EQ(verdictOf(run.output, figure), alone.verdict) << run.output;
     EXPECT_NE(run.output.find("1 figure(s) fail"), std::string::npos) << run.output;
