@@ -259,6 +259,24 @@ hold W, each rounded up to the 0.005 um grid. The numbers are in the
 ``[sizing]`` table of ``rules/sky130.toml``. The load current is the cell's
 own, in the ``[switch]`` table of its ``cell.toml``.
 
+A cell with a ``[switch]`` table is a header. Its schematic holds one
+``pfet_01v8_hvt`` from a power pin to the rail, gated by the sleep pin and
+drawn as fingers, and the rail's function is ``SLEEP ? 1'bz : 1'b1``. The
+generator and ``sumplace check-sizing`` refuse, with the file and line, a
+second device of any kind, an NMOS, a channel that does not end on a power
+pin, and a function of another sense or one that never floats. A footer will
+be the mirror image, one ``nfet_01v8`` from a ground pin to VVGND gated by
+SLEEP_B with the function ``!SLEEP_B ? 1'bz : 1'b0``, and is refused until it
+is built.
+
+The load current has a physical bound. Each finger takes at least one site,
+and a switch must fit between two taps of a row. The flow's
+``platforms/sky130hd/tapcell.tcl`` places taps 14 um apart in a checkerboard,
+so one row holds a 0.46 um tap every 28 um with 27.5 um between them
+(``switch_span`` in ``rules/sky130.toml``). That is 59 fingers of 0.975 um,
+57.525 um of gate, or 536.9 uA. A larger ``load_current_ua`` fails at its line
+of ``cell.toml``, and a larger load takes several switches.
+
 The share is 3.5%. The first header gave the device the whole 5%, eight
 fingers of 0.94 um, and the switch bench (``benches/switch.sp``), run through
 ``signoff run`` on the extracted header of commit b983f8f, measured a

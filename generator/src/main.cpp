@@ -167,6 +167,7 @@ int build(const Options& o) {
     CellSpec spec = readCellSpec(specPath);
     if (schematic.name != cell || spec.name != cell) throw Error(dir + ": the schematic, cell.toml and folder must share the cell name");
     checkPorts(schematic, spec);
+    checkSwitch(schematic, spec, rules.sizing(), Template::compute(rules));
     if (o.anySizing)
       checkLengths(schematic, rules.sizing());
     else

@@ -214,16 +214,19 @@ CellSpec parseCellSpec(const std::string& text, const std::string& file) {
       if (!spec.pins.count(pin) || spec.pins.at(pin) != PinUse::Output) throw Error(where + ": '" + pin + "' is not an output pin");
       checkFunction(pin, value.text, spec, where);
       spec.functions[pin] = value.text;
+      spec.functionLines[pin] = value.line;
     }
   }
   if (doc.hasTable("switch")) {
     tomlOnlyKeys(doc, "switch", {"rail", "load_current_ua"});
     spec.switchRail = tomlString(doc, "switch", "rail");
-    std::string where = doc.where(doc.table("switch").at("rail").line);
+    spec.switchLine = doc.table("switch").at("rail").line;
+    std::string where = doc.where(spec.switchLine);
     if (!spec.pins.count(spec.switchRail) || spec.pins.at(spec.switchRail) != PinUse::Output)
       throw Error(where + ": the switch's rail '" + spec.switchRail + "' is not an output pin");
     spec.switchLoadUa = tomlNumber(doc, "switch", "load_current_ua");
-    if (!(spec.switchLoadUa > 0)) throw Error(doc.where(doc.table("switch").at("load_current_ua").line) + ": 'load_current_ua' must be positive");
+    spec.switchLoadLine = doc.table("switch").at("load_current_ua").line;
+    if (!(spec.switchLoadUa > 0)) throw Error(doc.where(spec.switchLoadLine) + ": 'load_current_ua' must be positive");
   }
   if (spec.verilogBody.empty())
     for (const auto& [pin, use] : spec.pins)
@@ -315,11 +318,76 @@ Coord ruleWidth(const SizingRule& sizing, Row row, int depth) {
   return std::max(sizing.minWidth, unit * depth);
 }
 
+namespace {
+
+double switchLeastUm(const SizingRule& sizing, double loadUa) {
+  return sizing.switchResistance * loadUa * 1e-6 / (sizing.switchDroop * sizing.switchSupply);
+}
+
+double switchLoadUa(const SizingRule& sizing, double gateUm) {
+  return gateUm * sizing.switchDroop * sizing.switchSupply / (sizing.switchResistance * 1e-6);
+}
+
+}  // namespace
+
 Coord switchWidth(const SizingRule& sizing, double loadUa, Coord fingerLimit) {
-  double leastUm = sizing.switchResistance * loadUa * 1e-6 / (sizing.switchDroop * sizing.switchSupply);
+  double leastUm = switchLeastUm(sizing, loadUa);
   Coord least = static_cast<Coord>(std::ceil(leastUm / kStepUm - 1e-9));
   Coord fingers = (least + fingerLimit - 1) / fingerLimit;
   return fingers * ((least + fingers - 1) / fingers);
+}
+
+void checkSwitch(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, const Template& tmpl) {
+  if (spec.switchRail.empty()) return;
+  const std::string& rail = spec.switchRail;
+  auto atSpec = [&](int line) { return spec.file + ":" + std::to_string(line); };
+  auto atSchematic = [&](int line) { return schematic.file + ":" + std::to_string(line); };
+
+  // rail function
+  auto function = spec.functions.find(rail);
+  if (function == spec.functions.end()) throw Error(atSpec(spec.switchLine) + ": the switch's rail " + rail + " needs a function in [function]");
+  const std::string where = atSpec(spec.functionLines.at(rail));
+  Expression expression = Expression::parse(function->second);
+  auto pins = expression.pins();
+  if (pins.size() != 1) throw Error(where + ": the function of " + rail + " must name one input, the sleep pin, and names " + std::to_string(pins.size()));
+  const std::string& sleep = pins[0];
+  auto valueAt = [&](bool high) {
+    try {
+      return expression.evaluate({{sleep, high}});
+    } catch (const Error&) {
+      return Expression::Value::Zero;
+    }
+  };
+  if (expression.libertyThreeState().empty() || valueAt(true) != Expression::Value::Floating || valueAt(false) != Expression::Value::One)
+    throw Error(where + ": the function of " + rail + " must be '" + sleep + " ? 1'bz : 1'b1', since a header drives its rail high while " + sleep +
+                " is low and lets it float while " + sleep + " is high");
+
+  // one PMOS from a power pin to the rail
+  auto power = [&](const std::string& net) { return spec.pins.count(net) && spec.pins.at(net) == PinUse::Power; };
+  if (schematic.devices.empty()) throw Error(atSchematic(schematic.line) + ": a sleep switch needs its PMOS");
+  const Device& device = schematic.devices[0];
+  if (schematic.devices.size() > 1)
+    throw Error(atSchematic(schematic.devices[1].line) + ": a sleep switch is one device drawn as fingers, and " + schematic.devices[1].name +
+                " is a second beside " + device.name);
+  const std::string at = atSchematic(device.line);
+  if (device.row != Row::P) throw Error(at + ": " + device.name + " is an NMOS, and a header's device is a PMOS from a power pin to " + rail);
+  bool railToPower = (device.drain == rail && power(device.source)) || (device.source == rail && power(device.drain));
+  if (!railToPower) throw Error(at + ": " + device.name + " must join " + rail + " to a power pin, and joins " + device.drain + " to " + device.source);
+  if (device.gate != sleep) throw Error(at + ": " + device.name + "'s gate is " + device.gate + ", not the sleep pin " + sleep + " of the rail's function");
+  if (!power(device.bulk)) throw Error(at + ": " + device.name + "'s body " + device.bulk + " is not a power pin");
+
+  // load current
+  const double leastUm = switchLeastUm(sizing, spec.switchLoadUa);
+  const double fingers = std::ceil(leastUm / toUm(tmpl.pFingerMax) - 1e-9);
+  const double mostFingers = std::floor(toUm(sizing.switchSpan) / toUm(tmpl.site));
+  if (!(fingers <= mostFingers)) {
+    const double mostUa = std::floor(10 * switchLoadUa(sizing, mostFingers * toUm(tmpl.pFingerMax))) / 10;
+    std::ostringstream why;
+    why << atSpec(spec.switchLoadLine) << ": load_current_ua = " << spec.switchLoadUa << " needs " << leastUm << " um of gate, " << fingers
+        << " fingers of at most " << formatUm(tmpl.pFingerMax) << " um at a site each, and " << mostFingers << " fit the " << formatUm(sizing.switchSpan)
+        << " um between the flow's taps, which holds " << mostUa << " uA; a larger load takes several switches";
+    throw Error(why.str());
+  }
 }
 
 const char* roleName(DeviceRole role) {
@@ -438,6 +506,7 @@ std::vector<std::string> allowedModels(const Device& device, DeviceRole role, co
 
 std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, const Template& tmpl) {
   checkLengths(schematic, sizing);
+  checkSwitch(schematic, spec, sizing, tmpl);
   std::vector<SizingFinding> findings;
   auto depth = seriesDepth(schematic, spec);
   auto roles = deviceRoles(schematic, spec);

@@ -51,9 +51,11 @@ struct CellSpec {
   std::map<std::string, int> pinLines;
   int pinsLine = 0;                              // the [pins] header
   std::map<std::string, std::string> functions;  // output -> Verilog expression
+  std::map<std::string, int> functionLines;
   std::string verilogBody;                       // optional behavioural text in place of functions
   std::string switchRail;                        // a sleep switch's virtual rail, drawn on met2
   double switchLoadUa = 0;                       // the load current that sizes the switch
+  int switchLine = 0, switchLoadLine = 0;
 };
 
 CellSpec readCellSpec(const std::string& path);
@@ -95,6 +97,10 @@ struct SizingFinding {
 // A sleep switch's width: the least gate that holds the droop at the load
 // current, rounded up to equal fingers on the grid of at most `fingerLimit`.
 Coord switchWidth(const SizingRule& sizing, double loadUa, Coord fingerLimit);
+// A cell with a [switch] table is a header: one PMOS from a power pin to the
+// rail, gated by one input, whose function is `SLEEP ? 1'bz : 1'b1`, sized
+// for a load whose fingers fit the span between the flow's taps.
+void checkSwitch(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, const Template& tmpl);
 std::vector<SizingFinding> checkSizing(const Schematic& schematic, const CellSpec& spec, const SizingRule& sizing, const Template& tmpl);
 
 }  // namespace sumplace

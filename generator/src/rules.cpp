@@ -105,7 +105,7 @@ RuleTable RuleTable::parse(const std::string& text, const std::string& file) {
   for (const auto& key : known)
     if (!table.index_.count(key)) throw Error(doc.where(lastLine) + ": rule '" + key + "' is missing");
 
-  tomlOnlyKeys(doc, "sizing", {"length", "nmos_unit", "pmos_unit", "min_width", "switch_resistance", "switch_droop", "switch_supply"});
+  tomlOnlyKeys(doc, "sizing", {"length", "nmos_unit", "pmos_unit", "min_width", "switch_resistance", "switch_droop", "switch_supply", "switch_span"});
   auto sizing = [&](const std::string& key) {
     double um = tomlNumber(doc, "sizing", key);
     if (!onGrid(um) || um <= 0) throw Error(doc.where(doc.table("sizing").at(key).line) + ": '" + key + "' must be a positive whole number of grid steps");
@@ -127,6 +127,7 @@ RuleTable RuleTable::parse(const std::string& text, const std::string& file) {
   table.sizing_.switchSupply = positive("switch_supply");
   if (table.sizing_.switchDroop >= 1)
     throw Error(doc.where(doc.table("sizing").at("switch_droop").line) + ": 'switch_droop' is a share of the supply, under 1");
+  table.sizing_.switchSpan = sizing("switch_span");
   return table;
 }
 

@@ -26,6 +26,7 @@ struct SizingRule {
   double switchResistance = 0;   // ohm um of gate, at the slow corner
   double switchDroop = 0;        // share of the supply
   double switchSupply = 0;       // V, at the slow corner
+  Coord switchSpan = 0;          // room for one switch between the flow's taps
 };
 
 // Which column of the table the geometry is drawn to.

@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <cstdlib>
+#include <filesystem>
+
 #include "netlist.h"
 #include "paint.h"
 #include "place.h"
@@ -10,6 +13,7 @@
 namespace sumplace {
 namespace {
 
+using test::lineOf;
 using test::replaced;
 using test::sourcePath;
 
@@ -65,6 +69,93 @@ TEST(SwitchRule, ADroopOfTheWholeSupplyFails) {
 TEST(SwitchRule, AMissingSupplyFails) {
   std::string text = replaced(readFile(sourcePath("rules/sky130.toml")), "switch_supply = 1.60\n", "");
   EXPECT_THROW(RuleTable::parse(text, "supply.toml"), Error);
+}
+
+// A copy of the header with its schematic or cell.toml changed, checked by
+// `sumplace check-sizing` and `sumplace build` as a user runs them.
+struct SwitchForm : ::testing::Test {
+  std::string spice = readFile(sourcePath(kHeader + "/sumplace__header_1.spice"));
+  std::string toml = readFile(sourcePath(kHeader + "/cell.toml"));
+  std::string dir, log;
+
+  int run(const std::string& command) {
+    std::string name = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+    std::string root = test::temporaryDirectory("switch_" + name + "_" + command);
+    dir = root + "/sumplace__header_1";
+    log = root + "/log.txt";
+    std::filesystem::create_directories(dir);
+    writeFile(dir + "/sumplace__header_1.spice", spice);
+    writeFile(dir + "/cell.toml", toml);
+    std::string extra = command == "build" ? " --any-sizing --only-table --out \"" + root + "/out\"" : "";
+    std::string line = "cd \"" + sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" " + command + " \"" + dir + "\"" + extra + " > \"" + log + "\" 2>&1";
+    return std::system(line.c_str());
+  }
+  // Both commands fail, each naming the file and line.
+  void expectRejected(const std::string& file, const std::string& needle, const std::string& why) {
+    const std::string& text = file == "cell.toml" ? toml : spice;
+    for (const std::string command : {"check-sizing", "build"}) {
+      EXPECT_NE(run(command), 0) << command;
+      std::string output = readFile(log);
+      std::string where = "sumplace__header_1/" + (file == "cell.toml" ? file : "sumplace__header_1.spice") + ":" + std::to_string(lineOf(text, needle)) + ": ";
+      EXPECT_NE(output.find(where), std::string::npos) << command << ": " << output;
+      EXPECT_NE(output.find(why), std::string::npos) << command << ": " << output;
+    }
+  }
+};
+
+TEST_F(SwitchForm, TheHeaderPasses) {
+  EXPECT_EQ(run("check-sizing"), 0) << readFile(log);
+}
+
+TEST_F(SwitchForm, ASecondPmosAtTheFullWidthFails) {
+  spice = replaced(spice, ".ends", "XMP2 VVPWR SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=10.725 l=0.15\n.ends");
+  expectRejected("spice", "XMP2", "a sleep switch is one device drawn as fingers, and XMP2 is a second beside XMP1");
+}
+
+TEST_F(SwitchForm, AnNmosFromTheRailToGroundFails) {
+  spice = replaced(spice, ".ends", "XMN1 VVPWR SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends");
+  expectRejected("spice", "XMN1", "XMN1 is a second beside XMP1");
+}
+
+TEST_F(SwitchForm, AnNmosInPlaceOfThePmosFails) {
+  spice = replaced(spice, "XMP1 VVPWR SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt", "XMP1 VVPWR SLEEP VGND VNB sky130_fd_pr__nfet_01v8");
+  expectRejected("spice", "XMP1", "XMP1 is an NMOS, and a header's device is a PMOS from a power pin to VVPWR");
+}
+
+TEST_F(SwitchForm, APmosFromTheRailToGroundFails) {
+  spice = replaced(spice, "XMP1 VVPWR SLEEP VPWR VPB", "XMP1 VVPWR SLEEP VGND VPB");
+  expectRejected("spice", "XMP1", "XMP1 must join VVPWR to a power pin, and joins VVPWR to VGND");
+}
+
+TEST_F(SwitchForm, TheInvertedSenseFails) {
+  toml = replaced(toml, "VVPWR = \"SLEEP ? 1'bz : 1'b1\"", "VVPWR = \"SLEEP ? 1'b1 : 1'bz\"");
+  expectRejected("cell.toml", "SLEEP ? 1'b1", "the function of VVPWR must be 'SLEEP ? 1'bz : 1'b1'");
+}
+
+TEST_F(SwitchForm, ARailThatIsNeverThreeStateFails) {
+  toml = replaced(toml, "VVPWR = \"SLEEP ? 1'bz : 1'b1\"", "VVPWR = \"!SLEEP\"");
+  expectRejected("cell.toml", "!SLEEP", "the function of VVPWR must be 'SLEEP ? 1'bz : 1'b1'");
+}
+
+// 59 sites of 0.46 um fit the 27.5 um between taps, and 59 fingers of 0.975 um
+// hold 57.525 um of gate, which is 536.9 uA at 6000 ohm um and 56 mV.
+TEST_F(SwitchForm, TheLargestLoadBetweenTapsPasses) {
+  RuleTable rules = RuleTable::load(sourcePath("rules/sky130.toml"));
+  ASSERT_EQ(switchWidth(rules.sizing(), 536.9, Template::compute(rules).pFingerMax), toCoord(57.525));
+  spice = replaced(spice, "w=10.725", "w=57.525");
+  toml = replaced(toml, "load_current_ua = 100", "load_current_ua = 536.9");
+  EXPECT_EQ(run("check-sizing"), 0) << readFile(log);
+}
+
+TEST_F(SwitchForm, ALoadJustPastTheTapsFails) {
+  toml = replaced(toml, "load_current_ua = 100", "load_current_ua = 537");
+  expectRejected("cell.toml", "load_current_ua", "load_current_ua = 537 needs 57.5357 um of gate, 60 fingers");
+  EXPECT_NE(readFile(log).find("59 fit the 27.500 um between the flow's taps, which holds 536.9 uA"), std::string::npos) << readFile(log);
+}
+
+TEST_F(SwitchForm, AnImpossibleLoadFails) {
+  toml = replaced(toml, "load_current_ua = 100", "load_current_ua = 1e30");
+  expectRejected("cell.toml", "load_current_ua", "load_current_ua = 1e+30 needs");
 }
 
 // The rail stage on a header-like strip of met1, ten sites wide.
