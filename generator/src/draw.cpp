@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <set>
+#include <tuple>
 #include <utility>
 
 #include "compact.h"
@@ -54,10 +55,23 @@ PlacedCell placeColumns(const Schematic& schematic, const CellSpec& spec, const 
   return cell;
 }
 
+// The devices in an order of their own, so that the placement's ties fall the
+// same way whatever order the netlist lists them in: by row, gate, channel
+// nets, body, model and width, and by name last. Each channel's nets are put
+// in name order too, since source and drain are the same diffusion.
+Schematic canonicalOrder(Schematic schematic) {
+  for (auto& device : schematic.devices)
+    if (device.drain < device.source) std::swap(device.drain, device.source);
+  auto key = [](const Device& d) { return std::tie(d.row, d.gate, d.source, d.drain, d.bulk, d.model, d.width, d.name); };
+  std::sort(schematic.devices.begin(), schematic.devices.end(), [&](const Device& a, const Device& b) { return key(a) < key(b); });
+  return schematic;
+}
+
 }  // namespace
 
-CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
+CellLayout generateCell(const Schematic& netlist, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
                         const DrawOptions& options) {
+  const Schematic schematic = canonicalOrder(netlist);
   CellLayout layout;
   layout.name = schematic.name;
   layout.ports = schematic.ports;

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <sstream>
 
 #include "common.h"
 #include "support.h"
@@ -130,6 +131,47 @@ TEST(Build, FirstLineIsTheSameHoweverThePathIsSpelled) {
     EXPECT_EQ(firstLine(out + "/verilog/" + kCell + ".v"), "// " + expected) << spellings[i];
     EXPECT_EQ(readFile(out + "/mag/" + kCell + ".mag"), readFile(root + "/0/mag/" + kCell + ".mag")) << spellings[i];
   }
+}
+
+// The half adder's devices listed in reverse, and each channel's nets swapped,
+// draw the same layout as the listing in tests/cases. Both copies sit at the
+// same path under their own root, so even the .mag's first line is equal.
+TEST(Build, TheNetlistsDeviceOrderDoesNotChangeTheLayout) {
+  const std::string cell = "sumplace__testhalfadder_1";
+  const std::string cellDir = "tests/cases/" + cell;
+  const std::string listed = readFile(test::sourcePath(cellDir + "/" + cell + ".spice"));
+  std::vector<std::string> devices;
+  std::string reversed, swapped;
+  std::istringstream lines(listed);
+  for (std::string line; std::getline(lines, line);) {
+    if (line.rfind("XM", 0) != 0) continue;
+    devices.push_back(line);
+    auto words = splitWords(line);
+    std::swap(words[1], words[3]);
+    std::string joined;
+    for (const auto& word : words) joined += (joined.empty() ? "" : " ") + word;
+    swapped += joined + "\n";
+  }
+  ASSERT_EQ(devices.size(), 14u);
+  for (auto line = devices.rbegin(); line != devices.rend(); ++line) reversed += *line + "\n";
+  const std::string head = ".subckt sumplace__testhalfadder_1 A B COUT SUM VGND VNB VPB VPWR\n";
+  ASSERT_NE(listed.find(head), std::string::npos);
+
+  std::string root = test::temporaryDirectory("build_" + testName());
+  const std::vector<std::pair<std::string, std::string>> netlists{{"listed", listed}, {"reversed", head + reversed + ".ends\n"}, {"swapped", head + swapped + ".ends\n"}};
+  for (const auto& [name, text] : netlists) {
+    std::string project = root + "/" + name;
+    fs::create_directories(project + "/" + cellDir);
+    writeFile(project + "/" + cellDir + "/" + cell + ".spice", text);
+    fs::copy_file(test::sourcePath(cellDir + "/cell.toml"), project + "/" + cellDir + "/cell.toml");
+    std::string command = "cd \"" + project + "\" && \"" + SUMPLACE_BINARY + "\" build " + cellDir + " --only-layout --out out --rules \"" +
+                          test::sourcePath("rules/sky130.toml") + "\" --solver-config \"" + test::sourcePath("generator/solver.toml") +
+                          "\" --any-sizing > build.log 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0) << readFile(project + "/build.log");
+  }
+  const std::string expected = readFile(root + "/listed/out/mag/" + cell + ".mag");
+  EXPECT_TRUE(readFile(root + "/reversed/out/mag/" + cell + ".mag") == expected) << "reversed";
+  EXPECT_TRUE(readFile(root + "/swapped/out/mag/" + cell + ".mag") == expected) << "swapped";
 }
 
 TEST_F(ProjectPath, IsRelativeAndNormal) {
