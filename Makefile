@@ -145,18 +145,28 @@ $(BUILD)/gds/%.gds: $(BUILD)/mag/%.mag
 	printf 'gds readonly true\nload %s\ngds write %s\nquit -noprompt\n' $< $@ | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > $(BUILD)/margins/$*.magic.txt 2>&1 && test -s $@
 
+# The density benchmark's drawings go through Magic the same way.
+DENSITY_GDS := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/gds/$(c).gds)
+$(DENSITY)/gds/%.gds: $(DENSITY)/mag/%.mag
+	@mkdir -p $(DENSITY)/gds $(DENSITY)/margins
+	printf 'gds readonly true\nload %s\ngds write %s\nquit -noprompt\n' $< $@ | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > $(DENSITY)/margins/$*.magic.txt 2>&1 && test -s $@
+
 # Every cell beside itself and the kit's inv_1 in each flip, in rows mirrored
 # about VPWR and VGND. The kit's cell is read from PDK_ROOT as the script runs.
 $(ARRAY): $(CELL_GDS) $(BUILD)/lef/sumplace.lef generator/abutment_array.py
 	@mkdir -p $(BUILD)/margins
 	$(PYTHON) generator/abutment_array.py $@ $(CELL_GDS) --lef $(BUILD)/lef/sumplace.lef
 
-# The whole margin deck on every cell, and its hvtp and lvtn rules alone on the
-# array and the routed block, where the kit's cells and the router's wires keep
-# the kit minima.
-check-margins: $(CELL_GDS) $(ARRAY) $(BLOCK_RESULTS)/6_final.gds deck
+# The whole margin deck on every cell and every density drawing, and its hvtp
+# and lvtn rules alone on the array and the routed block, where the kit's cells
+# and the router's wires keep the kit minima.
+check-margins: $(CELL_GDS) $(DENSITY_GDS) $(ARRAY) $(BLOCK_RESULTS)/6_final.gds deck
 	@status=0; for c in $(CELLS); do \
 	  $(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(BUILD)/gds/$$c.gds $(BUILD)/margins/$$c.lyrdb || status=1; \
+	done; \
+	for c in $(DENSITY_NETLISTS); do \
+	  $(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(DENSITY)/gds/$$c.gds $(DENSITY)/margins/$$c.lyrdb || status=1; \
 	done; \
 	$(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(ARRAY) $(BUILD)/margins/array.lyrdb --flavour || status=1; \
 	$(PYTHON) generator/check_margins.py $(BUILD)/margins.lydrc $(BLOCK_RESULTS)/6_final.gds $(BUILD)/margins/block.lyrdb --flavour || status=1; \

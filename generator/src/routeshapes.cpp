@@ -85,16 +85,7 @@ RoutedShapes routeShapes(const PlacedCell& cell, const RoutingGrid& grid, const 
       list = mergeSpans(list, rules["li_space"]);
       for (const auto& in : list) shapes.push_back({Layer::Li, c, c, -tmpl.liHalf, tmpl.liHalf, in.low, in.high, net.name});
     }
-    // li between neighbouring columns where both hold the net at the same height
-    for (auto& [c, list] : li) {
-      auto next = li.find(c + 1);
-      if (next == li.end()) continue;
-      for (const auto& a : list)
-        for (const auto& b : next->second) {
-          Coord y0 = std::max(a.low, b.low), y1 = std::min(a.high, b.high);
-          if (y1 > y0) shapes.push_back({Layer::Li, c, c + 1, 0, 0, y0, y1, net.name});
-        }
-    }
+    for (auto& bridge : neighbourBridges(li, rules["li_width"], net.name)) shapes.push_back(bridge);
     auto runs = [&](std::map<int, std::vector<int>>& byLevel, Layer layer, Coord half) {
       for (auto& [k, cols] : byLevel) {
         std::sort(cols.begin(), cols.end());
@@ -138,6 +129,27 @@ RoutedShapes routeShapes(const PlacedCell& cell, const RoutingGrid& grid, const 
 }
 
 }  // namespace
+
+std::vector<ColumnShape> neighbourBridges(const std::map<int, std::vector<Span>>& spans, Coord width, const std::string& net) {
+  std::vector<ColumnShape> bridges;
+  for (const auto& [c, list] : spans) {
+    auto next = spans.find(c + 1);
+    if (next == spans.end()) continue;
+    for (const auto& a : list)
+      for (const auto& b : next->second) {
+        Coord y0 = std::max(a.low, b.low), y1 = std::min(a.high, b.high);
+        if (y1 <= y0) continue;
+        if (y1 - y0 < width) {
+          Coord low = std::min(a.low, b.low), high = std::max(a.high, b.high);
+          y0 = std::max(low, (y0 + y1 - width) / 2);
+          y1 = std::min(high, y0 + width);
+          y0 = std::max(low, y1 - width);
+        }
+        bridges.push_back({Layer::Li, c, c + 1, 0, 0, y0, y1, net});
+      }
+  }
+  return bridges;
+}
 
 std::vector<ColumnShape> nearbyLineFills(const std::map<int, std::vector<int>>& runs, const RoutingGrid& grid, Layer layer, Coord half, Coord space,
                                          bool atColumns, const std::string& net) {

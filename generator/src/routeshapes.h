@@ -17,6 +17,12 @@ struct Span {
 // in order along the line.
 std::vector<Span> mergeSpans(std::vector<Span> spans, Coord space);
 
+// li of one net between neighbouring columns, wherever the spans of the two
+// columns overlap in height. A bridge is never less than `width` tall: where
+// the overlap is shorter, the bridge grows about it, inside the height that
+// the two spans cover together, so that no sliver opens between the columns.
+std::vector<ColumnShape> neighbourBridges(const std::map<int, std::vector<Span>>& spans, Coord width, const std::string& net);
+
 // Lines of one net, as runs of columns per level, that lie on levels closer
 // than `space` merge into one piece: each pair gets a fill over the columns
 // they share, so that no notch opens however far the columns spread. With

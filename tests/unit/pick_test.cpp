@@ -252,6 +252,51 @@ TEST(Columns, SharedRegionSpansBothWidthsInTheOtherOrder) {
   EXPECT_EQ(regionOf(plan, "m").heightMax, 120);
 }
 
+// li bridges between neighbouring columns, li.1 at 34 steps
+
+Coord bridgeHeight(const ColumnShape& bridge) { return bridge.y1 - bridge.y0; }
+
+// Spans of 1.185 to 1.445 and 1.355 to 1.525 um overlap by 0.09 um.
+TEST(NeighbourBridges, AShortOverlapGrowsToTheLiWidth) {
+  auto bridges = neighbourBridges({{3, {{237, 289}}}, {4, {{271, 305}}}}, 34, "A");
+  ASSERT_EQ(bridges.size(), 1u);
+  EXPECT_EQ(bridges[0].colLeft, 3);
+  EXPECT_EQ(bridges[0].colRight, 4);
+  EXPECT_EQ(bridges[0].y0, 263);
+  EXPECT_EQ(bridges[0].y1, 297);
+}
+
+TEST(NeighbourBridges, AShortOverlapGrowsWithTheLowerSpanOnTheRight) {
+  auto bridges = neighbourBridges({{3, {{271, 305}}}, {4, {{237, 289}}}}, 34, "A");
+  ASSERT_EQ(bridges.size(), 1u);
+  EXPECT_EQ(bridges[0].y0, 263);
+  EXPECT_EQ(bridges[0].y1, 297);
+}
+
+TEST(NeighbourBridges, AnOverlapOfTheWidthIsKeptAndOneStepLessGrows) {
+  auto at = neighbourBridges({{0, {{0, 60}}}, {1, {{26, 100}}}}, 34, "A");
+  ASSERT_EQ(at.size(), 1u);
+  EXPECT_EQ(at[0].y0, 26);
+  EXPECT_EQ(at[0].y1, 60);
+  auto under = neighbourBridges({{0, {{0, 60}}}, {1, {{27, 100}}}}, 34, "A");
+  ASSERT_EQ(under.size(), 1u);
+  EXPECT_EQ(bridgeHeight(under[0]), 34);
+  EXPECT_LE(under[0].y0, 27);
+  EXPECT_GE(under[0].y1, 60);
+}
+
+TEST(NeighbourBridges, AGrownBridgeStaysInsideBothSpans) {
+  auto bridges = neighbourBridges({{0, {{0, 34}}}, {1, {{10, 20}}}}, 34, "A");
+  ASSERT_EQ(bridges.size(), 1u);
+  EXPECT_EQ(bridges[0].y0, 0);
+  EXPECT_EQ(bridges[0].y1, 34);
+}
+
+TEST(NeighbourBridges, SpansThatOnlyTouchOrSitApartGetNone) {
+  EXPECT_TRUE(neighbourBridges({{0, {{0, 34}}}, {1, {{34, 68}}}}, 34, "A").empty());
+  EXPECT_TRUE(neighbourBridges({{0, {{0, 34}}}, {2, {{0, 34}}}}, 34, "A").empty());
+}
+
 // Lines of one net on nearby levels
 
 RoutingGrid levelsEvery(Coord pitch, int count) {
