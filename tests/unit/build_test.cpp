@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "common.h"
+#include "smt.h"
 #include "support.h"
 
 namespace sumplace {
@@ -172,6 +173,25 @@ TEST(Build, TheNetlistsDeviceOrderDoesNotChangeTheLayout) {
   const std::string expected = readFile(root + "/listed/out/mag/" + cell + ".mag");
   EXPECT_TRUE(readFile(root + "/reversed/out/mag/" + cell + ".mag") == expected) << "reversed";
   EXPECT_TRUE(readFile(root + "/swapped/out/mag/" + cell + ".mag") == expected) << "swapped";
+}
+
+// The half adder's whole-cell placement, 14 fingers in one model, is the
+// largest solve that the project draws. It keeps a factor of two under the
+// count limit of generator/solver.toml.
+TEST(Build, TheLargestWholeCellPlacementUsesAtMostHalfTheCountLimit) {
+  const std::string cell = "sumplace__testhalfadder_1";
+  std::string root = test::temporaryDirectory("build_" + testName());
+  std::string command = "cd \"" + test::sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" build tests/cases/" + cell + " --only-layout --any-sizing --out \"" +
+                        root + "\" > \"" + root + "/build.log\" 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0) << readFile(root + "/build.log");
+  const std::string log = readFile(root + "/build.log");
+  const std::string label = cell + " table place0: rlimit ";
+  size_t at = log.find(label);
+  ASSERT_NE(at, std::string::npos) << log;
+  const uint64_t used = std::stoull(log.substr(at + label.size()));
+  const uint64_t limit = loadSolverSettings(test::sourcePath("generator/solver.toml")).rlimit;
+  EXPECT_GT(used, 0u);
+  EXPECT_LE(2 * used, limit) << "place0 used " << used << " of " << limit;
 }
 
 TEST_F(ProjectPath, IsRelativeAndNormal) {
