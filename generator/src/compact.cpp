@@ -120,6 +120,7 @@ DeviceModel deviceConstraints(const ColumnPlan& plan, const Template& tmpl, cons
     if (region.leftGate >= 0 && region.rightGate >= 0 && region.heightMin != region.heightMax) {
       // the wider finger's diffusion steps down before the narrower gate
       out.push_back({region.leftGate, region.rightGate, 2 * halfGate + rules["diff_width"] + rules["poly_space_diff"], "poly.4"});
+      out.push_back({region.leftGate, region.rightGate, 2 * halfGate + rules["diff_extend_gate"] + rules["poly_space_diff"], "poly.7"});
     }
     if (region.rightGate < 0 && region.leftGate >= 0) {
       model.edgeKind[r] = "end";

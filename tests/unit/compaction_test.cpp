@@ -151,5 +151,40 @@ TEST(DiffusionEnd, WithoutHeightsEveryContactKeepsLicon5cAlong) {
 }
 
 
+// Two NMOS fingers of 0.42 and 0.60 um share diffusion m with no contact. The
+// wide finger's diffusion steps down poly.4 short of the narrow gate, and the
+// step stays poly.7 from the wide gate.
+Coord gatesApart(Coord leftWidth, Coord rightWidth) {
+  RuleTable rules = RuleTable::load(test::sourcePath("rules/sky130.toml"));
+  Template tmpl = Template::compute(rules);
+  Placement placement;
+  for (const auto& [gate, a, b, width] : {std::make_tuple("A", "VGND", "m", leftWidth), std::make_tuple("B", "m", "Y", rightWidth)}) {
+    Finger finger;
+    finger.gate = gate;
+    finger.a = a;
+    finger.b = b;
+    finger.width = width;
+    placement.fingers.push_back(finger);
+    Slot slot;
+    slot.finger[0] = static_cast<int>(placement.fingers.size()) - 1;
+    placement.slots.push_back(slot);
+  }
+  ColumnPlan plan = buildColumns(placement, {"A", "B", "VGND", "Y"});
+  DeviceModel model = deviceConstraints(plan, tmpl, rules, {}, nullptr);
+  std::vector<Coord> least = leastSolution(model.constraints, model.vars);
+  std::vector<Coord> gates;
+  for (size_t c = 0; c < plan.columns.size(); ++c)
+    if (plan.columns[c].kind == ColumnKind::Gate) gates.push_back(least[c]);
+  EXPECT_EQ(gates.size(), 2u);
+  return gates.size() == 2 ? gates[1] - gates[0] : -1;
+}
+
+TEST(UnequalFingers, TheWideDiffusionKeepsPoly7BeforeItsStep) {
+  RuleTable rules = RuleTable::load(test::sourcePath("rules/sky130.toml"));
+  const Coord least = rules["poly_width"] + rules["diff_extend_gate"] + rules["poly_space_diff"];
+  EXPECT_EQ(gatesApart(toCoord(0.42), toCoord(0.60)), least);
+  EXPECT_EQ(gatesApart(toCoord(0.60), toCoord(0.42)), least);
+}
+
 }  // namespace
 }  // namespace sumplace
