@@ -328,10 +328,9 @@ in their first line, which names the folder of the netlists, and sign-off's
 A train of ramps, one transient per arc, side state and load that runs all
 seven slews, saves the operating point and set-up of six transients in seven
 (2.5% of each, from the table above) and their quiet first nanosecond. It
-also changes what each edge follows. Every transient's first edge now starts
-from its operating point, and its second follows the first by one window. In
-a train, the first edge of every later point follows the last point's edges
-instead. The CCMOS 28T's sum stage has series nodes that no device connects to
+also changes what each edge follows. Each edge of a transient now runs on its
+own from its operating point. In a train, every later edge follows the last
+point's edges instead. The CCMOS 28T's sum stage has series nodes that no device connects to
 a rail in some states, and they keep whatever charge the last edge left. ``make history-probe`` runs one
 edge of the extracted 28T at ss twice, from its operating point and again
 after one pulse of A (``benches/history_probe.sp``, commit 9e1f501):

@@ -320,6 +320,52 @@ TEST(DeckText, TheDisableArcPullsItsOutputThroughTheStatedResistor) {
   EXPECT_NE(transientText(deck, 1).find("meas tran b50 when v(VVPWR)=0.9 fall=1"), std::string::npos);
 }
 
+// A negative arc of the adder: the output's rise follows CIN's fall and its
+// fall CIN's rise, and each edge runs on its own from the operating point at
+// CIN's starting level, with its own measures.
+TEST(DeckText, EachEdgeOfAnAdderArcRunsFromItsOwnOperatingPoint) {
+  const CellSpec adder = spec("sumplace__fa_ss16t_1");
+  DeckCell cell;
+  cell.name = "sumplace__fa_ss16t_1";
+  cell.netlist = "adder.spice";
+  cell.ports = {"A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"};
+  cell.inputs = {"A", "B", "CIN"};
+  cell.outputs = {"COUT", "SUM"};
+  cell.functions = adder.functions;
+  auto arcs = planArcs(adder, cell.ports);
+  int arc = -1;
+  for (size_t a = 0; a < arcs.size(); ++a)
+    if (arcs[a].input == "CIN" && arcs[a].output == "SUM" && !arcs[a].positive) arc = static_cast<int>(a);
+  ASSERT_GE(arc, 0);
+  DeckStage stage = oneTransient(arc);
+  stage.transients[0].side = {{"A", false}, {"B", true}};
+  const std::string deck = writeDeck(cell, readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0), arcs, stage, "m");
+  const size_t begin = deck.find("echo \"sumplace 0 begin\"");
+  ASSERT_NE(begin, std::string::npos);
+  const std::string text = deck.substr(begin, deck.find("\nquit\n", begin) - begin);
+
+  const size_t split = text.find("destroy all");
+  ASSERT_NE(split, std::string::npos);
+  const std::string rise = text.substr(0, split), fall = text.substr(split);
+  ASSERT_NE(rise.find("\ntran "), std::string::npos);
+  ASSERT_NE(fall.find("\ntran "), std::string::npos) << "one run holds both edges";
+  EXPECT_EQ(fall.find("\ntran ", fall.find("\ntran ") + 1), std::string::npos);
+  EXPECT_NE(rise.find("alter @v_CIN[pwl] = [ 0 1.8 1e-09 1.8 1.01667e-09 0 ]"), std::string::npos) << rise;
+  EXPECT_NE(fall.find("alter @v_CIN[pwl] = [ 0 0 1e-09 0 1.01667e-09 1.8 ]"), std::string::npos) << fall;
+  EXPECT_NE(rise.find("alter @v_B[pwl] = [ 0 1.8 1 1.8 ]"), std::string::npos);
+  EXPECT_NE(fall.find("alter @v_B[pwl] = [ 0 1.8 1 1.8 ]"), std::string::npos);
+  EXPECT_NE(rise.find("meas tran tin1 when v(CIN)=0.9 fall=1"), std::string::npos);
+  EXPECT_NE(fall.find("meas tran tin2 when v(CIN)=0.9 rise=1"), std::string::npos);
+  EXPECT_NE(rise.find("meas tran a50 when v(SUM)=0.9 rise=1 td=1e-09"), std::string::npos);
+  EXPECT_NE(fall.find("meas tran b50 when v(SUM)=0.9 fall=1 td=1e-09"), std::string::npos);
+  for (const auto& name : measureNames()) {
+    const std::string echo = "echo \"sumplace 0 " + name + " $&" + name + "\"";
+    const bool ofFall = name == "tin2" || name.find('b') != std::string::npos;
+    EXPECT_NE((ofFall ? fall : rise).find(echo), std::string::npos) << name;
+    EXPECT_EQ((ofFall ? rise : fall).find(echo), std::string::npos) << name;
+  }
+}
+
 // The command as `make` runs it, on a header whose virtual rail a bus keeper
 // holds up once the switch is off. The screen's first disable transient stops it.
 TEST(CharacteriseCommand, AHeaderWhoseRailHoldsFailsByName) {

@@ -19,18 +19,17 @@ std::string number(double value) {
   return buffer;
 }
 
-// The edge times of one transient: the input's first edge starts at kStartNs
-// and its second one window after the first ends.
+// The times of one run: the input's edge starts at kStartNs, and the run
+// stops one window after the edge ends.
 struct Timing {
-  double ramp, t1, t2, stop;
+  double ramp, t1, stop;
 };
 
 Timing timingOf(double slewNs, double windowNs) {
   Timing t;
   t.ramp = slewNs / 0.6;
   t.t1 = kStartNs;
-  t.t2 = t.t1 + t.ramp + windowNs;
-  t.stop = t.t2 + t.ramp + windowNs;
+  t.stop = t.t1 + t.ramp + windowNs;
   return t;
 }
 
@@ -110,17 +109,16 @@ class DeckWriter {
 
   // One transient
 
-  // A combinational arc's input starts at the level whose change gives the
-  // output's rise first. A three-state arc's input starts where the output is
-  // off for an enable arc and on for a disable arc, and makes one edge.
-  void stimulus(const Transient& tr, const ArcPlan& arc, const Timing& t) {
-    const bool oneEdge = arc.type != "combinational";
-    const double v0 = arc.positive ? 0 : vdd_, v1 = arc.positive ? vdd_ : 0;
+  // A combinational arc's input makes the edge that gives the output's rise,
+  // or with `fall` the one that gives its fall. A three-state arc's input
+  // starts where the output is off for an enable arc and on for a disable arc.
+  void stimulus(const Transient& tr, const ArcPlan& arc, const Timing& t, bool fall) {
+    const bool startsHigh = arc.positive == fall;
+    const double v0 = startsHigh ? vdd_ : 0, v1 = startsHigh ? 0 : vdd_;
     for (const auto& input : cell_.inputs) {
       d_ << "alter @v_" << input << "[pwl] = [ ";
       if (input == arc.input) {
         d_ << "0 " << number(v0) << " " << number(t.t1 * kNs) << " " << number(v0) << " " << number((t.t1 + t.ramp) * kNs) << " " << number(v1);
-        if (!oneEdge) d_ << " " << number(t.t2 * kNs) << " " << number(v1) << " " << number((t.t2 + t.ramp) * kNs) << " " << number(v0);
       } else {
         double level = tr.side.at(input) ? vdd_ : 0;
         d_ << "0 " << number(level) << " 1 " << number(level);
@@ -192,39 +190,57 @@ class DeckWriter {
     const bool rising = timesOutputRise(arc);
     const std::string tag = rising ? "a" : "b";
     edgeMeasures(arc.output, tag, rising, t.t1);
-    energyMeasures(tag, t.t1, t.t2, load);
+    energyMeasures(tag, t.t1, t.stop, load);
     noEdge(rising ? "b" : "a");
     d_ << "let tin2 = tin1\n";
-    inputCharge(arc.input, rising ? "ca" : "cb", t.t1, t.t2);
+    inputCharge(arc.input, rising ? "ca" : "cb", t.t1, t.stop);
     d_ << "let " << (rising ? "cb" : "ca") << " = 0\n";
   }
 
-  // Edge a is the output's rise, edge b its fall.
-  void bothEdgesMeasures(const ArcPlan& arc, const Timing& t, double load) {
-    d_ << "meas tran tin2 when v(" << arc.input << ")=" << number(vdd_ / 2) << " " << (arc.positive ? "fall" : "rise") << "=1\n";
-    edgeMeasures(arc.output, "a", true, t.t1);
-    edgeMeasures(arc.output, "b", false, t.t2);
-    energyMeasures("a", t.t1, t.t2, load);
-    energyMeasures("b", t.t2, t.stop, load);
-    inputCharge(arc.input, "ca", t.t1, t.t2);
-    inputCharge(arc.input, "cb", t.t2, t.stop);
+  // Edge a is the output's rise, edge b its fall. Returns the names of the
+  // edge's measures.
+  std::vector<std::string> combinationalEdge(const ArcPlan& arc, const Timing& t, double load, bool fall) {
+    const std::string tag = fall ? "b" : "a", input = fall ? "tin2" : "tin1";
+    d_ << "meas tran " << input << " when v(" << arc.input << ")=" << number(vdd_ / 2) << " " << (arc.positive == fall ? "fall" : "rise") << "=1\n";
+    edgeMeasures(arc.output, tag, !fall, t.t1);
+    energyMeasures(tag, t.t1, t.stop, load);
+    inputCharge(arc.input, "c" + tag, t.t1, t.stop);
+    return {input, tag + "50", tag + "lo", tag + "hi", "q" + tag, "e" + tag, "s" + tag, "l" + tag, "c" + tag};
   }
 
+  void run(const Timing& t) {
+    d_ << "tran " << number(0.005 * kNs) << " " << number(t.stop * kNs) << " 0 " << number(kMaxStepNs * kNs) << "\n";
+  }
+
+  void echo(int k, const std::vector<std::string>& names) {
+    for (const auto& name : names) d_ << "echo \"sumplace " << k << " " << name << " $&" << name << "\"\n";
+    d_ << "destroy all\n";
+  }
+
+  // Each edge of a combinational arc runs on its own from the operating point
+  // at its input's starting level, as the arcs check runs it. A fall that
+  // followed the rise would start where the rise left SS16T's coutb, which a
+  // PMOS pass device pulls low only slowly, well above its level at the
+  // operating point.
   void transient(int k) {
     const Transient& tr = stage_.transients[k];
     const ArcPlan& arc = arcs_[tr.arc];
     const Timing t = timingOf(gridSlews()[tr.slew], stage_.windowsNs.at(tr.load));
     const double load = gridLoads()[tr.load] * 1e-12;
     d_ << "echo \"sumplace " << k << " begin\"\n";
-    stimulus(tr, arc, t);
-    d_ << "tran " << number(0.005 * kNs) << " " << number(t.stop * kNs) << " 0 " << number(kMaxStepNs * kNs) << "\n";
-    d_ << "meas tran tin1 when v(" << arc.input << ")=" << number(vdd_ / 2) << " " << (arc.positive ? "rise" : "fall") << "=1\n";
-    if (arc.type == "combinational")
-      bothEdgesMeasures(arc, t, load);
-    else
+    if (arc.type != "combinational") {
+      stimulus(tr, arc, t, false);
+      run(t);
+      d_ << "meas tran tin1 when v(" << arc.input << ")=" << number(vdd_ / 2) << " " << (arc.positive ? "rise" : "fall") << "=1\n";
       oneEdgeMeasures(arc, t, load);
-    for (const auto& name : measureNames()) d_ << "echo \"sumplace " << k << " " << name << " $&" << name << "\"\n";
-    d_ << "destroy all\n";
+      echo(k, measureNames());
+      return;
+    }
+    for (bool fall : {false, true}) {
+      stimulus(tr, arc, t, fall);
+      run(t);
+      echo(k, combinationalEdge(arc, t, load, fall));
+    }
   }
 
   // Deck end

@@ -31,7 +31,8 @@ std::vector<ArcPlan> planArcs(const CellSpec& spec, const std::vector<std::strin
 // towards 1, or a disable from 0 through the pull resistor.
 bool timesOutputRise(const ArcPlan& arc);
 
-// One transient: the arc's input goes through both edges at one grid point.
+// One transient: the arc's input makes both edges at one grid point, each in a
+// run of its own.
 struct Transient {
   int arc = 0;
   std::map<std::string, bool> side;
