@@ -109,6 +109,45 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
   EXPECT_NEAR(charged, capacitance, 0.30 * capacitance);
 }
 
+// The built tt library against a second ngspice run of SS16T's CIN-to-COUT
+// fall at 0.651 ns into 3.4 fF, started in each side state from its operating
+// point with CIN high. The slower state sets both the delay and the slew. The
+// run keeps the characteriser's solver settings, so the two agree within 1%;
+// a fall that followed the rise in one transient was 1.9% early and its slew
+// 2.7% long at this point.
+TEST(SecondRun, TheCarryFallStartsFromItsOperatingPoint) {
+  ASSERT_DOUBLE_EQ(gridSlews().at(5), 0.651);
+  ASSERT_DOUBLE_EQ(gridLoads().at(2), 0.0034);
+  const std::string lib = readFile(sourcePath("build/lib/sumplace__tt_025C_1v80.lib"));
+  const std::string cell = group(lib, "cell (\"sumplace__fa_ss16t_1\")");
+  const std::string cout = group(cell, "pin (\"COUT\")");
+  const std::string timing = group(cout, "timing ()", cout.find("related_pin : \"CIN\"") - 200);
+  ASSERT_NE(timing.find("related_pin : \"CIN\""), std::string::npos);
+  const double delay = values(group(timing, "cell_fall")).at(5).at(2), slew = values(group(timing, "fall_transition")).at(5).at(2);
+
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+  const Corner typical = readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0);
+  ASSERT_EQ(typical.name, "tt_025C_1v80");
+  const std::string bench = sourcePath("tests/cases/characterise/carryfall.sp");
+  std::string dir = test::temporaryDirectory("carryfall");
+  writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
+                                        {sourcePath("build/extracted/sumplace__fa_ss16t_1.spice")}));
+  ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
+
+  std::map<std::string, std::map<int, double>> runs;
+  std::istringstream lines(readFile(dir + "/ngspice.log"));
+  std::string line;
+  while (std::getline(lines, line)) {
+    auto words = splitWords(line);
+    if (words.size() == 4 && words[0] == "carryfall") runs[words[2]][std::stoi(words[1])] = std::stod(words[3]);
+  }
+  for (const char* name : {"fall_delay", "fall_slew"}) ASSERT_EQ(runs[name].size(), 2u) << name << " is missing from " << dir << "/ngspice.log";
+  int side = runs["fall_delay"][1] >= runs["fall_delay"][2] ? 1 : 2;
+  EXPECT_NEAR(runs["fall_delay"][side] * 1e9, delay, 0.01 * delay) << "side state " << side;
+  EXPECT_NEAR(runs["fall_slew"][side] * 1e9, slew, 0.01 * slew) << "side state " << side;
+}
+
 // A header that is on leaves VVPWR floating at VPWR, so nothing flows. This
 // stands in for the arcs check at ss, where both figures are solver noise of
 // opposite sign (signoff/pending).
