@@ -26,11 +26,11 @@ module sumplace__fa_ccmos28t_1 (A, B, CIN, COUT, SUM
 
   // delays from sumplace__tt_025C_1v80 at a 0.053 ns input slew into 0.0034 pF
   specify
-    (A => COUT) = (0.2613, 0.3356);
-    (B => COUT) = (0.2590, 0.3455);
-    (CIN => COUT) = (0.2456, 0.3195);
-    (A => SUM) = (0.5778, 0.4631);
-    (B => SUM) = (0.5956, 0.4768);
-    (CIN => SUM) = (0.5626, 0.4500);
+    (A => COUT) = (0.2613, 0.3325);
+    (B => COUT) = (0.2590, 0.3477);
+    (CIN => COUT) = (0.2456, 0.3197);
+    (A => SUM) = (0.5778, 0.4917);
+    (B => SUM) = (0.5956, 0.4864);
+    (CIN => SUM) = (0.5626, 0.4515);
   endspecify
 endmodule

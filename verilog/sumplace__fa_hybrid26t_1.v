@@ -27,10 +27,10 @@ module sumplace__fa_hybrid26t_1 (A, B, CIN, COUT, SUM
   // delays from sumplace__tt_025C_1v80 at a 0.053 ns input slew into 0.0034 pF
   specify
     (A => COUT) = (0.2243, 0.2658);
-    (B => COUT) = (0.2278, 0.2935);
+    (B => COUT) = (0.2278, 0.2979);
     (CIN => COUT) = (0.2120, 0.2432);
     (A => SUM) = (1.5180, 1.5228);
     (B => SUM) = (1.5952, 1.5796);
-    (CIN => SUM) = (0.1998, 0.2063);
+    (CIN => SUM) = (0.1998, 0.2064);
   endspecify
 endmodule

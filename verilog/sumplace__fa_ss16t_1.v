@@ -26,11 +26,11 @@ module sumplace__fa_ss16t_1 (A, B, CIN, COUT, SUM
 
   // delays from sumplace__tt_025C_1v80 at a 0.053 ns input slew into 0.0034 pF
   specify
-    (A => COUT) = (0.1518, 0.3286);
-    (B => COUT) = (1.0202, 0.5553);
-    (CIN => COUT) = (1.0770, 0.5191);
-    (A => SUM) = (1.0816, 0.2333);
-    (B => SUM) = (1.2448, 0.3943);
-    (CIN => SUM) = (1.3247, 0.4459);
+    (A => COUT) = (0.1518, 0.3331);
+    (B => COUT) = (1.0202, 0.5590);
+    (CIN => COUT) = (1.0770, 0.5398);
+    (A => SUM) = (1.0816, 0.2499);
+    (B => SUM) = (1.2448, 0.4169);
+    (CIN => SUM) = (1.3247, 0.4511);
   endspecify
 endmodule
