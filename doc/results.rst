@@ -480,6 +480,26 @@ of two fails it, and so does a rising edge taken for a falling one, since the
 two delays differ by 23%. Sign-off's arcs check simulates every other kind of
 figure again at both corners.
 
+The unit test ``SecondRun.TheCarryFallStartsFromItsOperatingPoint`` runs
+``tests/cases/characterise/carryfall.sp`` on SS16T's extracted netlist at tt,
+where CIN falls at 0.651 ns into 3.4 fF from the operating point of each side
+state. The slower state must set both the delay and the slew of the Liberty's
+COUT fall within 1%, since the run keeps the characteriser's solver settings.
+Run with ``make unit`` on the Liberty of commit d954124, the second run's
+figures being those that it leaves in ``build/unit/carryfall/ngspice.log``:
+
+============================== ============= ============= ============
+COUT falling after CIN         A=0, B=1      A=1, B=0      Liberty
+============================== ============= ============= ============
+delay                          802.5 ps      601.6 ps      802.5 ps
+slew                           288.1 ps      66.4 ps       288.1 ps
+============================== ============= ============= ============
+
+The Liberty of commit 91b5341, whose transients timed the fall one window
+after the rise, gave 787.3 ps and 295.9 ps there. The rise had left ``coutb``,
+which a PMOS pass device pulls low only slowly, well above its level at the
+operating point.
+
 Ripple carry
 ------------
 
