@@ -22,17 +22,30 @@ MEASURE = re.compile(r"^(meas |let |if |end$|echo |  let )")
 FAILURE = re.compile(r"^\s*error|failed|ignored", re.I)
 
 
-def blocks(lines):
-    """The transients of a deck, each from its marker to its `destroy all`."""
-    found, current = [], None
+def runs(lines):
+    """A deck's lines cut after each `destroy all`."""
+    found, current = [], []
     for line in lines:
-        if re.fullmatch(r'echo "sumplace \d+ begin"', line):
-            current = [line]
-        elif current is not None:
-            current.append(line)
-            if line == "destroy all":
-                found.append(current)
-                current = None
+        current.append(line)
+        if line == "destroy all":
+            found.append(current)
+            current = []
+    return found + [current]
+
+
+def blocks(lines):
+    """The transients of a deck, each from its marker through the runs that
+    echo its measures: one for a three-state arc, one per edge otherwise."""
+    found, number = [], None
+    for run in runs(lines):
+        marker = next((m for m in map(re.compile(r'echo "sumplace (\d+) begin"').fullmatch, run) if m), None)
+        if marker:
+            number = marker.group(1)
+            found.append(run[run.index(marker.group(0)):])
+        elif number is not None and any(line.startswith(f'echo "sumplace {number} ') for line in run):
+            found[-1] += run
+        else:
+            number = None
     return found
 
 
@@ -47,7 +60,8 @@ def cuts(text, count, path):
         sys.exit(f"{path}: the deck holds {len(transients)} transients, fewer than {count}")
     end = ["quit", ".endc", ".end"]
     every = [line for b in transients for line in b]
-    points = [x for b in transients for x in [line for line in b if line.startswith("alter ")] + ["op", "destroy all"]]
+    points = [x for b in transients for run in runs(b) if any(line.startswith("tran ") for line in run)
+              for x in [line for line in run if line.startswith("alter ")] + ["op", "destroy all"]]
     return {
         "models": head + end,
         "operating points": head + saved + points + end,

@@ -16,6 +16,12 @@ def transient(k):
             f'echo "sumplace {k} tin1 $&tin1"', "destroy all"]
 
 
+def both_edges(k):
+    edge = lambda n, a: ["alter @v_A[pwl] = [ 0 0 1 0 ]", "tran 5e-12 2e-08 0 1e-09", f"meas tran tin{n} when v(A)=0.9 {a}=1",
+                         f'echo "sumplace {k} tin{n} $&tin{n}"', "destroy all"]
+    return [f'echo "sumplace {k} begin"', *edge(1, "rise"), *edge(2, "fall")]
+
+
 DECK = "\n".join(["* sumplace characterise: nokit_cell at tt", ".control", "set num_threads=1", "save v(A) i(vpower)",
                   *transient(0), *transient(1), *transient(2), "option gmin=1e-15", "op", "quit", ".endc", ".end"]) + "\n"
 
@@ -66,6 +72,21 @@ class DeckSplit(unittest.TestCase):
         self.assertIn("0.100 G    3.3% of a transient", lines["vector storage"])
         self.assertIn("2.800 G   91.8% of a transient", lines["time steps"])
         self.assertNotIn("sumplace 2 begin", (self.dir / "out" / "as_written" / "deck.sp").read_text())
+
+    def test_a_transient_holds_one_run_per_edge(self):
+        leakage = ["option gmin=1e-15", "alter @v_A[pwl] = [ 0 0 1 0 ]", "op", 'echo "sumplace leak 0 $&leak"', "destroy all"]
+        deck = "\n".join(["* sumplace characterise: nokit_cell at tt", ".control", "set num_threads=1", "save v(A) i(vpower)",
+                          *both_edges(0), *both_edges(1), *leakage, "quit", ".endc", ".end"]) + "\n"
+        run = self.run_split(deck)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        lines = {line.split(" G")[0].rsplit(None, 1)[0].strip(): line for line in run.stdout.splitlines()[1:]}
+        # two transients of two runs each: 10 + 2 x (2 x 3 + 2 x 0.05)
+        self.assertIn("22.20 G in all", lines["as written"])
+        self.assertIn("6.100 G", lines["one transient"])
+        self.assertIn("0.400 G    6.6% of a transient", lines["operating point and set-up"])
+        written = (self.dir / "out" / "as_written" / "deck.sp").read_text()
+        self.assertIn('echo "sumplace 1 tin2 $&tin2"', written)
+        self.assertNotIn("sumplace leak", written)
 
     def test_a_deck_with_too_few_transients_fails(self):
         run = self.run_split(DECK, transients=4)
