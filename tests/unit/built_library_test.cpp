@@ -141,6 +141,10 @@ TEST(SecondRun, TheCarryFallStartsFromItsOperatingPoint) {
   while (std::getline(lines, line)) {
     auto words = splitWords(line);
     if (words.size() == 4 && words[0] == "carryfall") runs[words[2]][std::stoi(words[1])] = std::stod(words[3]);
+    const std::string lowered = lower(line);
+    EXPECT_TRUE(lowered.rfind("error", 0) != 0 && lowered.find("failed") == std::string::npos && lowered.find("warning") == std::string::npos &&
+                lowered.find("ignored") == std::string::npos)
+        << dir << "/ngspice.log: " << line;
   }
   for (const char* name : {"fall_delay", "fall_slew"}) ASSERT_EQ(runs[name].size(), 2u) << name << " is missing from " << dir << "/ngspice.log";
   int side = runs["fall_delay"][1] >= runs["fall_delay"][2] ? 1 : 2;
