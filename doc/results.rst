@@ -355,10 +355,9 @@ in their first line, which names the folder of the netlists, and sign-off's
 A train of ramps, one transient per arc, side state and load that runs all
 seven slews, saves the operating point and set-up of six transients in seven
 (2.5% of each, from the table above) and their quiet first nanosecond. It
-also changes what each edge follows. Every transient's first edge now starts
-from its operating point, and its second follows the first by one window. In
-a train, the first edge of every later point follows the last point's edges
-instead. The CCMOS 28T's sum stage has series nodes that no device connects to
+also changes what each edge follows. Each edge of a transient now runs on its
+own from its operating point. In a train, every later edge follows the last
+point's edges instead. The CCMOS 28T's sum stage has series nodes that no device connects to
 a rail in some states, and they keep whatever charge the last edge left. ``make history-probe`` runs one
 edge of the extracted 28T at ss twice, from its operating point and again
 after one pulse of A (``benches/history_probe.sp``, commit 9e1f501):
@@ -519,6 +518,26 @@ second run 0.10055 ns and 0.20595 ns. The test allows 10%. The enable arc's
 figures at that point are 0.65 and 0.17 times these, so an enable edge taken
 for the disable edge fails it. Sign-off's arcs check simulates every other
 kind of figure again at both corners.
+
+The unit test ``SecondRun.TheCarryFallStartsFromItsOperatingPoint`` runs
+``tests/cases/characterise/carryfall.sp`` on SS16T's extracted netlist at tt,
+where CIN falls at 0.651 ns into 3.4 fF from the operating point of each side
+state. The slower state must set both the delay and the slew of the Liberty's
+COUT fall within 1%, since the run keeps the characteriser's solver settings.
+Run with ``make unit`` on the Liberty of commit d954124, the second run's
+figures being those that it leaves in ``build/unit/carryfall/ngspice.log``:
+
+============================== ============= ============= ============
+COUT falling after CIN         A=0, B=1      A=1, B=0      Liberty
+============================== ============= ============= ============
+delay                          802.5 ps      601.6 ps      802.5 ps
+slew                           288.1 ps      66.4 ps       288.1 ps
+============================== ============= ============= ============
+
+The Liberty of commit 91b5341, whose transients timed the fall one window
+after the rise, gave 787.3 ps and 295.9 ps there. The rise had left ``coutb``,
+which a PMOS pass device pulls low only slowly, well above its level at the
+operating point.
 
 Ripple carry
 ------------
