@@ -125,7 +125,7 @@ $(BUILD)/extracted/%.spice: $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef
 
 characterise: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(foreach c,$(CELLS),cells/$(c)/cell.toml) signoff/sumplace.limits.toml $(GENERATOR)
-	@start=$$SECONDS; $(GENERATOR) characterise $(addprefix cells/,$(CELLS)) --out $(BUILD) --kit-models $(KIT_MODELS) && \
+	@start=$$SECONDS; $(GENERATOR) characterise $(addprefix cells/,$(CELLS)) --out $(BUILD) --kit-models $(KIT_MODELS) --jobs $(JOBS) && \
 	  echo "characterisation took $$((SECONDS - start)) s"
 
 lef: $(BUILD)/lef/sumplace.lef
