@@ -430,3 +430,158 @@ and a new order of work. Its review reported five findings, numbered W1 to W5.
      - Unit tests ``CharacteriseCommand.AHeaderWhoseRailHoldsFailsByName``,
        ``DeckLog.ADisabledOutputThatHoldsFailsByName`` and
        ``DeckText.TheDisableArcPullsItsOutputThroughTheStatedResistor``
+
+Review of the first release
+---------------------------
+
+The first release was probed as a new user would use it, with bad inputs to
+the project's own tools, a read of the code, tests and documents, and kit
+topologies that the generator had not drawn before. Cases R1 to R19 are what
+it found. Each fix has a test that fails without it, checked by reverting the
+fix or planting the wrong pick in a copy and running the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - A resistor line of an extracted netlist without its value was dropped
+       by ngspice with a warning, and ``sumplace characterise`` still wrote
+       both Liberty files.
+     - Every ngspice run of ours reads its log through one reader, in C++
+       (``generator/src/ngspice_log.cpp``) for the characteriser, the cascade
+       comparison and the unit tests, and in Python
+       (``benches/ngspice_log.py``) for the benches, probes and scripts. A
+       dropped line or parameter, an error, a failed measure or a missing
+       figure fails the run and names the log's line.
+     - ``CharacteriseCommand.ADroppedNetlistLineFailsByName``,
+       ``NgspiceLog.*`` and ``tests/ngspice_log_test.py`` on the messages of
+       ``tests/cases/ngspice/messages.txt``, ``GarbledNetlist`` in
+       ``tests/switch_test.py``, ``DeckSplit.Script``
+   * - R2
+     - ``benches/cascade.sp`` printed its figures through ``let`` and
+       ``echo``, so a failed measure printed the previous figure under its
+       own name, and ``compare-cascade`` skipped error lines.
+     - The bench prints each delay from its own measure, once for each
+       setting of A and B, and ``compare-cascade`` takes the slower one and
+       fails on any error or failed measure in the log.
+     - ``Cascade.AFailedMeasureOrDroppedLineInTheBenchFails``,
+       ``CompareCascadeCommand.AFailedMeasureInTheBenchLogFails``
+   * - R3
+     - A ``cascade:`` row of ``signoff/pending`` whose figure was misspelt
+       passed.
+     - A row that names no corner of the limits file or no figure of the
+       bench fails as unknown.
+     - ``Cascade.APendingRowThatNamesNoFigureFails``,
+       ``CompareCascadeCommand.APendingRowThatNamesNoFigureFails``
+   * - R4
+     - The tests of the paper bench's levels and power, the screen's load
+       windows and the cascade verdicts would pass a last value taken for
+       the least or greatest.
+     - Cases with unequal values in both orders.
+     - ``LevelsAndPower`` in ``tests/paper_test.py``,
+       ``Screen.TheLongestEdgeSetsEachEndInEitherOrder``,
+       ``CascadeCommand.EachRowGetsItsVerdictAndOnlyListedMissesPass``
+   * - R5
+     - The switch bench's droop and leakage were compared with figures from
+       the same method.
+     - ``tests/cases/switch/header_finger.sp`` simulates one bare finger
+       apart from the bench. Its drop bounds the droop, and its off current
+       per micron gives the leakage by hand (doc/results.rst, section The
+       header).
+     - ``SwitchBench.Script``
+   * - R6
+     - ``benches/paper.py`` made up a corner from its name.
+     - The corner comes from ``signoff/sumplace.limits.toml``, and a name
+       that the file does not hold fails before ngspice runs.
+     - The corner tests of ``tests/paper_test.py``
+   * - R7
+     - The header's disable arc was a figure that nothing simulated again.
+     - A deck written apart from the characteriser's runs it at one grid
+       point (doc/results.rst, section Second methods).
+     - ``SecondRun.TheHeadersDisableArcAtOneGridPoint``
+   * - R8
+     - Sign-off's arcs check with seed 31337 found SS16T's fall from CIN to
+       COUT 12.5% away from the Liberty. A transient timed the fall one
+       window after the rise, from where the rise had left slow nodes such as
+       SS16T's coutb, while the check starts each edge from its operating
+       point.
+     - Each edge of a combinational arc runs on its own from its operating
+       point.
+     - ``SecondRun.TheCarryFallStartsFromItsOperatingPoint``,
+       ``DeckText.EachEdgeOfAnAdderArcRunsFromItsOwnOperatingPoint``;
+       ``signoff run --only arcs`` with seeds 31337, 7 and 2024
+   * - R9
+     - A sleep switch of two PMOS or with an added NMOS, a rail function of
+       the wrong sense or not three-state, and a load current of 1e30 uA
+       were accepted.
+     - ``checkSwitch`` holds a header to one PMOS from a power pin to its
+       rail, gated by the sleep pin, a function ``SLEEP ? 1'bz : 1'b1`` and a
+       load whose fingers fit the 27.5 um between the flow's taps, and names
+       the file and line of what it refuses.
+     - ``SwitchForm.*``
+   * - R10
+     - A route joined two li spans of neighbouring columns over a 0.09 um
+       overlap, narrower than li.1.
+     - A bridge grows to li.1 inside the two spans. The margin deck also
+       runs on the density benchmark's drawings in ``make check-margins``.
+       Since R11 the 14-finger half adder no longer draws the sliver in a kept
+       route, so the case is held at the bridge's function.
+     - ``NeighbourBridges.*``; ``make check-margins``
+   * - R11
+     - The same netlist with its devices in reverse order drew at another
+       width.
+     - The devices are sorted before placement by row, gate, channel nets,
+       body, model, width and name.
+     - ``Build.TheNetlistsDeviceOrderDoesNotChangeTheLayout`` on
+       ``tests/cases/sumplace__testhalfadder_1``
+   * - R12
+     - The largest whole-cell placement used 11.0 M of a 20 M count limit.
+     - The limit in ``generator/solver.toml`` is 40 M, over three times the
+       largest count measured.
+     - ``Build.TheLargestWholeCellPlacementUsesAtMostHalfTheCountLimit``
+   * - R13
+     - The density report's ratio came from drawings that were never signed
+       off.
+     - The drawings at the kit minima go to ``build/density/minima`` and
+       ``make test`` signs them off with ``signoff/density_minima.toml``.
+     - ``DensitySignoff.JudgesTheDrawingsWhoseWidthsTheReportDivides``
+   * - R14
+     - LEF pins repeated equal rectangles.
+     - Each pin and obstruction layer keeps a rectangle once and drops those
+       inside another.
+     - ``LefRects.*``
+   * - R15
+     - A fault patch applied with an offset.
+     - ``generator/check_patches.py`` applies every patch as sign-off does
+       and fails on an offset or fuzz.
+     - ``FaultPatches.ApplyExactly``, ``FaultPatches.Script``
+   * - R16
+     - Nothing judged the routed block's antennas and density.
+     - ``make block-antennas`` reads the flow's last antenna check and
+       ``make block-density`` runs the kit's density deck on the final GDS,
+       both in ``make test``. The minimum densities and the flow's fill stand
+       in ``signoff/pending``.
+     - ``BlockAntennas.Script``, ``BlockDensity.Script``;
+       ``block:density:minimum`` and ``block:density:fill``
+   * - R17
+     - This page and doc/results.rst disagreed with the tests and tables.
+     - Corrected text.
+     - This page, findings 3, 7 and 17, and second review case 3
+   * - R18
+     - Figures were given without the run that made them.
+     - Each names its command and commit, or was removed where no record of
+       its run was kept.
+     - doc/results.rst, doc/sizing.rst, block/constraint.sdc,
+       ``PaperBench.SecondMethods``
+   * - R19
+     - The supply, the apt packages, the corners and the header's leakage
+       limit were typed in several places.
+     - Each has one home that the others read: the limits file for the
+       corners and their supply, ``apt-packages.txt`` for the packages, and
+       the ``header_leakage`` row of ``signoff/sumplace.toml`` for the limit.
+     - ``OneHome.Script``
