@@ -64,6 +64,34 @@ double attribute(const std::string& text, const std::string& name) {
   return std::stod(text.substr(text.find(':', at) + 1));
 }
 
+// A second run's deck from tests/cases/characterise/NAME.sp on a cell's
+// extracted netlist at a corner, as its ngspice log. A dropped line, an error
+// or a failed measure throws.
+std::string runSecondDeck(const std::string& name, const std::string& cell, const Corner& corner) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw Error("PDK_ROOT is not set");
+  const std::string bench = sourcePath("tests/cases/characterise/" + name + ".sp");
+  const std::string dir = test::temporaryDirectory(name);
+  writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, corner, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
+                                        {sourcePath("build/extracted/" + cell + ".spice")}));
+  if (std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()) != 0) throw Error(dir + "/ngspice.log: ngspice failed");
+  const std::string log = readFile(dir + "/ngspice.log");
+  checkNgspiceLog(log, dir + "/ngspice.log");
+  return log;
+}
+
+// The lines 'PREFIX SIDE NAME VALUE' of a log, by name and side state.
+std::map<std::string, std::map<int, double>> sideRuns(const std::string& log, const std::string& prefix) {
+  std::map<std::string, std::map<int, double>> runs;
+  std::istringstream lines(log);
+  std::string line;
+  while (std::getline(lines, line)) {
+    auto words = splitWords(line);
+    if (words.size() == 4 && words[0] == prefix) runs[words[2]][std::stoi(words[1])] = std::stod(words[3]);
+  }
+  return runs;
+}
+
 // The built tt library against a second ngspice run of the 28T's A-to-COUT arc
 // at 0.08 ns and 5 fF, which lie between the grid's points. The tolerances
 // allow Liberty's straight-line interpolation and catch a factor of two or a
@@ -83,25 +111,10 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
                                       {"fall_slew", interpolate(values(group(timing, "fall_transition")), slew, load)}};
   const double capacitance = attribute(group(cell, "pin (\"A\")"), "rise_capacitance");
 
-  const char* root = std::getenv("PDK_ROOT");
-  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
-  const std::string bench = sourcePath("tests/cases/characterise/offgrid.sp");
-  std::string dir = test::temporaryDirectory("offgrid");
-  writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
-                                        {sourcePath("build/extracted/sumplace__fa_ccmos28t_1.spice")}));
-  ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
-  ASSERT_EQ(test::errorOf([&] { checkNgspiceLog(readFile(dir + "/ngspice.log"), dir + "/ngspice.log"); }), "");
-
   // The slower of the two side states sets each edge, as in the tables.
-  std::map<std::string, std::map<int, double>> runs;
-  std::istringstream lines(readFile(dir + "/ngspice.log"));
-  std::string line;
-  while (std::getline(lines, line)) {
-    auto words = splitWords(line);
-    if (words.size() == 4 && words[0] == "offgrid") runs[words[2]][std::stoi(words[1])] = std::stod(words[3]);
-  }
+  auto runs = sideRuns(runSecondDeck("offgrid", "sumplace__fa_ccmos28t_1", typical), "offgrid");
   for (const char* name : {"rise_delay", "fall_delay", "rise_slew", "fall_slew", "rise_charge"})
-    ASSERT_EQ(runs[name].size(), 2u) << name << " is missing from " << dir << "/ngspice.log";
+    ASSERT_EQ(runs[name].size(), 2u) << name << " is missing from the offgrid log";
   for (const auto& [edge, slow] : std::map<std::string, std::string>{{"rise", "rise_delay"}, {"fall", "fall_delay"}}) {
     int side = runs[slow][1] >= runs[slow][2] ? 1 : 2;
     EXPECT_NEAR(runs[slow][side] * 1e9, table[slow], 0.10 * table[slow]) << slow;
@@ -139,17 +152,9 @@ TEST(SecondRun, TheHeadersDisableArcAtOneGridPoint) {
   const double tableDelay = values(group(timing, "cell_fall")).at(slewIndex).at(loadIndex);
   const double tableSlew = values(group(timing, "fall_transition")).at(slewIndex).at(loadIndex);
 
-  const char* root = std::getenv("PDK_ROOT");
-  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
   const Corner typical = readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0);
   ASSERT_EQ(typical.name, "tt_025C_1v80");
-  const std::string bench = sourcePath("tests/cases/characterise/header_disable.sp");
-  const std::string dir = test::temporaryDirectory("header_disable");
-  writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
-                                        {sourcePath("build/extracted/sumplace__header_1.spice")}));
-  ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
-  const std::string log = readFile(dir + "/ngspice.log");
-  ASSERT_EQ(test::errorOf([&] { checkNgspiceLog(log, dir + "/ngspice.log"); }), "");
+  const std::string log = runSecondDeck("header_disable", "sumplace__header_1", typical);
 
   std::map<std::string, double> run;
   std::istringstream lines(log);
@@ -163,7 +168,7 @@ TEST(SecondRun, TheHeadersDisableArcAtOneGridPoint) {
     ASSERT_TRUE(stop != words[2].c_str() && *stop == '\0' && std::isfinite(value)) << line;
     run[words[1]] = value;
   }
-  for (const char* name : {"start_v", "delay", "slew", "end_v"}) ASSERT_EQ(run.count(name), 1u) << name << " is missing from " << dir << "/ngspice.log";
+  for (const char* name : {"start_v", "delay", "slew", "end_v"}) ASSERT_EQ(run.count(name), 1u) << name << " is missing from the header_disable log";
 
   // The switch drives VVPWR before SLEEP rises and lets it go afterwards.
   EXPECT_GT(run["start_v"], 0.9 * typical.vdd);
@@ -188,25 +193,10 @@ TEST(SecondRun, TheCarryFallStartsFromItsOperatingPoint) {
   ASSERT_NE(timing.find("related_pin : \"CIN\""), std::string::npos);
   const double delay = values(group(timing, "cell_fall")).at(5).at(2), slew = values(group(timing, "fall_transition")).at(5).at(2);
 
-  const char* root = std::getenv("PDK_ROOT");
-  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
   const Corner typical = readCorners(sourcePath("signoff/sumplace.limits.toml")).at(0);
   ASSERT_EQ(typical.name, "tt_025C_1v80");
-  const std::string bench = sourcePath("tests/cases/characterise/carryfall.sp");
-  std::string dir = test::temporaryDirectory("carryfall");
-  writeFile(dir + "/deck.sp", benchDeck(readFile(bench), bench, typical, std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice",
-                                        {sourcePath("build/extracted/sumplace__fa_ss16t_1.spice")}));
-  ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b deck.sp > ngspice.log 2>&1").c_str()), 0);
-  ASSERT_EQ(test::errorOf([&] { checkNgspiceLog(readFile(dir + "/ngspice.log"), dir + "/ngspice.log"); }), "");
-
-  std::map<std::string, std::map<int, double>> runs;
-  std::istringstream lines(readFile(dir + "/ngspice.log"));
-  std::string line;
-  while (std::getline(lines, line)) {
-    auto words = splitWords(line);
-    if (words.size() == 4 && words[0] == "carryfall") runs[words[2]][std::stoi(words[1])] = std::stod(words[3]);
-  }
-  for (const char* name : {"fall_delay", "fall_slew"}) ASSERT_EQ(runs[name].size(), 2u) << name << " is missing from " << dir << "/ngspice.log";
+  auto runs = sideRuns(runSecondDeck("carryfall", "sumplace__fa_ss16t_1", typical), "carryfall");
+  for (const char* name : {"fall_delay", "fall_slew"}) ASSERT_EQ(runs[name].size(), 2u) << name << " is missing from the carryfall log";
   int side = runs["fall_delay"][1] >= runs["fall_delay"][2] ? 1 : 2;
   EXPECT_NEAR(runs["fall_delay"][side] * 1e9, delay, 0.01 * delay) << "side state " << side;
   EXPECT_NEAR(runs["fall_slew"][side] * 1e9, slew, 0.01 * slew) << "side state " << side;
