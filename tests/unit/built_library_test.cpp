@@ -125,7 +125,7 @@ TEST(SecondRun, TheTablesHoldBetweenTheGridPoints) {
 }
 
 TEST(SecondRun, ALogWithADroppedLineOrAFailedMeasureFails) {
-  const std::string dir = test::temporaryDirectory("garbled");
+  const std::string dir = test::temporaryDirectory("garbled_log");
   ASSERT_EQ(std::system(("cd " + dir + " && ngspice -b " + sourcePath("tests/cases/paper/garbled_line.sp") + " > ngspice.log 2>&1").c_str()), 0);
   const std::string error = test::errorOf([&] { checkNgspiceLog(readFile(dir + "/ngspice.log"), "ngspice.log"); });
   EXPECT_NE(error.find("is not a valid resistor instance line, ignored"), std::string::npos) << error;
