@@ -529,20 +529,28 @@ fix or planting the wrong pick in a copy and running the test.
        overlap, narrower than li.1.
      - A bridge grows to li.1 inside the two spans. The margin deck also
        runs on the density benchmark's drawings in ``make check-margins``.
-       Since R11 the 14-finger half adder no longer draws the sliver in a kept
-       route, so the case is held at the bridge's function.
+       The 14-finger half adder of ``tests/cases``, listed as it is, reversed
+       or with sources and drains swapped, draws no sliver even without the
+       fix, so the case is held at the bridge's function.
      - ``NeighbourBridges.*``; ``make check-margins``
    * - R11
      - The same netlist with its devices in reverse order drew at another
        width.
-     - The devices are sorted before placement by row, gate, channel nets,
-       body, model, width and name.
-     - ``Build.TheNetlistsDeviceOrderDoesNotChangeTheLayout`` on
-       ``tests/cases/sumplace__testhalfadder_1``
+     - Not fixed. Two canonical orders were drawn: devices sorted by row,
+       gate and channel nets, and sorted by their branch's gates with each
+       source toward its supply. Both draw the 26T at 37 sites with its A and
+       B pins as short met1 bars between an obstruction and the CIN strip,
+       which the block's detailed router could not reach without shorts. The
+       placement keeps the netlist's order until the pins are drawn for
+       access.
+     - ``Miss.TheNetlistsDeviceOrderDoesNotChangeTheLayout`` on
+       ``tests/cases/sumplace__testhalfadder_1``; ``generator:device_order``
+       in ``signoff/pending``
    * - R12
      - The largest whole-cell placement used 11.0 M of a 20 M count limit.
-     - The limit in ``generator/solver.toml`` is 40 M, over three times the
-       largest count measured.
+     - The limit in ``generator/solver.toml`` is 40 M, 3.4 times the
+       14-finger half adder's 11.6 M as listed and 2.4 times its worst order
+       seen, 16.9 M with each channel's nets swapped.
      - ``Build.TheLargestWholeCellPlacementUsesAtMostHalfTheCountLimit``
    * - R13
      - The density report's ratio came from drawings that were never signed

@@ -2,13 +2,8 @@
 
 #include <algorithm>
 #include <cstdlib>
-#include <functional>
 #include <iostream>
-#include <limits>
-#include <map>
-#include <numeric>
 #include <set>
-#include <tuple>
 #include <utility>
 
 #include "compact.h"
@@ -59,73 +54,10 @@ PlacedCell placeColumns(const Schematic& schematic, const CellSpec& spec, const 
   return cell;
 }
 
-// The devices in an order of their own, so that the placement's ties fall the
-// same way whatever order the netlist lists them in. Each device's source is
-// the channel net nearer a supply, counted in devices through inner nodes, and
-// the net first in name order where both are as near. The devices are then
-// sorted by the gates of their branch, row, gate, channel nets, body, model
-// and width, and by name last. The orientation matters because the solver's
-// choice between two equal flips follows it: taking name order instead drew
-// the CCMOS 28T at 50 sites against 44.
-Schematic canonicalOrder(Schematic schematic, const CellSpec& spec) {
-  auto& devices = schematic.devices;
-  std::set<std::string> split, supplies;
-  for (const auto& [pin, use] : spec.pins) {
-    split.insert(pin);
-    if (use == PinUse::Power || use == PinUse::Ground) supplies.insert(pin);
-  }
-  for (const auto& device : devices) split.insert(device.gate);
-
-  // distance from a supply
-  std::map<std::string, int> distance;
-  std::vector<std::string> frontier(supplies.begin(), supplies.end());
-  for (const auto& net : frontier) distance[net] = 0;
-  for (int step = 1; !frontier.empty(); ++step) {
-    std::vector<std::string> next;
-    for (const auto& net : frontier) {
-      if (step > 1 && split.count(net)) continue;
-      for (const auto& device : devices)
-        for (const auto& [from, to] : {std::pair{device.drain, device.source}, std::pair{device.source, device.drain}})
-          if (from == net && !distance.count(to)) {
-            distance[to] = step;
-            next.push_back(to);
-          }
-    }
-    frontier = std::move(next);
-  }
-  auto far = [&](const std::string& net) { return distance.count(net) ? distance.at(net) : std::numeric_limits<int>::max(); };
-  for (auto& device : devices)
-    if (std::pair{far(device.source), device.source} > std::pair{far(device.drain), device.drain}) std::swap(device.drain, device.source);
-
-  // branches of one row through inner nodes
-  std::vector<size_t> parent(devices.size());
-  std::iota(parent.begin(), parent.end(), 0);
-  std::function<size_t(size_t)> root = [&](size_t i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
-  for (size_t i = 0; i < devices.size(); ++i)
-    for (size_t j = i + 1; j < devices.size(); ++j)
-      if (devices[i].row == devices[j].row)
-        for (const auto& node : {devices[i].drain, devices[i].source})
-          if (!split.count(node) && (node == devices[j].drain || node == devices[j].source)) parent[root(i)] = root(j);
-  std::map<size_t, std::vector<std::string>> branchGates;
-  for (size_t i = 0; i < devices.size(); ++i) branchGates[root(i)].push_back(devices[i].gate);
-  for (auto& [branch, gates] : branchGates) std::sort(gates.begin(), gates.end());
-
-  std::vector<std::pair<std::vector<std::string>, Device>> keyed;
-  for (size_t i = 0; i < devices.size(); ++i) keyed.push_back({branchGates.at(root(i)), devices[i]});
-  auto key = [](const std::pair<std::vector<std::string>, Device>& k) {
-    const Device& d = k.second;
-    return std::tie(k.first, d.row, d.gate, d.source, d.drain, d.bulk, d.model, d.width, d.name);
-  };
-  std::sort(keyed.begin(), keyed.end(), [&](const auto& a, const auto& b) { return key(a) < key(b); });
-  for (size_t i = 0; i < devices.size(); ++i) devices[i] = keyed[i].second;
-  return schematic;
-}
-
 }  // namespace
 
-CellLayout generateCell(const Schematic& netlist, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
+CellLayout generateCell(const Schematic& schematic, const CellSpec& spec, const RuleTable& rules, const SolverSettings& settings,
                         const DrawOptions& options) {
-  const Schematic schematic = canonicalOrder(netlist, spec);
   CellLayout layout;
   layout.name = schematic.name;
   layout.ports = schematic.ports;
