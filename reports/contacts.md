@@ -7,136 +7,127 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | poly | 4.385 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 8.800 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 13.100 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 19.000 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 18.450 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 6.700 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 15.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 16.810 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 16.240 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 5.060 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 11.455 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 22.660 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| COUT | P diffusion | 1.755 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 1.755 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 7.820 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 9.270 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 8.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | poly | 16.245 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 5.605 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 7.105 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 6.055 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 17.490 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 15.080 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.480 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 4.930 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 18.525 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| COUT | P diffusion | 1.605 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| COUT | N diffusion | 1.605 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 | SUM | P diffusion | 0.275 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 | SUM | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 4.160 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 11.680 | 0.450 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| VGND | N diffusion | 1.015 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| VGND | N diffusion | 19.740 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 5.960 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VGND | N diffusion | 16.810 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 4.160 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 5.060 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VPWR | P diffusion | 5.960 | 2.150 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 16.810 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VPWR | P diffusion | 11.230 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
-| VPWR | P diffusion | 1.015 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| VPWR | P diffusion | 21.310 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 19.740 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| coutb | poly | 2.305 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | poly | 1.385 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 17.855 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | poly | 3.495 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 22.210 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | N diffusion | 22.210 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | N diffusion | 18.450 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| nc2 | N diffusion | 21.310 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| nc2 | N diffusion | 19.000 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns1 | N diffusion | 5.060 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| ns2 | N diffusion | 16.240 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns2 | N diffusion | 13.100 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns2 | N diffusion | 14.670 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| ns3 | N diffusion | 12.510 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ns3 | N diffusion | 11.230 | 0.450 | the diffusion offers 0.085 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ns3 | N diffusion | 15.500 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| pc1 | P diffusion | 17.405 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 15.500 | 2.250 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc1 | P diffusion | 18.450 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc2 | P diffusion | 19.000 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc2 | P diffusion | 21.760 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 22.660 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 2.305 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 4.610 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 5.510 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| ps1 | P diffusion | 6.700 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| ps2 | P diffusion | 8.800 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.265 um |
-| ps3 | P diffusion | 10.680 | 2.150 | a stacked pair would come too close to the shapes around it; along it 0.050 um |
-| ps3 | P diffusion | 7.990 | 2.150 | a stacked pair would come too close to the shapes around it; along it 0.290 um |
-| ps3 | P diffusion | 11.680 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
-| sumb | P diffusion | 2.755 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| sumb | poly | 0.275 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | N diffusion | 2.305 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | P diffusion | 9.300 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.145 um |
-| sumb | N diffusion | 13.840 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| VGND | N diffusion | 1.155 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| VGND | N diffusion | 12.580 | 0.450 | the diffusion offers 0.180 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 6.055 | 0.550 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 1.155 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| VPWR | P diffusion | 5.605 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 17.715 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 7.105 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.100 um |
+| VPWR | P diffusion | 11.680 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| VPWR | P diffusion | 16.815 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 4.705 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 3.805 | 2.250 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 2.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | poly | 1.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | P diffusion | 8.270 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | N diffusion | 8.270 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | P diffusion | 18.975 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | N diffusion | 19.425 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| nc2 | N diffusion | 18.525 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| nc2 | N diffusion | 16.815 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns1 | N diffusion | 4.705 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns1 | N diffusion | 3.210 | 0.550 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| ns2 | N diffusion | 13.745 | 0.450 | the diffusion offers 0.085 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns2 | N diffusion | 16.245 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.050 um |
+| ns3 | N diffusion | 13.175 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 12.130 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ns3 | N diffusion | 14.340 | 0.450 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| pc1 | P diffusion | 7.820 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc1 | P diffusion | 6.605 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 8.720 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 17.265 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 15.745 | 2.150 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 18.525 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc2 | P diffusion | 19.425 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 3.210 | 2.250 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| ps1 | P diffusion | 2.155 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 5.155 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 6.055 | 2.050 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps1 | P diffusion | 4.255 | 2.150 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| ps2 | P diffusion | 10.230 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.010 um |
+| ps2 | P diffusion | 11.130 | 2.250 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| ps3 | P diffusion | 10.680 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| sumb | N diffusion | 2.155 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| sumb | poly | 0.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| sumb | P diffusion | 2.615 | 2.050 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.155 um |
+| sumb | P diffusion | 9.770 | 1.750 | a stacked pair would come too close to the shapes around it; along it 0.000 um |
+| sumb | N diffusion | 15.745 | 0.550 | the diffusion offers 0.125 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
 
 ## sumplace__fa_hybrid26t_1
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | N diffusion | 7.730 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| A | poly | 6.830 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 9.890 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | P diffusion | 7.730 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| A | poly | 11.270 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | poly | 10.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 8.280 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 7.730 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | N diffusion | 6.090 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| B | P diffusion | 6.090 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| B | poly | 12.910 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | P diffusion | 0.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| CIN | poly | 2.835 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | N diffusion | 4.800 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| CIN | poly | 13.720 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| COUT | P diffusion | 15.170 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 15.170 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | P diffusion | 16.420 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | N diffusion | 16.420 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 15.765 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VGND | N diffusion | 12.170 | 0.550 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 9.020 | 0.550 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.050 um |
-| VGND | N diffusion | 0.275 | 0.450 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| VGND | N diffusion | 3.205 | 0.550 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 15.765 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.060 um |
-| VPWR | P diffusion | 12.910 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| VPWR | P diffusion | 4.800 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 2.465 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 9.020 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
-| VPWR | P diffusion | 11.720 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| cinb | P diffusion | 2.015 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| cinb | N diffusion | 2.015 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| cinb | P diffusion | 3.205 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| cinb | P diffusion | 4.250 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| coutb | P diffusion | 14.170 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | poly | 15.540 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | N diffusion | 14.170 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | N diffusion | 10.720 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| coutb | P diffusion | 10.260 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| h | poly | 4.800 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | poly | 4.250 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | N diffusion | 0.725 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| h | P diffusion | 6.830 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| hb | poly | 1.275 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| hb | poly | 0.275 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| hb | P diffusion | 5.540 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| hb | N diffusion | 6.830 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| nc2 | N diffusion | 11.270 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 9.520 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc1 | P diffusion | 8.280 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc1 | P diffusion | 10.720 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
-| pc2 | P diffusion | 12.170 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc2 | P diffusion | 11.270 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc2 | P diffusion | 13.720 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
-| pc2 | P diffusion | 14.620 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | N diffusion | 5.540 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| sumb | poly | 16.050 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | N diffusion | 1.275 | 0.450 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| sumb | P diffusion | 0.725 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| sumb | P diffusion | 3.655 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| A | P diffusion | 0.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 1.825 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 2.375 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | P diffusion | 1.825 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | poly | 1.015 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | N diffusion | 1.825 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | poly | 4.685 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 8.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | P diffusion | 10.250 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| CIN | poly | 6.005 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | poly | 13.200 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | N diffusion | 15.590 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | P diffusion | 18.305 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | N diffusion | 18.305 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | P diffusion | 16.970 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | N diffusion | 16.970 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 13.200 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 17.710 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VGND | N diffusion | 9.700 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VGND | N diffusion | 3.945 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VPWR | P diffusion | 15.590 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 4.685 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| VPWR | P diffusion | 3.205 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| VPWR | P diffusion | 17.710 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 13.200 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| VPWR | P diffusion | 8.870 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| cinb | P diffusion | 12.460 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| cinb | P diffusion | 13.845 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| cinb | P diffusion | 15.040 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.050 um |
+| coutb | P diffusion | 7.375 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 17.935 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | P diffusion | 5.780 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| h | poly | 15.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | N diffusion | 11.080 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| h | P diffusion | 1.015 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| hb | P diffusion | 16.420 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| hb | poly | 11.080 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| hb | poly | 12.000 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| hb | N diffusion | 1.015 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| nc2 | N diffusion | 5.185 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| nc2 | N diffusion | 3.205 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc1 | P diffusion | 8.040 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| pc1 | P diffusion | 6.925 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 9.700 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| pc2 | P diffusion | 3.945 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
+| pc2 | P diffusion | 2.375 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| pc2 | P diffusion | 5.185 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc2 | P diffusion | 6.375 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| sumb | N diffusion | 16.420 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| sumb | poly | 17.340 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| sumb | P diffusion | 14.490 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
+| sumb | P diffusion | 11.080 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| sumb | N diffusion | 11.630 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
 
 ## sumplace__fa_ss16t_1
 

@@ -9,12 +9,12 @@ The density benchmark is a set of netlists in tests/cases/density/, each with th
 | density__nand2 | 4 | sky130_fd_sc_hd__nand2_1 | 3 | 4 | 3 | 1.00 |
 | density__a21oi | 6 | sky130_fd_sc_hd__a21oi_1 | 4 | 5 | 5 | 1.25 |
 | density__nand3 | 6 | sky130_fd_sc_hd__nand3_1 | 4 | 5 | 5 | 1.25 |
-| density__xnor2 | 10 | sky130_fd_sc_hd__xnor2_1 | 7 | 8 | 8 | 1.14 |
-| density__mux2 | 12 | sky130_fd_sc_hd__mux2_1 | 9 | 10 | 10 | 1.11 |
+| density__xnor2 | 10 | sky130_fd_sc_hd__xnor2_1 | 7 | 8 | 7 | 1.00 |
+| density__mux2 | 12 | sky130_fd_sc_hd__mux2_1 | 9 | 11 | 11 | 1.22 |
 | density__maj3 | 14 | sky130_fd_sc_hd__maj3_1 | 8 | 9 | 8 | 1.00 |
-| density__fa | 28 | sky130_fd_sc_hd__fa_1 | 16 | 23 | 21 | 1.31 |
+| density__fa | 28 | sky130_fd_sc_hd__fa_1 | 16 | 21 | 20 | 1.25 |
 
-mean ratio (minima) = 1.13
+mean ratio (minima) = 1.12
 
 ## Library cells
 
@@ -22,7 +22,7 @@ The library's own cells, sized by the rule, under the same two solves.
 
 | cell | devices | sites (table) | sites (minima) |
 |---|---|---|---|
-| sumplace__fa_ccmos28t_1 | 28 | 50 | 45 |
-| sumplace__fa_hybrid26t_1 | 26 | 37 | 36 |
+| sumplace__fa_ccmos28t_1 | 28 | 43 | 42 |
+| sumplace__fa_hybrid26t_1 | 26 | 41 | 38 |
 | sumplace__fa_ss16t_1 | 16 | 22 | 21 |
 | sumplace__header_1 | 1 | 12 | 12 |
