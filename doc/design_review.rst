@@ -327,8 +327,8 @@ description of its ``plan:`` row.
        outputs through inverters, so neither the block nor the bench needs a
        kit buffer after them. The mirror adder and the 26T hold at both
        corners. SS16T's chain does not: OpenSTA overstates its rising carry
-       by 41% at tt and 43% at ss, and its sums at both corners and its
-       falling carry at ss by 28.5% to 64%, because each Liberty entry takes
+       by 40% at tt and 42% at ss, and its sums at both corners and its
+       falling carry at ss by 27.7% to 64%, because each Liberty entry takes
        the slowest side state for its delay and for its slew apart, and
        OpenSTA chains both over four stages (doc/results.rst, section Ripple
        carry).
@@ -511,7 +511,11 @@ fix or planting the wrong pick in a copy and running the test.
        SS16T's coutb, while the check starts each edge from its operating
        point.
      - Each edge of a combinational arc runs on its own from its operating
-       point.
+       point. At commit 1a32771 the arcs check with seed 31337 samples that
+       entry again and finds the Liberty's 288.1 ps fall transition against
+       288.0 ps in ngspice, and 802.5 ps of delay against 802.4 ps. With
+       seeds 31337, 7 and 2024 only the header's two listed leakage rows stay
+       open.
      - ``SecondRun.TheCarryFallStartsFromItsOperatingPoint``,
        ``DeckText.EachEdgeOfAnAdderArcRunsFromItsOwnOperatingPoint``;
        ``signoff run --only arcs`` with seeds 31337, 7 and 2024

@@ -430,6 +430,13 @@ all), and ``plan:characterise:third_of_cost`` stays open in ``signoff/pending``.
 characterisers run side by side, each under ``taskset`` on two cores of its
 own, where it runs two decks at once, took 1622 s and 1760 s (-8%).
 
+Each edge of an arc now runs from its own operating point
+(doc/design_review.rst, case R8). That doubles the runs of a deck but not the
+time it simulates. The 28T's tt grid deck on the same extracted netlist, run
+under ``taskset`` on one core while other work used six, took 936 s as the
+deck writer of commit 4a51323 writes it and 956 s as that of commit 1a32771
+does, 2.1% more.
+
 CI step times
 ~~~~~~~~~~~~~
 
@@ -547,43 +554,44 @@ whose every stage propagates, from the first carry-in to the last carry-out
 and sum, with the slower of the two settings of A and B at each edge. The
 second method is OpenSTA on the routed block, ``block/cascade_sta.tcl``, with
 the block's parasitics, the same Liberty, and the same paths from the first
-adder's CIN pin. ``make cascade`` ran both at commit 3ccce29:
+adder's CIN pin. ``make cascade`` ran both at commit 1a32771, whose Liberty
+times each edge from its own operating point:
 
 ============================ ======== ========= ========= ========= =========
 figure                       corner   ngspice   OpenSTA   share     verdict
 ============================ ======== ========= ========= ========= =========
-CCMOS 28T, carry rising      tt       1.839 ns  1.713 ns  -6.9%     within
-CCMOS 28T, carry falling     tt       1.760 ns  1.679 ns  -4.6%     within
-CCMOS 28T, sum rising        tt       2.064 ns  1.925 ns  -6.7%     within
-CCMOS 28T, sum falling       tt       1.920 ns  1.918 ns  -0.1%     within
-26T, carry rising            tt       1.557 ns  1.656 ns  +6.3%     within
-26T, carry falling           tt       1.433 ns  1.397 ns  -2.5%     within
-26T, sum rising              tt       1.453 ns  1.323 ns  -9.0%     within
-26T, sum falling             tt       1.474 ns  1.606 ns  +8.9%     within
-SS16T, carry rising          tt       4.518 ns  6.380 ns  +41%      miss
-SS16T, carry falling         tt       2.513 ns  2.786 ns  +10.9%    within
-SS16T, sum rising            tt       2.325 ns  3.547 ns  +53%      miss
-SS16T, sum falling           tt       3.763 ns  6.185 ns  +64%      miss
-CCMOS 28T, carry rising      ss       2.811 ns  2.665 ns  -5.2%     within
-CCMOS 28T, carry falling     ss       2.777 ns  2.704 ns  -2.6%     within
-CCMOS 28T, sum rising        ss       3.264 ns  3.068 ns  -6.0%     within
-CCMOS 28T, sum falling       ss       3.091 ns  2.997 ns  -3.1%     within
-26T, carry rising            ss       2.700 ns  2.608 ns  -3.4%     within
-26T, carry falling           ss       2.275 ns  2.291 ns  +0.7%     within
-26T, sum rising              ss       2.300 ns  2.168 ns  -5.7%     within
-26T, sum falling             ss       2.595 ns  2.566 ns  -1.1%     within
-SS16T, carry rising          ss       5.978 ns  8.558 ns  +43%      miss
-SS16T, carry falling         ss       7.546 ns  9.696 ns  +28.5%    miss
-SS16T, sum rising            ss       6.255 ns  9.844 ns  +57%      miss
-SS16T, sum falling           ss       5.301 ns  8.637 ns  +63%      miss
+CCMOS 28T, carry rising      tt       1.839 ns  1.715 ns  -6.7%     within
+CCMOS 28T, carry falling     tt       1.760 ns  1.699 ns  -3.5%     within
+CCMOS 28T, sum rising        tt       2.064 ns  1.929 ns  -6.5%     within
+CCMOS 28T, sum falling       tt       1.920 ns  1.908 ns  -0.6%     within
+26T, carry rising            tt       1.557 ns  1.644 ns  +5.6%     within
+26T, carry falling           tt       1.433 ns  1.403 ns  -2.1%     within
+26T, sum rising              tt       1.453 ns  1.330 ns  -8.5%     within
+26T, sum falling             tt       1.474 ns  1.595 ns  +8.2%     within
+SS16T, carry rising          tt       4.518 ns  6.336 ns  +40%      miss
+SS16T, carry falling         tt       2.513 ns  2.814 ns  +12.0%    within
+SS16T, sum rising            tt       2.325 ns  3.553 ns  +53%      miss
+SS16T, sum falling           tt       3.763 ns  6.152 ns  +64%      miss
+CCMOS 28T, carry rising      ss       2.811 ns  2.669 ns  -5.0%     within
+CCMOS 28T, carry falling     ss       2.777 ns  2.732 ns  -1.6%     within
+CCMOS 28T, sum rising        ss       3.264 ns  3.073 ns  -5.9%     within
+CCMOS 28T, sum falling       ss       3.091 ns  2.983 ns  -3.5%     within
+26T, carry rising            ss       2.700 ns  2.590 ns  -4.1%     within
+26T, carry falling           ss       2.275 ns  2.333 ns  +2.6%     within
+26T, sum rising              ss       2.300 ns  2.212 ns  -3.8%     within
+26T, sum falling             ss       2.595 ns  2.548 ns  -1.8%     within
+SS16T, carry rising          ss       5.978 ns  8.468 ns  +42%      miss
+SS16T, carry falling         ss       7.546 ns  9.640 ns  +27.7%    miss
+SS16T, sum rising            ss       6.255 ns  9.772 ns  +56%      miss
+SS16T, sum falling           ss       5.301 ns  8.544 ns  +61%      miss
 ============================ ======== ========= ========= ========= =========
 
 The tolerance is 15%. The mirror adder and the 26T come within it at both
 corners. SS16T's chain is faster than at the first release, its rising carry
-at ss from 11.42 to 5.98 ns, but OpenSTA still overstates that carry by 41% at
-tt and 43% at ss, and five more of its figures by 28.5% to 64%.
+at ss from 11.42 to 5.98 ns, but OpenSTA still overstates that carry by 40% at
+tt and 42% at ss, and five more of its figures by 27.7% to 64%.
 OpenSTA's path report gives each inner COUT of the chain a slew of 1.36 to
-1.46 ns rising and 1.65 to 1.80 ns falling at ss. Each Liberty entry takes the
+1.43 ns rising and 1.65 to 1.76 ns falling at ss. Each Liberty entry takes the
 slowest side state for its delay and for its slew separately, and OpenSTA
 chains both over four stages; the share of each side state was not separated.
 The seven figures are listed misses in ``signoff/pending``. A block that
