@@ -63,7 +63,7 @@ DENSITY_NETLISTS := $(notdir $(wildcard tests/cases/density/density__*))
 DENSITY_FIGURES := $(foreach c,$(DENSITY_NETLISTS),$(DENSITY)/figures/$(c).txt)
 DENSITY_VIEWS := $(DENSITY_FIGURES) $(foreach c,$(DENSITY_NETLISTS),$(foreach v,mag/$(c).mag cdl/$(c).cdl lef/$(c).lef verilog/$(c).v minima/mag/$(c).mag minima/lef/$(c).lef,$(DENSITY)/$(v)))
 
-.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density block-antennas block-density check-margins update-views misses fault-cell pass-levels history-probe clean
+.PHONY: all deps generator cells characterise block cascade kit-paper paper-schematic pass-study reports deck lef density test unit signoff signoff-density block-antennas block-density check-margins update-views misses fault-cell pass-levels history-probe switch-resistance clean
 .DELETE_ON_ERROR:
 
 all: deps generator cells lef characterise reports deck density block
@@ -326,3 +326,12 @@ history-probe: $(BUILD)/extracted/sumplace__fa_ccmos28t_1.spice $(GENERATOR)
 	$(PYTHON) $(CURDIR)/benches/ngspice_log.py history_probe.txt --deck history_probe.sp > history_probe.figures || exit 1; \
 	if [ $$status != 0 ]; then echo "history probe: ngspice exited with $$status; build/probes/history_probe.txt has its output"; exit 1; fi; \
 	cat history_probe.figures
+
+# The switch's on-resistance per micron of benches/switch_resistance.sp, at ss,
+# which the sizing rule's switch_resistance is checked against.
+switch-resistance: $(GENERATOR)
+	@mkdir -p $(BUILD)/probes
+	$(GENERATOR) bench-deck benches/switch_resistance.sp --corner ss_100C_1v60 --kit-models $(KIT_MODELS) --deck $(BUILD)/probes/switch_resistance.sp
+	@cd $(BUILD)/probes && OMP_NUM_THREADS=1 ngspice -b switch_resistance.sp > switch_resistance.txt 2>&1; status=$$?; \
+	$(PYTHON) $(CURDIR)/benches/ngspice_log.py switch_resistance.txt --deck switch_resistance.sp || exit 1; \
+	if [ $$status != 0 ]; then echo "switch-resistance: ngspice exited with $$status; build/probes/switch_resistance.txt has its output"; exit 1; fi

@@ -1,7 +1,5 @@
 * On-resistance of the sleep switch's pfet_01v8_hvt with 80 mV across it, in ohm um of gate width
-* Run: build/cmake/sumplace bench-deck benches/switch_resistance.sp --corner ss_100C_1v60 --kit-models
-* $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice --deck build/probes/switch_resistance.sp, then ngspice -b
-* switch_resistance.sp in build/probes, whose log must hold both figures and no error.
+* Run by make switch-resistance, whose log must hold both figures and no error.
 * One finger at the PMOS fold limit, of which the header draws eleven, and the schematic's one 10.725 um device,
 * each with its gate at VGND.
 .param across=0.08

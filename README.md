@@ -90,6 +90,7 @@ Other targets:
 | `make paper-schematic` | the paper bench on every adder's schematic and on the kit's `fa_1` from the kit's library netlist, at both corners and `JOBS` runs at once, into `build/paper-schematic/CELL/CORNER/`. `make test` leaves it out to save CI time |
 | `make pass-study` | the pass-device study of `benches/pass_study.py` on the 26T and SS16T, into `build/study/`. `make test` leaves it out to save CI time |
 | `make pass-levels` | the threshold-loss probe of `benches/pass_levels.sp` at ss |
+| `make switch-resistance` | the header's pfet_01v8_hvt on-resistance per micron at ss with 80 mV across, one finger and the whole device (`benches/switch_resistance.sp`) |
 | `make history-probe` | one edge of the extracted CCMOS 28T at ss, from its operating point and after an earlier pulse (`benches/history_probe.sp`) |
 
 ## The generator
