@@ -253,8 +253,8 @@ gate at VGND and 80 mV across it, measures 5966 ohm um at ss, and the rule
 takes 6000 ohm um. The schematic's single 10.725 um device measures
 5231 ohm um, so the rule errs on the wide side. Both figures come from
 ``make switch-resistance``, which runs ``benches/switch_resistance.sp``, on
-the build of commit 8646de3. The device gets a share d of the droop and the cell's wiring
-the rest. For a load current I and the ss supply V, the least gate width is
+the build of commit 8646de3. The device gets a share d of the droop and the
+cell's wiring the rest. For a load current I and the ss supply V, the least gate width is
 
     W = 6000 ohm um x I / (d x V)
 
