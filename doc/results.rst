@@ -464,6 +464,14 @@ fault-cell`` to its end in the fault's folder under ``build/signoff/``, took
 run with the same command but with other work on the remaining cores, they
 took 160, 143, 120 and 119 s, since each compiled the whole generator.
 
+The same command on a clean clone of commit 8646de3, whose characteriser runs
+each edge from its own operating point and whose ``make test`` also signs off
+the density benchmark's minima drawings and checks the block's antennas and
+density, was green in 44.6 minutes: build 31.3 (characterisation 1401 s, the
+block's flow 136 s), margins 1.1, test 11.8 and misses 0.3. A trial run of
+the block's detailed router on four threads used the machine's other cores
+during its first 23 minutes.
+
 Energy behind a weak level
 --------------------------
 
