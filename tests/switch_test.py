@@ -93,40 +93,46 @@ def leakage_agrees(bench_nw, liberty_nw, factor=LEAKAGE_FACTOR):
     return bench_nw > 0 and liberty_nw > 0 and 1 / factor <= bench_nw / liberty_nw <= factor
 
 
-def run_bench(folder, netlist=NETLIST):
-    """The bench at tt on the extracted header, as its ngspice log."""
-    for needed in (BENCH, netlist):
+def run_deck(folder, bench, netlists, name):
+    """A deck at tt, written by the generator's bench-deck with the models, the
+    corner of the limits file and the netlists, as its ngspice log."""
+    for needed in (bench, *netlists):
         if not needed.is_file():
             raise FigureError(f"{needed} is missing; make builds the extracted netlist")
     pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise FigureError("PDK_ROOT is not set")
-    models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-    # The generator's bench-deck adds the models, the corner of the limits file and the netlist.
     generator = os.environ.get("SUMPLACE")
-    if not generator:
-        raise FigureError("SUMPLACE, the generator that ctest names, is not set")
-    deck = Path(folder) / "switch_tt.sp"
-    made = subprocess.run([generator, "bench-deck", str(BENCH), str(netlist), "--corner", "tt_025C_1v80",
+    if not pdk or not generator:
+        raise FigureError("PDK_ROOT and SUMPLACE, the generator that ctest names, must be set")
+    models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = Path(folder) / f"{name}.sp"
+    made = subprocess.run([generator, "bench-deck", str(bench), *map(str, netlists), "--corner", "tt_025C_1v80",
                            "--kit-models", str(models), "--deck", str(deck),
                            "--limits", str(ROOT / "signoff" / "sumplace.limits.toml")],
                           capture_output=True, text=True)
     if made.returncode != 0:
         raise FigureError(f"bench-deck failed: {made.stderr.strip()}")
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
                           capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
-    (Path(folder) / "switch_tt.log").write_text(log)
+    (Path(folder) / f"{name}.log").write_text(log)
     try:
-        ngspice_log.check(log, "switch_tt.log")
+        ngspice_log.check(log, f"{name}.log")
     except ngspice_log.LogError as error:
         raise FigureError(str(error)) from None
     if done.returncode != 0:
         raise FigureError(f"ngspice exited with {done.returncode}: " + "; ".join(log.splitlines()[-5:]))
     return log
+
+
+def run_bench(folder, netlist=NETLIST):
+    """The bench on the extracted header."""
+    return run_deck(folder, BENCH, [netlist], "switch_tt")
+
+
+def run_finger(folder):
+    """The bare-finger deck, which needs no netlist."""
+    return run_deck(folder, FINGER_BENCH, [], "finger_tt")
 
 
 def header_width_um(schematic):
@@ -154,33 +160,6 @@ def droop_within_finger(droop_mv, finger_drop_mv, bounds=DROOP_OVER_FINGER):
 
 def hand_leakage_nw(off_current_pa_per_um, width_um, vdd):
     return vdd * off_current_pa_per_um * width_um * 1e-3
-
-
-def run_finger(folder):
-    """The bare-finger deck at tt, as its ngspice log, failing on a dropped line or a failed measure."""
-    pdk = os.environ.get("PDK_ROOT")
-    generator = os.environ.get("SUMPLACE")
-    if not pdk or not generator:
-        raise FigureError("PDK_ROOT and SUMPLACE, the generator that ctest names, must be set")
-    models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = Path(folder) / "finger_tt.sp"
-    made = subprocess.run([generator, "bench-deck", str(FINGER_BENCH), "--corner", "tt_025C_1v80",
-                           "--kit-models", str(models), "--deck", str(deck),
-                           "--limits", str(ROOT / "signoff" / "sumplace.limits.toml")],
-                          capture_output=True, text=True)
-    if made.returncode != 0:
-        raise FigureError(f"bench-deck failed: {made.stderr.strip()}")
-
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                          capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise FigureError(f"ngspice exited with {done.returncode}: " + "; ".join(log.splitlines()[-5:]))
-    try:
-        ngspice_log.check(log, "finger_tt.log")
-    except ngspice_log.LogError as error:
-        raise FigureError(str(error)) from None
-    return log
 
 
 LOG = """
