@@ -116,10 +116,24 @@ struct CommandRun {
   std::string output;
 };
 
-// compare-cascade as signoff runs it, on figure logs and a pending list written
-// here. The bench gives each figure once for each setting of A and B, the
+// compare-cascade as make runs it, on a bench log, OpenSTA's figures and a
+// pending list written here.
+CommandRun compareCascadeCommand(const std::string& name, const std::string& bench, const std::string& sta, const std::string& pending) {
+  const std::string dir = test::temporaryDirectory("compare_cascade_" + name);
+  writeFile(dir + "/bench.txt", bench);
+  writeFile(dir + "/sta.txt", sta);
+  writeFile(dir + "/pending", pending);
+  const std::string command = "cd \"" + test::sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" compare-cascade \"" + dir + "/bench.txt\" \"" + dir +
+                              "/sta.txt\" --corner tt_025C_1v80 --pending \"" + dir + "/pending\" > \"" + dir + "/output\" 2>&1";
+  CommandRun run;
+  run.failed = std::system(command.c_str()) != 0;
+  run.output = readFile(dir + "/output");
+  return run;
+}
+
+// A bench log that gives each figure once for each setting of A and B, the
 // given value and a faster one, so the given value is the one compared.
-CommandRun compareCascadeCommand(const std::string& name, const std::string& figures, const std::string& sta, const std::string& pending) {
+std::string bothSettings(const std::string& figures) {
   std::string bench;
   std::istringstream lines(figures);
   std::string line;
@@ -127,16 +141,7 @@ CommandRun compareCascadeCommand(const std::string& name, const std::string& fig
     const auto words = splitWords(line);
     bench += line + "\n" + words.at(0) + " = " + std::to_string(0.9 * std::stod(words.at(2))) + "\n";
   }
-  const std::string dir = test::temporaryDirectory("compare_cascade_" + name);
-  writeFile(dir + "/bench.log", bench);
-  writeFile(dir + "/sta.log", sta);
-  writeFile(dir + "/pending", pending);
-  const std::string command = "cd \"" + test::sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" compare-cascade \"" + dir + "/bench.log\" \"" + dir +
-                              "/sta.log\" --corner tt_025C_1v80 --pending \"" + dir + "/pending\" > \"" + dir + "/output\" 2>&1";
-  CommandRun run;
-  run.failed = std::system(command.c_str()) != 0;
-  run.output = readFile(dir + "/output");
-  return run;
+  return bench;
 }
 
 // The rows of a pending list that name one of the given figures, at any corner.
@@ -166,14 +171,14 @@ TEST(CascadeCommand, EachRowGetsItsVerdictAndOnlyListedMissesPass) {
   const std::string sta = "a_ns = 1.05\nb_ns = 1.3\nc_ns = 1.0\nd_ns = 1.02\ne_ns = 1.0\nf_ns = 2.0\n";
   const std::string pending = "cascade:tt_025C_1v80/d_ns  measured miss\ncascade:tt_025C_1v80/e_ns  measured miss\n"
                               "cascade:tt_025C_1v80/f_ns  measured miss\ncascade:ss_100C_1v60/b_ns  measured miss\n";
-  CommandRun all = compareCascadeCommand("all", bench, sta, pending);
+  CommandRun all = compareCascadeCommand("all", bothSettings(bench), sta, pending);
   EXPECT_TRUE(all.failed) << all.output;
   const std::map<std::string, std::string> verdicts{{"a_ns", "ok"},         {"b_ns", "FAIL"},        {"c_ns", "FAIL"},
                                                     {"d_ns", "STALE ROW"},  {"e_ns", "listed miss"}, {"f_ns", "listed miss"}};
   for (const auto& [figure, verdict] : verdicts) EXPECT_EQ(verdictOf(all.output, figure), verdict) << all.output;
   EXPECT_NE(all.output.find("3 figure(s) fail"), std::string::npos) << all.output;
 
-  CommandRun known = compareCascadeCommand("known", "a_ns = 1.0\ne_ns = 2.0\nf_ns = 1.0\n", "a_ns = 0.9\ne_ns = 1.0\nf_ns = 2.0\n",
+  CommandRun known = compareCascadeCommand("known", bothSettings("a_ns = 1.0\ne_ns = 2.0\nf_ns = 1.0\n"), "a_ns = 0.9\ne_ns = 1.0\nf_ns = 2.0\n",
                                            rowsFor(pending, {"e_ns", "f_ns"}));
   EXPECT_FALSE(known.failed) << known.output;
   EXPECT_EQ(known.output.find("fail"), std::string::npos) << known.output;
@@ -183,11 +188,33 @@ TEST(CascadeCommand, EachRowGetsItsVerdictAndOnlyListedMissesPass) {
   };
   for (const auto& [figure, alone] : std::map<std::string, Alone>{{"b_ns", {"1.0", "1.3", "FAIL"}}, {"c_ns", {"1.3", "1.0", "FAIL"}},
                                                                   {"d_ns", {"1.0", "1.02", "STALE ROW"}}}) {
-    CommandRun run = compareCascadeCommand(figure, figure + " = " + alone.bench + "\n", figure + " = " + alone.sta + "\n", rowsFor(pending, {figure}));
+    CommandRun run = compareCascadeCommand(figure, bothSettings(figure + " = " + alone.bench + "\n"), figure + " = " + alone.sta + "\n", rowsFor(pending, {figure}));
     EXPECT_TRUE(run.failed) << run.output;
     EXPECT_EQ(verdictOf(run.output, figure), alone.verdict) << run.output;
     EXPECT_NE(run.output.find("1 figure(s) fail"), std::string::npos) << run.output;
   }
+}
+
+const std::string kBench = "ss16t_cout_rise_ns = 4.5200\nss16t_cout_rise_ns = 4.3100\n";
+const std::string kSta = "ss16t_cout_rise_ns = 4.6000\n";
+
+TEST(CompareCascadeCommand, TheSlowerSettingIsComparedWithOpenSTA) {
+  CommandRun run = compareCascadeCommand("slower", kBench, kSta, "");
+  EXPECT_FALSE(run.failed) << run.output;
+  EXPECT_NE(run.output.find("ss16t_cout_rise_ns         bench   4.5200 ns  OpenSTA   4.6000 ns    +1.8%  ok"), std::string::npos) << run.output;
+}
+
+TEST(CompareCascadeCommand, AFailedMeasureInTheBenchLogFails) {
+  CommandRun run = compareCascadeCommand("failed", kBench + "Error: measure  ss16t_cout_rise  trig(TARG) : out of interval\n", kSta, "");
+  EXPECT_TRUE(run.failed);
+  EXPECT_NE(run.output.find("bench.txt:3: ngspice: Error: measure  ss16t_cout_rise"), std::string::npos) << run.output;
+}
+
+TEST(CompareCascadeCommand, APendingRowThatNamesNoFigureFails) {
+  CommandRun run = compareCascadeCommand("misspelt", kBench, kSta, "cascade:tt_025C_1v80/ss16t_cout_rice_ns  measured miss: a misspelt figure\n");
+  EXPECT_TRUE(run.failed);
+  EXPECT_NE(run.output.find("the pending row cascade:tt_025C_1v80/ss16t_cout_rice_ns names no figure of the bench"), std::string::npos)
+      << run.output;
 }
 
 }  // namespace

@@ -64,48 +64,6 @@ TEST(NgspiceLog, ABenchWhoseSecondMeasureFailsGivesNoFigure) {
             std::string::npos);
 }
 
-// compare-cascade as `make cascade` runs it, with one figure.
-struct CascadeRun {
-  int status = 0;
-  std::string out, errors;
-};
-
-CascadeRun compareCascadeCommand(const std::string& bench, const std::string& pending) {
-  const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-  const std::string dir = test::temporaryDirectory(std::string("cascade_") + info->name());
-  writeFile(dir + "/bench.txt", bench);
-  writeFile(dir + "/sta.txt", "ss16t_cout_rise_ns = 4.6000\n");
-  writeFile(dir + "/pending", pending);
-  const std::string command = "cd \"" + sourcePath("") + "\" && \"" + SUMPLACE_BINARY + "\" compare-cascade \"" + dir + "/bench.txt\" \"" + dir +
-                              "/sta.txt\" --corner tt_025C_1v80 --pending \"" + dir + "/pending\" > \"" + dir + "/out\" 2> \"" + dir + "/errors\"";
-  CascadeRun run;
-  run.status = std::system(command.c_str());
-  run.out = readFile(dir + "/out");
-  run.errors = readFile(dir + "/errors");
-  return run;
-}
-
-const std::string kBench = "ss16t_cout_rise_ns = 4.5200\nss16t_cout_rise_ns = 4.3100\n";
-
-TEST(CompareCascadeCommand, TheSlowerSettingIsComparedWithOpenSTA) {
-  CascadeRun run = compareCascadeCommand(kBench, "");
-  EXPECT_EQ(run.status, 0) << run.errors;
-  EXPECT_NE(run.out.find("ss16t_cout_rise_ns         bench   4.5200 ns  OpenSTA   4.6000 ns    +1.8%  ok"), std::string::npos) << run.out;
-}
-
-TEST(CompareCascadeCommand, AFailedMeasureInTheBenchLogFails) {
-  CascadeRun run = compareCascadeCommand(kBench + "Error: measure  ss16t_cout_rise  trig(TARG) : out of interval\n", "");
-  EXPECT_NE(run.status, 0);
-  EXPECT_NE(run.errors.find("bench.txt:3: ngspice: Error: measure  ss16t_cout_rise"), std::string::npos) << run.errors;
-}
-
-TEST(CompareCascadeCommand, APendingRowThatNamesNoFigureFails) {
-  CascadeRun run = compareCascadeCommand(kBench, "cascade:tt_025C_1v80/ss16t_cout_rice_ns  measured miss: a misspelt figure\n");
-  EXPECT_NE(run.status, 0);
-  EXPECT_NE(run.errors.find("the pending row cascade:tt_025C_1v80/ss16t_cout_rice_ns names no figure of the bench"), std::string::npos)
-      << run.errors;
-}
-
 // The command as `make` runs it, on the header with a wire resistor whose
 // value is lost. The screen's log names the dropped line.
 TEST(CharacteriseCommand, ADroppedNetlistLineFailsByName) {
