@@ -245,7 +245,7 @@ paper-schematic:
 	  f=$(PAPER_SCHEMATIC)/$$c/$$k/figures.txt; [ -f $$f ] && { echo "$$c at $$k:"; cat $$f; }; \
 	done; done; exit $$status
 
-$(PAPER_SCHEMATIC)/%/figures.txt: $$(call schematic_of,$$(firstword $$(subst /, ,$$*))) benches/paper.py benches/paper.sp
+$(PAPER_SCHEMATIC)/%/figures.txt: $$(call schematic_of,$$(firstword $$(subst /, ,$$*))) benches/paper.py benches/paper.sp benches/paper_drivers.sp
 	@mkdir -p $(@D)
 	$(PYTHON) benches/paper.py $(firstword $(subst /, ,$*)) --netlist $< --corner $(lastword $(subst /, ,$*)) --out $(@D) > $@
 

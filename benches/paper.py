@@ -14,6 +14,7 @@ import ngspice_log
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "paper.sp"
+DRIVERS = ROOT / "benches" / "paper_drivers.sp"
 CHAIN_BLOCK = ROOT / "benches" / "paper_chain.sp"
 BLOCK_START = "* Adder under test"
 BLOCK_END = "* End of the adder under test"
@@ -116,9 +117,9 @@ def read_waveform(path, arrangement=ADDER):
     return record
 
 
-def check_log(log):
+def check_log(log, name="paper.log"):
     try:
-        ngspice_log.check(log, "paper.log")
+        ngspice_log.check(log, name)
     except ngspice_log.LogError as error:
         raise BenchError(str(error)) from None
 
@@ -336,14 +337,21 @@ def write_deck(cell, preamble, folder, arrangement=ADDER):
     text, count = re.subn(r"\bOUTPUTS\b", vectors, text)
     if count != 1:
         raise BenchError(f"{DECK} names OUTPUTS {count} times, not once")
-    deck = Path(folder) / "paper.sp"
-    deck.write_text(title + "".join(line + "\n" for line in preamble) + text)
+    return write_run_deck(Path(folder) / "paper.sp", title, preamble, text)
+
+
+def write_run_deck(deck, title, preamble, body):
+    """The deck of one run: title, models and netlist, the input drivers, then the bench."""
+    deck.write_text(title + "".join(line + "\n" for line in preamble) + DRIVERS.read_text() + body)
     return deck
 
 
-def run_ngspice(deck, folder, ngspice="ngspice"):
+def run_ngspice(deck, folder, ngspice="ngspice", written=None):
+    """Runs the deck in its folder and returns the log, after removing the files that the run writes."""
     folder = Path(folder)
-    for name in [f"{pattern}.txt" for pattern in PATTERNS] + ["delays.csv"]:
+    if written is None:
+        written = [f"{pattern}.txt" for pattern in PATTERNS] + ["delays.csv"]
+    for name in written:
         (folder / name).unlink(missing_ok=True)
 
     # signoff points SPICE_USERINIT_DIR at its own settings; elsewhere the run
@@ -353,7 +361,7 @@ def run_ngspice(deck, folder, ngspice="ngspice"):
         (folder / ".spiceinit").write_text(SPICE_INIT)
         env["SPICE_USERINIT_DIR"] = str(folder.resolve())
 
-    log = folder / "paper.log"
+    log = folder / f"{deck.stem}.log"
     with open(log, "w") as output:
         result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=env,
                                 stdout=output, stderr=subprocess.STDOUT)

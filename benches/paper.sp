@@ -6,21 +6,12 @@
 .option klu
 
 * Each input comes from an ideal source through two inverters of the sizing
-* rule, and each output drives 10 fF. The inverters share the cell's supply, so
-* vpwr's current is the power of the cell and its six inverters together.
+* rule (benches/paper_drivers.sp), and each output drives 10 fF. The inverters
+* share the cell's supply, so vpwr's current is the power of the cell and its
+* six inverters together.
 .param edge=0.25n
 .csparam supply={vdd}
 .csparam edge_time={edge}
-
-.subckt paper_inverter in out vpwr vgnd
-xup out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15
-xdown out in vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-.ends
-
-.subckt paper_driver in out vpwr vgnd
-xfirst in middle vpwr vgnd paper_inverter
-xsecond middle out vpwr vgnd paper_inverter
-.ends
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0

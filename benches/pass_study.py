@@ -15,7 +15,8 @@ from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 PAPER = ROOT / "benches" / "paper.py"
-BENCH_FILES = (PAPER, ROOT / "benches" / "paper.sp", ROOT / "benches" / "paper_chain.sp")
+BENCH_FILES = (PAPER, ROOT / "benches" / "paper.sp", ROOT / "benches" / "paper_drivers.sp",
+               ROOT / "benches" / "paper_chain.sp")
 SIGNOFF_CONFIG = ROOT / "signoff" / "sumplace.toml"
 
 KIT_PREFIX = "sky130_fd_pr__"

@@ -204,11 +204,12 @@ Pin capacitance is the charge that the input's source gives over one edge at the
 
 ## Benches
 
-The sign-off runs two benches of ours at tt and ss on the extracted cells and holds their figures to the `[[spec]]` rows of `signoff/sumplace.toml`.
+The sign-off runs three benches of ours at tt and ss on the extracted cells and holds their figures to the `[[spec]]` rows of `signoff/sumplace.toml`.
 
 | bench | measures | rows |
 |---|---|---|
 | `benches/paper.py` with `benches/paper.sp`, one run per adder | the test environment of the paper's Simulation Setup section: wrong outputs, worst delay, average power, PDP, and each output's lowest 1 and highest 0 | no wrong output, each level within 10% of its rail, and PDP no greater than the kit's `fa_1` as a stretch row |
+| `benches/transitions.py` with `benches/transitions.sp`, on the 26T | the adder taken through every ordered pair of its eight input states, 50 ns each, with the paper bench's input drivers and loads: wrong outputs at the end of each state, each output's lowest 1 and highest 0, and the latest 50% crossing after a state starts | no wrong output in any of 40 samples of the kit's mismatch models at each corner |
 | `benches/switch.sp` | the header's droop at 100 uA, its on-resistance, and its leakage with SLEEP high and VVPWR at VGND | droop at most 5% of VDD, and leakage under a limit set from the gated adders' own leakage (`benches/switch.sp` says how) |
 
 `make kit-paper` runs the paper bench on the kit's `fa_1` beside ours, and `doc/results.rst` sets the figures side by side. `tests/paper_test.py`, `tests/paper_second_test.py` and `tests/switch_test.py` run under ctest with the unit tests; the last two hold a delay, a power, the droop and the leakage to a second method each.
@@ -216,6 +217,8 @@ The sign-off runs two benches of ours at tt and ss on the extracted cells and ho
 Outside sign-off, `benches/paper.py CELL --netlist FILE --corner CORNER --out FOLDER` runs the paper bench on any netlist that defines the cell, at a corner of `signoff/sumplace.limits.toml`. That may be an extracted netlist, a schematic such as `cells/sumplace__fa_ss16t_1/sumplace__fa_ss16t_1.spice`, or the kit's library file `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, which `make paper-schematic` reads in place for the kit's `fa_1`. A run fails when ngspice reports an error or a failed measure, when a figure is missing, and when ngspice drops a netlist line or parameter with a warning and carries on. ngspice 45 does that with a resistor that has lost its value, for example, and prints `Warning: 'r.xdivider.rw2 middle 0 ' is not a valid resistor instance line, ignored!` for the garbled line of `tests/cases/paper/garbled_line.sp`.
 
 With `--chain` the bench runs four adders in a ripple chain. `benches/paper_chain.sp` takes the place of the single adder in `benches/paper.sp`, so both share the inverters, the sources and the loop over the 27 patterns. Every adder takes A and B from the one `a` and `b` source through a pair of inverters of its own. The first adder takes CIN from the `cin` source through two inverters, each later one takes the COUT of the one before, and every SUM and the last COUT drive 10 fF. A and B feed every bit, so the chain adds 15a + 15b + cin, and a = 1, b = 0, cin = 1 carries through all four. The figures have the single adder's names. Wrong outputs count all four SUMs and the last COUT against that sum, the worst delay runs from an event at the first adder's pins to any of those five outputs, and the levels are those of the last COUT and the last SUM.
+
+The transition bench looks for a state that a cell holds wrongly. Where a keeper holds a node, every pass device that writes the node must overpower it, and the kit's mismatch can tip that fight on a share of dies while the nominal devices win it. The 26T's XOR-XNOR module is such a latch: when B falls from 111 to 101, XMN1 must pull `hb` down against XMP3 while XMP2 pulls `h` up against XMN3. The bench walks from 000 back to 000 through 57 states that take each of the 56 ordered pairs of different states once, and reads both outputs at the end of every state, 114 readings in all. Sign-off runs it on seeds 1 to 40 at each corner. Outside sign-off, `benches/transitions.py CELL --netlist FILE --corner CORNER --seed N --out FOLDER` runs one sample on the corner's `_mm` section of the kit's models with `.option seed=N`, which draws the same devices as sign-off's sample N; without `--seed` the devices are nominal.
 
 ### Pass-device study
 
