@@ -68,7 +68,7 @@ class SizingLines(unittest.TestCase):
 
     def test_the_case_files_name_every_device_of_their_schematics(self):
         expected = {
-            HYBRID: ["XMP1", "XMP2", "XMN1", "XMN2", "XMN3", "XMP3", "XMN5", "XMP5", "XMP6", "XMN13", "XMP13"],
+            HYBRID: ["XMP1", "XMP2", "XMN2", "XMN1", "XMN3", "XMP3", "XMN5", "XMP5", "XMP6", "XMN13", "XMP13"],
             SS16T: ["XMN_XOR_PASS", "XMP_XOR_PASS", "XMN_XOR_INV", "XMP_XOR_INV", "XMP_COUT_MUX",
                     "XMN_SUM_MUX", "XMP_SUM_MUX", "XMN_COUT_INV", "XMP_COUT_INV", "XMN_SUM_INV", "XMP_SUM_INV"],
         }

@@ -26,11 +26,11 @@ module sumplace__fa_hybrid26t_1 (A, B, CIN, COUT, SUM
 
   // delays from sumplace__tt_025C_1v80 at a 0.053 ns input slew into 0.0034 pF
   specify
-    (A => COUT) = (0.2243, 0.2658);
-    (B => COUT) = (0.2278, 0.2979);
-    (CIN => COUT) = (0.2120, 0.2432);
-    (A => SUM) = (1.5180, 1.5228);
-    (B => SUM) = (1.5952, 1.5796);
-    (CIN => SUM) = (0.1998, 0.2064);
+    (A => COUT) = (0.2269, 0.2681);
+    (B => COUT) = (0.2357, 0.3157);
+    (CIN => COUT) = (0.2216, 0.2706);
+    (A => SUM) = (1.2902, 1.2811);
+    (B => SUM) = (1.3463, 1.3399);
+    (CIN => SUM) = (0.1787, 0.1869);
   endspecify
 endmodule

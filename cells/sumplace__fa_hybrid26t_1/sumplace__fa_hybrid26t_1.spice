@@ -7,8 +7,13 @@
 * XOR-XNOR module, pass devices
 XMP1 h A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
 XMP2 h B A VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
-XMN1 hb A B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN2 hb B A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* XMN1 and XMN2 are nfet_01v8_lvt, so that they pull hb down against XMP3
+* with margin when A xor B rises. As nfet_01v8 they lost that fight on 7 of 40
+* mismatch samples at ss (doc/sizing.rst).
+* The placement follows the order of these lines, and with XMN1 first it left
+* no spot on B where the block's router could land a via, so XMN2 comes first.
+XMN2 hb B A VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMN1 hb A B VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * XOR-XNOR module, feedback
 * Without these two, A = B = 1 leaves h floating and hb a threshold below VPWR,
 * and A = B = 0 leaves hb floating and h a threshold above ground.

@@ -74,60 +74,61 @@ Each row is a diffusion or poly landing of the table solve that carries a single
 
 | net | landing | x | y | reason |
 |---|---|---|---|---|
-| A | P diffusion | 0.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| A | poly | 1.825 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| A | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| A | poly | 2.375 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | P diffusion | 1.825 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| B | poly | 1.015 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | N diffusion | 1.825 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| B | poly | 4.685 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| B | poly | 8.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | P diffusion | 10.250 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| CIN | poly | 6.005 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | poly | 13.200 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| CIN | N diffusion | 15.590 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | P diffusion | 18.305 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| COUT | N diffusion | 18.305 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | P diffusion | 16.970 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| SUM | N diffusion | 16.970 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 13.200 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 17.710 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VGND | N diffusion | 9.700 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VGND | N diffusion | 3.945 | 0.450 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| VPWR | P diffusion | 15.590 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 4.685 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
-| VPWR | P diffusion | 3.205 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| VPWR | P diffusion | 17.710 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| VPWR | P diffusion | 13.200 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
-| VPWR | P diffusion | 8.870 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| cinb | P diffusion | 12.460 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| cinb | P diffusion | 13.845 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
-| cinb | P diffusion | 15.040 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.050 um |
-| coutb | P diffusion | 7.375 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| coutb | poly | 17.935 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| coutb | P diffusion | 5.780 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| h | poly | 15.040 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| h | N diffusion | 11.080 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| h | P diffusion | 1.015 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| hb | P diffusion | 16.420 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| hb | poly | 11.080 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| hb | poly | 12.000 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| hb | N diffusion | 1.015 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| nc2 | N diffusion | 5.185 | 0.450 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| nc2 | N diffusion | 3.205 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc1 | P diffusion | 8.040 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
-| pc1 | P diffusion | 6.925 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
-| pc1 | P diffusion | 9.700 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| pc2 | P diffusion | 3.945 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
-| pc2 | P diffusion | 2.375 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| pc2 | P diffusion | 5.185 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| pc2 | P diffusion | 6.375 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
-| sumb | N diffusion | 16.420 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| sumb | poly | 17.340 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
-| sumb | P diffusion | 14.490 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.195 um |
-| sumb | P diffusion | 11.080 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
-| sumb | N diffusion | 11.630 | 0.550 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | P diffusion | 12.795 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| A | poly | 11.830 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| A | N diffusion | 13.715 | 0.550 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| B | poly | 12.795 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 8.945 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | poly | 15.165 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| B | P diffusion | 11.280 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.325 um |
+| B | N diffusion | 10.360 | 0.650 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.325 um |
+| CIN | N diffusion | 5.725 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| CIN | poly | 3.795 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| CIN | P diffusion | 7.105 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| CIN | poly | 16.200 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| COUT | P diffusion | 0.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| COUT | N diffusion | 0.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| SUM | P diffusion | 1.605 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| SUM | N diffusion | 1.605 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VGND | N diffusion | 1.155 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| VGND | N diffusion | 7.105 | 0.450 | the diffusion offers 0.150 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| VGND | N diffusion | 3.795 | 0.450 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 1.155 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.285 um |
+| VPWR | P diffusion | 15.390 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 14.490 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 3.795 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| VPWR | P diffusion | 5.725 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| VPWR | P diffusion | 8.485 | 1.850 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; a pair side by side would come too close to the shapes around it |
+| cinb | P diffusion | 4.245 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| cinb | N diffusion | 4.245 | 0.650 | the diffusion offers 0.275 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| cinb | P diffusion | 3.345 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| cinb | P diffusion | 2.155 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| coutb | N diffusion | 9.765 | 0.450 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | poly | 0.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| coutb | P diffusion | 9.765 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | P diffusion | 16.650 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| coutb | N diffusion | 17.110 | 0.650 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| h | poly | 5.725 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | poly | 2.525 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| h | N diffusion | 6.275 | 0.450 | the diffusion offers 0.055 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| h | P diffusion | 12.055 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| hb | P diffusion | 4.985 | 1.850 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| hb | poly | 4.615 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| hb | poly | 6.645 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| hb | N diffusion | 12.795 | 0.550 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.325 um |
+| hb | N diffusion | 11.280 | 0.550 | the diffusion offers 0.110 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| nc2 | N diffusion | 14.490 | 0.450 | the diffusion offers 0.235 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc1 | P diffusion | 9.315 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc1 | P diffusion | 7.655 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.235 um |
+| pc1 | P diffusion | 10.360 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| pc2 | P diffusion | 14.940 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.000 um |
+| pc2 | P diffusion | 13.715 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.325 um |
+| pc2 | P diffusion | 16.200 | 1.950 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.215 um |
+| pc2 | P diffusion | 17.110 | 1.950 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.010 um |
+| sumb | P diffusion | 2.895 | 1.750 | the diffusion offers 0.330 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| sumb | poly | 1.155 | 1.150 | the poly contact row holds one cut across; a pair side by side would come too close to the shapes around it |
+| sumb | P diffusion | 6.275 | 1.750 | the diffusion offers 0.290 um between cut centres across, a stacked pair needs 0.350; along it 0.145 um |
+| sumb | N diffusion | 4.985 | 0.450 | the diffusion offers 0.095 um between cut centres across, a stacked pair needs 0.350; along it 0.290 um |
 
 ## sumplace__fa_ss16t_1
 

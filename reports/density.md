@@ -23,6 +23,6 @@ The library's own cells, sized by the rule, under the same two solves.
 | cell | devices | sites (table) | sites (minima) |
 |---|---|---|---|
 | sumplace__fa_ccmos28t_1 | 28 | 43 | 42 |
-| sumplace__fa_hybrid26t_1 | 26 | 41 | 38 |
+| sumplace__fa_hybrid26t_1 | 26 | 38 | 37 |
 | sumplace__fa_ss16t_1 | 16 | 22 | 21 |
 | sumplace__header_1 | 1 | 12 | 12 |

@@ -6,7 +6,7 @@ Every cell is solved twice: once at the rule table's values (0.010 um above the 
 | cell | sites (table) | area um2 (table) | doubled landings (table) | sites (minima) | area um2 (minima) | doubled landings (minima) | sites the margins cost |
 |---|---|---|---|---|---|---|---|
 | sumplace__fa_ccmos28t_1 | 43 | 53.80 | 11 of 73 | 42 | 52.55 | 14 of 72 | 1 |
-| sumplace__fa_hybrid26t_1 | 41 | 51.30 | 4 of 58 | 38 | 47.55 | 7 of 58 | 3 |
+| sumplace__fa_hybrid26t_1 | 38 | 47.55 | 3 of 58 | 37 | 46.29 | 8 of 59 | 1 |
 | sumplace__fa_ss16t_1 | 22 | 27.53 | 4 of 37 | 21 | 26.28 | 8 of 37 | 1 |
 | sumplace__header_1 | 12 | 15.01 | 13 of 13 | 12 | 15.01 | 13 of 13 | 0 |
 
