@@ -597,3 +597,20 @@ fix or planting the wrong pick in a copy and running the test.
        corners and their supply, ``apt-packages.txt`` for the packages, and
        the ``header_leakage`` row of ``signoff/sumplace.toml`` for the limit.
      - ``OneHome.Script``
+
+Found with the kit's mismatch models
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - The 26T's XMP3 was as strong as the pass devices that overwrite it, so
+       7 of 40 mismatch samples at ss kept a wrong SUM.
+     - XMN1 and XMN2 are ``nfet_01v8_lvt``.
+     - ``transitions_hybrid26t_wrong_outputs``

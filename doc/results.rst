@@ -14,11 +14,12 @@ resistance, none of the three adders reaches the kit's ``fa_1`` in area or
 PDP at either corner. All three are now correct and within 10% of each rail
 at tt and ss. The CCMOS 28T matches the kit in delay, 4% slower at tt and 5%
 faster at ss, at 1.6 times its PDP. The 26T hybrid and SS16T need a second
-device flavour to work at ss at all: the 26T one ``pfet_01v8`` in its
-feedback pair, SS16T four devices of its multiplexers and COUT inverter. With
-them the 26T is 2.6 times and SS16T 3.0 times slower than the kit at tt, and
-their PDP is 4.1 and 3.4 times the kit's. SS16T is the smallest of ours, at
-1.4 times the kit's area.
+device flavour to work at ss at all: the 26T three devices of its XOR-XNOR
+module, SS16T four devices of its multiplexers and COUT inverter. With them
+the 26T is 2.2 times and SS16T 3.0 times slower than the kit at tt, and their
+PDP is 3.3 and 3.4 times the kit's. The 26T also gives no wrong output on 40
+samples of the kit's mismatch models at either corner. SS16T is the smallest
+of ours, at 1.4 times the kit's area.
 
 The kit's ``fa_1`` is itself a mirror adder of 28 transistors. Our CCMOS 28T
 is the same circuit under the paper's sizing rule and our layout. On their
@@ -46,7 +47,8 @@ the cell's own pins, of the event before an output's crossing. Power is the
 supply's, cell and input inverters together, over all patterns. Sign-off runs
 it on our adders (``signoff run signoff/sumplace.toml``, spec check) and
 ``make kit-paper`` runs it on the kit's ``fa_1``, extracted with resistance by
-``signoff extract signoff/kit.toml``. Both at commit 3ccce29:
+``signoff extract signoff/kit.toml``. Both at commit 3ccce29, and the 26T's
+rows by sign-off at commit 73fd19c:
 
 ================== ===== ======= ========= ========= ========= ========= ============= ============= =======
 cell               n     um2     corner    delay     power     PDP       COUT swing    SUM swing     wrong
@@ -55,8 +57,8 @@ kit fa_1           28    20.02   tt        0.688 ns  12.37 uW  8.52 fJ   100.0 /
 kit fa_1           28    20.02   ss        1.170 ns  9.74 uW   11.40 fJ  100.0 / 0.0   100.0 / 0.0   0
 CCMOS 28T          28    53.80   tt        0.714 ns  18.68 uW  13.35 fJ  100.0 / 0.0   100.0 / 0.0   0
 CCMOS 28T          28    53.80   ss        1.109 ns  14.74 uW  16.35 fJ  100.0 / 0.0   100.0 / 0.0   0
-26T hybrid         26    51.30   tt        1.770 ns  19.86 uW  35.15 fJ  100.0 / 0.0   100.0 / 0.0   0
-26T hybrid         26    51.30   ss        2.903 ns  16.55 uW  48.03 fJ  100.0 / 0.0   100.0 / 0.0   0
+26T hybrid         26    47.55   tt        1.531 ns  18.37 uW  28.13 fJ  100.0 / 0.0   100.0 / 0.0   0
+26T hybrid         26    47.55   ss        2.524 ns  14.92 uW  37.65 fJ  100.0 / 0.0   100.0 / 0.0   0
 SS16T              16    27.53   tt        2.061 ns  14.21 uW  29.30 fJ  98.3 / 0.6    98.5 / 0.0    0
 SS16T              16    27.53   ss        2.986 ns  10.20 uW  30.45 fJ  99.5 / 6.4    92.4 / 0.1    0
 ================== ===== ======= ========= ========= ========= ========= ============= ============= =======
@@ -95,7 +97,7 @@ Schematic against extracted
 ``make paper-schematic`` runs the same bench on each adder's schematic, which
 has no wiring, and on the kit's ``fa_1`` as the kit's library netlist gives it,
 read in place from ``$PDK_ROOT``. Beside the extracted figures of the table
-above, both at commit 3ccce29:
+above, both at commit 3ccce29, and the 26T's at commit 73fd19c:
 
 ============ ======= ============ ============ ======= ============ ============ =======
 cell         corner  delay,       delay,       ratio   PDP,         PDP,         ratio
@@ -105,8 +107,8 @@ kit fa_1     tt      0.443 ns     0.688 ns     1.55    4.14 fJ      8.52 fJ     
 kit fa_1     ss      0.704 ns     1.170 ns     1.66    5.12 fJ      11.40 fJ     2.23
 CCMOS 28T    tt      0.361 ns     0.714 ns     1.98    4.52 fJ      13.35 fJ     2.95
 CCMOS 28T    ss      0.555 ns     1.109 ns     2.00    5.44 fJ      16.35 fJ     3.00
-26T hybrid   tt      0.628 ns     1.770 ns     2.82    7.57 fJ      35.15 fJ     4.64
-26T hybrid   ss      1.019 ns     2.903 ns     2.85    10.18 fJ     48.03 fJ     4.72
+26T hybrid   tt      0.616 ns     1.531 ns     2.49    7.18 fJ      28.13 fJ     3.92
+26T hybrid   ss      1.001 ns     2.524 ns     2.52    9.34 fJ      37.65 fJ     4.03
 SS16T        tt      1.512 ns     2.061 ns     1.36    15.17 fJ     29.30 fJ     1.93
 SS16T        ss      2.049 ns     2.986 ns     1.46    14.63 fJ     30.45 fJ     2.08
 ============ ======= ============ ============ ======= ============ ============ =======
@@ -114,7 +116,7 @@ SS16T        ss      2.049 ns     2.986 ns     1.46    14.63 fJ     30.45 fJ    
 Every schematic is correct and within 10% of each rail at both corners. The
 layout costs the kit's cell 55% to 66% in delay, and our CCMOS 28T, at 2.7
 times its area, twice its schematic delay. The 26T's layout costs the most,
-2.8 times; which of its nodes carries that cost was not measured here.
+2.5 times; which of its nodes carries that cost was not measured here.
 SS16T's layout costs the least in proportion, and its schematic is already
 the slowest, 3.4 times the kit's at tt. The schematic column is the
 topology's share of each figure, and the ratio the layout's.
@@ -228,20 +230,48 @@ The chosen versions, drawn
 
 Both cells were drawn with their chosen flavours, extracted by ``signoff
 extract`` and run through the paper bench by sign-off (first table of this
-page, commit 3ccce29). The study's figures on the first release's wiring
-predicted them closely:
+page). SS16T's chosen version is the study's, and the study's figure on the
+first release's wiring predicted it closely. The 26T adds XMN1 and XMN2 as
+``nfet_01v8_lvt`` to the study's XMP3 for the transition bench below
+(doc/sizing.rst). ``benches/paper.py`` on the 41-site layout of commit
+ca0fa4b, with the models of the three exchanged as the study exchanges them,
+gave 1.752 ns at tt and 2.875 ns at ss. The drawn cell is faster than that:
 
-=========== ======= ==================== ======================
-cell        corner  study, old wiring    drawn and extracted
-=========== ======= ==================== ======================
-26T hybrid  tt      1.662 ns             1.770 ns
-26T hybrid  ss      2.720 ns             2.903 ns
-SS16T       tt      2.003 ns             2.061 ns
-SS16T       ss      2.897 ns             2.986 ns
-=========== ======= ==================== ======================
+=========== ======= ==================== ====================== =======
+cell        corner  models exchanged on  drawn and extracted    commit
+                    an earlier layout
+=========== ======= ==================== ====================== =======
+26T hybrid  tt      1.752 ns             1.531 ns               73fd19c
+26T hybrid  ss      2.875 ns             2.524 ns               73fd19c
+SS16T       tt      2.003 ns             2.061 ns               3ccce29
+SS16T       ss      2.897 ns             2.986 ns               3ccce29
+=========== ======= ==================== ====================== =======
 
-The 26T grows from 38 to 41 sites, because a ``pfet_01v8`` sits in a hole of
-the hvtp band and lowers the cell's PMOS row. SS16T keeps its 22 sites.
+The 26T is 38 sites, as at the first release, and SS16T keeps its 22 sites.
+
+The transition bench
+--------------------
+
+``benches/transitions.py`` (README, section Benches) takes an adder through
+all 56 ordered transitions of its eight input states, 50 ns a state, with the
+paper bench's drivers and loads, and counts the outputs that are wrong at the
+end of a state. Sign-off runs it on the extracted 26T over seeds 1 to 40 of
+the kit's mismatch models at each corner, and the latest crossing is the
+longest time from a state's start to an output's last 50% crossing in it. At
+commit 73fd19c, with seeds 1 to 200 at ss run by hand with ``--seed N`` on
+the same extracted netlist:
+
+======= ========= ==================== ==================
+corner  seeds     samples with a       latest crossing
+                  wrong output
+======= ========= ==================== ==================
+tt      1 to 40   0                    1.53 to 1.95 ns
+ss      1 to 40   0                    2.42 to 3.20 ns
+ss      1 to 200  0                    up to 3.35 ns
+======= ========= ==================== ==================
+
+Every output's last crossing comes within 3.4 ns of its state's start, a
+fifteenth of the state.
 
 The header
 ----------
@@ -289,21 +319,20 @@ What the margins cost
 Every cell is drawn at the rule table's values, a 0.010 um margin above the
 kit's minima on spacing, enclosure and extension, and also at the plain
 minima. ``reports/margins.md``, which ``make reports`` writes, gives both. The
-table below is that report at commit 3ccce29. ``sumplace reports``, the
-command of ``make reports``, run again on the figures of the build of commit
-91b5341 into a scratch folder, wrote the same report:
+table below is that report at commit 73fd19c, where only the 26T's row
+differs from commit 3ccce29:
 
 ========================= ============ ============== ===================== ==================
 cell                      table values kit minima     doubled landings      sites the margins
                                                       (table, minima)       cost
 ========================= ============ ============== ===================== ==================
 sumplace__fa_ccmos28t_1   43 sites     42 sites       11 of 73, 14 of 72    1
-sumplace__fa_hybrid26t_1  41 sites     38 sites       4 of 58, 7 of 58      3
+sumplace__fa_hybrid26t_1  38 sites     37 sites       3 of 58, 8 of 59      1
 sumplace__fa_ss16t_1      22 sites     21 sites       4 of 37, 8 of 37      1
 sumplace__header_1        12 sites     12 sites       13 of 13, 13 of 13    0
 ========================= ============ ============== ===================== ==================
 
-The margins cost the adders one to three sites each, 2% to 7% of their width,
+The margins cost each adder one site, 2% to 5% of its width,
 and keep more landings at one contact: ``reports/contacts.md`` lists each
 single one with the reason a second did not fit.
 
@@ -562,46 +591,48 @@ whose every stage propagates, from the first carry-in to the last carry-out
 and sum, with the slower of the two settings of A and B at each edge. The
 second method is OpenSTA on the routed block, ``block/cascade_sta.tcl``, with
 the block's parasitics, the same Liberty, and the same paths from the first
-adder's CIN pin. ``make cascade`` ran both at commit 1a32771, whose Liberty
-times each edge from its own operating point:
+adder's CIN pin. ``make cascade`` ran both at commit 73fd19c:
 
 ============================ ======== ========= ========= ========= =========
 figure                       corner   ngspice   OpenSTA   share     verdict
 ============================ ======== ========= ========= ========= =========
-CCMOS 28T, carry rising      tt       1.839 ns  1.715 ns  -6.7%     within
-CCMOS 28T, carry falling     tt       1.760 ns  1.699 ns  -3.5%     within
-CCMOS 28T, sum rising        tt       2.064 ns  1.929 ns  -6.5%     within
-CCMOS 28T, sum falling       tt       1.920 ns  1.908 ns  -0.6%     within
-26T, carry rising            tt       1.557 ns  1.644 ns  +5.6%     within
-26T, carry falling           tt       1.433 ns  1.403 ns  -2.1%     within
-26T, sum rising              tt       1.453 ns  1.330 ns  -8.5%     within
-26T, sum falling             tt       1.474 ns  1.595 ns  +8.2%     within
-SS16T, carry rising          tt       4.518 ns  6.336 ns  +40%      miss
-SS16T, carry falling         tt       2.513 ns  2.814 ns  +12.0%    within
-SS16T, sum rising            tt       2.325 ns  3.553 ns  +53%      miss
-SS16T, sum falling           tt       3.763 ns  6.152 ns  +64%      miss
-CCMOS 28T, carry rising      ss       2.811 ns  2.669 ns  -5.0%     within
-CCMOS 28T, carry falling     ss       2.777 ns  2.732 ns  -1.6%     within
-CCMOS 28T, sum rising        ss       3.264 ns  3.073 ns  -5.9%     within
-CCMOS 28T, sum falling       ss       3.091 ns  2.983 ns  -3.5%     within
-26T, carry rising            ss       2.700 ns  2.590 ns  -4.1%     within
-26T, carry falling           ss       2.275 ns  2.333 ns  +2.6%     within
-26T, sum rising              ss       2.300 ns  2.212 ns  -3.8%     within
-26T, sum falling             ss       2.595 ns  2.548 ns  -1.8%     within
-SS16T, carry rising          ss       5.978 ns  8.468 ns  +42%      miss
-SS16T, carry falling         ss       7.546 ns  9.640 ns  +27.7%    miss
-SS16T, sum rising            ss       6.255 ns  9.772 ns  +56%      miss
-SS16T, sum falling           ss       5.301 ns  8.544 ns  +61%      miss
+CCMOS 28T, carry rising      tt       1.861 ns  1.731 ns  -7.0%     within
+CCMOS 28T, carry falling     tt       1.777 ns  1.706 ns  -3.9%     within
+CCMOS 28T, sum rising        tt       2.074 ns  1.953 ns  -5.8%     within
+CCMOS 28T, sum falling       tt       1.873 ns  1.936 ns  +3.4%     within
+26T, carry rising            tt       1.779 ns  1.759 ns  -1.1%     within
+26T, carry falling           tt       1.499 ns  1.548 ns  +3.3%     within
+26T, sum rising              tt       1.468 ns  1.418 ns  -3.4%     within
+26T, sum falling             tt       1.520 ns  1.659 ns  +9.2%     within
+SS16T, carry rising          tt       4.331 ns  6.461 ns  +49%      miss
+SS16T, carry falling         tt       2.511 ns  2.910 ns  +15.9%    miss
+SS16T, sum rising            tt       2.301 ns  3.562 ns  +55%      miss
+SS16T, sum falling           tt       3.476 ns  6.198 ns  +78%      miss
+CCMOS 28T, carry rising      ss       2.761 ns  2.694 ns  -2.4%     within
+CCMOS 28T, carry falling     ss       2.774 ns  2.745 ns  -1.0%     within
+CCMOS 28T, sum rising        ss       3.295 ns  3.110 ns  -5.6%     within
+CCMOS 28T, sum falling       ss       3.118 ns  3.027 ns  -2.9%     within
+26T, carry rising            ss       2.751 ns  2.758 ns  +0.3%     within
+26T, carry falling           ss       2.543 ns  2.520 ns  -0.9%     within
+26T, sum rising              ss       2.298 ns  2.314 ns  +0.7%     within
+26T, sum falling             ss       2.597 ns  2.653 ns  +2.1%     within
+SS16T, carry rising          ss       5.913 ns  8.673 ns  +47%      miss
+SS16T, carry falling         ss       7.420 ns  9.970 ns  +34%      miss
+SS16T, sum rising            ss       6.258 ns  9.939 ns  +59%      miss
+SS16T, sum falling           ss       5.209 ns  8.619 ns  +66%      miss
 ============================ ======== ========= ========= ========= =========
 
 The tolerance is 15%. The mirror adder and the 26T come within it at both
 corners. SS16T's chain is faster than at the first release, its rising carry
-at ss from 11.42 to 5.98 ns, but OpenSTA still overstates that carry by 40% at
-tt and 42% at ss, and five more of its figures by 27.7% to 64%.
-OpenSTA's path report gives each inner COUT of the chain a slew of 1.36 to
-1.43 ns rising and 1.65 to 1.76 ns falling at ss. Each Liberty entry takes the
-slowest side state for its delay and for its slew separately, and OpenSTA
-chains both over four stages; the share of each side state was not separated.
-The seven figures are listed misses in ``signoff/pending``. A block that
-ripples its carry through SS16T should be timed from the bench, not from the
-Liberty alone.
+at ss from 11.42 to 5.91 ns, but OpenSTA overstates that carry by 49% at tt
+and 47% at ss, and its six other figures by 15.9% to 78%. Part of the excess
+is the block's wiring, which the bench leaves out. With the ``read_spef`` line
+of ``block/cascade_sta.tcl`` removed, OpenSTA gives SS16T's falling carry at
+tt 2.58 ns, 2.8% over the bench, and its rising carry at ss 7.88 ns, 33%
+over. At commit 1a32771, OpenSTA's path report gave each inner COUT of the
+chain a slew of 1.36 to 1.43 ns rising and 1.65 to 1.76 ns falling at ss.
+Each Liberty entry takes the slowest side state for its delay and for its
+slew separately, and OpenSTA chains both over four stages; the share of each
+side state was not separated. The eight figures are listed misses in
+``signoff/pending``. A block that ripples its carry through SS16T should be
+timed from the bench, not from the Liberty alone.

@@ -78,8 +78,9 @@ pass device, while ``sumb`` is not, so the SUM inverter may take a flavour.
 
 A device takes the second flavour only where the pass-device study
 (doc/results.rst) shows that the drawn cell is wrong or more than 10% from a
-rail at a binding corner without it, and only where the generator can draw it
-at its width. ``sumplace template`` prints the limits:
+rail at a binding corner without it, or where the transition bench gives a
+wrong output on a mismatch sample without it, and only where the generator can
+draw it at its width. ``sumplace template`` prints the limits:
 
 * a ``pfet_01v8`` finger sits in a hole of the hvtp band, at most 0.655 um
   wide, with its gate at least hvtp.4 (0.19 um) from each side edge, since a
@@ -106,6 +107,8 @@ The library's devices of a second flavour:
 ========================= ============== ========= ==============
 cell                      device         role      flavour
 ========================= ============== ========= ==============
+sumplace__fa_hybrid26t_1  XMN1           pass      nfet_01v8_lvt
+sumplace__fa_hybrid26t_1  XMN2           pass      nfet_01v8_lvt
 sumplace__fa_hybrid26t_1  XMP3           keeper    pfet_01v8
 sumplace__fa_ss16t_1      XMP_COUT_MUX   pass      pfet_01v8
 sumplace__fa_ss16t_1      XMP_SUM_MUX    pass      pfet_01v8
@@ -114,12 +117,23 @@ sumplace__fa_ss16t_1      XMN_SUM_MUX    pass      nfet_01v8_lvt
 ========================= ============== ========= ==============
 
 The cases that need them, from the pass-device study on the first release's
-extracted layouts at ss (doc/results.rst):
+extracted layouts at ss and from the transition bench (doc/results.rst):
 
 * The 26T with every device at its default gives 26 wrong outputs and a
   worst delay of 6.50 ns, because ``hb`` waits for XMP3 to charge it. With
   XMP3 as ``pfet_01v8`` it gives none, in 2.72 ns. XMP1 or XMP2 alone also
   cure it, more slowly (3.74 and 3.70 ns).
+* XMP3 as ``pfet_01v8`` is then as strong as the pass device that must
+  overwrite it. When A xor B rises, XMN1 or XMN2 pulls ``hb`` down against
+  XMP3, and on 7 of the transition bench's 40 mismatch samples at ss the
+  pair keeps its old state and SUM stays wrong. With XMN1 and XMN2 as
+  ``nfet_01v8_lvt`` every sample is right, 200 of 200 at ss. Of the variants
+  that treat A and B alike, only XMP1 and XMP2 as ``pfet_01v8`` with XMP3 at
+  its default need fewer changes, and they leave one sample of 200 at ss
+  wrong, so the 26T takes the three. These samples ran
+  ``benches/transitions.py --seed N`` of commit 11ed24a on the extracted
+  netlist of commit ca0fa4b, with the models exchanged as the pass-device
+  study exchanges them.
 * SS16T with every device at its default gives 85 wrong outputs. No variant
   of three changes or fewer is correct and within 10% of each rail; the
   nearest, both multiplexer PMOS and the COUT inverter's PMOS as
@@ -180,8 +194,8 @@ Output of ``sumplace check-sizing cells/sumplace__fa_hybrid26t_1``::
 
     sumplace__fa_hybrid26t_1 XMP1 n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
     sumplace__fa_hybrid26t_1 XMP2 n=1 w=0.600 rule=0.600 role=pass flavour=pfet_01v8_hvt allowed=pfet_01v8_hvt,pfet_01v8 ok
-    sumplace__fa_hybrid26t_1 XMN1 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
-    sumplace__fa_hybrid26t_1 XMN2 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMN2 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8_lvt allowed=nfet_01v8,nfet_01v8_lvt ok
+    sumplace__fa_hybrid26t_1 XMN1 n=1 w=0.420 rule=0.420 role=pass flavour=nfet_01v8_lvt allowed=nfet_01v8,nfet_01v8_lvt ok
     sumplace__fa_hybrid26t_1 XMN3 n=1 w=0.420 rule=0.420 role=keeper flavour=nfet_01v8 allowed=nfet_01v8,nfet_01v8_lvt ok
     sumplace__fa_hybrid26t_1 XMP3 n=1 w=0.600 rule=0.600 role=keeper flavour=pfet_01v8 allowed=pfet_01v8_hvt,pfet_01v8 ok
     sumplace__fa_hybrid26t_1 XMN4 n=2 w=0.600 rule=0.600 role=static flavour=nfet_01v8 allowed=nfet_01v8 ok
@@ -210,6 +224,8 @@ Every NMOS fits in one finger. The seven 1.20 um PMOS fold into two fingers of
 
 XMP3 is ``pfet_01v8``, so the cell's PMOS row comes down as SS16T's does, and
 its finger limit of 0.655 um still takes the 1.20 um PMOS in two fingers.
+XMN1 and XMN2 are ``nfet_01v8_lvt``, and each 0.42 um fits in one lvt finger,
+whose limit is 0.470 um.
 
 sumplace__fa_ss16t_1
 --------------------

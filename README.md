@@ -7,7 +7,7 @@ The library holds four cells so far. `doc/topologies.rst` says where every trans
 | cell | what it is | transistors | sites |
 |---|---|---|---|
 | `sumplace__fa_ccmos28t_1` | conventional CMOS mirror adder | 28 | 43 |
-| `sumplace__fa_hybrid26t_1` | hybrid adder, full-swing XOR-XNOR with feedback, CMOS carry | 26 | 41 |
+| `sumplace__fa_hybrid26t_1` | hybrid adder, full-swing XOR-XNOR with feedback, CMOS carry | 26 | 39 |
 | `sumplace__fa_ss16t_1` | SS16T: one B xor CIN signal selecting two 2T multiplexers | 16 | 22 |
 | `sumplace__header_1` | header sleep switch, VPWR to the virtual rail VVPWR on met2 | 1 device in 11 fingers | 12 |
 
@@ -244,6 +244,8 @@ The hvt version of a cell has every candidate at its default, and a variant move
 The extracted cases keep the drawn cell's wiring and decide, since the schematics pass at ss where the layouts fail. The study finds the schematic device that each extracted device comes from by polarity, gate net and the pair of source and drain nets, where a net name is cut at its first `__` (`h__a_496_195t4` is `h`), and exchanges the model on those lines. A folded device has several extracted devices. A schematic device without one, an extracted device that matches none, and two schematic devices with the same key each stop the study, as does an extracted netlist whose flavours differ from the schematic's.
 
 For k = 0, 1, 2 and on up to `--bound` (3), the study runs every variant of k changes at `extracted_ss`, and the variants that pass there on the other five cases. `--least K` starts at K changes, where an earlier run found none with fewer, and `--reuse` takes the figures of an earlier run in the same folder where they are newer than its netlist and the bench. Of the variants of the first k that pass all six, it chooses the one with the least worst delay at `extracted_ss`, and on a tie the first by name, and stops. The hvt version runs every case, for comparison. When nothing passes up to the bound, the study prints the closest variants, those that fail the fewest cases and then lie least outside the rows at `extracted_ss`, and exits with 1. Every run has its own folder, `build/study/CELL/VARIANT/CASE/`, and `--jobs` runs go at once with one thread each. `build/study/CELL/study.csv` holds every figure of every run, and the study prints its command, the hvt version and the chosen variant side by side.
+
+The study's cases run nominal devices. The transition bench's mismatch samples are judged apart, and for the 26T they add XMN1 and XMN2 as `nfet_01v8_lvt` to the study's choice of XMP3 (`doc/sizing.rst`).
 
 `make pass-study` runs it on `sumplace__fa_hybrid26t_1` and `sumplace__fa_ss16t_1`. `STUDY_GENERATOR` names another generator binary, `STUDY_SIZING` a folder of check-sizing outputs named `CELL.txt` to read instead, and `STUDY_EXTRACTED` another folder of extracted netlists. For example, with the check-sizing output of both cells that `tests/cases/study/` holds:
 
