@@ -370,6 +370,12 @@ def run_ngspice(deck, folder, ngspice="ngspice", written=None):
     return log.read_text()
 
 
+def print_figures(figures):
+    """Each figure as 'name = number', counts as integers."""
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
 # Command line
 
 def arguments(argv):
@@ -434,8 +440,7 @@ def main(argv=None, ngspice="ngspice"):
           f"{delay * 1e9:.3f} ns after the event at {event * 1e9:.3f} ns")
     for pattern, name, when, value in wrong[:10]:
         print(f"wrong output: {name} at {value:.3f} V in {pattern} at {when * 1e9:.3f} ns")
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -159,8 +159,7 @@ def main(argv=None, ngspice="ngspice"):
 
     for name, previous, state, when, value in wrong[:SHOWN]:
         print(f"wrong output: {name} at {value:.3f} V after {previous} to {state}, at {when * 1e9:.1f} ns")
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    paper.print_figures(figures)
     return 0
 
 

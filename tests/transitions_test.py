@@ -101,14 +101,18 @@ class Judge(unittest.TestCase):
                 self.assertEqual(figures["wrong_outputs"], count)
                 self.assertAlmostEqual(figures["cout_highest_zero_pct"], 100 * volts / VDD)
 
-    def test_the_lowest_one_in_either_order(self):
-        ones = [k for k, state in enumerate(self.states) if paper.expected_outputs(*transitions.bits(state))["sum"]]
-        first, last = ones[0], ones[-1]
-        for low, high in ((first, last), (last, first)):
-            with self.subTest(low=low):
-                record = correct_record(self.states, levels={low: ("sum", 1.40), high: ("sum", 1.50)})
-                figures, _ = transitions.judge(record, self.states, VDD)
-                self.assertAlmostEqual(figures["sum_lowest_one_pct"], 100 * 1.40 / VDD)
+    def test_the_lowest_one_and_the_highest_zero_in_either_order(self):
+        # output, the level it is due at, the figure, the picked value and the other one
+        for name, due, figure, picked, other in (("sum", True, "sum_lowest_one_pct", 1.40, 1.50),
+                                                 ("cout", False, "cout_highest_zero_pct", 0.30, 0.20)):
+            states = [k for k, state in enumerate(self.states)
+                      if paper.expected_outputs(*transitions.bits(state))[name] == due]
+            first, last = states[0], states[-1]
+            for where, elsewhere in ((first, last), (last, first)):
+                with self.subTest(figure=figure, where=where):
+                    record = correct_record(self.states, levels={where: (name, picked), elsewhere: (name, other)})
+                    figures, _ = transitions.judge(record, self.states, VDD)
+                    self.assertAlmostEqual(figures[figure], 100 * picked / VDD)
 
     def test_the_latest_crossing_in_either_order(self):
         def changes(name):
@@ -122,6 +126,30 @@ class Judge(unittest.TestCase):
                 record = correct_record(self.states, late=late)
                 figures, _ = transitions.judge(record, self.states, VDD)
                 self.assertAlmostEqual(figures["latest_crossing_ns"], 29.95, places=3)
+
+
+class HandCount(unittest.TestCase):
+    """tests/cases/transitions/nokit_fa_rc.spice through the real bench at tt.
+
+    Its SUM follows A and its COUT follows B. Each state but 000 comes seven
+    times in the walk, SUM is wrong in 001, 010, 101 and 110 and COUT in 010 and
+    101, so 6 x 7 = 42 outputs are wrong. SUM's slowest crossing is the RC's
+    10 ns x ln 2 = 6.93 ns after A crosses at the pin, which itself lags the
+    state's start by half the 0.25 ns edge and the driver's two inverters.
+    """
+
+    def test_wrong_outputs_and_the_latest_crossing(self):
+        folder = Path(tempfile.mkdtemp(prefix="transitions_test_"))
+        netlist = ROOT / "tests" / "cases" / "transitions" / "nokit_fa_rc.spice"
+        stdout = io.StringIO()
+        with contextlib.redirect_stdout(stdout):
+            status = transitions.main(["nokit_fa_rc", "--netlist", str(netlist), "--corner", "tt_025C_1v80",
+                                       "--out", str(folder)])
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in stdout.getvalue().splitlines() if " = " in line)
+        self.assertEqual(int(figures["wrong_outputs"]), 42)
+        self.assertGreater(float(figures["latest_crossing_ns"]), 6.93 + 0.125)
+        self.assertLess(float(figures["latest_crossing_ns"]), 6.93 + 0.4)
 
 
 class Command(unittest.TestCase):
