@@ -145,8 +145,8 @@ The feedback pair is a latch that the pass devices overwrite whenever A xor B
 rises. From A = B = 1 to A = 1, B = 0, for example, XMN1 pulls ``hb`` down to B
 against XMP3 while XMP2 pulls ``h`` up to A against XMN3. XMN1 and XMN2 are
 ``nfet_01v8_lvt``, so that they win against the ``pfet_01v8`` XMP3 under the
-kit's mismatch as well as with nominal devices (doc/sizing.rst). When A xor B falls,
-no feedback device is on, and the pair only completes the new levels.
+kit's mismatch as well as with nominal devices (doc/sizing.rst). When A xor B
+falls, no feedback device is on, and the pair only completes the new levels.
 
 The sum stage selects ``sumb = h ? CIN : cinb``, which is ``!(A ^ B ^ CIN)``.
 XMN5 and XMP5 form the transmission gate that passes CIN while ``h`` is high,

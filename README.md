@@ -212,7 +212,7 @@ The sign-off runs three benches of ours at tt and ss on the extracted cells and 
 | `benches/transitions.py` with `benches/transitions.sp`, on the 26T | the adder taken through every ordered pair of its eight input states, 50 ns each, with the paper bench's input drivers and loads: wrong outputs at the end of each state, each output's lowest 1 and highest 0, and the latest 50% crossing after a state starts | no wrong output in any of 40 samples of the kit's mismatch models at each corner |
 | `benches/switch.sp` | the header's droop at 100 uA, its on-resistance, and its leakage with SLEEP high and VVPWR at VGND | droop at most 5% of VDD, and leakage under a limit set from the gated adders' own leakage (`benches/switch.sp` says how) |
 
-`make kit-paper` runs the paper bench on the kit's `fa_1` beside ours, and `doc/results.rst` sets the figures side by side. `tests/paper_test.py`, `tests/paper_second_test.py` and `tests/switch_test.py` run under ctest with the unit tests; the last two hold a delay, a power, the droop and the leakage to a second method each.
+`make kit-paper` runs the paper bench on the kit's `fa_1` beside ours, and `doc/results.rst` sets the figures side by side. `tests/paper_test.py`, `tests/paper_second_test.py`, `tests/switch_test.py` and `tests/transitions_test.py` run under ctest with the unit tests. The second and third hold a delay, a power, the droop and the leakage to a second method each, and the last runs the transition bench on `tests/cases/transitions/nokit_fa_rc.spice`, whose wrong outputs are counted by hand (42) and whose slowest output is an RC of 10 ns (6.93 ns to 50%).
 
 Outside sign-off, `benches/paper.py CELL --netlist FILE --corner CORNER --out FOLDER` runs the paper bench on any netlist that defines the cell, at a corner of `signoff/sumplace.limits.toml`. That may be an extracted netlist, a schematic such as `cells/sumplace__fa_ss16t_1/sumplace__fa_ss16t_1.spice`, or the kit's library file `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, which `make paper-schematic` reads in place for the kit's `fa_1`. A run fails when ngspice reports an error or a failed measure, when a figure is missing, and when ngspice drops a netlist line or parameter with a warning and carries on. ngspice 45 does that with a resistor that has lost its value, for example, and prints `Warning: 'r.xdivider.rw2 middle 0 ' is not a valid resistor instance line, ignored!` for the garbled line of `tests/cases/paper/garbled_line.sp`.
 
