@@ -146,6 +146,16 @@ def read_powers(log):
     return powers
 
 
+def read_run(path, end_s, arrangement=ADDER):
+    """The waveform that a run wrote, which must reach end_s."""
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    record = read_waveform(path, arrangement)
+    if abs(record["time"][-1] - end_s) > 1e-12:
+        raise BenchError(f"{path.name} ends at {record['time'][-1] * 1e9:.3f} ns, not {end_s * 1e9:.0f} ns")
+    return record
+
+
 # Crossings, events and delays
 
 def crossings(times, values, level):
@@ -219,11 +229,17 @@ def check_outputs(record, half, switching, arrangement=ADDER):
     # delays before it reaches the cell, and the pattern's last event at its end.
     times = record["time"]
     samples = [start for start, _ in switching[1:]] + [times[-1]]
+    levels = [[value_at(times, record[name], when) > half for name in INPUTS] for when in samples]
+    return sample_outputs(record, half, zip(samples, levels), arrangement)
+
+
+def sample_outputs(record, half, samples, arrangement=ADDER):
+    """Wrong outputs as (output, time, value), and each output's lowest 1 and highest 0, at each (time, input levels)."""
+    times = record["time"]
     wrong = []
     lowest_one = {name: math.inf for name in arrangement.outputs}
     highest_zero = {name: -math.inf for name in arrangement.outputs}
-    for when in samples:
-        levels = [value_at(times, record[name], when) > half for name in INPUTS]
+    for when, levels in samples:
         for name, one in arrangement.expected(*levels).items():
             value = value_at(times, record[name], when)
             if one:
@@ -280,16 +296,7 @@ def summarise(records, powers, vdd, arrangement=ADDER):
 
 
 def measure(folder, powers, vdd, arrangement=ADDER):
-    records = {}
-    for pattern in PATTERNS:
-        path = Path(folder) / f"{pattern}.txt"
-        if not path.exists():
-            raise BenchError(f"ngspice wrote no {path.name}")
-        record = read_waveform(path, arrangement)
-        if abs(record["time"][-1] - PATTERN_S) > 1e-12:
-            raise BenchError(f"{path.name} ends at {record['time'][-1] * 1e9:.3f} ns, "
-                             f"not {PATTERN_S * 1e9:.0f} ns")
-        records[pattern] = record
+    records = {pattern: read_run(Path(folder) / f"{pattern}.txt", PATTERN_S, arrangement) for pattern in PATTERNS}
     figures, worst, wrong, rows = summarise(records, powers, vdd, arrangement)
 
     lines = ["pattern,output,edge,event_ns,delay_ns\n"]
@@ -319,14 +326,26 @@ def corner_of(name, limits=LIMITS):
     raise BenchError(f"corner '{name}' is not a corner of {limits}")
 
 
+def block_span(body):
+    """The lines of the deck's body that mark the start and the end of the adder under test."""
+    marks = [line.rstrip("\n") for line in body]
+    for mark in (BLOCK_START, BLOCK_END):
+        if marks.count(mark) != 1:
+            raise BenchError(f"{DECK} has the line '{mark}' {marks.count(mark)} times, not once")
+    return marks.index(BLOCK_START), marks.index(BLOCK_END)
+
+
+def adder_block():
+    """The single adder of the deck, with its input drivers and loads, between the two marks."""
+    body = DECK.read_text().splitlines(keepends=True)[1:]
+    start, end = block_span(body)
+    return "".join(body[start + 1:end])
+
+
 def write_deck(cell, preamble, folder, arrangement=ADDER):
     title, *body = DECK.read_text().splitlines(keepends=True)
     if arrangement.block is not None:
-        marks = [line.rstrip("\n") for line in body]
-        for mark in (BLOCK_START, BLOCK_END):
-            if marks.count(mark) != 1:
-                raise BenchError(f"{DECK} has the line '{mark}' {marks.count(mark)} times, not once")
-        start, end = marks.index(BLOCK_START), marks.index(BLOCK_END)
+        start, end = block_span(body)
         block = arrangement.block.read_text().splitlines(keepends=True)
         body = body[:start + 1] + block + body[end:]
 
@@ -346,11 +365,9 @@ def write_run_deck(deck, title, preamble, body):
     return deck
 
 
-def run_ngspice(deck, folder, ngspice="ngspice", written=None):
+def run_ngspice(deck, folder, written, ngspice="ngspice"):
     """Runs the deck in its folder and returns the log, after removing the files that the run writes."""
     folder = Path(folder)
-    if written is None:
-        written = [f"{pattern}.txt" for pattern in PATTERNS] + ["delays.csv"]
     for name in written:
         (folder / name).unlink(missing_ok=True)
 
@@ -392,8 +409,11 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def setup(options):
-    """The run folder, VDD, and the lines that load the models and the netlist."""
+def setup(options, seed=None):
+    """The run folder, VDD, and the lines that load the models and the netlist.
+
+    With a seed, outside signoff, the models are the corner's _mm section of the kit's library, with mismatch.
+    """
     if options.netlist is None:
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
                    if not os.environ.get(name)]
@@ -417,7 +437,10 @@ def setup(options):
             raise BenchError(f"no file {path}")
     folder = Path(options.out)
     folder.mkdir(parents=True, exist_ok=True)
-    preamble = [f".lib {Path(models).resolve()} {process}", f".temp {temp}", f".param vdd={vdd}",
+    section = [f".lib {Path(models).resolve()} {process}"]
+    if seed is not None:
+        section = [f".lib {Path(models).resolve()} {process}_mm", f".option seed={seed}"]
+    preamble = section + [f".temp {temp}", f".param vdd={vdd}",
                 f".include {Path(options.netlist).resolve()}"]
     return folder, vdd, preamble
 
@@ -428,7 +451,7 @@ def main(argv=None, ngspice="ngspice"):
     try:
         folder, vdd, preamble = setup(options)
         deck = write_deck(options.cell, preamble, folder, arrangement)
-        log = run_ngspice(deck, folder, ngspice)
+        log = run_ngspice(deck, folder, [f"{pattern}.txt" for pattern in PATTERNS] + ["delays.csv"], ngspice)
         powers = read_powers(log)
         figures, worst, wrong = measure(folder, powers, vdd, arrangement)
     except (BenchError, OSError, ValueError) as error:

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,9 +9,7 @@ import paper
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "transitions.sp"
 WAVEFORM = "transitions.txt"
-LOG = "transitions.log"
 
-COLUMNS = ("time",) + paper.SOURCES + paper.INPUTS + paper.OUTPUTS
 STATE_S = 50e-9
 EDGE_S = 0.25e-9
 SHOWN = 10
@@ -71,18 +68,13 @@ def source_lines(states, vdd):
 def write_deck(cell, preamble, folder, states, vdd):
     title, *body = DECK.read_text().splitlines(keepends=True)
     text = "".join(body)
-    for mark, value in (("CELL", cell), ("SOURCES", "\n".join(source_lines(states, vdd))),
+    for mark, value in (("ADDER", paper.adder_block()), ("CELL", cell),
+                        ("SOURCES", "\n".join(source_lines(states, vdd))),
                         ("STOP", f"{len(states) * STATE_S * 1e9:g}n")):
         text, count = re.subn(rf"\b{mark}\b", lambda _: value, text)
         if count != 1:
             raise paper.BenchError(f"{DECK} names {mark} {count} times, not once")
     return paper.write_run_deck(Path(folder) / DECK.name, title, preamble, text)
-
-
-def mismatch_preamble(preamble, seed):
-    """The corner's models with the kit's mismatch, as the _mm section of the same process gives them."""
-    models, *rest = preamble
-    return [f"{models}_mm", f".option seed={seed}", *rest]
 
 
 def judge(record, states, vdd):
@@ -93,37 +85,20 @@ def judge(record, states, vdd):
     for name in paper.OUTPUTS:
         for when, _ in paper.crossings(times, record[name], half):
             latest = max(latest, when - math.floor(when / STATE_S) * STATE_S)
+    # Each state is judged by the levels applied to it, not by those at the
+    # pins, which a fighting cell can pull part of the way.
+    ends = [((k + 1) * STATE_S, bits(state)) for k, state in enumerate(states)]
+    misses, lowest_one, highest_zero = paper.sample_outputs(record, half, ends)
     wrong = []
-    lowest_one = {name: math.inf for name in paper.OUTPUTS}
-    highest_zero = {name: -math.inf for name in paper.OUTPUTS}
-    for k, state in enumerate(states):
-        when = (k + 1) * STATE_S
-        for name, one in paper.expected_outputs(*bits(state)).items():
-            value = paper.value_at(times, record[name], when)
-            if one:
-                lowest_one[name] = min(lowest_one[name], value)
-            else:
-                highest_zero[name] = max(highest_zero[name], value)
-            if (value > half) != one:
-                previous = label(states[k - 1]) if k else "start"
-                wrong.append((name, previous, label(state), when, value))
+    for name, when, value in misses:
+        k = round(when / STATE_S) - 1
+        wrong.append((name, label(states[k - 1]) if k else "start", label(states[k]), when, value))
 
     figures = {"wrong_outputs": len(wrong), "latest_crossing_ns": latest * 1e9}
     for name in paper.OUTPUTS:
         figures[f"{name}_lowest_one_pct"] = 100 * lowest_one[name] / vdd
         figures[f"{name}_highest_zero_pct"] = 100 * highest_zero[name] / vdd
     return figures, wrong
-
-
-def read_record(folder, states):
-    path = Path(folder) / WAVEFORM
-    if not path.exists():
-        raise paper.BenchError(f"ngspice wrote no {WAVEFORM}")
-    record = paper.read_waveform(path, paper.ADDER)
-    end = len(states) * STATE_S
-    if abs(record["time"][-1] - end) > 1e-12:
-        raise paper.BenchError(f"{WAVEFORM} ends at {record['time'][-1] * 1e9:.3f} ns, not {end * 1e9:.0f} ns")
-    return record
 
 
 def arguments(argv):
@@ -146,13 +121,12 @@ def main(argv=None, ngspice="ngspice"):
     try:
         if options.seed is not None and options.netlist is None:
             raise paper.BenchError("--seed is for runs outside signoff, which set their own")
-        folder, vdd, preamble = paper.setup(options)
-        if options.seed is not None:
-            preamble = mismatch_preamble(preamble, options.seed)
+        folder, vdd, preamble = paper.setup(options, options.seed)
         deck = write_deck(options.cell, preamble, folder, states, vdd)
-        log = paper.run_ngspice(deck, folder, ngspice, written=[WAVEFORM])
-        paper.check_log(log, LOG)
-        figures, wrong = judge(read_record(folder, states), states, vdd)
+        log = paper.run_ngspice(deck, folder, [WAVEFORM], ngspice)
+        paper.check_log(log, f"{deck.stem}.log")
+        record = paper.read_run(Path(folder) / WAVEFORM, len(states) * STATE_S)
+        figures, wrong = judge(record, states, vdd)
     except (paper.BenchError, OSError, ValueError) as error:
         print(f"transitions.py: {options.cell}: {error}", file=sys.stderr)
         return 1

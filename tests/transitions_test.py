@@ -175,7 +175,7 @@ class Command(unittest.TestCase):
         return status, stdout.getvalue(), stderr.getvalue()
 
     def waveform(self, rows):
-        header = "time " + " ".join(f"v({column})" for column in transitions.COLUMNS[1:])
+        header = "time " + " ".join(f"v({column})" for column in paper.COLUMNS[1:])
         text = header + "\n" + "\n".join(rows) + "\n"
         path = self.folder / "waveform.txt"
         path.write_text(text)
