@@ -127,11 +127,8 @@ extracted layouts at ss and from the transition bench (doc/results.rst):
   overwrite it. When A xor B rises, XMN1 or XMN2 pulls ``hb`` down against
   XMP3, and on 7 of the transition bench's 40 mismatch samples at ss the
   pair keeps its old state and SUM stays wrong. With XMN1 and XMN2 as
-  ``nfet_01v8_lvt`` every sample is right, 200 of 200 at ss. Of the variants
-  that treat A and B alike, only XMP1 and XMP2 as ``pfet_01v8`` with XMP3 at
-  its default need fewer changes, and they leave one sample of 200 at ss
-  wrong, so the 26T takes the three. These samples ran
-  ``benches/transitions.py --seed N`` of commit 11ed24a on the extracted
+  ``nfet_01v8_lvt`` every sample is right, 200 of 200 at ss. These samples
+  ran ``benches/transitions.py --seed N`` of commit 11ed24a on the extracted
   netlist of commit ca0fa4b, with the models exchanged as the pass-device
   study exchanges them.
 * SS16T with every device at its default gives 85 wrong outputs. No variant

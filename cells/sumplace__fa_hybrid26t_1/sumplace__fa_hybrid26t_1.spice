@@ -8,8 +8,7 @@
 XMP1 h A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
 XMP2 h B A VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
 * XMN1 and XMN2 are nfet_01v8_lvt, so that they pull hb down against XMP3
-* with margin when A xor B rises. As nfet_01v8 they lost that fight on 7 of 40
-* mismatch samples at ss (doc/sizing.rst).
+* with margin under mismatch when A xor B rises (doc/sizing.rst).
 * The placement follows the order of these lines, and with XMN1 first it left
 * no spot on B where the block's router could land a via, so XMN2 comes first.
 XMN2 hb B A VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
