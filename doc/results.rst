@@ -12,14 +12,20 @@ The answer
 No. In the paper's own test bench, on netlists extracted with wire
 resistance, none of the three adders reaches the kit's ``fa_1`` in area or
 PDP at either corner. All three are now correct and within 10% of each rail
-at tt and ss. The CCMOS 28T matches the kit in delay, 4% slower at tt and 5%
-faster at ss, at 1.6 times its PDP. The 26T hybrid and SS16T need a second
-device flavour to work at ss at all: the 26T three devices of its XOR-XNOR
-module, SS16T four devices of its multiplexers and COUT inverter. With them
-the 26T is 2.2 times and SS16T 3.0 times slower than the kit at tt, and their
-PDP is 3.3 and 3.4 times the kit's. The 26T also gives no wrong output on 40
-samples of the kit's mismatch models at either corner. SS16T is the smallest
-of ours, at 1.4 times the kit's area.
+at tt 25 C 1.8 V and ss 100 C 1.6 V. The CCMOS 28T matches the kit in delay,
+4% slower at tt and 5% faster at ss, at 1.6 times its PDP. The 26T hybrid and
+SS16T need a second device flavour to work at ss at all: the 26T three devices
+of its XOR-XNOR module, SS16T four devices of its multiplexers and COUT
+inverter. With them the 26T is 2.2 times and SS16T 3.0 times slower than the
+kit at tt, and their PDP is 3.3 and 3.4 times the kit's. The 26T also gives no
+wrong output on 40 samples of the kit's mismatch models at either corner.
+SS16T is the smallest of ours, at 1.4 times the kit's area.
+
+Every cell is characterised and checked at tt 25 C 1.8 V and ss 100 C 1.6 V
+only, while the kit's hd cells come with Liberty from -40 C to 100 C. The 26T
+and SS16T slow down as the temperature falls, so at ss below 100 C their
+delays exceed the ss_100C_1v60 tables, and at ss, sf and fs, -40 C, 1.6 V
+they give wrong outputs.
 
 The kit's ``fa_1`` is itself a mirror adder of 28 transistors. Our CCMOS 28T
 is the same circuit under the paper's sizing rule and our layout. On their

@@ -13,6 +13,8 @@ The library holds four cells so far. `doc/topologies.rst` says where every trans
 
 The sites are those of `reports/margins.md`, at the rule table's values. The other adders and the footer switch follow the order of work in the project's plan, and `signoff/pending` lists every cell, bench and check that is not built or not met yet.
 
+Every cell is characterised and checked at tt 25 C 1.8 V and ss 100 C 1.6 V only, the two corners of `signoff/sumplace.limits.toml`. The 26T and SS16T slow down as the temperature falls, so at ss below 100 C their delays exceed the ss_100C_1v60 tables, and at ss, sf and fs, -40 C, 1.6 V they give wrong outputs (`doc/results.rst`, section The answer).
+
 ## What the machine must have
 
 `make` installs the compilers and libraries, but not the process kit or the EDA tools. These must be in place first:
