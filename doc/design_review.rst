@@ -326,13 +326,11 @@ description of its ``plan:`` row.
        at each corner (``make cascade``). The first-release adders drive both
        outputs through inverters, so neither the block nor the bench needs a
        kit buffer after them. The mirror adder and the 26T hold at both
-       corners. SS16T's chain does not: OpenSTA overstates its rising carry
-       by 40% at tt and 42% at ss, and its sums at both corners and its
-       falling carry at ss by 27.7% to 64%, because each Liberty entry takes
-       the slowest side state for its delay and for its slew apart, and
-       OpenSTA chains both over four stages (doc/results.rst, section Ripple
-       carry).
-     - Unit tests ``Cascade.*``; ``make cascade`` in ``make test``; seven
+       corners. SS16T's chain does not. OpenSTA overstates each of its eight
+       figures, partly through the block's wiring, which the bench leaves
+       out. How much of the excess comes from the side states that the
+       tables hold was not separated (doc/results.rst, section Ripple carry).
+     - Unit tests ``Cascade.*``; ``make cascade`` in ``make test``; eight
        ``cascade:`` rows of ``signoff/pending``
    * - 4
      - Off-state leakage measured with the virtual rail floating is close to

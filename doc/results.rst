@@ -637,8 +637,10 @@ of ``block/cascade_sta.tcl`` removed, OpenSTA gives SS16T's falling carry at
 tt 2.58 ns, 2.8% over the bench, and its rising carry at ss 7.88 ns, 33%
 over. At commit 1a32771, OpenSTA's path report gave each inner COUT of the
 chain a slew of 1.36 to 1.43 ns rising and 1.65 to 1.76 ns falling at ss.
-Each Liberty entry takes the slowest side state for its delay and for its
-slew separately, and OpenSTA chains both over four stages; the share of each
-side state was not separated. The eight figures are listed misses in
+Each Liberty entry takes the side state whose delay is slowest at that point,
+and the transition tables take that state's transition, which can lie well
+below the slowest side state's. OpenSTA chains both over four stages, and how
+much of the excess comes from the side states that the tables hold was not
+separated. The eight figures are listed misses in
 ``signoff/pending``. A block that ripples its carry through SS16T should be
 timed from the bench, not from the Liberty alone.

@@ -192,7 +192,7 @@ and no Liberty is written. `python3 benches/ngspice_log.py LOG --deck DECK` chec
 
 `benches/deck_split.py DECK --transients N --out FOLDER` counts, under callgrind, where the instructions of a deck's first N transients go: model loading, operating points, measures, vector storage and time steps.
 
-The run has two passes. The screen runs every arc in every side state at the grid's four corner points with a 150 ns window, and sets from the slowest edges how long each load's transients last. The grid then runs every arc in every side state at all 49 points, and each table entry takes the slowest side state at that point, since sign-off's arcs check compares each entry with the slowest state it allows. An adder thus runs 72 screen and 882 grid transients per corner.
+The run has two passes. The screen runs every arc in every side state at the grid's four corner points with a 150 ns window, and sets from the slowest edges how long each load's transients last. The grid then runs every arc in every side state at all 49 points. Each entry takes the side state whose delay is slowest at that point, since sign-off's arcs check holds each delay to the slowest state it allows, and the transition tables take that state's transition, which can lie well below the slowest side state's. An adder thus runs 72 screen and 882 grid transients per corner.
 
 Pin capacitance is the charge that the input's source gives over one edge at the grid's first point, divided by the swing. Leakage is computed for every input state, with a switched-off header's VVPWR held at ground. Internal energy per output edge is the supply energy from the input's edge until ten times the edge's delay and slew have passed, less the current that the supplies have settled to by then over the whole time, and less what the rising outputs' loads took. For a static gate the settled current is the state's leakage. Where a pass device leaves a node at a weak level it is larger: at ss, after A falls with B high and CIN low, SS16T's `coutb` sits near 0.9 V and its COUT inverter draws 3.4 uA 2 ns after the edge and 1.6 uA after 10 ns. Liberty holds that current neither as energy nor as leakage, since the state's DC leakage, with `coutb` settled near VPWR, is 2 nA. The Verilog models take their specify delays from the tt tables at a 0.053 ns input slew into 0.0034 pF.
 
