@@ -172,6 +172,8 @@ The characteriser lives in `generator/src/characterise/`, apart from the layout 
 | slew thresholds | 20% and 80% |
 | input waveform | a straight ramp |
 
+The 26T and SS16T take inputs on pass-device channels as well as on gates. The 26T's A and B feed its XOR-XNOR module and its CIN the sum stage's transmission gate, and SS16T's B and CIN feed its XOR and its A the sum multiplexer. The cell that drives such an input charges nodes inside the adder through it, so a real driver can slow the arcs from it beyond the tables, which were timed from a straight ramp at the pin. Paths through these inputs need margin. The CCMOS 28T's inputs drive gates only.
+
 The arcs follow each output's function in `cell.toml`. An adder's SUM has one positive and one negative arc per input and COUT one positive arc per input, nine in all, as the kit's `fa_1` has. The header's VVPWR has an enable and a disable arc from SLEEP. A side state is a setting of the other inputs under which the arc has its sense, for example B = 1 and CIN = 0 for the positive arc from A to COUT. Each transient gives both output edges of an arc at one grid point, with every output loaded alike. Each edge runs on its own from the operating point at the input's starting level, as sign-off's arcs check runs it. A fall that followed the rise by one window would start where the rise left the cell's weak nodes, such as SS16T's coutb, which a PMOS pass device pulls low only slowly. The points are not run as a train of ramps in one transient: the CCMOS 28T's sum stage has series nodes that keep their charge between edges, so a train would change the delays by a few percent (`doc/results.rst`, section Characterisation budget).
 
 A three-state arc moves its input once, and keeps one transient per point. Its disable edge is timed as a 10 kOhm resistor to ground pulls the output off its level. An output that stays where it was fails by name, as a bus keeper on a header's rail makes it (`tests/cases/characterise/sumplace__testholder_1`):
