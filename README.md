@@ -7,7 +7,7 @@ The library holds four cells so far. `doc/topologies.rst` says where every trans
 | cell | what it is | transistors | sites |
 |---|---|---|---|
 | `sumplace__fa_ccmos28t_1` | conventional CMOS mirror adder | 28 | 43 |
-| `sumplace__fa_hybrid26t_1` | hybrid adder, full-swing XOR-XNOR with feedback, CMOS carry | 26 | 39 |
+| `sumplace__fa_hybrid26t_1` | hybrid adder, full-swing XOR-XNOR with feedback, CMOS carry | 26 | 38 |
 | `sumplace__fa_ss16t_1` | SS16T: one B xor CIN signal selecting two 2T multiplexers | 16 | 22 |
 | `sumplace__header_1` | header sleep switch, VPWR to the virtual rail VVPWR on met2 | 1 device in 11 fingers | 12 |
 
