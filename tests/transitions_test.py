@@ -1,5 +1,6 @@
 import contextlib
 import io
+import shutil
 import sys
 import tempfile
 import unittest
@@ -140,6 +141,7 @@ class HandCount(unittest.TestCase):
 
     def test_wrong_outputs_and_the_latest_crossing(self):
         folder = Path(tempfile.mkdtemp(prefix="transitions_test_"))
+        self.addCleanup(shutil.rmtree, folder)
         netlist = ROOT / "tests" / "cases" / "transitions" / "nokit_fa_rc.spice"
         stdout = io.StringIO()
         with contextlib.redirect_stdout(stdout):
@@ -155,6 +157,7 @@ class HandCount(unittest.TestCase):
 class Command(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="transitions_test_"))
+        self.addCleanup(shutil.rmtree, self.folder)
 
     def fake_ngspice(self, body):
         program = self.folder / "ngspice"
@@ -192,7 +195,7 @@ class Command(unittest.TestCase):
         self.assertEqual(text.count("nokit_fa_1"), 1)
         self.assertIn(".subckt paper_driver in out vpwr vgnd", text)
         self.assertIn("tran 10p 2850n 0 200p", text)
-        for mark in ("CELL", "SOURCES", "STOP"):
+        for mark in ("ADDER", "CELL", "SOURCES", "STOP"):
             self.assertNotRegex(text, rf"\b{mark}\b")
 
     def test_without_a_seed_the_corner_is_nominal(self):
